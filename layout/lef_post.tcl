@@ -33,8 +33,11 @@ proc lefpost::parse_site {text} {
             || ![regexp "SITE\\s+$name\\M.*?\\mEND\\s+$name\\M" $text block]} {
         fail "no SITE block in the site LEF"
     }
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $block -> width height]} {
+    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $block -> width height]} {
         fail "site $name has no SIZE"
+    }
+    if {![positive $width] || ![positive $height]} {
+        fail "site $name has no readable SIZE"
     }
     return [list name $name width $width height $height text $block]
 }
@@ -46,6 +49,15 @@ proc lefpost::class_of {cell} {
             return $class
         }
     }
+}
+
+# true for a plain finite number (string is double also takes Inf and NaN)
+proc lefpost::finite {value} {
+    return [expr {[string is double -strict $value] && [regexp {^[0-9.eE+-]+$} $value]}]
+}
+
+proc lefpost::positive {value} {
+    return [expr {[finite $value] && $value > 0}]
 }
 
 # true when value is a whole number of steps
@@ -65,7 +77,7 @@ proc lefpost::parse_macro {text source} {
         fail "$source: MACRO $name has no END"
     }
     if {![regexp {(?n)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
+            || ![finite $width] || ![finite $height]} {
         fail "$source: MACRO $name has no readable SIZE"
     }
 
@@ -203,6 +215,9 @@ proc lefpost::format_macro {macro site} {
     set site_width [dict get $site width]
     set site_height [dict get $site height]
 
+    if {$width <= 0 || $height <= 0} {
+        fail "$name: size $width x $height, a width and height above zero are needed"
+    }
     if {![multiple_of $width $grid] || ![multiple_of $height $grid]} {
         fail "$name: size $width x $height is off the $grid um grid"
     }

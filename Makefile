@@ -1,0 +1,51 @@
+# rowbase build
+
+CELLS := rb_tap rb_fill_1 rb_inv_1
+
+MAGIC := magic -dnull -noconsole -rcfile tech/rowbase.magicrc
+SIGNOFF := signoff
+
+GDS := $(CELLS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
+
+.PHONY: all cells views test unit signoff clean
+
+all: cells build/lef/rowbase.lef
+
+cells: $(GDS)
+
+# draw one cell; the .mag is written beside the GDS
+build/gds/%.gds: layout/cells/%.tcl layout/template.tcl tech/rowbase.magicrc
+	@mkdir -p build/gds build/mag
+	$(MAGIC) $< > build/mag/$*.log 2>&1 || { cat build/mag/$*.log; exit 1; }
+	@grep -q "rowbase: wrote build/mag/$*.mag" build/mag/$*.log || { cat build/mag/$*.log; echo "make: magic did not finish $*"; exit 1; }
+
+# Magic's abstract of one cell
+build/lef/cells/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p build/lef/cells
+	RB_CELLS=$* $(MAGIC) layout/lef.tcl > build/lef/cells/$*.log 2>&1 || { cat build/lef/cells/$*.log; exit 1; }
+	@test -s $@ || { cat build/lef/cells/$*.log; echo "make: magic wrote no LEF for $*"; exit 1; }
+
+build/lef/rowbase.lef: $(CELL_LEF) layout/lef_post.tcl tech/rb_site.lef
+	tclsh layout/lef_post.tcl tech/rb_site.lef $@ $(CELL_LEF)
+
+# committed copies of the generated views
+views: all
+	@mkdir -p lef
+	cp build/lef/rowbase.lef lef/rowbase.lef
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	$(SIGNOFF) run signoff/rowbase.toml
+
+# run the unit tests and the whole sign-off even when the first fails
+test: all
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(SIGNOFF) run signoff/rowbase.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build
