@@ -1,0 +1,210 @@
+# Row template
+
+rowbase cells sit on rows 3.15 um high, which is 7.5 pitches of the 0.42 um horizontal routing track. The kit's sg13g2_stdcell library uses 9 pitches (3.78 um). Every cell is a whole number of 0.48 um sites wide and carries its rails, NWell and pSD at fixed heights. Each shape keeps half of its spacing rule from the cell edges, which lets any cell abut any other in either flip. Logic cells have no well or substrate ties. The tap cell `rb_tap` holds both ties and is placed at both row ends and at a fixed interval inside the rows.
+
+You draw a cell with the procedures of layout/template.tcl, which place the rails, wells and pSD for you. The shapes you add must keep to the device rows, half rules and pin rules given here. Rule names are those of SG13G2 Layout Rules, Rev. 0.4, and each is given with its section of that document. The conventions themselves (rails half in the cell, flipped rows, half rules, tap cells, access points) are those of Standard Cell Design (Custom & Memory Design, lesson 3), sections 3.2, 3.4 and 3.5.
+
+## Row and site
+
+| Item | Value | Reason |
+| --- | --- | --- |
+| Cell height | 3.15 um | 7.5 x 0.42 um |
+| Site | `rb_site`, 0.48 x 3.15 um, CLASS CORE, SYMMETRY Y (tech/rb_site.lef) | same width as the kit's CoreSite (0.48 x 3.78 um), so Metal2 tracks stay on 0.48 um |
+| Cell width | a whole number of sites | |
+| Rows | R0 (N) and MX (FS) in turn, sharing VDD edges and VSS edges | |
+
+## Rails
+
+Both rails are Metal1, 0.26 um wide and centred on the cell edge. Half of each rail lies in the cell of the next row.
+
+| Rail | Layer | Bottom (um) | Top (um) |
+| --- | --- | --- | --- |
+| VSS | Metal1 | -0.13 | 0.13 |
+| VDD | Metal1 | 3.02 | 3.28 |
+
+The width is set by pin access on the top track. A Via1 cut is 0.19 um square (V1.a, section 5.19). Metal1 must enclose it by 0.01 um on two opposite sides (V1.c) and by 0.05 um on the other two (V1.c1), so a landing on a horizontal track is 0.21 um across the track and 0.29 um along it. On the 2.73 um track the landing reaches 2.835 um and keeps 0.185 um from the VDD rail, against the 0.18 um of M1.b (section 5.16). With 0.28 um rails the gap would be 0.175 um and only five tracks would take a Via1 (row 8 of the design review table in doc/design_review.rst). A rail wider than 0.30 um would also bring in the 0.22 um spacing of M1.e beside it.
+
+## Routing tracks
+
+| Layers | Direction | Pitch | Tracks in the cell |
+| --- | --- | --- | --- |
+| Metal1, Metal3, Metal5 | horizontal | 0.42 um | 0.21 + 0.42 k um above the cell's bottom edge |
+| Metal2, Metal4 | vertical | 0.48 um | 0.24 + 0.48 k um from the cell's left edge, one over the middle of every site |
+
+Because the row is 7.5 pitches high, a cell in an MX row sees the horizontal grid turned upside down. Only an offset of 0 or 0.21 um gives the same track positions in R0 and MX rows. The offset of 0.21 um puts a track on the VDD rail centre and leaves six tracks that each take a Via1.
+
+| Track (um) | Use |
+| --- | --- |
+| 0.21 | blocked by the VSS rail (a landing there would reach down to 0.105 um) |
+| 0.63, 1.05, 1.47, 1.89, 2.31, 2.73 | signal tracks, each able to take a Via1 |
+| 3.15 | VDD rail centre |
+
+In a block floorplan, the horizontal offset is measured from the bottom edge of the lowest R0 row, not from the die edge. The tracks then keep their place in the cells wherever the core starts, at any multiple of 3.15 um. A grid laid from the die edge matches the cells only when the core starts at an even multiple of 3.15 um, and a core one row higher puts every pin 0.21 um off its track. The track script of the block flow must therefore compute the offset from the row origin.
+
+## NWell and pSD
+
+All logic cells use the same bottom edge height for both layers.
+
+| Layer | Bottom edge | Extent | Rule behind it |
+| --- | --- | --- | --- |
+| NWell | 1.39 um | up to 3.39 um (0.24 um past the top edge) and 0.24 um past both side edges | NW.c 0.31 um, NW.a 0.62 um (section 5.1) |
+| pSD | 1.39 um | the whole cell width, up to the top edge | pSD.b 0.31 um (section 5.10) |
+
+PMOS Activ may run up to 2.88 um, and a lone cell then needs NWell up to 3.19 um to keep NW.c 0.31 um from P+ Activ. The 0.24 um past each side keeps NW.c from P+ Activ at the 0.105 um half rule (0.345 um in all) and makes the one-site filler's well 0.48 + 2 x 0.24 = 0.96 um wide, above the 0.62 um of NW.a. In a row, abutted and flipped cells overlap their wells, which merge on VDD.
+
+The pSD band is not a painted Magic layer. `rb::psd_band` adds it to the cell property `MASKHINTS_PSD`, a list of boxes in Magic's internal units (200 to the um), and the kit's GDS output ORs those boxes into pSD (GDS 14/0). In rb_inv_1 the property reads `0 278 288 630`. A .mag file saved without `magscale 1 2` shows the same boxes at 100 to the um (`0 139 48 315` in rb_fill_1).
+
+Magic also generates pSD by itself, 0.18 um around P+ diffusion and 0.30 um around PMOS gates. This can reach 0.075 um past a side edge (P+ Activ at the 0.105 um half rule) and 0.03 um past the top edge (a PMOS gate ending at 2.88 um). The band of the neighbour, or of the flipped row above, covers that overhang. pSD of neighbouring cells either abuts or stays at least 0.31 um away (pSD.b).
+
+## Device rows
+
+| Edge | Limit | Reason | Section |
+| --- | --- | --- | --- |
+| NMOS Activ, bottom | from 0.27 um | Gat.c 0.18 um end cap plus 0.09 um, half of Gat.b | 5.8 |
+| NMOS Activ, top | at most 1.08 um | 1.39 um less NW.d 0.31 um (pSD.j 0.30 um alone would allow 1.09 um) | 5.1, 5.10 |
+| PMOS Activ, bottom | at least 1.70 um | 1.39 um plus NW.c 0.31 um (pSD.i 0.30 um alone would allow 1.69 um) | 5.1, 5.10 |
+| PMOS Activ, top | up to 2.88 um | 3.15 um less 0.09 um half rule and Gat.c 0.18 um | 5.8 |
+| Poly contact | 1.22 to 1.56 um | Cnt.e keeps a contact on GatPoly 0.14 um from Activ | 5.14 |
+
+The poly contact range holds when a cell uses the whole of both device rows, and it leaves room for one 0.16 um contact (Cnt.a) with its 0.07 um poly enclosure (Cnt.d). A cell with narrower devices has more room between the rows. Logic cells are tapless and carry no well or substrate ties. Ties are placed only in `rb_tap`.
+
+## Cell edges
+
+Each shape keeps the distance below from each cell edge. Metal1 that joins a rail is part of the rail.
+
+| Layer | Distance from the edge | Rule (section) |
+| --- | --- | --- |
+| GatPoly | 0.09 um | Gat.b 0.18 um (5.8) |
+| Activ | 0.105 um | Act.b 0.21 um (5.5) |
+| Cont | 0.09 um | Cnt.b 0.18 um (5.14) |
+| Metal1 | 0.09 um, except the rails | M1.b 0.18 um (5.16) |
+| Via1 | 0.11 um | V1.b 0.22 um (5.19) |
+| Metal2 | 0.105 um | Mn.b 0.21 um for n = 2 (5.17) |
+| NWell | drawn 0.24 um past the side edges | overlaps the neighbour's well on the same net (5.1) |
+| pSD | band drawn to both side edges | bands abut, otherwise pSD.b 0.31 um (5.10) |
+
+With these distances any cell may abut any other in any flip. In `signoff run signoff/rowbase.toml --only drc,abutment`, rb_tap, rb_fill_1 and rb_inv_1 pass the kit's DRC deck and signoff's abutment check.
+
+## Signal pins
+
+Signal pins are Metal1 shapes on the track grid, clear of the rails, with at least two Metal2 access points each. An access point counts only where a Via1 centred on the crossing of a vertical and a horizontal track fits inside the pin shape with V1.c and V1.c1. OpenROAD also reports points off the tracks, and these do not count. The pin-access check of a later stage counts the points with OpenROAD.
+
+On a vertical strip 0.21 um wide the endcaps lie along the strip, and the strip must reach 0.145 um past a track to use it. A vertical strip can use the five tracks from 0.63 to 2.31 um at most. Reaching the 2.73 um track would bring it to 2.875 um, 0.145 um from the VDD rail, which M1.b does not allow. The 2.73 um track takes a horizontal landing only.
+
+The pins of rb_inv_1 below are counted from the drawn coordinates in layout/cells/rb_inv_1.tcl, not by the tool.
+
+| Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
+| --- | --- | --- | --- | --- | --- | --- |
+| A | input | 1.095 to 1.305 | 0.905 to 2.455 | 1.20 um | 1.05, 1.47, 1.89, 2.31 | 4 |
+| Y | output | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+
+The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um with V1.c1.
+
+## rb_inv_1
+
+rb_inv_1 uses the transistor widths of the kit's inverter in three sites.
+
+| Item | rb_inv_1 | sg13g2_inv_1 |
+| --- | --- | --- |
+| NMOS W / L | 0.74 / 0.13 um | 0.74 / 0.13 um |
+| PMOS W / L | 1.12 / 0.13 um | 1.12 / 0.13 um |
+| Size | 1.44 x 3.15 um | 1.44 x 3.78 um |
+| Area | 4.536 um2 | 5.443 um2 |
+
+The rb_inv_1 size comes from layout/cells/rb_inv_1.tcl, and signoff reports it as `rb_inv_1.area_um2=4.536` in `signoff run signoff/rowbase.toml`. The kit figures come from the kit's LEF and CDL.
+
+Two sites (0.96 um) cannot hold a contacted source and drain. Across the cell you need 0.105 + 0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07 + 0.105 = 1.02 um. The terms are the half rule, Cnt.c, Cnt.a, Cnt.f, the gate length, Cnt.f, Cnt.a, Cnt.c and the half rule (sections 5.5, 5.8 and 5.14).
+
+## Area against 3.78 um rows
+
+At equal width a rowbase cell takes 1 - 3.15/3.78 = 16.7% less area than a cell on the kit's rows. This figure is reported in the datasheets and in the block report and is not gated. Whether a block keeps the saving depends on how well it routes at the same utilisation.
+
+## Tap cell
+
+`rb_tap` is three sites wide (1.44 um) and is the only cell with ties. It has its own pSD drawing, because no single pair of NWell and pSD edge heights lets one cell hold both ties (row 4 of the design review table).
+
+| Shape | Magic type | x (um) | y (um) | Notes |
+| --- | --- | --- | --- | --- |
+| NWell tie | `nsd` (N+ Activ in NWell), two `nsc` contacts | 0.57 to 0.87 | 2.05 to 2.69 | Metal1 0.64 to 0.80 um up to the VDD rail |
+| Hole in the pSD band | left out of `MASKHINTS_PSD` | 0.48 to 0.96 | 1.90 to 2.84 | closed on all four sides |
+| Substrate tie | `psd` (P+ Activ), two `psc` contacts | 0.57 to 0.87 | 0.30 to 0.94 | Metal1 0.64 to 0.80 um down to the VSS rail |
+| pSD island | grown by the kit's GDS output | 0.54 to 0.90 | 0.27 to 0.97 | 0.03 um around the tie Activ |
+| NWell | `nwell`, as in logic cells | -0.24 to 1.68 | 1.39 to 3.39 | |
+
+Draw the NWell tie as `nsd`. Magic's `ntap` type writes nBuLay (GDS 32/0) under the whole well, which breaks NBL.a and NBL.b (section 5.3).
+
+| Rule (section) | Value | Drawn |
+| --- | --- | --- |
+| pSD.d1, hole edge to N+ Activ in NWell (5.10) | 0.03 um | 0.09 um at the sides, 0.15 um above and below |
+| Cnt.g1, hole edge to a contact on N+ Activ (5.14) | 0.09 um | 0.16 um at the sides, 0.22 um above and below |
+| pSD.l, enclosed area of the hole (5.10) | 0.25 um2 | 0.45 um2 |
+| pSD.a, width of the ring around the hole (5.10) | 0.31 um | 0.31 um above, 0.48 um at the sides, 0.51 um below |
+| pSD.c1, island around P+ Activ in PWell (5.10) | 0.03 um | 0.03 um |
+| Cnt.g2, island over a contact on P+ Activ (5.14) | 0.09 um | 0.10 um |
+| pSD.k, island area (5.10) | 0.25 um2 | 0.252 um2 |
+| pSD.b, island to the band (5.10) | 0.31 um | 0.42 um |
+| pSD.b, island to the mirrored island across the VSS edge (5.10) | 0.31 um | 0.54 um |
+| NW.e, NWell around the NWell tie (5.1) | 0.24 um | 0.66 um |
+| NW.f, NWell to the substrate tie (5.1) | 0.24 um | 0.45 um |
+
+The 0.42 um between the island and the band is also more than the 0.37 um that the output's grow-and-shrink step on pSD would bridge. The island's area is 0.002 um2 above pSD.k, so keep the substrate tie Activ at least 0.30 x 0.64 um. Both ties stay 0.57 um clear of the side edges. A neighbour's P+ Activ then keeps its 0.18 um of pSD (pSD.c), and a neighbour's N+ Activ keeps 0.18 um from the island (pSD.d).
+
+A hole open to the top edge was tried first. It failed signoff's abutment check with pSD.a and pSD.b against the flipped row above, and the closed ring passed.
+
+Two sites are too narrow for a closed ring. Across the hole you need 0.31 + 0.03 + 0.30 + 0.03 + 0.31 = 0.98 um, which is more than 0.96 um. The terms are pSD.a, pSD.d1, the contacted tie Activ (Cnt.a 0.16 um plus 2 x Cnt.c 0.07 um), pSD.d1 and pSD.a. A hole open at the sides would let a neighbour's P+ diffusion set the edges of the hole, which is not robust.
+
+netlist/rb_tap.cdl holds `ntap1` (VDD) and `ptap1` (VSS), which signoff's lvs reads as wires. The tap's ties are judged only by signoff's routed check of a block, which compares each transistor's body.
+
+## Tap interval
+
+| Item | Value |
+| --- | --- |
+| Row ends | `rb_tap` as the endcap at both ends of every row |
+| Inside the rows | `tapcell -distance 18` |
+| Tap spacing in inner rows | 35.52 um |
+| First inner tap | 17.76 um in R0 rows, 35.52 um in MX rows |
+| Limit | 20 um from P+ Activ in NWell to an NWell tie (LU.a) and from N+ Activ in PWell to a substrate tie (LU.b), section 7.2.2 |
+| Worst device, planned | 18.24 um, at the start of an MX row, to the tie of the row that shares its well |
+
+The interval came from row 3 of the design review table. The 18.24 um figure is the architecture plan's worked case and has not been measured yet. The block readiness report of a later stage measures the distance from each device to its nearest tie in the block. Latch-up rules are not checked by default (SG13G2 Layout Rules, Rev. 0.4, section 7.2), and the block check must switch them on.
+
+## Drawing a cell
+
+A cell script sources layout/template.tcl, loads its cell and calls the procedures below. Coordinates are in um from the cell's lower left corner. `make` runs each script in Magic with tech/rowbase.magicrc and writes build/mag/CELL.mag and build/gds/CELL.gds.
+
+| Procedure | What it does |
+| --- | --- |
+| `rb::begin NAME SITES` | starts the loaded cell, turns Magic's DRC off, sets internal units and `FIXED_BBOX` |
+| `rb::rails` | paints both rails |
+| `rb::nwell` | paints the NWell from 1.39 um, past the top and both sides |
+| `rb::psd_band` | adds the pSD band from 1.39 um to the top edge |
+| `rb::psd_add X1 Y1 X2 Y2` | adds one box to the pSD hints (rb_tap builds its ring this way) |
+| `rb::paint_rect LAYER X1 Y1 X2 Y2` | paints one rectangle |
+| `rb::contacts TYPE X Y N` | paints a column of N cuts (0.16 um, 0.18 um apart) from (X, Y) and returns its top |
+| `rb::pin NAME LAYER X1 Y1 X2 Y2 ?DIRECTION? ?USE?` | labels a port, in the order of the calls |
+| `rb::rail_pins` | makes the VDD and VSS ports on the rails |
+| `rb::finish BUILD` | writes `MASKHINTS_PSD`, saves the .mag and writes the GDS |
+
+A minimal cell looks like this:
+
+```tcl
+source layout/template.tcl
+load rb_fill_1 -silent
+rb::begin rb_fill_1 1
+rb::rails
+rb::nwell
+rb::psd_band
+rb::rail_pins
+rb::finish build
+quit -noprompt
+```
+
+These Magic traps were met while the procedures were written.
+
+| Trap | What to do |
+| --- | --- |
+| Magic looks its commands up by the name as typed, so `::box` fails where `box` works. | Call Magic commands unqualified inside the `rb` namespace. |
+| `save` with a path renames the cell. | `rb::finish` changes into build/mag and saves the cell by name. |
+| `FIXED_BBOX` is read in internal units. Set under `units microns`, the LEF size and GDS boundary come out 200 times too large. | `rb::begin` sets it after `units internal`. |
+| `box` fails inside the same top-level command as the `load`. | Load the cell in the script before `rb::begin`. |
+| `MASKHINTS_PSD` takes its coordinates as separate words, not as one string. | Add boxes with `rb::psd_add` and let `rb::finish` write the property. |
