@@ -78,8 +78,9 @@ and its cases are added here as new rows.
      - Every generated view is written under build/. ``make views`` copies
        build/lef/rowbase.lef to lef/rowbase.lef, and a ``[[rebuilt]]`` pair
        in signoff/rowbase.toml compares the two.
-     - signoff's rebuilt check. A test that edits a committed view and
-       expects rebuilt to fail is not written yet.
+     - signoff's rebuilt check, and the planted fault
+       tests/faults/committed_lef_edited.patch, which edits the committed
+       LEF and must make rebuilt fail (signoff's faults check, every CI run).
    * - 7
      - Mapping alone does not place every row cell (``rb_buf_2``,
        ``rb_antenna``, ``rb_fill_1``, a tie-high) in the block, so signoff's
