@@ -1,6 +1,6 @@
 # rowbase build
 
-CELLS := rb_tap rb_fill_1 rb_inv_1
+CELLS := rb_tap rb_fill_1 rb_tiehi rb_tielo rb_inv_1
 
 MAGIC := magic -dnull -noconsole -rcfile tech/rowbase.magicrc
 SIGNOFF := signoff
@@ -8,7 +8,7 @@ SIGNOFF := signoff
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
 
-.PHONY: all cells views test unit signoff clean
+.PHONY: all cells views test unit signoff kit-tie clean
 
 all: cells build/lef/rowbase.lef
 
@@ -33,6 +33,11 @@ build/lef/rowbase.lef: $(CELL_LEF) layout/lef_post.tcl tech/rb_site.lef
 views: all
 	@mkdir -p lef
 	cp build/lef/rowbase.lef lef/rowbase.lef
+
+# the tie bench on the kit's tie cells and on rowbase's, extracted the same way
+kit-tie: all
+	$(SIGNOFF) extract signoff/rowbase.toml rb_tiehi rb_tielo sg13g2_tiehi sg13g2_tielo
+	tclsh benches/kit_tie_level.tcl
 
 unit:
 	tclsh tests/all.tcl

@@ -1,0 +1,114 @@
+# rowbase ngspice runs
+
+namespace eval ngs {
+    variable corners {
+        typ_1p20V_25C   {process tt vdd 1.2 temp 25}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125}
+    }
+}
+
+proc ngs::fail {message} {
+    return -code error "ngspice: $message"
+}
+
+proc ngs::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
+        fail "PDK_ROOT does not hold ihp-sg13g2"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc ngs::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        fail "unknown corner $name (known: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
+
+# model and condition lines of one corner
+proc ngs::header {name} {
+    set corner [corner $name]
+    set process [dict get $corner process]
+    set models [pdk_root]/ihp-sg13g2/libs.tech/ngspice/models
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"] "\n"]
+}
+
+# deck body without its title line and .end, for reuse under another title
+proc ngs::body {text} {
+    set lines [split [string trimright $text] "\n"]
+    set lines [lrange $lines 1 end]
+    if {[string tolower [string trim [lindex $lines end]]] eq ".end"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return [join $lines "\n"]
+}
+
+proc ngs::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# write a deck into its own run folder, run ngspice on one thread, return the log
+proc ngs::run {folder deck} {
+    set init [pdk_root]/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    file mkdir $folder
+    file copy -force $init $folder/.spiceinit
+    set handle [open $folder/run.sp w]
+    puts $handle $deck
+    close $handle
+
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set log [read_file $folder/run.log]
+    if {$status} {
+        fail "$folder: ngspice failed ($message)"
+    }
+    check_log $log $folder
+    return $log
+}
+
+# an error line voids the run
+proc ngs::check_log {log source} {
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {could not find|no such|failed!} $line]} {
+            fail "$source: [string trim $line]"
+        }
+    }
+}
+
+# figures printed as "name = number"; each asked name must be there, once, as a number
+proc ngs::figures {log names source} {
+    set found {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {$name in $names} {
+                if {[dict exists $found $name]} {
+                    fail "$source: $name printed twice"
+                }
+                if {![string is double -strict $value] || ![regexp {^[-+0-9.eE]+$} $value]} {
+                    fail "$source: $name = $value is not a number"
+                }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$source: $name was not printed"
+        }
+    }
+    return $found
+}

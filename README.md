@@ -8,9 +8,26 @@ rowbase is a standard-cell library for IHP SG13G2 on a 7.5-track row of 3.15 um,
 | --- | --- | --- | --- |
 | rb_tap | NWell and substrate ties | 1.44 x 3.15 | the only cell with ties, also the endcap |
 | rb_fill_1 | filler | 0.48 x 3.15 | rails, well and select only |
+| rb_tiehi | HI = 1 | 1.44 x 3.15 | output through a 1.18 um PMOS, whose gate a diode-connected NMOS holds low |
+| rb_tielo | LO = 0 | 1.44 x 3.15 | output through a 0.81 um NMOS, whose gate a diode-connected PMOS holds high |
 | rb_inv_1 | Y = !A | 1.44 x 3.15 | NMOS 0.74 um, PMOS 1.12 um |
 
 The sizes are those of `signoff run signoff/rowbase.toml` (figures CELL.area_um2). Cells and checks that are not done yet are listed in [signoff/pending](signoff/pending).
+
+## Tie cells against the kit
+
+A tie cell's output reaches its rail only through a transistor, so a gate input is never tied straight to a rail. The bench benches/tie_level.sp loads each output with 10 uA and prints how far it moves from its rail. The specification allows 50 mV at both corners, and a stretch row asks for the kit's 20 mV on the tie-high.
+
+`make kit-tie` extracts both libraries' tie cells with `signoff extract` and runs the same bench on each at both corners (benches/kit_tie_level.tcl). It gave:
+
+| Corner | Cells | Tie-high drop (mV) | Tie-low rise (mV) |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | rb_tiehi, rb_tielo | 17.8 | 9.4 |
+| typ_1p20V_25C | sg13g2_tiehi, sg13g2_tielo | 16.8 | 8.1 |
+| slow_1p08V_125C | rb_tiehi, rb_tielo | 24.6 | 13.8 |
+| slow_1p08V_125C | sg13g2_tiehi, sg13g2_tielo | 24.8 | 12.5 |
+
+The rowbase figures equal those of the spec rows `tiehi_drop` and `tielo_rise` in `signoff run signoff/rowbase.toml` (17.818 and 24.584 mV, 9.4107 and 13.779 mV). The tie-high misses the 20 mV stretch row at the slow corner, as the kit's own tie-high does in this run. Meeting it would take a second PMOS finger and a fourth site.
 
 ## Building and testing
 
