@@ -4,15 +4,20 @@ CELLS := rb_tap rb_fill_1 rb_tiehi rb_tielo rb_inv_1
 
 MAGIC := magic -dnull -noconsole -rcfile tech/rowbase.magicrc
 SIGNOFF := signoff
+OPENROAD := openroad -no_init -exit
+PYTHON := $(or $(PYTHON_EXE),python3)
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
 
-.PHONY: all cells views test unit signoff kit-tie clean
+.PHONY: all cells block views test unit signoff kit-tie clean
 
-all: cells build/lef/rowbase.lef
+all: cells build/lef/rowbase.lef block
 
 cells: $(GDS)
+
+block: build/block/final.gds
 
 # draw one cell; the .mag is written beside the GDS
 build/gds/%.gds: layout/cells/%.tcl layout/template.tcl tech/rowbase.magicrc
@@ -28,6 +33,17 @@ build/lef/cells/%.lef: build/gds/%.gds layout/lef.tcl
 
 build/lef/rowbase.lef: $(CELL_LEF) layout/lef_post.tcl tech/rb_site.lef
 	tclsh layout/lef_post.tcl tech/rb_site.lef $@ $(CELL_LEF)
+
+# placed and routed block
+build/block/final.def: build/lef/rowbase.lef block/netlist.v block/flow.tcl tech/tracks.tcl
+	@mkdir -p build/block
+	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
+	@grep "^flow:" build/block/flow.log
+
+# the routed layout with every cell's own GDS in place of its abstract
+build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py
+	$(PYTHON) block/merge_gds.py --def build/block/final.def --lef $(TECH_LEF) \
+	    --lef build/lef/rowbase.lef --gds-dir build/gds --out $@
 
 # committed copies of the generated views
 views: all

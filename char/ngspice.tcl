@@ -66,11 +66,9 @@ proc ngs::run {folder deck} {
     puts $handle $deck
     close $handle
 
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>@1} message]
     cd $here
     set log [read_file $folder/run.log]
     if {$status} {

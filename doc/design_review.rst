@@ -48,10 +48,10 @@ and its cases are added here as new rows.
        ``tapcell -distance 18`` places taps 35.52 um apart inside the rows.
        The worst device is 18.24 um from the tie of the row that shares its
        well.
-     - Block DRC with LU.a and LU.b in signoff's routed check, once the block
-       flow of issue 4 exists, and the readiness report's tie distance
-       against the 18.24 um hand case in a later stage. Not built yet, to be
-       run.
+     - Block DRC with LU.a and LU.b in signoff's routed check on the block of
+       block/flow.tcl, which passes in every CI run (the latch-up rules run
+       in the kit's main and extra decks). The readiness report's tie
+       distance against the 18.24 um hand case comes in a later stage.
    * - 4
      - No single pair of NWell and pSD edge heights lets one cell hold both
        ties. Magic's ``ntap`` type also writes nBuLay, which breaks NBL.a and
@@ -107,8 +107,9 @@ and its cases are added here as new rows.
        one row higher puts every pin 0.21 um off its track, and the
        project's single floorplan would never show it.
      - high
-     - tech/tracks.tcl (issue 4) computes the Metal1, Metal3 and Metal5
-       offset from the bottom edge of the lowest R0 row. docs/template.md
-       states the rule.
-     - A block whose core starts at an odd multiple of 3.15 um, which comes
-       with the track script in issue 4. Not built yet.
+     - tech/tracks.tcl computes the Metal1, Metal3 and Metal5 offset from the
+       bottom edge of the lowest R0 row, and the vertical offset from the
+       core's left edge. docs/template.md states the rule.
+     - tests/tracks.test: floorplans whose core starts 3.15, 6.30 and
+       9.45 um above the die, each checked for the template's tracks in
+       every N and FS row, in the cells' own frame.

@@ -1,0 +1,111 @@
+# GDS merge
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases $root/tests/cases/merge_gds
+set python python3
+if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+    set python $env(PYTHON_EXE)
+}
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_merge_gds.[pid]]
+
+# Copy the DEF cases under .def names here, because the ignore list hides *.def in the tree.
+file delete -force $scratch
+file mkdir $scratch/gds $scratch/misnamed
+foreach path [glob $cases/*.def.in] {
+    file copy $path $scratch/[file rootname [file tail $path]]
+}
+
+# draw the test cell, and a GDS whose only cell has another name
+exec $python $cases/make_cell_gds.py $scratch/gds/tiny_inv.gds tiny_inv
+exec $python $cases/make_cell_gds.py $scratch/misnamed/tiny_inv.gds tiny_nand
+
+# run the merge; a failure returns its last merge_gds line as the error
+proc merge {def out args} {
+    global python root cases scratch
+    set command [list $python $root/block/merge_gds.py --def $def --lef $cases/tiny.lef --out $out {*}$args]
+    if {[catch {exec {*}$command 2>@1} log options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            return -code error $log
+        }
+        return -code error [lindex [lsearch -all -inline -glob [split $log \n] "merge_gds:*"] end]
+    }
+    return $log
+}
+
+proc summary {gds} {
+    global python cases
+    exec $python $cases/summary.py $gds
+}
+
+# every file in a folder, hidden ones too
+proc files_in {folder} {
+    set names [glob -nocomplain -tails -directory $folder {{.,}*}]
+    lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]
+}
+
+test good_merge {the merge holds the design top, the cell's own layout, routing and labelled pins} -body {
+    merge $scratch/two_inv.def $scratch/good/out.gds --gds-dir $scratch/gds
+    summary $scratch/good/out.gds
+} -result {tops tiny_block
+layers VIA_Via1_YY 10/0 19/0 8/0
+layers tiny_block 10/0 10/2 10/25 189/4
+layers tiny_inv 1/0 189/4 5/0 8/0 8/2 8/25
+instances VIA_Via1_YY 2
+instances tiny_inv 2
+label a 10/25
+label y 10/25}
+
+test good_progress {the merge reports what it read and merged, and where it wrote} -body {
+    merge $scratch/two_inv.def $scratch/progress/out.gds --gds-dir $scratch/gds
+} -match glob -result {*design tiny_block, 2 instances of 1 cell*tiny_inv: 2 instances from *tiny_inv.gds*2 pins*wrote */progress/out.gds*}
+
+test top_renamed {--top names the top cell} -body {
+    merge $scratch/two_inv.def $scratch/renamed/out.gds --gds-dir $scratch/gds --top rb_test
+    lindex [split [summary $scratch/renamed/out.gds] \n] 0
+} -result {tops rb_test}
+
+test def_missing {a missing DEF fails} -body {
+    merge $scratch/absent.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */absent.def does not exist}
+
+test lef_missing {a missing LEF fails} -body {
+    merge $scratch/two_inv.def $scratch/missing/out.gds --gds-dir $scratch/gds --lef $scratch/absent.lef
+} -returnCodes error -match glob -result {merge_gds: LEF */absent.lef does not exist}
+
+test gds_missing {a placed cell without a GDS fails and is named} -body {
+    merge $scratch/inv_and_buf.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: no GDS for cell tiny_buf (*/tiny_buf.gds does not exist)}
+
+test gds_misnamed {a GDS without the cell of its name fails} -body {
+    merge $scratch/two_inv.def $scratch/missing/out.gds --gds-dir $scratch/misnamed
+} -returnCodes error -match glob -result {merge_gds: */misnamed/tiny_inv.gds holds no cell named tiny_inv}
+
+test def_truncated {a DEF cut off in its components fails} -body {
+    merge $scratch/truncated.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: cannot read DEF */truncated.def: Unexpected end of file*}
+
+test def_not_def {a file that is not DEF fails} -body {
+    merge $scratch/not_def.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */not_def.def names no design}
+
+test out_unwritable {an output folder that cannot be made fails} -setup {
+    close [open $scratch/plain_file w]
+} -body {
+    merge $scratch/two_inv.def $scratch/plain_file/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: cannot write to */plain_file*}
+
+test failure_leaves_nothing {a failed merge leaves no output, partial or stale} -setup {
+    file mkdir $scratch/stale
+    close [open $scratch/stale/out.gds w]
+} -body {
+    catch {merge $scratch/inv_and_buf.def $scratch/stale/out.gds --gds-dir $scratch/gds}
+    catch {merge $scratch/truncated.def $scratch/stale/other.gds --gds-dir $scratch/gds}
+    catch {merge $scratch/two_inv.def $scratch/stale/third.gds --gds-dir $scratch/misnamed}
+    files_in $scratch/stale
+} -result {}
+
+file delete -force $scratch
+cleanupTests

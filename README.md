@@ -29,6 +29,18 @@ A tie cell's output reaches its rail only through a transistor, so a gate input 
 
 The rowbase figures equal those of the spec rows `tiehi_drop` and `tielo_rise` in `signoff run signoff/rowbase.toml` (17.818 and 24.584 mV, 9.4107 and 13.779 mV). The tie-high misses the 20 mV stretch row at the slow corner, as the kit's own tie-high does in this run. Meeting it would take a second PMOS finger and a fourth site.
 
+## Block
+
+The block of block/netlist.v holds four chains of eight rb_inv_1. Two chains start at block inputs, one at an rb_tiehi and one at an rb_tielo. `make block` runs block/flow.tcl in OpenROAD, which makes four rows of 126 sites (a core of 60.48 x 12.60 um), places rb_tap as the endcap at both row ends and with `tapcell -distance 18` inside, builds Metal1 followpins with Metal4 straps, places and routes on Metal1 to Metal5, and fills the gaps with rb_fill_1. block/merge_gds.py then puts each cell's own GDS into the routed layout. The sign-off's routed check runs the kit's DRC, the latch-up rules LU.a and LU.b among them, and LVS on build/block/final.gds.
+
+| Item | Count |
+| --- | --- |
+| rows | 4 |
+| rb_tap (8 endcaps, 9 inside the rows) | 17 |
+| rb_inv_1 | 32 |
+| rb_tiehi, rb_tielo | 1 each |
+| rb_fill_1 | 351 |
+
 ## Building and testing
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` and these tools on PATH: Magic 8.3, Netgen, ngspice 45, OpenROAD, Yosys, KLayout, tclsh 8.6 and `signoff`. The project's sign-off is the `signoff` command, which judges what the project builds and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -45,7 +57,10 @@ The views are written under build/. `make views` copies them to lef/ for a commi
 
 | Folder | Holds |
 | --- | --- |
-| tech/ | Magic start-up file and the `rb_site` LEF |
+| tech/ | Magic start-up file, the `rb_site` LEF and the track script |
+| block/ | block netlist, OpenROAD flow and GDS merge |
+| benches/ | SPICE benches that the sign-off runs, and the kit comparison |
+| char/ | ngspice run helpers |
 | layout/ | row template procedures, one drawing script a cell, LEF post-pass |
 | netlist/ | schematic of each cell (CDL) |
 | lef/ | committed library LEF |

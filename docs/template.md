@@ -39,7 +39,7 @@ Because the row is 7.5 pitches high, a cell in an MX row sees the horizontal gri
 | 0.63, 1.05, 1.47, 1.89, 2.31, 2.73 | signal tracks, each able to take a Via1 |
 | 3.15 | VDD rail centre |
 
-In a block floorplan, the horizontal offset is measured from the bottom edge of the lowest R0 row, not from the die edge. The tracks then keep their place in the cells wherever the core starts, at any multiple of 3.15 um. A grid laid from the die edge matches the cells only when the core starts at an even multiple of 3.15 um, and a core one row higher puts every pin 0.21 um off its track. The track script of the block flow must therefore compute the offset from the row origin.
+In a block floorplan, the horizontal offset is measured from the bottom edge of the lowest R0 row, not from the die edge. The tracks then keep their place in the cells wherever the core starts, at any multiple of 3.15 um. A grid laid from the die edge matches the cells only when the core starts at an even multiple of 3.15 um, and a core one row higher puts every pin 0.21 um off its track. tech/tracks.tcl, which the block flow sources after the floorplan, therefore computes the offset from the lowest R0 row, and the vertical offset from the core's left edge. tests/tracks.test checks it with cores that start 3.15, 6.30 and 9.45 um above the die.
 
 ## NWell and pSD
 
