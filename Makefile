@@ -8,14 +8,21 @@ OPENROAD := openroad -no_init -exit
 PYTHON := $(or $(PYTHON_EXE),python3)
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/rowbase_%.lib)
+CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl char/ngspice.tcl char/pool.tcl
 
-.PHONY: all cells block views test unit signoff kit-tie clean
+.PHONY: all cells char block views test unit signoff kit-tie clean
 
-all: cells build/lef/rowbase.lef block
+all: cells build/lef/rowbase.lef char block
 
 cells: $(GDS)
+
+char: $(LIBS) build/verilog/rb_inv_1.v
 
 block: build/block/final.gds
 
@@ -34,6 +41,19 @@ build/lef/cells/%.lef: build/gds/%.gds layout/lef.tcl
 build/lef/rowbase.lef: $(CELL_LEF) layout/lef_post.tcl tech/rb_site.lef
 	tclsh layout/lef_post.tcl tech/rb_site.lef $@ $(CELL_LEF)
 
+# netlists with parasitics, from signoff's own extraction
+$(EXTRACTED) &: $(GDS) $(CELLS:%=netlist/%.cdl) signoff/rowbase.toml
+	@mkdir -p build/extracted
+	$(SIGNOFF) extract signoff/rowbase.toml $(CELLS)
+
+# Liberty of one corner
+build/lib/rowbase_%.lib: $(EXTRACTED) build/lef/rowbase.lef $(CHAR_SOURCES)
+	tclsh char/char.tcl $*
+
+# Verilog models from the typical Liberty
+build/verilog/rb_inv_1.v: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_read.tcl
+	tclsh char/verilog.tcl $< build/verilog
+
 # placed and routed block
 build/block/final.def: build/lef/rowbase.lef block/netlist.v block/flow.tcl tech/tracks.tcl
 	@mkdir -p build/block
@@ -47,8 +67,10 @@ build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py
 
 # committed copies of the generated views
 views: all
-	@mkdir -p lef
+	@mkdir -p lef lib verilog
 	cp build/lef/rowbase.lef lef/rowbase.lef
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # the tie bench on the kit's tie cells and on rowbase's, extracted the same way
 kit-tie: all

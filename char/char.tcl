@@ -1,0 +1,382 @@
+# rowbase characteriser
+
+set char_dir [file dirname [file normalize [info script]]]
+source [file join $char_dir ngspice.tcl]
+source [file join $char_dir pool.tcl]
+source [file join $char_dir cells.tcl]
+source [file join $char_dir liberty.tcl]
+
+namespace eval char {
+    # input slew (20% to 80%, ns) and load (pF) grids
+    # The kit's 7 x 7 grid with a slew of 0.0576 ns and loads of 0.0056 and
+    # 0.0122 pF added, where the tables bend (char/grid_study.tcl).
+    variable slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable max_step 10p
+    variable start_ns 0.2
+    variable jobs_cap 8
+    # grid point whose input charge gives the pin capacitance (0.0576 ns, 1 fF)
+    variable cap_point {1 0}
+}
+
+proc char::fail {message} {
+    return -code error "char: $message"
+}
+
+# port order of an extracted netlist's subcircuit
+proc char::ports {netlist cell} {
+    set text [ngs::read_file $netlist]
+    set pattern "(?in)^\\s*\\.subckt\\s+$cell\\s+(\[^\\n\]*)$"
+    if {![regexp $pattern $text -> ports]} {
+        fail "$netlist has no subcircuit $cell"
+    }
+    if {![regexp -nocase "(?n)^\\s*\\.ends" $text]} {
+        fail "$netlist has no .ends"
+    }
+    set ports [string trim $ports]
+    foreach port $ports {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $port]} {
+            fail "$netlist: port \"$port\" of $cell can't be read"
+        }
+    }
+    foreach supply {VDD VSS} {
+        if {$supply ni $ports} {
+            fail "$netlist: $cell has no $supply port"
+        }
+    }
+    return $ports
+}
+
+# the instance line, each port on a node of its own name
+proc char::instance {cell ports} {
+    set nodes {}
+    foreach port $ports {
+        lappend nodes [string tolower $port]
+    }
+    return "xdut [join $nodes] $cell"
+}
+
+proc char::preamble {cell netlist corner title} {
+    return "* $title\n[ngs::header $corner]\n.include $netlist\nvdd vdd 0 {vdd}\nvss vss 0 0"
+}
+
+# edge timing of one run, in ns: first edge, second edge, end
+proc char::times {slew load corner} {
+    variable start_ns
+    set ramp [expr {$slew / 0.6}]
+    set slow [expr {[dict get [ngs::corner $corner] process] eq "ss" ? 1.6 : 1.0}]
+
+    # windows on a 10 ps grid: ngspice stopped with "timestep too small"
+    # when the end of a run fell just off the step grid
+    set window [expr {ceil(($ramp + $slow * (1.0 + 50.0 * $load)) * 100.0) / 100.0}]
+    set first $start_ns
+    set second [expr {$first + $window}]
+    return [list $ramp $first $second [expr {$second + $window}]]
+}
+
+# one transient: the input makes a rising then a falling edge with side inputs held
+proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}} {
+    variable max_step
+    set vdd [dict get [ngs::corner $corner] vdd]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set in [string tolower $input]
+    set out [string tolower $output]
+    lassign [times $slew $load $corner] ramp first second stop
+    set function [dict get $arc function]
+    set inputs [dict get [cells::get $cell] inputs]
+    set rises_with_input [cells::evaluate $function $inputs [dict merge $side [list $input 1]]]
+
+    set lines [list [preamble $cell $netlist $corner "$cell $input to $output at $corner, slew $slew ns, load $load pF"]]
+    lappend lines [format "vin %s 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)" $in \
+        $first [expr {$first + $ramp}] $vdd $second $vdd [expr {$second + $ramp}]]
+    foreach {pin level} $side {
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [expr {$level ? $vdd : 0}]"
+    }
+    lappend lines [instance $cell $ports] "cload $out 0 ${load}p"
+
+    # output edges: first follows the rising input, second the falling one
+    set first_edge [expr {$rises_with_input ? "rise" : "fall"}]
+    set second_edge [expr {$rises_with_input ? "fall" : "rise"}]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    # A run can fail with "timestep too small" at its last time point, after
+    # every measure, when that point falls badly; the spare decks end later.
+    lappend lines ".control" [format "stop when time > %.6gn" [expr {$stop + $overrun}]]
+    lappend lines [format "tran 1p %.6gn 0 %s" [expr {10.0 * $stop}] $max_step]
+    lappend lines "meas tran m_delay1 trig v($in) val=$half rise=1 targ v($out) val=$half $first_edge=1"
+    lappend lines "meas tran m_delay2 trig v($in) val=$half fall=1 targ v($out) val=$half $second_edge=1"
+    foreach {name edge} [list slew1 $first_edge slew2 $second_edge] {
+        if {$edge eq "rise"} {
+            lappend lines "meas tran m_$name trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
+        } else {
+            lappend lines "meas tran m_$name trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
+        }
+    }
+    lappend lines [format "meas tran m_charge1 integ i(vdd) from=%.6gn to=%.6gn" $first $second]
+    lappend lines [format "meas tran m_charge2 integ i(vdd) from=%.6gn to=%.6gn" $second $stop]
+    lappend lines [format "meas tran m_input1 integ i(vin) from=%.6gn to=%.6gn" $first $second]
+    lappend lines [format "meas tran m_input2 integ i(vin) from=%.6gn to=%.6gn" $second $stop]
+    lappend lines [format "meas tran m_out0 find v($out) at=%.6gn" $first]
+    lappend lines [format "meas tran m_out1 find v($out) at=%.6gn" $second]
+    lappend lines [format "meas tran m_out2 find v($out) at=%.6gn" [expr {$stop - 0.001}]]
+    foreach name {delay1 delay2 slew1 slew2 charge1 charge2 input1 input2 out0 out1 out2} {
+        lappend lines "echo \"$name = \$&m_$name\""
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n] $first_edge $second_edge]
+}
+
+# DC runs of every input vector in one deck
+proc char::leak_deck {cell ports netlist corner} {
+    set vdd [dict get [ngs::corner $corner] vdd]
+    set inputs [dict get [cells::get $cell] inputs]
+    set lines [list [preamble $cell $netlist $corner "$cell leakage at $corner"]]
+    foreach input $inputs {
+        lappend lines "v[string tolower $input] [string tolower $input] 0 0"
+    }
+    lappend lines [instance $cell $ports] ".control"
+    set index 0
+    foreach vector [cells::vectors $inputs] {
+        foreach {pin level} $vector {
+            lappend lines "alter v[string tolower $pin] dc = [expr {$level ? $vdd : 0}]"
+        }
+        lappend lines "op" "let leak$index = -i(vdd) * $vdd" "echo \"leak$index = \$&leak$index\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# check one arc run and turn it into table entries
+proc char::arc_values {log folder vdd load edges leakage} {
+    set names {delay1 delay2 slew1 slew2 charge1 charge2 input1 input2 out0 out1 out2}
+    set values [ngs::figures $log $names $folder]
+    dict with values {}
+    lassign $edges first_edge second_edge window1 window2
+
+    # the output must start and end each edge at its rail
+    set expected [list out0 [expr {$first_edge eq "rise" ? 0 : $vdd}] \
+        out1 [expr {$first_edge eq "rise" ? $vdd : 0}] out2 [expr {$first_edge eq "rise" ? 0 : $vdd}]]
+    foreach {name level} $expected {
+        if {abs([set $name] - $level) > 0.01 * $vdd} {
+            fail "$folder: output at [set $name] V, not at its rail, at the end of a window ($name)"
+        }
+    }
+
+    set result {}
+    foreach {delay slew charge input edge window} [list $delay1 $slew1 $charge1 $input1 $first_edge $window1 \
+            $delay2 $slew2 $charge2 $input2 $second_edge $window2] {
+        if {$slew <= 0} {
+            fail "$folder: output slew $slew s is not above zero"
+        }
+
+        # energy from VDD less leakage and, on a rising output, the load's CV2
+        set energy [expr {-$charge * $vdd - $leakage * $window * 1e-9}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        dict set result $edge [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}] \
+            energy [expr {$energy * 1e12}] capacitance [expr {abs($input) / $vdd * 1e12}] \
+            input_edge [expr {$edge eq $first_edge ? "rise" : "fall"}]]
+    }
+    return $result
+}
+
+# the slower of two side states' results at one point; its slew and energy go with it
+proc char::worse {old new} {
+    if {$old eq "" || [dict get $new delay] > [dict get $old delay]} {
+        return $new
+    }
+    return $old
+}
+
+# a grid must rise strictly and stay within the kit's table edges
+proc char::check_grid {slews loads} {
+    foreach {name values low high} [list slew $slews 0.0186 2.5074 load $loads 0.001 0.3] {
+        if {[llength $values] < 2} {
+            fail "the $name grid needs two points at least"
+        }
+        set previous ""
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                fail "$name grid point $value is not a number"
+            }
+            if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+                fail "$name grid point $value lies past the table edge ($low to $high)"
+            }
+            if {$previous ne "" && $value <= $previous} {
+                fail "the $name grid does not rise at $value"
+            }
+            set previous $value
+        }
+    }
+}
+
+# characterise the cells at one corner; returns the library data
+proc char::corner {cells corner build {extracted ""}} {
+    variable slews
+    variable loads
+    variable jobs_cap
+    variable cap_point
+    set vdd [dict get [ngs::corner $corner] vdd]
+    set workers [pool::size $jobs_cap]
+    set library {}
+    check_grid $slews $loads
+
+    foreach cell $cells {
+        set entry [cells::get $cell]
+        set kind [dict get $entry kind]
+        set data [dict create kind $kind outputs [dict get $entry outputs] inputs [dict get $entry inputs]]
+        if {$kind in {physical filler}} {
+            dict set data leakage {}
+            dict set library $cell $data
+            puts "char: $cell at $corner: no devices to simulate"
+            continue
+        }
+        if {$extracted eq ""} {
+            set extracted $build/extracted
+        }
+        set netlist [file normalize $extracted/$cell.spice]
+        set ports [ports $netlist $cell]
+        set folder [file normalize $build/char/$corner/$cell]
+        file delete -force $folder
+
+        # leakage of every input vector
+        set log [ngs::run $folder/leakage [leak_deck $cell $ports $netlist $corner]]
+        set vectors [cells::vectors [dict get $entry inputs]]
+        set names {}
+        for {set index 0} {$index < [llength $vectors]} {incr index} {
+            lappend names leak$index
+        }
+        set values [ngs::figures $log $names $folder/leakage]
+        set leakage {}
+        set index 0
+        foreach vector $vectors {
+            set watts [dict get $values leak$index]
+            if {$watts <= 0} {
+                fail "$folder/leakage: leakage $watts W of [cells::when $cell $vector] is not above zero"
+            }
+            lappend leakage [list [cells::when $cell $vector] [expr {$watts * 1e12}] $vector]
+            incr index
+        }
+        dict set data leakage $leakage
+        set mean_leak [expr {[tcl::mathop::+ {*}[lmap item $leakage {lindex $item 1}]] / [llength $leakage] * 1e-12}]
+
+        # arcs, every sensitising side state, every grid point
+        set jobs {}
+        set plan {}
+        foreach arc [cells::arcs $cell] {
+            set arc_name "[dict get $arc input]_[dict get $arc output]"
+            foreach side [dict get $arc states] {
+                set side_name [expr {[llength $side] ? [join [lmap {pin level} $side {string cat $pin $level}] _] : "only"}]
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set slew [lindex $slews $i]
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        set load [lindex $loads $j]
+                        set id [list $arc_name $side_name $i $j]
+                        set run_folder $folder/$arc_name/$side_name/s${i}_l${j}
+                        lassign [arc_deck $cell $ports $netlist $corner $arc $side $slew $load] deck first second
+                        set spares [lmap overrun {0.137 0.271} {
+                            lindex [arc_deck $cell $ports $netlist $corner $arc $side $slew $load $overrun] 0
+                        }]
+                        lassign [times $slew $load $corner] ramp start middle stop
+                        lappend jobs [list $id $run_folder $deck $spares]
+                        dict set plan $id [list $arc $side $load [list $first $second [expr {$middle - $start}] [expr {$stop - $middle}]] $run_folder]
+                    }
+                }
+            }
+        }
+        set results [pool::run $jobs $workers "$cell at $corner:"]
+
+        # worst side state at each point
+        set failures {}
+        set tables {}
+        dict for {id plan_entry} $plan {
+            lassign $plan_entry arc side load edges run_folder
+            lassign [dict get $results $id] error log
+            if {$error ne ""} {
+                lappend failures $error
+                continue
+            }
+            if {[catch {arc_values $log $run_folder $vdd $load $edges $mean_leak} values]} {
+                lappend failures $values
+                continue
+            }
+            lassign $id arc_name side_name i j
+            foreach edge {rise fall} {
+                set key [list $arc_name $edge $i $j]
+                set new [dict get $values $edge]
+                dict set new side $side
+                set old [expr {[dict exists $tables $key] ? [dict get $tables $key] : ""}]
+                dict set tables $key [worse $old $new]
+                set cap_key [list $arc_name cap [dict get $new input_edge] $i $j]
+                set old_cap [expr {[dict exists $tables $cap_key] ? [dict get $tables $cap_key] : 0.0}]
+                dict set tables $cap_key [expr {max($old_cap, [dict get $new capacitance])}]
+            }
+        }
+        if {[llength $failures] > 0} {
+            fail "$cell at $corner: [llength $failures] runs failed; first: [lindex $failures 0]"
+        }
+
+        # arcs in Liberty form
+        set arcs_out {}
+        lassign $cap_point cap_i cap_j
+        set capacitance {}
+        foreach arc [cells::arcs $cell] {
+            set arc_name "[dict get $arc input]_[dict get $arc output]"
+            set arc_data [dict create input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense]]
+            foreach edge {rise fall} {
+                foreach quantity {delay slew energy} {
+                    set rows {}
+                    for {set i 0} {$i < [llength $slews]} {incr i} {
+                        set row {}
+                        for {set j 0} {$j < [llength $loads]} {incr j} {
+                            lappend row [dict get [dict get $tables [list $arc_name $edge $i $j]] $quantity]
+                        }
+                        lappend rows $row
+                    }
+                    dict set arc_data $quantity $edge $rows
+                }
+            }
+            lappend arcs_out $arc_data
+            set pin [dict get $arc input]
+            foreach edge {rise fall} {
+                set value [dict get $tables [list $arc_name cap $edge $cap_i $cap_j]]
+                if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
+                    dict set capacitance $pin $edge $value
+                }
+            }
+        }
+        dict set data arcs $arcs_out
+        dict set data capacitance $capacitance
+        dict set library $cell $data
+        puts "char: $cell at $corner: [llength $jobs] transients and one leakage run"
+    }
+    return $library
+}
+
+# command line: tclsh char/char.tcl CORNER [CELL...]
+if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
+    set build build
+    lassign $argv corner
+    set cells [lrange $argv 1 end]
+    if {$corner eq ""} {
+        puts stderr "usage: tclsh char/char.tcl CORNER \[CELL...\]"
+        exit 2
+    }
+    if {[llength $cells] == 0} {
+        set cells [cells::names]
+    }
+    if {[catch {
+        ngs::corner $corner
+        set library [char::corner $cells $corner $build]
+        set path $build/lib/rowbase_$corner.lib
+        liberty::write $path $corner $library $char::slews $char::loads $build/lef/rowbase.lef
+        puts "char: wrote $path"
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

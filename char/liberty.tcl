@@ -1,0 +1,184 @@
+# rowbase Liberty writer
+
+namespace eval liberty {}
+
+proc liberty::fail {message} {
+    return -code error "liberty: $message"
+}
+
+# cell sizes from the library LEF
+proc liberty::areas {lef} {
+    if {![file readable $lef]} {
+        fail "cannot read $lef"
+    }
+    set handle [open $lef r]
+    set text [read $handle]
+    close $handle
+    set areas {}
+    foreach {match cell width height} [regexp -all -inline {MACRO\s+(\S+)[^M]*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text] {
+        dict set areas $cell [expr {$width * $height}]
+    }
+    return $areas
+}
+
+proc liberty::number {value} {
+    return [format %.6g $value]
+}
+
+proc liberty::list_text {values} {
+    return [join [lmap value $values {number $value}] ", "]
+}
+
+proc liberty::table {name template slews loads rows indent} {
+    if {[llength $rows] != [llength $slews]} {
+        fail "table $name has [llength $rows] rows for [llength $slews] slews"
+    }
+    set out {}
+    lappend out "$indent$name ($template) \{"
+    lappend out "$indent  index_1 (\"[list_text $slews]\");"
+    lappend out "$indent  index_2 (\"[list_text $loads]\");"
+    lappend out "$indent  values ( \\"
+    set last [expr {[llength $rows] - 1}]
+    set index 0
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            fail "table $name has a row of [llength $row] values for [llength $loads] loads"
+        }
+        foreach value $row {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                fail "table $name holds $value, which is not a number"
+            }
+        }
+        set end [expr {$index == $last ? " \\" : ", \\"}]
+        lappend out "$indent    \"[list_text $row]\"$end"
+        incr index
+    }
+    lappend out "$indent  );"
+    lappend out "$indent\}"
+    return [join $out \n]
+}
+
+proc liberty::cell_text {cell data area slews loads} {
+    set kind [dict get $data kind]
+    set out {}
+    lappend out "  cell ($cell) \{"
+    lappend out "    area : [number $area];"
+    if {$kind in {physical filler}} {
+        lappend out "    dont_touch : true;" "    dont_use : true;"
+        if {$kind eq "filler"} {
+            lappend out "    is_filler_cell : true;"
+        }
+    }
+    lappend out "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : \"VDD\";" "    \}"
+    lappend out "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : \"VSS\";" "    \}"
+
+    # leakage of every input state, and their mean
+    set leakage [dict get $data leakage]
+    if {[llength $leakage] > 0} {
+        set total 0.0
+        foreach item $leakage {
+            set total [expr {$total + [lindex $item 1]}]
+        }
+        lappend out "    cell_leakage_power : [number [expr {$total / [llength $leakage]}]];"
+        foreach item $leakage {
+            lassign $item when value
+            lappend out "    leakage_power () \{"
+            if {$when ne ""} {
+                lappend out "      when : \"$when\";"
+            }
+            lappend out "      value : [number $value];" "      related_pg_pin : \"VDD\";" "    \}"
+        }
+    } else {
+        lappend out "    cell_leakage_power : 0;"
+    }
+
+    # inputs
+    foreach input [dict get $data inputs] {
+        if {![dict exists $data capacitance $input]} {
+            fail "$cell: input $input has no capacitance"
+        }
+        set rise [dict get $data capacitance $input rise]
+        set fall [dict get $data capacitance $input fall]
+        lappend out "    pin ($input) \{" "      direction : input;"
+        lappend out "      related_power_pin : \"VDD\";" "      related_ground_pin : \"VSS\";"
+        lappend out "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+        lappend out "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+        lappend out "      max_transition : [number [lindex $slews end]];" "    \}"
+    }
+
+    # outputs with their arcs
+    foreach {output function} [dict get $data outputs] {
+        lappend out "    pin ($output) \{" "      direction : output;" "      function : \"$function\";"
+        lappend out "      related_power_pin : \"VDD\";" "      related_ground_pin : \"VSS\";"
+        if {$kind eq "logic"} {
+            lappend out "      max_capacitance : [number [lindex $loads end]];"
+        }
+        foreach arc [dict get [dict merge {arcs {}} $data] arcs] {
+            if {[dict get $arc output] ne $output} {
+                continue
+            }
+            lappend out "      timing () \{" "        related_pin : \"[dict get $arc input]\";"
+            lappend out "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            lappend out [table cell_rise delay_template $slews $loads [dict get $arc delay rise] "        "]
+            lappend out [table rise_transition delay_template $slews $loads [dict get $arc slew rise] "        "]
+            lappend out [table cell_fall delay_template $slews $loads [dict get $arc delay fall] "        "]
+            lappend out [table fall_transition delay_template $slews $loads [dict get $arc slew fall] "        "]
+            lappend out "      \}"
+            lappend out "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
+            lappend out "        related_pg_pin : \"VDD\";"
+            lappend out [table rise_power energy_template $slews $loads [dict get $arc energy rise] "        "]
+            lappend out [table fall_power energy_template $slews $loads [dict get $arc energy fall] "        "]
+            lappend out "      \}"
+        }
+        lappend out "    \}"
+    }
+    lappend out "  \}"
+    return [join $out \n]
+}
+
+proc liberty::text {corner library slews loads areas} {
+    set condition [ngs::corner $corner]
+    set vdd [dict get $condition vdd]
+    set temp [dict get $condition temp]
+    set name rowbase_$corner
+    set out {}
+    lappend out "/* $name: generated by char/char.tcl from ngspice runs on the netlists of signoff extract; do not edit */"
+    lappend out "library ($name) \{"
+    lappend out "  delay_model : table_lookup;" "  capacitive_load_unit (1, pf);" "  current_unit : \"1uA\";"
+    lappend out "  leakage_power_unit : \"1pW\";" "  pulling_resistance_unit : \"1kohm\";" "  time_unit : \"1ns\";"
+    lappend out "  voltage_unit : \"1V\";" "  default_cell_leakage_power : 0;" "  default_fanout_load : 1;"
+    lappend out "  default_inout_pin_cap : 0.002;" "  default_input_pin_cap : 0.002;" "  default_output_pin_cap : 0;"
+    lappend out "  default_max_transition : [number [lindex $slews end]];"
+    foreach edge {rise fall} {
+        lappend out "  input_threshold_pct_$edge : 50;" "  output_threshold_pct_$edge : 50;"
+        lappend out "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
+    }
+    lappend out "  slew_derate_from_library : 1;"
+    lappend out "  nom_process : 1;" "  nom_temperature : $temp;" "  nom_voltage : $vdd;"
+    lappend out "  operating_conditions ($corner) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}"
+    lappend out "  default_operating_conditions : $corner;"
+    lappend out "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);"
+    lappend out "  lu_table_template (delay_template) \{" "    variable_1 : input_net_transition;"
+    lappend out "    variable_2 : total_output_net_capacitance;"
+    lappend out "    index_1 (\"[list_text $slews]\");" "    index_2 (\"[list_text $loads]\");" "  \}"
+    lappend out "  power_lut_template (energy_template) \{" "    variable_1 : input_transition_time;"
+    lappend out "    variable_2 : total_output_net_capacitance;"
+    lappend out "    index_1 (\"[list_text $slews]\");" "    index_2 (\"[list_text $loads]\");" "  \}"
+    dict for {cell data} $library {
+        if {![dict exists $areas $cell]} {
+            fail "$cell is not in the LEF, so its area is unknown"
+        }
+        lappend out [cell_text $cell $data [dict get $areas $cell] $slews $loads]
+    }
+    lappend out "\}"
+    return "[join $out \n]\n"
+}
+
+proc liberty::write {path corner library slews loads lef} {
+    set text [text $corner $library $slews $loads [areas $lef]]
+    file mkdir [file dirname $path]
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.tmp $path
+}

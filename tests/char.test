@@ -1,0 +1,130 @@
+# characteriser
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+source [file join $root char char.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_char.[pid]]
+
+# a log as one arc run prints it; names given in drop are left out
+proc arc_log {{drop {}} {changes {}}} {
+    set values {delay1 2.0e-11 delay2 2.5e-11 slew1 1.0e-11 slew2 1.4e-11 charge1 6.0e-16
+        charge2 -4.4e-15 input1 -3.8e-15 input2 3.8e-15 out0 1.2 out1 3.0e-7 out2 1.2}
+    set values [dict merge $values $changes]
+    set lines {}
+    dict for {name value} $values {
+        if {$name ni $drop} {
+            lappend lines "$name = $value"
+        }
+    }
+    return [join $lines \n]
+}
+
+# first edge falls at the output, second rises
+set edges {fall rise 1.0 1.0}
+
+test arc_values_good {a whole log gives both edges in ns, pF and pJ} -body {
+    set values [char::arc_values [arc_log] run 1.2 0.001 $edges 0.0]
+    list [format %.4f [dict get $values fall delay]] [format %.4f [dict get $values rise delay]] \
+        [format %.5f [dict get $values rise capacitance]]
+} -result {0.0200 0.0250 0.00317}
+
+test arc_values_missing {a measure that was not printed fails} -body {
+    char::arc_values [arc_log delay2] run 1.2 0.001 $edges 0.0
+} -returnCodes error -result {ngspice: run: delay2 was not printed}
+
+test arc_values_failed_measure {a measure that failed in ngspice fails the run} -body {
+    ngs::check_log "[arc_log]\nError: measure  m_delay1  (trig) failed!\n" run
+} -returnCodes error -match glob -result {ngspice: run: Error: measure*}
+
+test arc_values_not_settled {an output that is not at its rail at a window's end fails} -body {
+    char::arc_values [arc_log {} {out1 0.05}] run 1.2 0.001 $edges 0.0
+} -returnCodes error -match glob -result {char: run: output at 0.05 V, not at its rail*}
+
+test arc_values_no_slew {an output slew of zero fails} -body {
+    char::arc_values [arc_log {} {slew1 0}] run 1.2 0.001 $edges 0.0
+} -returnCodes error -match glob -result {char: run: output slew 0 s is not above zero}
+
+test rise_energy_less_load {a rising output's energy leaves out the load's CV2} -body {
+    # 4.4 fC from 1.2 V is 5.28 fJ; 1 fF at 1.2 V takes 1.44 fJ of it
+    format %.5f [dict get [char::arc_values [arc_log] run 1.2 0.001 $edges 0.0] rise energy]
+} -result 0.00384
+
+test worse_picks_slower_either_order {the slower side state wins, given in both orders} -body {
+    set fast {delay 0.10 slew 0.05 side {B 1}}
+    set slow {delay 0.12 slew 0.04 side {B 0}}
+    list [dict get [char::worse [char::worse "" $fast] $slow] side] \
+        [dict get [char::worse [char::worse "" $slow] $fast] side]
+} -result {{B 0} {B 0}}
+
+test grid_kit_edges {the kit's edge points are accepted} -body {
+    char::check_grid {0.0186 2.5074} {0.001 0.3}
+} -result {}
+
+test grid_past_slew_edge {a slew just past the table's edge is refused} -body {
+    char::check_grid {0.0186 2.5075} {0.001 0.3}
+} -returnCodes error -result {char: slew grid point 2.5075 lies past the table edge (0.0186 to 2.5074)}
+
+test grid_below_slew_edge {a slew just below the table's edge is refused} -body {
+    char::check_grid {0.0185 2.5074} {0.001 0.3}
+} -returnCodes error -match glob -result {char: slew grid point 0.0185 lies past the table edge*}
+
+test grid_past_load_edge {a load just past the table's edge is refused} -body {
+    char::check_grid {0.0186 2.5074} {0.001 0.3001}
+} -returnCodes error -match glob -result {char: load grid point 0.3001 lies past the table edge*}
+
+test grid_not_rising {a grid that does not rise is refused} -body {
+    char::check_grid {0.0186 0.0966 0.0966} {0.001 0.3}
+} -returnCodes error -result {char: the slew grid does not rise at 0.0966}
+
+test netlist_no_ends {a netlist cut off before .ends fails} -body {
+    char::ports $cases/no_ends.spice rb_inv_1
+} -returnCodes error -match glob -result {char: *no_ends.spice has no .ends}
+
+test netlist_bad_port {a port name that can't be read fails} -body {
+    char::ports $cases/bad_port.spice rb_inv_1
+} -returnCodes error -match glob -result {char: *port "Y?" of rb_inv_1 can't be read}
+
+test netlist_no_vss {a subcircuit without VSS fails} -body {
+    char::ports $cases/no_vss.spice rb_inv_1
+} -returnCodes error -match glob -result {char: *rb_inv_1 has no VSS port}
+
+test netlist_other_cell {a netlist of another cell fails} -body {
+    char::ports $cases/stuck/rb_inv_1.spice rb_nand2_1
+} -returnCodes error -match glob -result {char: *has no subcircuit rb_nand2_1}
+
+test cell_fails_on_dead_output {a cell whose output never switches fails, with no zero written} -body {
+    set char::slews {0.0966 0.174}
+    set char::loads {0.001 0.0234}
+    set status [catch {char::corner rb_inv_1 typ_1p20V_25C $scratch $cases/stuck} message]
+    list $status [string match {char: rb_inv_1 at typ_1p20V_25C: 4 runs failed; first: *} $message]
+} -cleanup {
+    set char::slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    set char::loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+} -result {1 1}
+
+test cell_unknown {a cell without a function fails} -body {
+    cells::get nokit_inv_1
+} -returnCodes error -result {cells: no function is known for nokit_inv_1}
+
+test arcs_inverter {the inverter has one negative unate arc} -body {
+    set arc [lindex [cells::arcs rb_inv_1] 0]
+    list [dict get $arc input] [dict get $arc output] [dict get $arc sense] [dict get $arc states]
+} -result {A Y negative_unate {{}}}
+
+test arcs_side_states {an and-or-invert arc lists every side state that sensitises it} -body {
+    dict set cells::table rb_test_aoi {kind logic inputs {A1 A2 B} outputs {Y !((A1&A2)|B)}}
+    set arc [lindex [cells::arcs rb_test_aoi] 0]
+    list [dict get $arc input] [dict get $arc sense] [dict get $arc states]
+} -cleanup {
+    dict unset cells::table rb_test_aoi
+} -result {A1 negative_unate {{A2 1 B 0}}}
+
+test when_strings {leakage states are named with their outputs} -body {
+    list [cells::when rb_inv_1 {A 0}] [cells::when rb_inv_1 {A 1}]
+} -result {!A&Y A&!Y}
+
+file delete -force $scratch
+cleanupTests
