@@ -16,7 +16,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/rowbase_%.lib)
 CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl char/ngspice.tcl char/pool.tcl
 
-.PHONY: all cells char block views test unit signoff kit-tie clean
+.PHONY: all cells char block views test unit signoff kit-tie pin-access clean
 
 all: cells build/lef/rowbase.lef char block
 
@@ -65,6 +65,12 @@ build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py
 	$(PYTHON) block/merge_gds.py --def build/block/final.def --lef $(TECH_LEF) \
 	    --lef build/lef/rowbase.lef --gds-dir build/gds --out $@
 
+# at least two Metal2 access points on every signal pin, in N and FS rows
+pin-access: build/lef/rowbase.lef checks/pin_access.tcl checks/pin_access_report.tcl tech/tracks.tcl
+	@mkdir -p build/checks
+	@$(OPENROAD) checks/pin_access.tcl > build/checks/pin_access.log 2>&1; status=$$?; \
+	grep -E '^(pin_access:|cell |rb_)' build/checks/pin_access.log; exit $$status
+
 # committed copies of the generated views
 views: all
 	@mkdir -p lef lib verilog
@@ -87,6 +93,7 @@ signoff: all
 test: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory pin-access || status=1; \
 	$(SIGNOFF) run signoff/rowbase.toml || status=1; \
 	exit $$status
 

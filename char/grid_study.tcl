@@ -4,7 +4,8 @@
 # reports, for each interval of each index, the worst error of a straight-line
 # interpolation between the grid points against the midpoint's own run.
 # Errors under 2 ps are left out, as the sign-off's arcs check allows them.
-# tclsh char/grid_study.tcl [CELL]
+# tclsh char/grid_study.tcl [CELL [kit]]; with kit, the study runs on the
+# kit's 7 x 7 grid instead of the library's
 
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
@@ -43,8 +44,13 @@ proc interval_errors {table axis grid_count other_count} {
 }
 
 set cell [expr {[llength $argv] ? [lindex $argv 0] : "rb_inv_1"}]
+set grid [expr {[lindex $argv 1] eq "kit" ? "kit" : "library"}]
 set slews $char::slews
 set loads $char::loads
+if {$grid eq "kit"} {
+    set slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    set loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+}
 set char::slews [midpoints $slews]
 set char::loads [midpoints $loads]
 set rows {}
@@ -75,7 +81,7 @@ foreach row $rows {
         [expr {100 * $slew_worst}] [expr {100 * $load_worst}]]
 }
 file mkdir build/grid_study
-set handle [open build/grid_study/$cell.md w]
+set handle [open build/grid_study/$cell.$grid.md w]
 puts $handle [join $lines \n]
 foreach row $rows {
     lassign $row corner arc quantity edge - - by_slew by_load
@@ -84,4 +90,4 @@ foreach row $rows {
 }
 close $handle
 puts [join $lines \n]
-puts "grid_study: wrote build/grid_study/$cell.md"
+puts "grid_study: wrote build/grid_study/$cell.$grid.md"

@@ -57,11 +57,21 @@ proc ngs::read_file {path} {
     return $text
 }
 
+# the kit's .spiceinit in a run folder, with one thread: ngspice's OpenMP
+# default is two threads whatever OMP_NUM_THREADS says, and two spinning
+# threads on two shared cores made a 0.4 s run take 25 s
+proc ngs::spiceinit {folder} {
+    file mkdir $folder
+    set text [read_file [pdk_root]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+    set handle [open $folder/.spiceinit w]
+    puts $handle [string trimright $text]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
 # write a deck into its own run folder, run ngspice on one thread, return the log
 proc ngs::run {folder deck} {
-    set init [pdk_root]/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-    file mkdir $folder
-    file copy -force $init $folder/.spiceinit
+    spiceinit $folder
     set handle [open $folder/run.sp w]
     puts $handle $deck
     close $handle

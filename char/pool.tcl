@@ -21,8 +21,7 @@ proc pool::size {cap} {
 proc pool::start {id folder deck} {
     variable running
     variable spares
-    file mkdir $folder
-    file copy -force [ngs::pdk_root]/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+    ngs::spiceinit $folder
     set handle [open $folder/run.sp w]
     puts $handle $deck
     close $handle

@@ -1,0 +1,142 @@
+# pin access check
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases pin_access]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_pin_access.[pid]]
+set out [file join $scratch pin_access.txt]
+source [file join $root checks pin_access_report.tcl]
+
+# run the check from the project root and give its status, table and last line
+proc check {settings} {
+    lappend settings RB_PIN_ACCESS_OUT $::out
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $::root
+    set status [catch {exec openroad -no_init -exit checks/pin_access.tcl 2>@1} output options]
+    cd $here
+    foreach {name value} $settings {
+        unset ::env($name)
+    }
+    if {$status} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "openroad did not run: $output"
+        }
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set ::output $output
+    set lines [split [string trim $output] \n]
+    set rows [lsearch -all -inline -regexp $lines {^rb_\S+\s+\S+\s+\S+\s+\S+$}]
+    return [list $status [lmap row $rows {regexp -all -inline {\S+} $row}] [lindex $lines end]]
+}
+
+proc slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# counting and verdict, without OpenROAD
+
+test count_on_tracks {only Metal1 points with a via up on a track crossing count, once each} -body {
+    set points {
+        {rb_test_a A Metal1 1 240 1470}
+        {rb_test_a A Metal1 1 240 1470}
+        {rb_test_a A Metal1 1 240 1890}
+        {rb_test_a A Metal1 1 240 1680}
+        {rb_test_a A Metal1 1 300 1470}
+        {rb_test_a A Metal1 0 240 2310}
+        {rb_test_a A Metal2 1 240 2730}
+        {rb_test_a B Metal1 1 550 1700}
+        {rb_test_b Y Metal1 1 720 1050}
+    }
+    set counts [pinaccess::count $points {720 240 1200} {1050 1470 1890 2310 2730}]
+    lsort -index 0 [lmap {key count} $counts {list $key $count}]
+} -result {{{rb_test_a A} 2} {{rb_test_a B} 0} {{rb_test_b Y} 1}}
+
+test worst_fs_lower {N 2 and FS 1 fails on FS} -body {
+    pinaccess::failures {{rb_test_a A 2 1}} 2
+} -result {{pin_access: FAIL rb_test_a A has 1 access point in FS (at least 2)}}
+
+test worst_n_lower {N 1 and FS 2 fails on N} -body {
+    pinaccess::failures {{rb_test_a A 1 2}} 2
+} -result {{pin_access: FAIL rb_test_a A has 1 access point in N (at least 2)}}
+
+test worst_of_three_and_two {N 3 and FS 2 is reported as 2 in FS} -body {
+    list [pinaccess::worst 3 2] [pinaccess::failures {{rb_test_a A 3 2}} 2] \
+        [pinaccess::failures {{rb_test_a A 3 2}} 3]
+} -result {{2 FS} {} {{pin_access: FAIL rb_test_a A has 2 access points in FS (at least 3)}}}
+
+test no_signal_pin {a cell without signal pins passes and is listed as having none} -body {
+    set rows {{rb_tap "" - -} {rb_test_a A 2 2}}
+    list [pinaccess::failures $rows 2] [pinaccess::table $rows] [pinaccess::pass_line $rows 2]
+} -result [list {} "cell       pin     N  FS\nrb_tap     none    -   -\nrb_test_a  A       2   2\n" \
+    {pin_access: PASS 1 signal pin in 2 cells, each with at least 2 access points in N and FS}]
+
+test unread_count {a pin the analysis gave nothing for fails, never counts as zero} -body {
+    pinaccess::failures {{rb_test_a A ? 2} {rb_test_a B 2 2}} 2
+} -result {{pin_access: FAIL no access point of rb_test_a A could be read in N}}
+
+# OpenROAD runs on the test cells
+
+test one_crossing {a pin over one track crossing fails} -body {
+    check [list RB_CELL_LEF $cases/access.lef RB_CELLS rb_test_one]
+} -result {1 {{rb_test_one A 1 1}} {pin_access: FAIL rb_test_one A has 1 access point in N (at least 2)}}
+
+test two_crossings {a pin over two track crossings passes} -body {
+    check [list RB_CELL_LEF $cases/access.lef RB_CELLS rb_test_two]
+} -result {0 {{rb_test_two A 2 2}} {pin_access: PASS 1 signal pin in 1 cell, each with at least 2 access points in N and FS}}
+
+test off_track {points off the tracks do not count} -body {
+    check [list RB_CELL_LEF $cases/access.lef RB_CELLS rb_test_off]
+} -result {1 {{rb_test_off A 0 0}} {pin_access: FAIL rb_test_off A has 0 access points in N (at least 2)}}
+
+test every_failure {each failing pin has a FAIL line and the first one is also last} -body {
+    lassign [check [list RB_CELL_LEF $cases/access.lef]] status rows last
+    list $status $rows [lsearch -all -inline [split $output \n] {pin_access: FAIL*}]
+} -result {1 {{rb_test_off A 0 0} {rb_test_one A 1 1} {rb_test_two A 2 2}} {{pin_access: FAIL rb_test_off A has 0 access points in N (at least 2)} {pin_access: FAIL rb_test_one A has 1 access point in N (at least 2)} {pin_access: FAIL rb_test_off A has 0 access points in N (at least 2)}}}
+
+test missing_lef {a missing LEF fails} -body {
+    check [list RB_CELL_LEF $scratch/none.lef]
+} -result [list 1 {} "pin_access: FAIL cannot read $scratch/none.lef"]
+
+test garbled_lef {a garbled LEF fails} -body {
+    check [list RB_CELL_LEF $cases/garbled.lef]
+} -result [list 1 {} "pin_access: FAIL $cases/garbled.lef could not be read: ODB-0292"]
+
+test unknown_cell {a cell that the LEF lacks fails} -body {
+    check [list RB_CELL_LEF $cases/access.lef RB_CELLS "rb_test_two rb_test_none"]
+} -result [list 1 {} "pin_access: FAIL rb_test_none is not in $cases/access.lef"]
+
+test no_point {a pin that gives no access point at all fails} -body {
+    check [list RB_CELL_LEF $cases/no_point.lef]
+} -result {1 {} {pin_access: FAIL OpenROAD's pin access stopped in N with DRT-0073 (its error above names the pin)}}
+
+test minimum_below_two {a minimum under the template's 2 is refused} -body {
+    check [list RB_CELL_LEF $cases/access.lef RB_CELLS rb_test_one RB_MIN_ACCESS 1]
+} -result {1 {} {pin_access: FAIL RB_MIN_ACCESS is 1, and the template needs at least 2}}
+
+test minimum_raised {a higher minimum is applied} -body {
+    lindex [check [list RB_CELL_LEF $cases/access.lef RB_CELLS rb_test_two RB_MIN_ACCESS 3]] 2
+} -result {pin_access: FAIL rb_test_two A has 2 access points in N (at least 3)}
+
+# the committed library
+
+test hand_count {rb_inv_1 has the template's hand count of 4 on A and 5 on Y} -body {
+    check [list RB_CELL_LEF $root/lef/rowbase.lef RB_CELLS rb_inv_1]
+} -result {0 {{rb_inv_1 A 4 4} {rb_inv_1 Y 5 5}} {pin_access: PASS 2 signal pins in 1 cell, each with at least 2 access points in N and FS}}
+
+test committed_lef {every cell of the committed LEF passes and the table is written} -body {
+    lassign [check [list RB_CELL_LEF $root/lef/rowbase.lef]] status rows last
+    list $status $last [string equal [slurp $out] [pinaccess::table [lmap row $rows {
+        lreplace $row 1 1 [string map {none {}} [lindex $row 1]]
+    }]]] [lmap row $rows {lindex $row 0}]
+} -result {0 {pin_access: PASS 4 signal pins in 5 cells, each with at least 2 access points in N and FS} 1 {rb_fill_1 rb_inv_1 rb_inv_1 rb_tap rb_tiehi rb_tielo}}
+
+file delete -force $scratch
+cleanupTests

@@ -87,7 +87,7 @@ With these distances any cell may abut any other in any flip. In `signoff run si
 
 ## Signal pins
 
-Signal pins are Metal1 shapes on the track grid, clear of the rails, with at least two Metal2 access points each. An access point counts only where a Via1 centred on the crossing of a vertical and a horizontal track fits inside the pin shape with V1.c and V1.c1. OpenROAD also reports points off the tracks, and these do not count. The pin-access check of a later stage counts the points with OpenROAD.
+Signal pins are Metal1 shapes on the track grid, clear of the rails, with at least two Metal2 access points each. An access point counts only where a Via1 centred on the crossing of a vertical and a horizontal track fits inside the pin shape with V1.c and V1.c1. OpenROAD also reports points off the tracks, and these do not count.
 
 On a vertical strip 0.21 um wide the endcaps lie along the strip, and the strip must reach 0.145 um past a track to use it. A vertical strip can use the five tracks from 0.63 to 2.31 um at most. Reaching the 2.73 um track would bring it to 2.875 um, 0.145 um from the VDD rail, which M1.b does not allow. The 2.73 um track takes a horizontal landing only.
 
@@ -99,6 +99,17 @@ The pins of rb_inv_1 below are counted from the drawn coordinates in layout/cell
 | Y | output | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
 
 The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um with V1.c1.
+
+`make pin-access` runs checks/pin_access.tcl in OpenROAD. It places every cell of build/lef/rowbase.lef in an N row and then in an FS row on `rb_site`, with the tracks of tech/tracks.tcl, runs OpenROAD's `pin_access`, and counts for each signal pin the distinct points on Metal1 with a via up whose place lies on a track crossing. Every pin needs at least two in both orientations. The check writes build/checks/pin_access.txt and ends with a line `pin_access: PASS` or `pin_access: FAIL`. On the cells of this stage it gave:
+
+| Cell | Pin | N | FS |
+| --- | --- | --- | --- |
+| rb_inv_1 | A | 4 | 4 |
+| rb_inv_1 | Y | 5 | 5 |
+| rb_tiehi | HI | 3 | 3 |
+| rb_tielo | LO | 3 | 3 |
+
+The counts of rb_inv_1 equal the ones counted by hand above, and tests/pin_access.test holds them to it. OpenROAD gave 15 points in each orientation, all on track crossings. The planted fault tests/faults/pin_one_access_point.patch cuts A down to the 1.47 um track, and the check then fails with `pin_access: FAIL rb_inv_1 A has 1 access point in N (at least 2)`.
 
 ## rb_inv_1
 

@@ -1,0 +1,70 @@
+# Characterisation
+
+The timing and power views of rowbase come from the project's own ngspice runs. `signoff extract` writes the netlist with parasitics of every cell (build/extracted/CELL.spice), char/char.tcl simulates it at each corner and writes the Liberty file, and char/verilog.tcl turns the typical Liberty into Verilog models. The sign-off's logic, liberty and arcs checks then simulate the same netlists again and compare.
+
+    make char          # both Liberty files and the Verilog models
+    make views         # copies them to lib/ and verilog/ for a commit
+
+You can also run one corner, or some cells, by hand:
+
+    tclsh char/char.tcl typ_1p20V_25C rb_inv_1
+    tclsh char/verilog.tcl build/lib/rowbase_typ_1p20V_25C.lib build/verilog
+
+## Corners
+
+| Corner | Models | VDD (V) | Temperature (C) | Liberty |
+| --- | --- | --- | --- | --- |
+| typ_1p20V_25C | mos_tt | 1.2 | 25 | build/lib/rowbase_typ_1p20V_25C.lib |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 | build/lib/rowbase_slow_1p08V_125C.lib |
+
+Each deck loads the kit's cornerMOSlv.lib section of its corner, and each run folder holds a copy of the kit's .spiceinit.
+
+## What is measured
+
+| Figure | Definition |
+| --- | --- |
+| Input edge | a straight ramp; the table's input slew is its 20% to 80% time, so the whole ramp lasts slew / 0.6 |
+| Delay | input at 50% of VDD to output at 50% of VDD |
+| Output slew | 20% to 80% of VDD |
+| Side states | every state of the other inputs that lets the input switch the output is simulated, and each table entry is that of the slowest state, with its slew and energy |
+| Pin capacitance | charge drawn from the input source over its edge, divided by VDD, for the rising and the falling edge, at an input slew of 0.0576 ns and a load of 1 fF; the largest over the side states |
+| Leakage | VDD current times VDD in a DC run, for every input vector, each with its `when`; `cell_leakage_power` is their mean |
+| Internal energy | energy from VDD over the output edge's window, less leakage over the window and, on a rising output, less the load's C VDD^2 |
+
+Tap and filler cells have no devices to simulate. They appear in the Liberty with their area and supply pins only, marked `dont_use`. The tie cells have their constant function and their leakage, and no arcs.
+
+## Table grid
+
+The grid starts from the kit's 7 x 7 grid and adds points where the tables bend: a slew of 0.0576 ns and loads of 0.0056 and 0.0122 pF.
+
+| Index | Points |
+| --- | --- |
+| input slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| output load (pF) | 0.001, 0.0056, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
+char/grid_study.tcl characterises a cell on this grid with every midpoint added, and gives the worst error of a straight-line interpolation between grid points against the midpoint's own run (errors under 2 ps are left out). On the kit's 7 x 7 grid (`tclsh char/grid_study.tcl rb_inv_1 kit`), rb_inv_1's delay was up to 12.8% off between the loads of 0.001 and 0.0234 pF at large input slews, its output slew up to 10.4%, and either up to 8.6% between the slews of 0.0186 and 0.0966 ns. With the added points, `tclsh char/grid_study.tcl rb_inv_1` gave:
+
+| Corner | Table | Worst between slews | Worst between loads |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | delay rise | 1.8% | 3.5% |
+| typ_1p20V_25C | delay fall | 1.7% | 3.1% |
+| typ_1p20V_25C | slew rise | 1.4% | 2.7% |
+| typ_1p20V_25C | slew fall | 1.6% | 2.5% |
+| slow_1p08V_125C | delay rise | 1.8% | 3.4% |
+| slow_1p08V_125C | delay fall | 1.7% | 3.1% |
+| slow_1p08V_125C | slew rise | 1.5% | 2.6% |
+| slow_1p08V_125C | slew fall | 1.8% | 2.6% |
+
+The study takes about a minute on eight cores and is not part of `make test`.
+
+## Runs
+
+Every transient runs in a folder of its own under build/char/CORNER/CELL, with one thread (OMP_NUM_THREADS=1) and a fixed 10 ps maximum time step. A pool runs as many at once as `nproc` gives, capped at 8. One transient makes both edges: the input rises, the output settles, the input falls and the output settles again. Each window lasts the ramp plus 1 ns plus 50 ns for each pF of load, times 1.6 at the slow corner, rounded up to 10 ps.
+
+A run fails, and with it the cell and the whole corner, when ngspice stops with an error, when a measure does not resolve, when a figure is missing or is not a number, when the output is not within 1% of its rail at the end of a window, or when a slew or leakage is not above zero. No Liberty file is written then.
+
+ngspice 45 sometimes stopped with "timestep too small" at the very end of a transient, after every measure, for end times in a narrow band. A run therefore ends on a `stop when time >` condition, and each job carries two spare decks that end 0.137 and 0.271 ns later. A spare is tried only after that error, and its run must pass in full.
+
+## Models
+
+The Verilog model of each cell has the function of each output as an assign and a specify block with one path per arc. Its delays are the cell_rise and cell_fall entries at the middle of the typical tables (input slew 0.3294 ns, load 0.039 pF), so they lie inside the tables' range. Tap and filler models have no ports.
