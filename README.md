@@ -43,27 +43,28 @@ The block of block/netlist.v holds four chains of eight rb_inv_1. Two chains sta
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` and these tools on PATH: Magic 8.3, Netgen, ngspice 45, OpenROAD, Yosys, KLayout, tclsh 8.6 and `signoff`. The project's sign-off is the `signoff` command, which judges what the project builds and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT` and these tools on PATH: Magic 8.3, Netgen, ngspice 45, OpenROAD, Yosys, KLayout, Icarus Verilog, tclsh 8.6 and `signoff`. The project's sign-off is the `signoff` command, which judges what the project builds and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Build every cell and view:
 
     make
 
-Build what is missing, run the unit tests, and run the whole sign-off:
+Build what is missing, run the unit tests and the pin-access check, and run the whole sign-off:
 
     make test
 
-The views are written under build/. `make views` copies them to lef/ for a commit, and the sign-off's rebuilt check holds the committed copy equal to the one just built.
+The views are written under build/: the LEF, the Liberty of both corners (docs/characterisation.md) and the Verilog models. `make views` copies them to lef/, lib/ and verilog/ for a commit, and the sign-off's rebuilt check holds each committed copy equal to the one just built. `make pin-access` counts the Metal2 access points of every signal pin (docs/template.md).
 
 | Folder | Holds |
 | --- | --- |
 | tech/ | Magic start-up file, the `rb_site` LEF and the track script |
 | block/ | block netlist, OpenROAD flow and GDS merge |
 | benches/ | SPICE benches that the sign-off runs, and the kit comparison |
-| char/ | ngspice run helpers |
+| char/ | characteriser, Liberty and Verilog writers, grid study |
+| checks/ | the pin-access check |
 | layout/ | row template procedures, one drawing script a cell, LEF post-pass |
 | netlist/ | schematic of each cell (CDL) |
-| lef/ | committed library LEF |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest suites, their inputs and planted faults |
 | docs/, doc/ | user guides and the design review table |
