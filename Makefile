@@ -15,14 +15,19 @@ CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/rowbase_%.lib)
 CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl char/ngspice.tcl char/pool.tcl
+KIT_CELLS := sg13g2_inv_1 sg13g2_tiehi sg13g2_tielo sg13g2_fill_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+DATASHEETS := $(CELLS:%=build/datasheets/cells/%.md)
 
-.PHONY: all cells char block views test unit signoff kit-tie pin-access clean
+.PHONY: all cells char datasheets block views test unit signoff kit-tie pin-access clean
 
-all: cells build/lef/rowbase.lef char block
+all: cells build/lef/rowbase.lef char datasheets block
 
 cells: $(GDS)
 
 char: $(LIBS) build/verilog/rb_inv_1.v
+
+datasheets: $(DATASHEETS)
 
 block: build/block/final.gds
 
@@ -45,6 +50,16 @@ build/lef/rowbase.lef: $(CELL_LEF) layout/lef_post.tcl tech/rb_site.lef
 $(EXTRACTED) &: $(GDS) $(CELLS:%=netlist/%.cdl) signoff/rowbase.toml
 	@mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/rowbase.toml $(CELLS)
+
+# the kit's nearest cells, extracted the same way
+$(KIT_EXTRACTED) &: signoff/rowbase.toml
+	@mkdir -p build/extracted
+	$(SIGNOFF) extract signoff/rowbase.toml $(KIT_CELLS)
+
+# each cell beside its nearest kit cell
+$(DATASHEETS) &: $(EXTRACTED) $(KIT_EXTRACTED) build/lef/rowbase.lef char/datasheet.tcl $(CHAR_SOURCES) \
+        benches/kit_tie_level.tcl benches/tie_level.sp
+	tclsh char/datasheet.tcl build/datasheets/cells
 
 # Liberty of one corner
 build/lib/rowbase_%.lib: $(EXTRACTED) build/lef/rowbase.lef $(CHAR_SOURCES)
@@ -77,10 +92,11 @@ views: all
 	cp build/lef/rowbase.lef lef/rowbase.lef
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	@mkdir -p docs/cells
+	cp $(DATASHEETS) docs/cells/
 
 # the tie bench on the kit's tie cells and on rowbase's, extracted the same way
-kit-tie: all
-	$(SIGNOFF) extract signoff/rowbase.toml rb_tiehi rb_tielo sg13g2_tiehi sg13g2_tielo
+kit-tie: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh benches/kit_tie_level.tcl
 
 unit:

@@ -12,7 +12,7 @@ rowbase is a standard-cell library for IHP SG13G2 on a 7.5-track row of 3.15 um,
 | rb_tielo | LO = 0 | 1.44 x 3.15 | output through a 0.81 um NMOS, whose gate a diode-connected PMOS holds high |
 | rb_inv_1 | Y = !A | 1.44 x 3.15 | NMOS 0.74 um, PMOS 1.12 um |
 
-The sizes are those of `signoff run signoff/rowbase.toml` (figures CELL.area_um2). Cells and checks that are not done yet are listed in [signoff/pending](signoff/pending).
+The sizes are those of `signoff run signoff/rowbase.toml` (figures CELL.area_um2). Each cell has a datasheet in docs/cells/ beside its nearest kit cell, written by `make datasheets`. Cells and checks that are not done yet are listed in [signoff/pending](signoff/pending).
 
 ## Tie cells against the kit
 
