@@ -32,21 +32,6 @@ proc sheet::fail {message} {
     return -code error "datasheet: $message"
 }
 
-# cell sizes from a LEF
-proc sheet::sizes {lef} {
-    if {![file readable $lef]} {
-        fail "cannot read $lef"
-    }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
-    set sizes {}
-    foreach {match cell width height} [regexp -all -inline {MACRO\s+(\S+)[^M]*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text] {
-        dict set sizes $cell [list $width $height]
-    }
-    return $sizes
-}
-
 # figures of one cell at one corner: delays, slews, capacitance, leakage
 proc sheet::measure {cell corner extracted build} {
     variable slew
@@ -211,8 +196,8 @@ proc sheet::build {cells out build} {
     variable pairs
     variable corners
     variable kit_cells
-    set sizes [sizes $build/lef/rowbase.lef]
-    set kit_sizes [sizes $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
+    set sizes [liberty::sizes $build/lef/rowbase.lef]
+    set kit_sizes [liberty::sizes $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
     set results {}
     foreach cell $cells {
         if {![dict exists $pairs $cell]} {

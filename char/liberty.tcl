@@ -6,16 +6,20 @@ proc liberty::fail {message} {
     return -code error "liberty: $message"
 }
 
-# cell sizes from the library LEF
-proc liberty::areas {lef} {
-    if {![file readable $lef]} {
-        fail "cannot read $lef"
-    }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
-    set areas {}
+# cell widths and heights from a LEF
+proc liberty::sizes {lef} {
+    set text [ngs::read_file $lef]
+    set sizes {}
     foreach {match cell width height} [regexp -all -inline {MACRO\s+(\S+)[^M]*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text] {
+        dict set sizes $cell [list $width $height]
+    }
+    return $sizes
+}
+
+proc liberty::areas {lef} {
+    set areas {}
+    dict for {cell size} [sizes $lef] {
+        lassign $size width height
         dict set areas $cell [expr {$width * $height}]
     }
     return $areas
