@@ -18,6 +18,7 @@ CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl char/ngspice.tcl c
 KIT_CELLS := sg13g2_inv_1 sg13g2_tiehi sg13g2_tielo sg13g2_fill_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 DATASHEETS := $(CELLS:%=build/datasheets/cells/%.md)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all cells char datasheets block views test unit signoff kit-tie pin-access clean
 
@@ -25,7 +26,7 @@ all: cells build/lef/rowbase.lef char datasheets block
 
 cells: $(GDS)
 
-char: $(LIBS) build/verilog/rb_inv_1.v
+char: $(LIBS) $(VERILOG)
 
 datasheets: $(DATASHEETS)
 
@@ -66,7 +67,7 @@ build/lib/rowbase_%.lib: $(EXTRACTED) build/lef/rowbase.lef $(CHAR_SOURCES)
 	tclsh char/char.tcl $*
 
 # Verilog models from the typical Liberty
-build/verilog/rb_inv_1.v: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_read.tcl
+$(VERILOG) &: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_read.tcl
 	tclsh char/verilog.tcl $< build/verilog
 
 # placed and routed block
@@ -91,7 +92,7 @@ views: all
 	@mkdir -p lef lib verilog
 	cp build/lef/rowbase.lef lef/rowbase.lef
 	cp $(LIBS) lib/
-	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(VERILOG) verilog/
 	@mkdir -p docs/cells
 	cp $(DATASHEETS) docs/cells/
 
