@@ -83,7 +83,7 @@ Each shape keeps the distance below from each cell edge. Metal1 that joins a rai
 | NWell | drawn 0.24 um past the side edges | overlaps the neighbour's well on the same net (5.1) |
 | pSD | band drawn to both side edges | bands abut, otherwise pSD.b 0.31 um (5.10) |
 
-With these distances any cell may abut any other in any flip. In `signoff run signoff/rowbase.toml --only drc,abutment`, rb_tap, rb_fill_1 and rb_inv_1 pass the kit's DRC deck and signoff's abutment check.
+With these distances any cell may abut any other in any flip. In `signoff run signoff/rowbase.toml --only drc,abutment`, rb_tap, rb_fill_1, rb_tiehi, rb_tielo and rb_inv_1 pass the kit's DRC deck and signoff's abutment check.
 
 ## Signal pins
 
