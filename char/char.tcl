@@ -366,13 +366,16 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
         puts stderr "usage: tclsh char/char.tcl CORNER \[CELL...\]"
         exit 2
     }
+    # a run of some cells writes its own file, never the library's
+    set path $build/lib/rowbase_$corner.lib
     if {[llength $cells] == 0} {
         set cells [cells::names]
+    } else {
+        set path $build/char/$corner/some_cells.lib
     }
     if {[catch {
         ngs::corner $corner
         set library [char::corner $cells $corner $build]
-        set path $build/lib/rowbase_$corner.lib
         liberty::write $path $corner $library $char::slews $char::loads $build/lef/rowbase.lef
         puts "char: wrote $path"
     } message]} {

@@ -60,24 +60,38 @@ proc sheet::measure {cell corner extracted build} {
     set figures [dict create kind $kind]
     set leakage [lmap item [dict get $data leakage] {lindex $item 1}]
     dict set figures leakage_pw [expr {[tcl::mathop::+ {*}$leakage] / [llength $leakage]}]
-    foreach arc [dict get [dict merge {arcs {}} $data] arcs] {
+    # each arc and each input by its place, so that kit pins with other names line up
+    set index 0
+    foreach arc [lsort -command compare_arcs [dict get [dict merge {arcs {}} $data] arcs]] {
+        dict lappend figures arcs "[dict get $arc input] to [dict get $arc output]"
         foreach edge {rise fall} {
-            dict set figures delay_${edge}_ps [expr {1000.0 * [lindex [dict get $arc delay $edge] 1 1]}]
-            dict set figures slew_${edge}_ps [expr {1000.0 * [lindex [dict get $arc slew $edge] 1 1]}]
+            dict set figures delay_${edge}_ps.$index [expr {1000.0 * [lindex [dict get $arc delay $edge] 1 1]}]
+            dict set figures slew_${edge}_ps.$index [expr {1000.0 * [lindex [dict get $arc slew $edge] 1 1]}]
         }
+        incr index
     }
-    dict for {pin edges} [dict get [dict merge {capacitance {}} $data] capacitance] {
-        dict set figures capacitance_ff [expr {500.0 * ([dict get $edges rise] + [dict get $edges fall])}]
+    set index 0
+    foreach pin [lsort [dict keys [dict get [dict merge {capacitance {}} $data] capacitance]]] {
+        set edges [dict get $data capacitance $pin]
+        dict lappend figures inputs $pin
+        dict set figures capacitance_ff.$index [expr {500.0 * ([dict get $edges rise] + [dict get $edges fall])}]
+        incr index
     }
     return $figures
 }
 
 # a delay of a Liberty table at a grid point, in ps
-proc sheet::liberty_delay {library cell output edge slew load} {
+proc sheet::liberty_delay {library cell input output edge slew load} {
     set pin [libread::pin [libread::cell $library $cell] $output]
-    set timing [lindex [libread::timing $pin] 0]
+    set timing ""
+    foreach group [libread::timing $pin] {
+        if {[string trim [libread::attribute $group related_pin] \"] eq $input} {
+            set timing $group
+            break
+        }
+    }
     if {$timing eq ""} {
-        fail "$cell $output has no timing arc in the Liberty"
+        fail "$cell has no timing arc from $input to $output in the Liberty"
     }
     set table [libread::table [libread::child $timing cell_$edge [libread::name [lindex [libread::children $timing cell_$edge] 0]]]]
     set i [lsearch -real [dict get $table index_1] $slew]
@@ -86,6 +100,10 @@ proc sheet::liberty_delay {library cell output edge slew load} {
         fail "$slew ns and $load pF are not a grid point of $cell's cell_$edge"
     }
     return [expr {1000.0 * [lindex [dict get $table values] $i $j]}]
+}
+
+proc sheet::compare_arcs {first second} {
+    return [string compare "[dict get $first output] [dict get $first input]" "[dict get $second output] [dict get $second input]"]
 }
 
 proc sheet::value {figures name format} {
@@ -160,19 +178,25 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
         lappend out "Both cells were extracted by `signoff extract` and simulated by the same benches: a DC run for leakage, and benches/tie_level.sp, which loads the output with 10 uA, for the output level. Each figure comes from `make datasheets` at the corner in its row." ""
     }
     lappend out "| Corner | Figure | $cell | $kit | Ratio |" "| --- | --- | --- | --- | --- |"
-    set rows {
-        delay_rise_ps   "rise delay (ps)"         %.1f
-        delay_fall_ps   "fall delay (ps)"         %.1f
-        slew_rise_ps    "rise slew (ps)"          %.1f
-        slew_fall_ps    "fall slew (ps)"          %.1f
-        capacitance_ff  "input capacitance (fF)"  %.3f
-        leakage_pw      "leakage (pW)"            %.1f
-        tie_mv          "output off its rail at 10 uA (mV)" %.1f
-    }
     set notes {}
     foreach corner $corners {
         set own [dict get $results $corner $cell]
         set other [dict get $results $corner $kit]
+
+        # one row for each arc and edge, and for each input, named by this cell's pins
+        set rows {}
+        set index 0
+        foreach arc [dict get [dict merge {arcs {}} $own] arcs] {
+            lappend rows delay_rise_ps.$index "rise delay, $arc (ps)" %.1f delay_fall_ps.$index "fall delay, $arc (ps)" %.1f
+            lappend rows slew_rise_ps.$index "rise slew, $arc (ps)" %.1f slew_fall_ps.$index "fall slew, $arc (ps)" %.1f
+            incr index
+        }
+        set index 0
+        foreach pin [dict get [dict merge {inputs {}} $own] inputs] {
+            lappend rows capacitance_ff.$index "input capacitance, $pin (fF)" %.3f
+            incr index
+        }
+        lappend rows leakage_pw "leakage (pW)" %.1f tie_mv "output off its rail at 10 uA (mV)" %.1f
         foreach {name label format} $rows {
             if {![dict exists $own $name]} {
                 continue
@@ -182,11 +206,12 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
         if {[dict exists $other kit_liberty]} {
             lassign [dict get $other kit_liberty] rise fall
             lappend notes [format "%.1f ps rise and %.1f ps fall at %s" $rise $fall $corner]
+            set noted_arc [lindex [dict get $own arcs] 0]
         }
     }
     lappend out ""
     if {[llength $notes] > 0} {
-        lappend out "The kit's own Liberty files give $kit [join $notes { and }] at this point, from the kit's own extraction and characterisation, which this bench does not repeat." ""
+        lappend out "For the arc $noted_arc, the kit's own Liberty files give $kit [join $notes { and }] at this point, from the kit's own extraction and characterisation, which this bench does not repeat." ""
     }
     return "[join $out \n]\n"
 }
@@ -223,18 +248,18 @@ proc sheet::build {cells out build} {
         set kit_library ""
         foreach cell $cells {
             set kit [dict get $pairs $cell kit]
-            if {$kit eq "" || ![dict exists $results $corner $kit delay_rise_ps]} {
+            if {$kit eq "" || ![dict exists $results $corner $kit delay_rise_ps.0]} {
                 continue
             }
             if {$kit_library eq ""} {
                 set kit_library [libread::library [libread::read_file $kit_lib_dir/sg13g2_stdcell_$corner.lib]]
             }
-            set output [lindex [dict get $kit_cells $kit outputs] 0]
+            lassign [lindex [dict get $results $corner $kit arcs] 0] input - output
             variable slew
             variable load
             dict set results $corner $kit kit_liberty [list \
-                [liberty_delay $kit_library $kit $output rise $slew $load] \
-                [liberty_delay $kit_library $kit $output fall $slew $load]]
+                [liberty_delay $kit_library $kit $input $output rise $slew $load] \
+                [liberty_delay $kit_library $kit $input $output fall $slew $load]]
         }
     }
 

@@ -33,6 +33,7 @@ proc ngs::header {name} {
     set models [pdk_root]/ihp-sg13g2/libs.tech/ngspice/models
     return [join [list \
         ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerDIO.lib dio_$process" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]"] "\n"]
 }
@@ -91,7 +92,7 @@ proc ngs::run {folder deck} {
 # an error line voids the run
 proc ngs::check_log {log source} {
     foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {could not find|no such|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {could not find|no such|failed!|timestep too small|simulation\(s\) aborted} $line]} {
             fail "$source: [string trim $line]"
         }
     }

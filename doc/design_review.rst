@@ -2,10 +2,12 @@ Design review
 =============
 
 This table holds every failing case that was found in the plan of the
-rowbase row template and flow before drawing began, and the cases of issue 9
-that held for the plan. Each row gives the fix and the check, run or stage
-that shows it. Later work that changes the architecture gets the same review,
-and its cases are added here as new rows.
+rowbase row template and flow before drawing began, the cases of issue 9
+that held for the plan, and, from row 10 on, the cases of a second review of
+stage 0.1 as built (its layouts, characteriser, datasheets, checks and block
+flow). Each row gives the fix and the check, run or stage that shows it.
+Later work that changes the architecture gets the same review, and its cases
+are added here as new rows.
 
 .. list-table:: Failing cases and their fixes
    :header-rows: 1
@@ -50,8 +52,9 @@ and its cases are added here as new rows.
        well.
      - Block DRC with LU.a and LU.b in signoff's routed check on the block of
        block/flow.tcl, which passes in every CI run (the latch-up rules run
-       in the kit's main and extra decks). The readiness report's tie
-       distance against the 18.24 um hand case comes in a later stage.
+       in the kit's main and extra decks). tests/block_taps.test holds the
+       placed taps to docs/template.md: the largest gap between ties in a
+       strip is 18.24 um, so no device is more than 9.12 um from a tie.
    * - 4
      - No single pair of NWell and pSD edge heights lets one cell hold both
        ties. Magic's ``ntap`` type also writes nBuLay, which breaks NBL.a and
@@ -98,8 +101,9 @@ and its cases are added here as new rows.
      - medium
      - Rails are 0.26 um wide. The gap becomes 0.185 um and all six tracks
        take a Via1.
-     - signoff drc on the drawn cells, which passes now, and the pin-access
-       check once it is written in issue 6.
+     - signoff drc on the drawn cells, and the pin-access check
+       (``make pin-access``), which finds four to five points on every
+       rb_inv_1 pin and three on each tie output.
    * - Issue 9, case 1
      - Row edges alternate between two track phases because a row is 7.5
        pitches high. Tracks laid from the die edge match the cells only when
@@ -113,3 +117,80 @@ and its cases are added here as new rows.
      - tests/tracks.test: floorplans whose core starts 3.15, 6.30 and
        9.45 um above the die, each checked for the template's tracks in
        every N and FS row, in the cells' own frame.
+   * - 10
+     - One load grid serves every cell and stops at 0.3 pF, and the
+       Liberty gives every logic cell ``max_capacitance`` 0.3. The kit's
+       buf_2 goes to 0.6 pF and inv_4 to 1.2 pF, so rb_buf_2 and rb_inv_4
+       of stage 0.2 would get a half and a quarter of their kit cells'
+       limit.
+     - medium
+     - Not fixed in stage 0.1, whose only logic cell is a one-drive
+       inverter. Stage 0.2 gives each cell a load grid scaled with its
+       drive, bounded by its kit cell's last load, and takes
+       ``max_capacitance`` from it. Listed as
+       ``todo:char:load_grid_by_drive``.
+     - A char test that rb_inv_4's grid and ``max_capacitance`` reach
+       1.2 pF, then signoff liberty and arcs (stage 0.2).
+   * - 11
+     - An antenna cell's input is a diode with diffusion area only. The LEF
+       post-pass refused such an input, the decks loaded no diode models,
+       and an input with no arc got no capacitance.
+     - medium
+     - The LEF post-pass takes diffusion area alone on the input of a
+       ``CORE ANTENNACELL``, and every deck loads cornerDIO.lib of its
+       corner. Input-only pins get a charge-over-swing run with rb_antenna
+       in stage 0.2, listed as ``todo:char:input_only_pins``.
+     - tests/lef_post.test ``antenna_cell_input``; the capacitance run in
+       stage 0.2.
+   * - 12
+     - A datasheet of a cell with two inputs kept only the last input's arc
+       and capacitance, without saying which.
+     - medium
+     - The datasheet has a row for each arc and edge and a capacitance for
+       each input, each named by its pins.
+     - tests/datasheet.test ``two_inputs`` on the kit's sg13g2_nand2_1.
+   * - 13
+     - Both tie cells hold their output transistor's gate with a
+       diode-connected device only, so after power-up the gate settles by
+       subthreshold conduction. In a transient with a 100 ps VDD ramp and
+       10 uA, rb_tiehi was 24.1 mV below VDD at 20 ns and 18.7 mV at 2 us
+       at the typical corner, and 558 mV at 20 ns at ss, 1.08 V, -40 C.
+       The DC tie bench does not see this.
+     - low
+     - Not fixed. The locked corners meet 50 mV in DC. A tie cell whose
+       output gate is driven actively, as the kit's four-transistor cell
+       does, or a power-up row in the tie bench, is listed as
+       ``todo:study:tie_power_up``, to be run again with the fast and cold
+       corners.
+     - A transient tie bench (not written yet).
+   * - 14
+     - The datasheet's delay was compared with the Liberty at a grid point
+       that the same deck made, so a wrong threshold in the characteriser's
+       deck moved both and the test still passed.
+     - low
+     - benches/inverter_delay.sp, a deck written apart from the
+       characteriser, measures rb_inv_1 and sg13g2_inv_1 at the datasheet's
+       point.
+     - tests/datasheet.test ``delay_second_simulation``, within 5% edge by
+       edge at both corners.
+   * - 15
+     - docs/template.md gave the plan's tap figures (35.52 um apart, first
+       MX-row tap at 35.52 um), which the placed block does not have.
+     - low
+     - The guide gives the placed pattern (36.00 um inside, 17.28 um in the
+       top and bottom rows) and the largest gap between ties, 18.24 um.
+     - tests/block_taps.test reads the taps from build/block/final.def.
+   * - 16
+     - ``tclsh char/char.tcl CORNER CELL`` wrote a library file with that
+       cell alone, which make then took as up to date.
+     - low
+     - A run of some cells writes build/char/CORNER/some_cells.lib.
+     - tests/char.test ``some_cells_own_file``.
+   * - 17
+     - The spare decks tried after "timestep too small" and the one-thread
+       line of every run folder had no test.
+     - low
+     - tests/pool.test runs the pool with a stand-in ngspice.
+     - tests/pool.test: spares tried once each in order, a third failure
+       fails the job, other errors are not retried, and .spiceinit ends
+       with ``set num_threads=1``.

@@ -181,7 +181,8 @@ proc lefpost::format_pin {pin body class} {
     if {$use in {POWER GROUND}} {
         lappend out "    SHAPE ABUTMENT ;"
     } else {
-        if {$direction eq "INPUT" && $gate eq ""} {
+        # an antenna cell's input is a diode, with diffusion area only
+        if {$direction eq "INPUT" && $gate eq "" && !($class eq "CORE ANTENNACELL" && $diff ne "")} {
             fail "input pin $pin has no ANTENNAGATEAREA"
         }
         if {$direction eq "OUTPUT" && $diff eq ""} {

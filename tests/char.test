@@ -105,6 +105,17 @@ test cell_fails_on_dead_output {a cell whose output never switches fails, with n
     set char::loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 } -result {1 1}
 
+test some_cells_own_file {a run of some cells leaves the library's Liberty alone} -body {
+    set library [file join $root build lib rowbase_typ_1p20V_25C.lib]
+    set before [expr {[file exists $library] ? [file mtime $library] : "none"}]
+    set here [pwd]
+    cd $root
+    set status [catch {exec tclsh char/char.tcl typ_1p20V_25C rb_tap 2>@1} output]
+    cd $here
+    set after [expr {[file exists $library] ? [file mtime $library] : "none"}]
+    list $status [string match {*wrote build/char/typ_1p20V_25C/some_cells.lib*} $output] [expr {$before eq $after}]
+} -result {0 1 1}
+
 test cell_unknown {a cell without a function fails} -body {
     cells::get nokit_inv_1
 } -returnCodes error -result {cells: no function is known for nokit_inv_1}

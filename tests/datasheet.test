@@ -37,18 +37,44 @@ test delay_against_liberty {the datasheet's delays equal the Liberty tables at t
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         set lib [library $corner]
         foreach edge {rise fall} {
-            set sheet [sheet_figure rb_inv_1 $corner "$edge delay (ps)" 0]
-            set table [sheet::liberty_delay $lib rb_inv_1 Y $edge $sheet::slew $sheet::load]
+            set sheet [sheet_figure rb_inv_1 $corner "$edge delay, A to Y (ps)" 0]
+            set table [sheet::liberty_delay $lib rb_inv_1 A Y $edge $sheet::slew $sheet::load]
             lappend result [expr {abs($sheet - $table) <= 0.05 * $table}]
         }
     }
     set result
 } -result {1 1 1 1}
 
+# the same point by a deck written apart from the characteriser
+proc hand_deck_delays {cell corner} {
+    set netlist [file join $::root build extracted $cell.spice]
+    set nodes [lmap port [char::ports $netlist $cell] {string tolower $port}]
+    set body [ngs::body [ngs::read_file [file join $::root benches inverter_delay.sp]]]
+    set body [string map [list INSTANCE "xdut $nodes $cell"] $body]
+    set deck "* $cell delay at $corner\n[ngs::header $corner]\n.include $netlist\n$body\n.end"
+    set log [ngs::run [file join $::scratch hand $cell $corner] $deck]
+    return [ngs::figures $log {rise_ps fall_ps} $cell]
+}
+
+test delay_second_simulation {the datasheet's delays of both inverters agree with a separate deck within 5%, edge by edge} -body {
+    set result {}
+    foreach cell {rb_inv_1 sg13g2_inv_1} column {0 1} {
+        foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+            set hand [hand_deck_delays $cell $corner]
+            foreach edge {rise fall} {
+                set sheet [sheet_figure rb_inv_1 $corner "$edge delay, A to Y (ps)" $column]
+                set other [dict get $hand ${edge}_ps]
+                lappend result [expr {abs($sheet - $other) <= 0.05 * $other}]
+            }
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
 test delay_edges_differ {rise and fall differ by more than the 5% bound, so a swap would show} -body {
     set lib [library typ_1p20V_25C]
-    set rise [sheet::liberty_delay $lib rb_inv_1 Y rise $sheet::slew $sheet::load]
-    set fall [sheet::liberty_delay $lib rb_inv_1 Y fall $sheet::slew $sheet::load]
+    set rise [sheet::liberty_delay $lib rb_inv_1 A Y rise $sheet::slew $sheet::load]
+    set fall [sheet::liberty_delay $lib rb_inv_1 A Y fall $sheet::slew $sheet::load]
     expr {abs($rise - $fall) > 0.05 * max($rise, $fall)}
 } -result 1
 
@@ -62,8 +88,17 @@ test area_ratio_tie {rb_tiehi's area ratio is 1.44 x 3.15 against 1.92 x 3.78} -
 } -result {0.625 0.625}
 
 test grid_point_only {a point off the Liberty grid is refused} -body {
-    sheet::liberty_delay [library typ_1p20V_25C] rb_inv_1 Y rise 0.1 $sheet::load
+    sheet::liberty_delay [library typ_1p20V_25C] rb_inv_1 A Y rise 0.1 $sheet::load
 } -returnCodes error -match glob -result {datasheet: 0.1 ns and 0.0234 pF are not a grid point*}
+
+test two_inputs {a two-input cell gets a row for each arc and a capacitance for each input} -body {
+    exec signoff extract [file join $root signoff rowbase.toml] sg13g2_nand2_1 2>@1
+    dict set sheet::kit_cells sg13g2_nand2_1 {kind logic inputs {A B} outputs {Y !(A&B)}}
+    set figures [sheet::measure sg13g2_nand2_1 typ_1p20V_25C [file join $root build extracted] $scratch]
+    dict unset sheet::kit_cells sg13g2_nand2_1
+    list [dict get $figures arcs] [dict get $figures inputs] \
+        [expr {[dict get $figures delay_fall_ps.0] != [dict get $figures delay_fall_ps.1]}]
+} -result {{{A to Y} {B to Y}} {A B} 1}
 
 test kit_cell_unknown {a kit cell that does not exist fails} -body {
     set saved $sheet::pairs

@@ -220,6 +220,11 @@ test input_no_gate_area {an input pin without ANTENNAGATEAREA fails} -body {
     post_error $site_lef [list [case input_no_gate_area.lef]]
 } -result {1 {lef_post: input pin A has no ANTENNAGATEAREA}}
 
+test antenna_cell_input {an antenna cell's input passes with diffusion area alone} -body {
+    set macro [post_macro [case antenna_cell.lef]]
+    list [class_line $macro] [regexp -- {ANTENNADIFFAREA 0.310000 LAYER Metal1} $macro] [regexp -- {ANTENNAGATEAREA} $macro]
+} -result {{CLASS CORE ANTENNACELL ;} 1 0}
+
 test output_no_diff_area {an output pin without ANTENNADIFFAREA fails} -body {
     post_error $site_lef [list [case output_no_diff_area.lef]]
 } -result {1 {lef_post: output pin Y has no ANTENNADIFFAREA}}

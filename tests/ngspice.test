@@ -31,6 +31,10 @@ test log_measure_failed {a failed measure fails} -body {
     ngs::check_log "meas tran tpd ... \nError: measure  tpd  (trig) failed!\n" log
 } -returnCodes error -match glob -result {ngspice: log: Error: measure*}
 
+test log_timestep {a run stopped with timestep too small fails} -body {
+    ngs::check_log "doAnalyses: TRAN:  Timestep too small; time = 7.4e-09, timestep = 0\n" log
+} -returnCodes error -match glob -result {ngspice: log: doAnalyses: TRAN:  Timestep too small*}
+
 test corner_unknown {a corner that the library does not have fails} -body {
     ngs::corner nokit_1p20V_25C
 } -returnCodes error -match glob -result {ngspice: unknown corner nokit_1p20V_25C*}

@@ -5,8 +5,9 @@ The timing and power views of rowbase come from the project's own ngspice runs. 
     make char          # both Liberty files and the Verilog models
     make views         # copies them to lib/ and verilog/ for a commit
 
-You can also run one corner, or some cells, by hand:
+You can also run one corner, or some cells, by hand. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone.
 
+    tclsh char/char.tcl typ_1p20V_25C
     tclsh char/char.tcl typ_1p20V_25C rb_inv_1
     tclsh char/verilog.tcl build/lib/rowbase_typ_1p20V_25C.lib build/verilog
 

@@ -168,16 +168,18 @@ netlist/rb_tap.cdl holds `ntap1` (VDD) and `ptap1` (VSS), which signoff's lvs re
 
 ## Tap interval
 
-| Item | Value |
-| --- | --- |
-| Row ends | `rb_tap` as the endcap at both ends of every row |
-| Inside the rows | `tapcell -distance 18` |
-| Tap spacing in inner rows | 35.52 um |
-| First inner tap | 17.76 um in R0 rows, 35.52 um in MX rows |
-| Limit | 20 um from P+ Activ in NWell to an NWell tie (LU.a) and from N+ Activ in PWell to a substrate tie (LU.b), section 7.2.2 |
-| Worst device, planned | 18.24 um, at the start of an MX row, to the tie of the row that shares its well |
+`rb_tap` is the endcap at both ends of every row, and `tapcell -distance 18` places more taps inside the rows. OpenROAD staggers them: alternate rows are offset by half the spacing, and the top and bottom rows of the core, whose wells no other row shares, get taps at half the spacing. The block of block/flow.tcl (four rows of 126 sites, built by `make block`) has them at these places, measured from the core's left edge in build/block/final.def:
 
-The interval came from row 3 of the design review table. The 18.24 um figure is the architecture plan's worked case and has not been measured yet. The block readiness report of a later stage measures the distance from each device to its nearest tie in the block. Latch-up rules are not checked by default (SG13G2 Layout Rules, Rev. 0.4, section 7.2), and the block check must switch them on.
+| Row | Orientation | Taps inside the row (um) | Spacing (um) |
+| --- | --- | --- | --- |
+| 0 (bottom) | N | 17.28, 34.56, 51.84 | 17.28 |
+| 1 | FS | 36.00 | 36.00 |
+| 2 | N | 17.76, 53.76 | 36.00 |
+| 3 (top) | FS | 17.28, 34.56, 51.84 | 17.28 |
+
+Each NWell strip is shared by an N row and the FS row above it, and each inner substrate strip by an FS row and the N row above it. Along a strip, the ties of both rows count. The largest gap between ties in any strip is 18.24 um, between 17.76 and 36.00 um in the substrate strip of rows 1 and 2, so no device lies more than 9.12 um from a tie centre. LU.a and LU.b (SG13G2 Layout Rules, Rev. 0.4, section 7.2.2) allow 20 um from P+ Activ in NWell to an NWell tie and from N+ Activ in PWell to a substrate tie. tests/block_taps.test reads these places from the DEF and holds them to this table.
+
+The plan had taps 35.52 um apart, starting at 17.76 um in R0 rows and 35.52 um in MX rows, with a worst device 18.24 um from its tie at the start of an MX row. The placed block differs: the spacing is 36.00 um, and every row starts at an endcap tap, so the worst distance is half a gap. Latch-up rules are not checked by default (section 7.2), and signoff's routed check runs them on the block, where they pass.
 
 ## Drawing a cell
 
