@@ -100,7 +100,7 @@ views: all
 kit-tie: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh benches/kit_tie_level.tcl
 
-unit:
+unit: all
 	tclsh tests/all.tcl
 
 signoff: all
