@@ -47,14 +47,13 @@ are added here as new rows.
        row is then far beyond the 20 um of LU.a and LU.b.
      - high
      - ``rb_tap`` is also the endcap at both ends of every row, and
-       ``tapcell -distance 18`` places taps 35.52 um apart inside the rows.
-       The worst device is 18.24 um from the tie of the row that shares its
-       well.
+       ``tapcell -distance 18`` places more taps inside the rows. The placed
+       pattern and the largest gap between ties are given once, in the tap
+       interval section of docs/template.md.
      - Block DRC with LU.a and LU.b in signoff's routed check on the block of
        block/flow.tcl, which passes in every CI run (the latch-up rules run
-       in the kit's main and extra decks). tests/block_taps.test holds the
-       placed taps to docs/template.md: the largest gap between ties in a
-       strip is 18.24 um, so no device is more than 9.12 um from a tie.
+       in the kit's main and extra decks). tests/block_taps.test reads the
+       taps from build/block/final.def and holds them to docs/template.md.
    * - 4
      - No single pair of NWell and pSD edge heights lets one cell hold both
        ties. Magic's ``ntap`` type also writes nBuLay, which breaks NBL.a and
@@ -152,17 +151,20 @@ are added here as new rows.
    * - 13
      - Both tie cells hold their output transistor's gate with a
        diode-connected device only, so after power-up the gate settles by
-       subthreshold conduction. In a transient with a 100 ps VDD ramp and
-       10 uA, rb_tiehi was 24.1 mV below VDD at 20 ns and 18.7 mV at 2 us
-       at the typical corner, and 558 mV at 20 ns at ss, 1.08 V, -40 C.
-       The DC tie bench does not see this.
+       subthreshold conduction, which the DC tie bench does not see. In a
+       transient with a 100 ps VDD ramp and the 10 uA load from the start
+       (tests/cases/tie_power_up/tie_power_up.sp, run by
+       ``tclsh tests/cases/tie_power_up/run.tcl`` on the extracted cells),
+       rb_tiehi was 29.2 mV below VDD 20 ns after the ramp and 18.7 mV after
+       2 us at typ_1p20V_25C, and 38.0 mV and 26.2 mV at slow_1p08V_125C.
+       The DC bench gives 17.8 mV and 24.6 mV.
      - low
-     - Not fixed. The locked corners meet 50 mV in DC. A tie cell whose
-       output gate is driven actively, as the kit's four-transistor cell
-       does, or a power-up row in the tie bench, is listed as
-       ``todo:study:tie_power_up``, to be run again with the fast and cold
-       corners.
-     - A transient tie bench (not written yet).
+     - Not fixed. Both corners stay under the 50 mV limit through the
+       power-up. A tie cell whose output gate is driven actively, as the
+       kit's four-transistor cell does, or a power-up row in the tie bench,
+       is listed as ``todo:study:tie_power_up``, to be run again when the
+       fast corner exists.
+     - tests/cases/tie_power_up/run.tcl (a study, not a gate).
    * - 14
      - The datasheet's delay was compared with the Liberty at a grid point
        that the same deck made, so a wrong threshold in the characteriser's
@@ -174,11 +176,12 @@ are added here as new rows.
      - tests/datasheet.test ``delay_second_simulation``, within 5% edge by
        edge at both corners.
    * - 15
-     - docs/template.md gave the plan's tap figures (35.52 um apart, first
-       MX-row tap at 35.52 um), which the placed block does not have.
+     - docs/template.md gave the plan's tap figures, which the placed block
+       does not have.
      - low
-     - The guide gives the placed pattern (36.00 um inside, 17.28 um in the
-       top and bottom rows) and the largest gap between ties, 18.24 um.
+     - The guide gives the placed pattern and the largest gap between ties,
+       as read from the routed block's DEF, and no other document repeats
+       them.
      - tests/block_taps.test reads the taps from build/block/final.def.
    * - 16
      - ``tclsh char/char.tcl CORNER CELL`` wrote a library file with that

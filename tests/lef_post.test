@@ -215,6 +215,14 @@ test height_3p20 {a 3.20 um high cell fails} -body {
     post_error $site_lef [list [case height_3p20.lef]]
 } -result {1 {lef_post: rb_inv_1: height 3.200 is not the site height 3.15}}
 
+test height_3p145 {one grid step under the site height fails} -body {
+    post_error $site_lef [list [case height_3p145.lef]]
+} -result {1 {lef_post: rb_inv_1: height 3.145 is not the site height 3.15}}
+
+test height_3p155 {one grid step over the site height fails} -body {
+    post_error $site_lef [list [case height_3p155.lef]]
+} -result {1 {lef_post: rb_inv_1: height 3.155 is not the site height 3.15}}
+
 # antenna data
 test input_no_gate_area {an input pin without ANTENNAGATEAREA fails} -body {
     post_error $site_lef [list [case input_no_gate_area.lef]]

@@ -179,7 +179,7 @@ netlist/rb_tap.cdl holds `ntap1` (VDD) and `ptap1` (VSS), which signoff's lvs re
 
 Each NWell strip is shared by an N row and the FS row above it, and each inner substrate strip by an FS row and the N row above it. Along a strip, the ties of both rows count. The largest gap between ties in any strip is 18.24 um, between 17.76 and 36.00 um in the substrate strip of rows 1 and 2, so no device lies more than 9.12 um from a tie centre. LU.a and LU.b (SG13G2 Layout Rules, Rev. 0.4, section 7.2.2) allow 20 um from P+ Activ in NWell to an NWell tie and from N+ Activ in PWell to a substrate tie. tests/block_taps.test reads these places from the DEF and holds them to this table.
 
-The plan had taps 35.52 um apart, starting at 17.76 um in R0 rows and 35.52 um in MX rows, with a worst device 18.24 um from its tie at the start of an MX row. The placed block differs: the spacing is 36.00 um, and every row starts at an endcap tap, so the worst distance is half a gap. Latch-up rules are not checked by default (section 7.2), and signoff's routed check runs them on the block, where they pass.
+Latch-up rules are not checked by default (section 7.2), and signoff's routed check runs them on the block, where they pass.
 
 ## Drawing a cell
 
