@@ -214,6 +214,127 @@ proc char::check_grid {slews loads} {
     }
 }
 
+# leakage of every input vector, as {when picowatts vector} items
+proc char::leakage {cell corner netlist ports folder} {
+    set log [ngs::run $folder/leakage [leak_deck $cell $ports $netlist $corner]]
+    set vectors [cells::vectors [dict get [cells::get $cell] inputs]]
+    set names {}
+    for {set index 0} {$index < [llength $vectors]} {incr index} {
+        lappend names leak$index
+    }
+    set values [ngs::figures $log $names $folder/leakage]
+
+    set leakage {}
+    set index 0
+    foreach vector $vectors {
+        set watts [dict get $values leak$index]
+        if {$watts <= 0} {
+            fail "$folder/leakage: leakage $watts W of [cells::when $cell $vector] is not above zero"
+        }
+        lappend leakage [list [cells::when $cell $vector] [expr {$watts * 1e12}] $vector]
+        incr index
+    }
+    return $leakage
+}
+
+# one job for each arc, sensitising side state and grid point; returns the jobs and their plan
+proc char::arc_jobs {cell corner netlist ports folder slews loads} {
+    set jobs {}
+    set plan {}
+    foreach arc [cells::arcs $cell] {
+        set arc_name "[dict get $arc input]_[dict get $arc output]"
+        foreach side [dict get $arc states] {
+            set side_name [expr {[llength $side] ? [join [lmap {pin level} $side {string cat $pin $level}] _] : "only"}]
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set slew [lindex $slews $i]
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set load [lindex $loads $j]
+                    set id [list $arc_name $side_name $i $j]
+                    set run_folder $folder/$arc_name/$side_name/s${i}_l${j}
+                    lassign [arc_deck $cell $ports $netlist $corner $arc $side $slew $load] deck first second
+                    set spares [lmap overrun {0.137 0.271} {
+                        lindex [arc_deck $cell $ports $netlist $corner $arc $side $slew $load $overrun] 0
+                    }]
+                    lassign [times $slew $load $corner] ramp start middle stop
+                    lappend jobs [list $id $run_folder $deck $spares]
+                    dict set plan $id [list $arc $side $load [list $first $second [expr {$middle - $start}] [expr {$stop - $middle}]] $run_folder]
+                }
+            }
+        }
+    }
+    return [list $jobs $plan]
+}
+
+# the slowest side state at each point, and the largest input capacitance over
+# the side states; results maps each plan id to {error log}
+proc char::worst_states {plan results vdd mean_leak label} {
+    set failures {}
+    set tables {}
+    dict for {id plan_entry} $plan {
+        lassign $plan_entry arc side load edges run_folder
+        lassign [dict get $results $id] error log
+        if {$error ne ""} {
+            lappend failures $error
+            continue
+        }
+        if {[catch {arc_values $log $run_folder $vdd $load $edges $mean_leak} values]} {
+            lappend failures $values
+            continue
+        }
+
+        lassign $id arc_name side_name i j
+        foreach edge {rise fall} {
+            set key [list $arc_name $edge $i $j]
+            set new [dict get $values $edge]
+            dict set new side $side
+            set old [expr {[dict exists $tables $key] ? [dict get $tables $key] : ""}]
+            dict set tables $key [worse $old $new]
+            set cap_key [list $arc_name cap [dict get $new input_edge] $i $j]
+            set old_cap [expr {[dict exists $tables $cap_key] ? [dict get $tables $cap_key] : 0.0}]
+            dict set tables $cap_key [expr {max($old_cap, [dict get $new capacitance])}]
+        }
+    }
+    if {[llength $failures] > 0} {
+        fail "$label: [llength $failures] runs failed; first: [lindex $failures 0]"
+    }
+    return $tables
+}
+
+# the arcs' tables in Liberty form, and the largest capacitance of each input
+# over its arcs at the capacitance point
+proc char::liberty_arcs {arcs tables slews loads cap_point} {
+    set arcs_out {}
+    lassign $cap_point cap_i cap_j
+    set capacitance {}
+    foreach arc $arcs {
+        set arc_name "[dict get $arc input]_[dict get $arc output]"
+        set arc_data [dict create input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense]]
+        foreach edge {rise fall} {
+            foreach quantity {delay slew energy} {
+                set rows {}
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        lappend row [dict get [dict get $tables [list $arc_name $edge $i $j]] $quantity]
+                    }
+                    lappend rows $row
+                }
+                dict set arc_data $quantity $edge $rows
+            }
+        }
+        lappend arcs_out $arc_data
+
+        set pin [dict get $arc input]
+        foreach edge {rise fall} {
+            set value [dict get $tables [list $arc_name cap $edge $cap_i $cap_j]]
+            if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
+                dict set capacitance $pin $edge $value
+            }
+        }
+    }
+    return [list $arcs_out $capacitance]
+}
+
 # characterise the cells at one corner; returns the library data
 proc char::corner {cells corner build {extracted ""}} {
     variable slews
@@ -224,6 +345,9 @@ proc char::corner {cells corner build {extracted ""}} {
     set workers [pool::size $jobs_cap]
     set library {}
     check_grid $slews $loads
+    if {$extracted eq ""} {
+        set extracted $build/extracted
+    }
 
     foreach cell $cells {
         set entry [cells::get $cell]
@@ -235,121 +359,22 @@ proc char::corner {cells corner build {extracted ""}} {
             puts "char: $cell at $corner: no devices to simulate"
             continue
         }
-        if {$extracted eq ""} {
-            set extracted $build/extracted
-        }
         set netlist [file normalize $extracted/$cell.spice]
         set ports [ports $netlist $cell]
         set folder [file normalize $build/char/$corner/$cell]
         file delete -force $folder
 
-        # leakage of every input vector
-        set log [ngs::run $folder/leakage [leak_deck $cell $ports $netlist $corner]]
-        set vectors [cells::vectors [dict get $entry inputs]]
-        set names {}
-        for {set index 0} {$index < [llength $vectors]} {incr index} {
-            lappend names leak$index
-        }
-        set values [ngs::figures $log $names $folder/leakage]
-        set leakage {}
-        set index 0
-        foreach vector $vectors {
-            set watts [dict get $values leak$index]
-            if {$watts <= 0} {
-                fail "$folder/leakage: leakage $watts W of [cells::when $cell $vector] is not above zero"
-            }
-            lappend leakage [list [cells::when $cell $vector] [expr {$watts * 1e12}] $vector]
-            incr index
-        }
+        # run leakage, then every arc
+        set leakage [leakage $cell $corner $netlist $ports $folder]
         dict set data leakage $leakage
         set mean_leak [expr {[tcl::mathop::+ {*}[lmap item $leakage {lindex $item 1}]] / [llength $leakage] * 1e-12}]
-
-        # arcs, every sensitising side state, every grid point
-        set jobs {}
-        set plan {}
-        foreach arc [cells::arcs $cell] {
-            set arc_name "[dict get $arc input]_[dict get $arc output]"
-            foreach side [dict get $arc states] {
-                set side_name [expr {[llength $side] ? [join [lmap {pin level} $side {string cat $pin $level}] _] : "only"}]
-                for {set i 0} {$i < [llength $slews]} {incr i} {
-                    set slew [lindex $slews $i]
-                    for {set j 0} {$j < [llength $loads]} {incr j} {
-                        set load [lindex $loads $j]
-                        set id [list $arc_name $side_name $i $j]
-                        set run_folder $folder/$arc_name/$side_name/s${i}_l${j}
-                        lassign [arc_deck $cell $ports $netlist $corner $arc $side $slew $load] deck first second
-                        set spares [lmap overrun {0.137 0.271} {
-                            lindex [arc_deck $cell $ports $netlist $corner $arc $side $slew $load $overrun] 0
-                        }]
-                        lassign [times $slew $load $corner] ramp start middle stop
-                        lappend jobs [list $id $run_folder $deck $spares]
-                        dict set plan $id [list $arc $side $load [list $first $second [expr {$middle - $start}] [expr {$stop - $middle}]] $run_folder]
-                    }
-                }
-            }
-        }
+        lassign [arc_jobs $cell $corner $netlist $ports $folder $slews $loads] jobs plan
         set results [pool::run $jobs $workers "$cell at $corner:"]
 
-        # worst side state at each point
-        set failures {}
-        set tables {}
-        dict for {id plan_entry} $plan {
-            lassign $plan_entry arc side load edges run_folder
-            lassign [dict get $results $id] error log
-            if {$error ne ""} {
-                lappend failures $error
-                continue
-            }
-            if {[catch {arc_values $log $run_folder $vdd $load $edges $mean_leak} values]} {
-                lappend failures $values
-                continue
-            }
-            lassign $id arc_name side_name i j
-            foreach edge {rise fall} {
-                set key [list $arc_name $edge $i $j]
-                set new [dict get $values $edge]
-                dict set new side $side
-                set old [expr {[dict exists $tables $key] ? [dict get $tables $key] : ""}]
-                dict set tables $key [worse $old $new]
-                set cap_key [list $arc_name cap [dict get $new input_edge] $i $j]
-                set old_cap [expr {[dict exists $tables $cap_key] ? [dict get $tables $cap_key] : 0.0}]
-                dict set tables $cap_key [expr {max($old_cap, [dict get $new capacitance])}]
-            }
-        }
-        if {[llength $failures] > 0} {
-            fail "$cell at $corner: [llength $failures] runs failed; first: [lindex $failures 0]"
-        }
-
-        # arcs in Liberty form
-        set arcs_out {}
-        lassign $cap_point cap_i cap_j
-        set capacitance {}
-        foreach arc [cells::arcs $cell] {
-            set arc_name "[dict get $arc input]_[dict get $arc output]"
-            set arc_data [dict create input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense]]
-            foreach edge {rise fall} {
-                foreach quantity {delay slew energy} {
-                    set rows {}
-                    for {set i 0} {$i < [llength $slews]} {incr i} {
-                        set row {}
-                        for {set j 0} {$j < [llength $loads]} {incr j} {
-                            lappend row [dict get [dict get $tables [list $arc_name $edge $i $j]] $quantity]
-                        }
-                        lappend rows $row
-                    }
-                    dict set arc_data $quantity $edge $rows
-                }
-            }
-            lappend arcs_out $arc_data
-            set pin [dict get $arc input]
-            foreach edge {rise fall} {
-                set value [dict get $tables [list $arc_name cap $edge $cap_i $cap_j]]
-                if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
-                    dict set capacitance $pin $edge $value
-                }
-            }
-        }
-        dict set data arcs $arcs_out
+        # keep the worst side states in Liberty form
+        set tables [worst_states $plan $results $vdd $mean_leak "$cell at $corner"]
+        lassign [liberty_arcs [cells::arcs $cell] $tables $slews $loads $cap_point] arcs capacitance
+        dict set data arcs $arcs
         dict set data capacitance $capacitance
         dict set library $cell $data
         puts "char: $cell at $corner: [llength $jobs] transients and one leakage run"
