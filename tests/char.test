@@ -59,6 +59,68 @@ test worse_picks_slower_either_order {the slower side state wins, given in both 
         [dict get [char::worse [char::worse "" $slow] $fast] side]
 } -result {{B 0} {B 0}}
 
+# run results of two side states of A to Y at one point, in the order given;
+# B0 is the slower, B1 draws more charge on the rising input and less on the falling one
+proc two_states {order {error ""}} {
+    set logs [dict create \
+        B0 [arc_log {} {delay1 2.4e-11 input1 -3.0e-15 input2 4.5e-15}] \
+        B1 [arc_log {} {delay1 2.0e-11 input1 -4.2e-15 input2 3.6e-15}]]
+    set plan {}
+    set results {}
+    foreach side_name $order {
+        set id [list A_Y $side_name 0 0]
+        dict set plan $id [list {} [list B [string index $side_name 1]] 0.001 $::edges run/$side_name]
+        dict set results $id [list $error [dict get $logs $side_name]]
+    }
+    return [char::worst_states $plan $results 1.2 0.0 rb_test]
+}
+
+test side_state_capacitance_largest {each input edge keeps its largest capacitance over the side states, in either order} -body {
+    lmap order {{B0 B1} {B1 B0}} {
+        set tables [two_states $order]
+        list [format %.5f [dict get $tables {A_Y cap rise 0 0}]] [format %.5f [dict get $tables {A_Y cap fall 0 0}]] \
+            [dict get $tables {A_Y fall 0 0} side]
+    }
+} -result {{0.00350 0.00375 {B 0}} {0.00350 0.00375 {B 0}}}
+
+test side_state_failed_run {a failed run fails the cell, with the count of failures} -body {
+    two_states {B0 B1} "run/B0: ngspice failed"
+} -returnCodes error -result {char: rb_test: 2 runs failed; first: run/B0: ngspice failed}
+
+# tables of arcs from input A on a 2 x 2 grid; caps gives each arc's rise and fall
+# capacitance at the point {1 0}, and every other point holds a larger one
+proc arc_tables {caps} {
+    set tables {}
+    dict for {arc_name edge_caps} $caps {
+        foreach edge {rise fall} {
+            foreach i {0 1} {
+                foreach j {0 1} {
+                    dict set tables [list $arc_name $edge $i $j] {delay 0.1 slew 0.05 energy 0.001}
+                    dict set tables [list $arc_name cap $edge $i $j] 0.009
+                }
+            }
+            dict set tables [list $arc_name cap $edge 1 0] [dict get $edge_caps $edge]
+        }
+    }
+    return $tables
+}
+
+test arc_capacitance_largest {an input on two arcs keeps the larger capacitance of each edge, in either order} -body {
+    set tables [arc_tables {A_Y {rise 0.0031 fall 0.0036} A_Z {rise 0.0034 fall 0.0033}}]
+    set to_y {input A output Y sense negative_unate}
+    set to_z {input A output Z sense positive_unate}
+    lmap arcs [list [list $to_y $to_z] [list $to_z $to_y]] {
+        lassign [char::liberty_arcs $arcs $tables {0.0186 0.0576} {0.001 0.0056} {1 0}] arcs_out capacitance
+        dict get $capacitance A
+    }
+} -result {{rise 0.0034 fall 0.0036} {rise 0.0034 fall 0.0036}}
+
+test arc_tables_rows {each arc's table has a row per slew and a value per load} -body {
+    set tables [arc_tables {A_Y {rise 0.0031 fall 0.0036}}]
+    lassign [char::liberty_arcs [list {input A output Y sense negative_unate}] $tables {0.0186 0.0576} {0.001 0.0056} {1 0}] arcs_out
+    dict get [lindex $arcs_out 0] delay rise
+} -result {{0.1 0.1} {0.1 0.1}}
+
 test grid_kit_edges {the kit's edge points are accepted} -body {
     char::check_grid {0.0186 2.5074} {0.001 0.3}
 } -result {}
