@@ -23,6 +23,14 @@ proc char::fail {message} {
     return -code error "char: $message"
 }
 
+# a folder from the environment, or its default
+proc char::setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
 # port order of an extracted netlist's subcircuit
 proc char::ports {netlist cell} {
     set text [ngs::read_file $netlist]
@@ -382,16 +390,17 @@ proc char::corner {cells corner build {extracted ""}} {
     return $library
 }
 
-# command line: tclsh char/char.tcl CORNER [CELL...]
+# command line: tclsh char/char.tcl CORNER [CELL...], build folder from RB_BUILD
 if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
-    set build build
+    set build [char::setting RB_BUILD build]
     lassign $argv corner
     set cells [lrange $argv 1 end]
     if {$corner eq ""} {
         puts stderr "usage: tclsh char/char.tcl CORNER \[CELL...\]"
         exit 2
     }
-    # a run of some cells writes its own file, never the library's
+
+    # write some cells to a file of their own, never to the library's
     set path $build/lib/rowbase_$corner.lib
     if {[llength $cells] == 0} {
         set cells [cells::names]

@@ -1,15 +1,21 @@
 # table grid study
 
-# Characterises one cell on the library's grid with every midpoint added, and
-# reports, for each interval of each index, the worst error of a straight-line
-# interpolation between the grid points against the midpoint's own run.
-# Errors under 2 ps are left out, as the sign-off's arcs check allows them.
-# tclsh char/grid_study.tcl [CELL [kit]]; with kit, the study runs on the
-# kit's 7 x 7 grid instead of the library's
-
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
-proc midpoints {values} {
+namespace eval study {
+    # Leave out errors under 2 ps (0.002 ns), because the sign-off's arcs check passes any error under 2 ps.
+    variable cutoff 0.002
+    variable corners {typ_1p20V_25C slow_1p08V_125C}
+    variable kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable kit_loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+}
+
+proc study::fail {message} {
+    return -code error "grid_study: $message"
+}
+
+# a grid with the midpoint of every interval added
+proc study::midpoints {values} {
     set out {}
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
         lappend out $low [expr {($low + $high) / 2.0}]
@@ -18,8 +24,9 @@ proc midpoints {values} {
     return $out
 }
 
-# worst relative error at the midpoints of one axis
-proc interval_errors {table axis grid_count other_count} {
+# worst relative error of a straight line against each interval's midpoint run
+proc study::interval_errors {table axis grid_count other_count} {
+    variable cutoff
     set result {}
     for {set k 1} {$k < 2 * $grid_count - 1} {incr k 2} {
         set worst 0.0
@@ -34,7 +41,7 @@ proc interval_errors {table axis grid_count other_count} {
                 set middle [lindex $table $m $k]
             }
             set error [expr {abs(($low + $high) / 2.0 - $middle)}]
-            if {$error > 0.002 && $error / abs($middle) > $worst} {
+            if {$error > $cutoff && $error / abs($middle) > $worst} {
                 set worst [expr {$error / abs($middle)}]
             }
         }
@@ -43,51 +50,105 @@ proc interval_errors {table axis grid_count other_count} {
     return $result
 }
 
-set cell [expr {[llength $argv] ? [lindex $argv 0] : "rb_inv_1"}]
-set grid [expr {[lindex $argv 1] eq "kit" ? "kit" : "library"}]
-set slews $char::slews
-set loads $char::loads
-if {$grid eq "kit"} {
-    set slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    set loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+# worst between slews, worst between loads, then each interval's worst along both axes
+proc study::table_errors {table slew_count load_count} {
+    if {[llength $table] != 2 * $slew_count - 1 || [llength [lindex $table 0]] != 2 * $load_count - 1} {
+        fail "a table of [llength $table] by [llength [lindex $table 0]] does not fit a grid of $slew_count by $load_count with midpoints"
+    }
+    set by_slew [interval_errors $table slew $slew_count [expr {2 * $load_count - 1}]]
+    set by_load [interval_errors $table load $load_count [expr {2 * $slew_count - 1}]]
+    return [list [tcl::mathfunc::max {*}$by_slew] [tcl::mathfunc::max {*}$by_load] $by_slew $by_load]
 }
-set char::slews [midpoints $slews]
-set char::loads [midpoints $loads]
-set rows {}
-if {[catch {
-    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
-        set library [char::corner $cell $corner build/grid_study build/extracted]
+
+# characterise one cell at both corners on the grid with midpoints; returns a row per table
+proc study::run {cell grid build} {
+    variable corners
+    variable kit_slews
+    variable kit_loads
+    if {$grid eq "kit"} {
+        set slews $kit_slews
+        set loads $kit_loads
+    } else {
+        set slews $char::slews
+        set loads $char::loads
+    }
+
+    # run on the grid with midpoints, then put the library's grid back
+    set saved [list $char::slews $char::loads]
+    set char::slews [midpoints $slews]
+    set char::loads [midpoints $loads]
+    set status [catch {
+        set libraries {}
+        foreach corner $corners {
+            dict set libraries $corner [char::corner $cell $corner $build/grid_study $build/extracted]
+        }
+    } message options]
+    lassign $saved char::slews char::loads
+    if {$status} {
+        return -options $options $message
+    }
+
+    # collect each arc's delay and slew errors
+    set rows {}
+    dict for {corner library} $libraries {
         foreach arc [dict get $library $cell arcs] {
             foreach quantity {delay slew} {
                 foreach edge {rise fall} {
-                    set table [dict get $arc $quantity $edge]
-                    set by_slew [interval_errors $table slew [llength $slews] [llength $char::loads]]
-                    set by_load [interval_errors $table load [llength $loads] [llength $char::slews]]
-                    lappend rows [list $corner "[dict get $arc input] to [dict get $arc output]" $quantity $edge \
-                        [tcl::mathfunc::max {*}$by_slew] [tcl::mathfunc::max {*}$by_load] $by_slew $by_load]
+                    set errors [table_errors [dict get $arc $quantity $edge] [llength $slews] [llength $loads]]
+                    lappend rows [list $corner "[dict get $arc input] to [dict get $arc output]" $quantity $edge {*}$errors]
                 }
             }
         }
     }
-} message]} {
-    puts stderr $message
-    exit 1
+    if {[llength $rows] == 0} {
+        fail "$cell has no arcs to study"
+    }
+    return $rows
 }
 
-set lines [list "| Corner | Arc | Table | Worst between slews | Worst between loads |" "| --- | --- | --- | --- | --- |"]
-foreach row $rows {
-    lassign $row corner arc quantity edge slew_worst load_worst
-    lappend lines [format "| %s | %s | %s %s | %.1f%% | %.1f%% |" $corner $arc $quantity $edge \
-        [expr {100 * $slew_worst}] [expr {100 * $load_worst}]]
+# the summary table in Markdown, then the error of every interval
+proc study::report {rows} {
+    set lines [list "| Corner | Arc | Table | Worst between slews | Worst between loads |" "| --- | --- | --- | --- | --- |"]
+    foreach row $rows {
+        lassign $row corner arc quantity edge slew_worst load_worst
+        lappend lines [format "| %s | %s | %s %s | %.1f%% | %.1f%% |" $corner $arc $quantity $edge \
+            [expr {100 * $slew_worst}] [expr {100 * $load_worst}]]
+    }
+    set summary [join $lines \n]
+
+    foreach row $rows {
+        lassign $row corner arc quantity edge - - by_slew by_load
+        lappend lines "$corner $quantity $edge by slew interval: [lmap value $by_slew {format %.3f $value}]"
+        lappend lines "$corner $quantity $edge by load interval: [lmap value $by_load {format %.3f $value}]"
+    }
+    return [list $summary [join $lines \n]]
 }
-file mkdir build/grid_study
-set handle [open build/grid_study/$cell.$grid.md w]
-puts $handle [join $lines \n]
-foreach row $rows {
-    lassign $row corner arc quantity edge - - by_slew by_load
-    puts $handle "$corner $quantity $edge by slew interval: [lmap value $by_slew {format %.3f $value}]"
-    puts $handle "$corner $quantity $edge by load interval: [lmap value $by_load {format %.3f $value}]"
+
+# command line: tclsh char/grid_study.tcl [CELL [kit]], build folder from RB_BUILD
+if {[info exists argv0] && [file tail $argv0] eq "grid_study.tcl"} {
+    lassign $argv cell grid
+    if {$cell eq ""} {
+        set cell rb_inv_1
+    }
+    if {$grid eq ""} {
+        set grid library
+    }
+    if {[llength $argv] > 2 || $grid ni {library kit}} {
+        puts stderr "usage: tclsh char/grid_study.tcl \[CELL \[kit\]\]"
+        exit 2
+    }
+    set build [char::setting RB_BUILD build]
+    set path $build/grid_study/$cell.$grid.md
+    if {[catch {
+        lassign [study::report [study::run $cell $grid $build]] summary text
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts $summary
+    puts "grid_study: wrote $path"
 }
-close $handle
-puts [join $lines \n]
-puts "grid_study: wrote build/grid_study/$cell.$grid.md"

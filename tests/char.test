@@ -167,16 +167,23 @@ test cell_fails_on_dead_output {a cell whose output never switches fails, with n
     set char::loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 } -result {1 1}
 
-test some_cells_own_file {a run of some cells leaves the library's Liberty alone} -body {
-    set library [file join $root build lib rowbase_typ_1p20V_25C.lib]
-    set before [expr {[file exists $library] ? [file mtime $library] : "none"}]
+test some_cells_own_file {a run of some cells leaves the library's Liberty alone} -setup {
+    set build $scratch/some_cells/build
+    set library $build/lib/rowbase_typ_1p20V_25C.lib
+    file mkdir $build/lib $build/lef
+    set handle [open $library w]
+    puts $handle "stand-in for the library's Liberty"
+    close $handle
+    file mtime $library 1700000000
+    file copy -force [file join $root lef rowbase.lef] $build/lef/rowbase.lef
+} -body {
     set here [pwd]
-    cd $root
-    set status [catch {exec tclsh char/char.tcl typ_1p20V_25C rb_tap 2>@1} output]
+    cd $scratch/some_cells
+    set status [catch {exec env RB_BUILD=$build tclsh [file join $root char char.tcl] typ_1p20V_25C rb_tap 2>@1} output]
     cd $here
-    set after [expr {[file exists $library] ? [file mtime $library] : "none"}]
-    list $status [string match {*wrote build/char/typ_1p20V_25C/some_cells.lib*} $output] [expr {$before eq $after}]
-} -result {0 1 1}
+    list $status [string match "*wrote $build/char/typ_1p20V_25C/some_cells.lib*" $output] \
+        [file exists $build/char/typ_1p20V_25C/some_cells.lib] [file mtime $library] [string trim [ngs::read_file $library]]
+} -result {0 1 1 1700000000 {stand-in for the library's Liberty}}
 
 test cell_unknown {a cell without a function fails} -body {
     cells::get nokit_inv_1
