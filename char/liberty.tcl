@@ -6,7 +6,7 @@ proc liberty::fail {message} {
     return -code error "liberty: $message"
 }
 
-# cell widths and heights from a LEF
+# read cell widths and heights from a LEF
 proc liberty::sizes {lef} {
     set text [ngs::read_file $lef]
     set sizes {}
@@ -68,15 +68,26 @@ proc liberty::cell_text {cell data area slews loads} {
     lappend out "  cell ($cell) \{"
     lappend out "    area : [number $area];"
     if {$kind in {physical filler}} {
-        lappend out "    dont_touch : true;" "    dont_use : true;"
+        lappend out \
+            "    dont_touch : true;" \
+            "    dont_use : true;"
         if {$kind eq "filler"} {
             lappend out "    is_filler_cell : true;"
         }
     }
-    lappend out "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : \"VDD\";" "    \}"
-    lappend out "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : \"VSS\";" "    \}"
 
-    # leakage of every input state, and their mean
+    # write supply pins
+    lappend out \
+        "    pg_pin (VDD) \{" \
+        "      pg_type : primary_power;" \
+        "      voltage_name : \"VDD\";" \
+        "    \}" \
+        "    pg_pin (VSS) \{" \
+        "      pg_type : primary_ground;" \
+        "      voltage_name : \"VSS\";" \
+        "    \}"
+
+    # write the mean leakage, then that of every input state
     set leakage [dict get $data leakage]
     if {[llength $leakage] > 0} {
         set total 0.0
@@ -90,30 +101,42 @@ proc liberty::cell_text {cell data area slews loads} {
             if {$when ne ""} {
                 lappend out "      when : \"$when\";"
             }
-            lappend out "      value : [number $value];" "      related_pg_pin : \"VDD\";" "    \}"
+            lappend out \
+                "      value : [number $value];" \
+                "      related_pg_pin : \"VDD\";" \
+                "    \}"
         }
     } else {
         lappend out "    cell_leakage_power : 0;"
     }
 
-    # inputs
+    # write input pins
     foreach input [dict get $data inputs] {
         if {![dict exists $data capacitance $input]} {
             fail "$cell: input $input has no capacitance"
         }
         set rise [dict get $data capacitance $input rise]
         set fall [dict get $data capacitance $input fall]
-        lappend out "    pin ($input) \{" "      direction : input;"
-        lappend out "      related_power_pin : \"VDD\";" "      related_ground_pin : \"VSS\";"
-        lappend out "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
-        lappend out "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
-        lappend out "      max_transition : [number [lindex $slews end]];" "    \}"
+        lappend out \
+            "    pin ($input) \{" \
+            "      direction : input;" \
+            "      related_power_pin : \"VDD\";" \
+            "      related_ground_pin : \"VSS\";" \
+            "      capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [number $rise];" \
+            "      fall_capacitance : [number $fall];" \
+            "      max_transition : [number [lindex $slews end]];" \
+            "    \}"
     }
 
-    # outputs with their arcs
+    # write output pins with their arcs
     foreach {output function} [dict get $data outputs] {
-        lappend out "    pin ($output) \{" "      direction : output;" "      function : \"$function\";"
-        lappend out "      related_power_pin : \"VDD\";" "      related_ground_pin : \"VSS\";"
+        lappend out \
+            "    pin ($output) \{" \
+            "      direction : output;" \
+            "      function : \"$function\";" \
+            "      related_power_pin : \"VDD\";" \
+            "      related_ground_pin : \"VSS\";"
         if {$kind eq "logic"} {
             lappend out "      max_capacitance : [number [lindex $loads end]];"
         }
@@ -121,15 +144,20 @@ proc liberty::cell_text {cell data area slews loads} {
             if {[dict get $arc output] ne $output} {
                 continue
             }
-            lappend out "      timing () \{" "        related_pin : \"[dict get $arc input]\";"
-            lappend out "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            lappend out \
+                "      timing () \{" \
+                "        related_pin : \"[dict get $arc input]\";" \
+                "        timing_sense : [dict get $arc sense];" \
+                "        timing_type : combinational;"
             lappend out [table cell_rise delay_template $slews $loads [dict get $arc delay rise] "        "]
             lappend out [table rise_transition delay_template $slews $loads [dict get $arc slew rise] "        "]
             lappend out [table cell_fall delay_template $slews $loads [dict get $arc delay fall] "        "]
             lappend out [table fall_transition delay_template $slews $loads [dict get $arc slew fall] "        "]
             lappend out "      \}"
-            lappend out "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
-            lappend out "        related_pg_pin : \"VDD\";"
+            lappend out \
+                "      internal_power () \{" \
+                "        related_pin : \"[dict get $arc input]\";" \
+                "        related_pg_pin : \"VDD\";"
             lappend out [table rise_power energy_template $slews $loads [dict get $arc energy rise] "        "]
             lappend out [table fall_power energy_template $slews $loads [dict get $arc energy fall] "        "]
             lappend out "      \}"
@@ -148,26 +176,57 @@ proc liberty::text {corner library slews loads areas} {
     set out {}
     lappend out "/* $name: generated by char/char.tcl from ngspice runs on the netlists of signoff extract; do not edit */"
     lappend out "library ($name) \{"
-    lappend out "  delay_model : table_lookup;" "  capacitive_load_unit (1, pf);" "  current_unit : \"1uA\";"
-    lappend out "  leakage_power_unit : \"1pW\";" "  pulling_resistance_unit : \"1kohm\";" "  time_unit : \"1ns\";"
-    lappend out "  voltage_unit : \"1V\";" "  default_cell_leakage_power : 0;" "  default_fanout_load : 1;"
-    lappend out "  default_inout_pin_cap : 0.002;" "  default_input_pin_cap : 0.002;" "  default_output_pin_cap : 0;"
-    lappend out "  default_max_transition : [number [lindex $slews end]];"
+
+    # write units, defaults and thresholds
+    lappend out \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit (1, pf);" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  default_cell_leakage_power : 0;" \
+        "  default_fanout_load : 1;" \
+        "  default_inout_pin_cap : 0.002; /* below the kit's 0.006, which is harmless because the library has no inout pins */" \
+        "  default_input_pin_cap : 0.002; /* below the kit's 0.006, which is harmless because every input pin has its own measured capacitance */" \
+        "  default_output_pin_cap : 0;" \
+        "  default_max_transition : [number [lindex $slews end]];"
     foreach edge {rise fall} {
-        lappend out "  input_threshold_pct_$edge : 50;" "  output_threshold_pct_$edge : 50;"
-        lappend out "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
+        lappend out \
+            "  input_threshold_pct_$edge : 50;" \
+            "  output_threshold_pct_$edge : 50;" \
+            "  slew_lower_threshold_pct_$edge : 20;" \
+            "  slew_upper_threshold_pct_$edge : 80;"
     }
-    lappend out "  slew_derate_from_library : 1;"
-    lappend out "  nom_process : 1;" "  nom_temperature : $temp;" "  nom_voltage : $vdd;"
-    lappend out "  operating_conditions ($corner) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}"
-    lappend out "  default_operating_conditions : $corner;"
-    lappend out "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);"
-    lappend out "  lu_table_template (delay_template) \{" "    variable_1 : input_net_transition;"
-    lappend out "    variable_2 : total_output_net_capacitance;"
-    lappend out "    index_1 (\"[list_text $slews]\");" "    index_2 (\"[list_text $loads]\");" "  \}"
-    lappend out "  power_lut_template (energy_template) \{" "    variable_1 : input_transition_time;"
-    lappend out "    variable_2 : total_output_net_capacitance;"
-    lappend out "    index_1 (\"[list_text $slews]\");" "    index_2 (\"[list_text $loads]\");" "  \}"
+    lappend out \
+        "  slew_derate_from_library : 1;" \
+        "  nom_process : 1;" \
+        "  nom_temperature : $temp;" \
+        "  nom_voltage : $vdd;"
+
+    # write the corner and the table templates
+    lappend out \
+        "  operating_conditions ($corner) \{" \
+        "    process : 1;" \
+        "    temperature : $temp;" \
+        "    voltage : $vdd;" \
+        "  \}" \
+        "  default_operating_conditions : $corner;" \
+        "  voltage_map (VDD, $vdd);" \
+        "  voltage_map (VSS, 0);"
+    foreach {group template variable_1} {lu_table_template delay_template input_net_transition
+            power_lut_template energy_template input_transition_time} {
+        lappend out \
+            "  $group ($template) \{" \
+            "    variable_1 : $variable_1;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"[list_text $slews]\");" \
+            "    index_2 (\"[list_text $loads]\");" \
+            "  \}"
+    }
+
+    # write the cells
     dict for {cell data} $library {
         if {![dict exists $areas $cell]} {
             fail "$cell is not in the LEF, so its area is unknown"
