@@ -11,6 +11,10 @@ You can also run one corner, or some cells, by hand. A run of some cells writes 
     tclsh char/char.tcl typ_1p20V_25C rb_inv_1
     tclsh char/verilog.tcl build/lib/rowbase_typ_1p20V_25C.lib build/verilog
 
+The environment setting RB_BUILD moves the build folder (default build). char/char.tcl then reads RB_BUILD/extracted and RB_BUILD/lef/rowbase.lef, and writes under RB_BUILD/char and RB_BUILD/lib. The unit tests use it to run in a scratch folder.
+
+    RB_BUILD=/tmp/rb_build tclsh char/char.tcl typ_1p20V_25C rb_tap
+
 ## Corners
 
 | Corner | Models | VDD (V) | Temperature (C) | Liberty |
@@ -24,15 +28,30 @@ Each deck loads the kit's cornerMOSlv.lib section of its corner, and each run fo
 
 | Figure | Definition |
 | --- | --- |
-| Input edge | a straight ramp; the table's input slew is its 20% to 80% time, so the whole ramp lasts slew / 0.6 |
-| Delay | input at 50% of VDD to output at 50% of VDD |
-| Output slew | 20% to 80% of VDD |
-| Side states | every state of the other inputs that lets the input switch the output is simulated, and each table entry is that of the slowest state, with its slew and energy |
-| Pin capacitance | charge drawn from the input source over its edge, divided by VDD, for the rising and the falling edge, at an input slew of 0.0576 ns and a load of 1 fF; the largest over the side states |
-| Leakage | VDD current times VDD in a DC run, for every input vector, each with its `when`; `cell_leakage_power` is their mean |
-| Internal energy | energy from VDD over the output edge's window, less leakage over the window and, on a rising output, less the load's C VDD^2 |
+| Input edge | A straight ramp. The table's input slew is its 20% to 80% time, so the whole ramp lasts slew / 0.6. |
+| Delay | Input at 50% of VDD to output at 50% of VDD. |
+| Output slew | 20% to 80% of VDD. |
+| Side states | Every state of the other inputs that lets the input switch the output is simulated. Each table entry is that of the slowest state, with its slew and energy. |
+| Pin capacitance | Charge drawn from the input source over its edge, divided by VDD, for the rising and the falling edge, at an input slew of 0.0576 ns and a load of 1 fF. The largest value over the side states and over the input's arcs is written. |
+| Leakage | VDD current times VDD in a DC run, for every input vector, each with its `when`. `cell_leakage_power` is their mean. |
+| Internal energy | Energy from VDD over the output edge's window, less leakage over the window and, on a rising output, less the load's C VDD^2. |
 
 Tap and filler cells have no devices to simulate. They appear in the Liberty with their area and supply pins only, marked `dont_use`. The tie cells have their constant function and their leakage, and no arcs.
+
+The Liberty's `default_input_pin_cap` and `default_inout_pin_cap` are 0.002 pF, below the kit's 0.006 pF, and a comment beside each says so. No rowbase pin takes either default, because every input pin has its own measured capacitance and the library has no inout pins.
+
+## Steps of a corner
+
+`char::corner` calls these procedures for each cell in turn, and the pool (char/pool.tcl) runs the transients between the second and the third. tests/char.test calls the last two on made-up run results, without ngspice.
+
+| Procedure | Step |
+| --- | --- |
+| `char::leakage` | Runs one DC deck over every input vector and returns the leakage of each `when`. |
+| `char::arc_jobs` | Writes one transient deck, with two spares, for each arc, sensitising side state and grid point. |
+| `char::worst_states` | Checks every run, then keeps the slowest side state at each point and the largest input capacitance over the side states. |
+| `char::liberty_arcs` | Puts each arc's delay, slew and energy tables in Liberty order, and keeps each input's largest capacitance over its arcs at the capacitance point. |
+
+A failed run fails the cell, and the message gives the count of failed runs and the first failure.
 
 ## Table grid
 
@@ -43,20 +62,25 @@ The grid starts from the kit's 7 x 7 grid and adds points where the tables bend:
 | input slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | output load (pF) | 0.001, 0.0056, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-char/grid_study.tcl characterises a cell on this grid with every midpoint added, and gives the worst error of a straight-line interpolation between grid points against the midpoint's own run (errors under 2 ps are left out). On the kit's 7 x 7 grid (`tclsh char/grid_study.tcl rb_inv_1 kit`), rb_inv_1's delay was up to 12.8% off between the loads of 0.001 and 0.0234 pF at large input slews, its output slew up to 10.4%, and either up to 8.6% between the slews of 0.0186 and 0.0966 ns. With the added points, `tclsh char/grid_study.tcl rb_inv_1` gave:
+char/grid_study.tcl characterises one cell at both corners with the midpoint of every interval added to the grid. For each interval it gives the worst relative error of a straight-line interpolation between the grid points against the midpoint's own run. Errors under 2 ps are left out, because the sign-off's arcs check passes them. The report is written to RB_BUILD/grid_study/CELL.GRID.md (GRID is library or kit), and the runs go under RB_BUILD/grid_study/char.
 
-| Corner | Table | Worst between slews | Worst between loads |
-| --- | --- | --- | --- |
-| typ_1p20V_25C | delay rise | 1.8% | 3.5% |
-| typ_1p20V_25C | delay fall | 1.7% | 3.1% |
-| typ_1p20V_25C | slew rise | 1.4% | 2.7% |
-| typ_1p20V_25C | slew fall | 1.6% | 2.5% |
-| slow_1p08V_125C | delay rise | 1.8% | 3.4% |
-| slow_1p08V_125C | delay fall | 1.7% | 3.1% |
-| slow_1p08V_125C | slew rise | 1.5% | 2.6% |
-| slow_1p08V_125C | slew fall | 1.8% | 2.6% |
+    tclsh char/grid_study.tcl rb_inv_1        # the library's grid
+    tclsh char/grid_study.tcl rb_inv_1 kit    # the kit's 7 x 7 grid
 
-The study takes about a minute on eight cores and is not part of `make test`.
+The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. They took 29 s and 19 s on eight cores.
+
+| Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | delay rise | 8.2% | 12.5% | 1.8% | 3.5% |
+| typ_1p20V_25C | delay fall | 7.8% | 12.1% | 1.7% | 3.1% |
+| typ_1p20V_25C | slew rise | 1.4% | 10.3% | 1.4% | 2.7% |
+| typ_1p20V_25C | slew fall | 6.1% | 10.2% | 1.6% | 2.5% |
+| slow_1p08V_125C | delay rise | 5.5% | 12.8% | 1.8% | 3.4% |
+| slow_1p08V_125C | delay fall | 5.7% | 12.2% | 1.7% | 3.1% |
+| slow_1p08V_125C | slew rise | 8.6% | 10.4% | 1.5% | 2.6% |
+| slow_1p08V_125C | slew fall | 1.8% | 10.2% | 1.8% | 2.6% |
+
+On the kit's grid, the largest errors lie in the first interval of each index (slews of 0.0186 to 0.0966 ns, loads of 0.001 to 0.0234 pF), where the library adds its points. The study is not part of `make test`, but its unit tests in tests/grid_study.test are.
 
 ## Runs
 
