@@ -67,7 +67,7 @@ char/grid_study.tcl characterises one cell at both corners with the midpoint of 
     tclsh char/grid_study.tcl rb_inv_1        # the library's grid
     tclsh char/grid_study.tcl rb_inv_1 kit    # the kit's 7 x 7 grid
 
-The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. They took 29 s and 19 s on eight cores.
+The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. Each took under 30 s on eight cores.
 
 | Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
 | --- | --- | --- | --- | --- | --- |
