@@ -71,7 +71,7 @@ $(VERILOG) &: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_
 	tclsh char/verilog.tcl $< build/verilog
 
 # placed and routed block
-build/block/final.def: build/lef/rowbase.lef block/netlist.v block/flow.tcl tech/tracks.tcl
+build/block/final.def: build/lef/rowbase.lef block/netlist.v block/flow.tcl tech/tracks.tcl tech/util.tcl
 	@mkdir -p build/block
 	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
 	@grep "^flow:" build/block/flow.log
@@ -82,7 +82,8 @@ build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py
 	    --lef build/lef/rowbase.lef --gds-dir build/gds --out $@
 
 # at least two Metal2 access points on every signal pin, in N and FS rows
-pin-access: build/lef/rowbase.lef checks/pin_access.tcl checks/pin_access_report.tcl tech/tracks.tcl
+pin-access: build/lef/rowbase.lef checks/pin_access.tcl checks/pin_access_report.tcl tech/tracks.tcl \
+        tech/util.tcl
 	@mkdir -p build/checks
 	@$(OPENROAD) checks/pin_access.tcl > build/checks/pin_access.log 2>&1; status=$$?; \
 	grep -E '^(pin_access:|cell |rb_)' build/checks/pin_access.log; exit $$status

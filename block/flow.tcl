@@ -1,104 +1,116 @@
 # rowbase block flow
 
-# inputs and outputs; the tests point these elsewhere
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech util.tcl]
+
+# give the sorted masters that the netlist instantiates, each of which must be in the LEF
+proc netlist_masters {netlist cell_lef} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set masters {}
+    foreach {match master} [regexp -all -inline -line {^\s*(rb_\w+|sg13g2_\w+|\w+)\s+\w+\s*\(} $text] {
+        if {$master ni {module input output wire assign}} {
+            lappend masters $master
+        }
     }
-    return $default
+    set masters [lsort -unique $masters]
+    if {[llength $masters] == 0} {
+        stop "$netlist instantiates no cell"
+    }
+    set db [ord::get_db]
+    foreach master $masters {
+        if {[$db findMaster $master] eq "NULL"} {
+            stop "$netlist uses $master, which $cell_lef lacks"
+        }
+    }
+    return $masters
 }
-set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set cell_lef [setting RB_CELL_LEF build/lef/rowbase.lef]
-set netlist [setting RB_NETLIST block/netlist.v]
-set top rb_block
-set out [setting RB_BLOCK_OUT build/block]
 
-# floorplan: four rows of 126 sites, the core two rows above the die edge
-set die_area {0 0 70.08 25.20}
-set core_area {4.80 6.30 65.28 18.90}
+proc main {} {
+    set tech_lef [kit_tech_lef]
+    set cell_lef [setting RB_CELL_LEF build/lef/rowbase.lef]
+    set netlist [setting RB_NETLIST block/netlist.v]
+    set top rb_block
+    set out [setting RB_BLOCK_OUT build/block]
 
-proc stop {message} {
-    puts stderr "flow: $message"
+    # four rows of 126 sites, the core two rows above the die edge
+    set die_area {0 0 70.08 25.20}
+    set core_area {4.80 6.30 65.28 18.90}
+
+    # check the inputs
+    foreach path [list $tech_lef $cell_lef $netlist] {
+        if {![file readable $path]} {
+            stop "cannot read $path"
+        }
+    }
+    file mkdir $out
+
+    # read the views and link the netlist
+    puts "flow: reading $cell_lef and $netlist"
+    if {[catch {read_lef $tech_lef} message] || [catch {read_lef $cell_lef} message]} {
+        stop "a LEF could not be read: $message"
+    }
+    set masters [netlist_masters $netlist $cell_lef]
+    puts "flow: netlist uses [join $masters {, }]"
+    if {[catch {read_verilog $netlist} message] || [catch {link_design $top} message]} {
+        stop "the netlist could not be linked: $message"
+    }
+
+    # make the floorplan and tracks
+    puts "flow: making the floorplan, die $die_area, core $core_area"
+    initialize_floorplan -site rb_site -die_area $die_area -core_area $core_area
+    source tech/tracks.tcl
+
+    # place endcaps at both row ends and taps inside
+    puts "flow: placing endcaps and taps"
+    tapcell -tapcell_master rb_tap -endcap_master rb_tap -distance 18
+
+    # connect the supplies
+    puts "flow: building the power grid"
+    add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+    global_connect
+    set_voltage_domain -name CORE -power VDD -ground VSS
+
+    # Lay the Metal1 rails at the width of the cells' own 0.26 um rails. The
+    # Metal4 straps join them and carry the supply pins.
+    define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+    add_pdn_stripe -grid core -layer Metal1 -width 0.26 -followpins
+    add_pdn_stripe -grid core -layer Metal4 -width 1.00 -pitch 20.16 -offset 9.60
+    add_pdn_connect -grid core -layers {Metal1 Metal4}
+    pdngen
+
+    # place pins, cells and fill
+    puts "flow: placing pins, cells and fill"
+    global_placement -density 0.4 -skip_io
+    place_pins -hor_layers Metal3 -ver_layers Metal2
+    detailed_placement
+    check_placement -verbose
+    filler_placement rb_fill_1
+
+    # route and count violations
+    puts "flow: routing on Metal1 to Metal5"
+    set_routing_layers -signal Metal1-Metal5
+    global_route
+    detailed_route -or_seed 1 -output_drc $out/route_drc.rpt
+    set violations [detailed_route_num_drvs]
+    if {$violations != 0} {
+        stop "detailed_route left $violations violations (see $out/route_drc.rpt)"
+    }
+
+    # write the database and DEF
+    puts "flow: writing the database and DEF"
+    write_db $out/final.odb
+    write_def $out/final.def
+    puts "flow: wrote $out/final.odb and $out/final.def"
+}
+
+# report any error as the last flow line
+if {[catch main message options]} {
+    if {[stopped $options]} {
+        puts "flow: $message"
+    } else {
+        puts "flow: Tcl error: $message"
+    }
     exit 1
 }
-
-# check the inputs
-foreach path [list $tech_lef $cell_lef $netlist] {
-    if {![file readable $path]} {
-        stop "cannot read $path"
-    }
-}
-file mkdir $out
-
-# read the views
-if {[catch {read_lef $tech_lef} message] || [catch {read_lef $cell_lef} message]} {
-    stop "a LEF could not be read: $message"
-}
-set db [ord::get_db]
-
-# every cell of the netlist must be in the LEF
-set handle [open $netlist r]
-set text [read $handle]
-close $handle
-set masters {}
-foreach {match master} [regexp -all -inline -line {^\s*(rb_\w+|sg13g2_\w+|\w+)\s+\w+\s*\(} $text] {
-    if {$master ni {module input output wire assign}} {
-        lappend masters $master
-    }
-}
-set masters [lsort -unique $masters]
-if {[llength $masters] == 0} {
-    stop "$netlist instantiates no cell"
-}
-foreach master $masters {
-    if {[$db findMaster $master] eq "NULL"} {
-        stop "$netlist uses $master, which $cell_lef lacks"
-    }
-}
-puts "flow: netlist uses [join $masters {, }]"
-
-if {[catch {read_verilog $netlist} message] || [catch {link_design $top} message]} {
-    stop "the netlist could not be linked: $message"
-}
-
-# floorplan and tracks
-initialize_floorplan -site rb_site -die_area $die_area -core_area $core_area
-source tech/tracks.tcl
-
-# endcaps at both row ends and taps inside
-tapcell -tapcell_master rb_tap -endcap_master rb_tap -distance 18
-
-# supply nets
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS
-
-# rails follow the cells' own 0.26 um rails; Metal4 straps join them and carry the pins
-define_pdn_grid -name core -voltage_domains CORE -pins Metal4
-add_pdn_stripe -grid core -layer Metal1 -width 0.26 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 1.00 -pitch 20.16 -offset 9.60
-add_pdn_connect -grid core -layers {Metal1 Metal4}
-pdngen
-
-# pins, placement and fill
-global_placement -density 0.4 -skip_io
-place_pins -hor_layers Metal3 -ver_layers Metal2
-detailed_placement
-check_placement -verbose
-filler_placement rb_fill_1
-
-# routing
-set_routing_layers -signal Metal1-Metal5
-global_route
-detailed_route -or_seed 1 -output_drc $out/route_drc.rpt
-
-# the router must leave no violation
-set violations [detailed_route_num_drvs]
-if {$violations != 0} {
-    stop "detailed_route left $violations violations (see $out/route_drc.rpt)"
-}
-
-write_db $out/final.odb
-write_def $out/final.def
-puts "flow: wrote $out/final.odb and $out/final.def"

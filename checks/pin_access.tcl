@@ -1,17 +1,8 @@
 # rowbase pin access check
 
-source [file join [file dirname [file normalize [info script]]] pin_access_report.tcl]
-
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
-proc stop {message} {
-    return -code error -errorcode PINACCESS $message
-}
+set checks [file dirname [file normalize [info script]]]
+source [file join [file dirname $checks] tech util.tcl]
+source [file join $checks pin_access_report.tcl]
 
 # read the kit's tech LEF and the cell LEF, giving the cell LEF's masters by name
 proc read_views {tech_lef cell_lef} {
@@ -221,7 +212,7 @@ proc table_rows {cells pins counts} {
 }
 
 proc main {} {
-    set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+    set tech_lef [kit_tech_lef]
     set cell_lef [setting RB_CELL_LEF build/lef/rowbase.lef]
     set out [setting RB_PIN_ACCESS_OUT build/checks/pin_access.txt]
     set minimum [setting RB_MIN_ACCESS 2]
@@ -286,7 +277,7 @@ proc main {} {
 
 # Every error ends with a FAIL line and a non-zero status.
 if {[catch main status options]} {
-    if {[dict get $options -errorcode] eq "PINACCESS"} {
+    if {[stopped $options]} {
         puts "pin_access: FAIL $status"
     } else {
         puts "pin_access: FAIL Tcl error: $status"

@@ -12,7 +12,11 @@ source [file join $root checks pin_access_report.tcl]
 # run the check from the project root and give its status, table and last line
 proc check {settings} {
     lappend settings RB_PIN_ACCESS_OUT $::out
+    set saved {}
     foreach {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
         set ::env($name) $value
     }
     set here [pwd]
@@ -20,7 +24,11 @@ proc check {settings} {
     set status [catch {exec openroad -no_init -exit checks/pin_access.tcl 2>@1} output options]
     cd $here
     foreach {name value} $settings {
-        unset ::env($name)
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset ::env($name)
+        }
     }
     if {$status} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
@@ -108,6 +116,10 @@ test missing_lef {a missing LEF fails} -body {
 test garbled_lef {a garbled LEF fails} -body {
     check [list RB_CELL_LEF $cases/garbled.lef]
 } -result [list 1 {} "pin_access: FAIL $cases/garbled.lef could not be read: ODB-0292"]
+
+test no_kit {an unset PDK_ROOT fails} -body {
+    check [list PDK_ROOT "" RB_CELL_LEF $cases/access.lef]
+} -result {1 {} {pin_access: FAIL PDK_ROOT is not set}}
 
 test unknown_cell {a cell that the LEF lacks fails} -body {
     check [list RB_CELL_LEF $cases/access.lef RB_CELLS "rb_test_two rb_test_none"]

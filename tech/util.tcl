@@ -1,0 +1,28 @@
+# rowbase OpenROAD helpers
+
+# value of an environment variable, or the default when it is unset or empty
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# Raise an error with a code of its own. Each script catches it at its top
+# level and reports the message in its own form with a non-zero status.
+proc stop {message} {
+    return -code error -errorcode {ROWBASE STOP} $message
+}
+
+proc stopped {options} {
+    return [expr {[dict get $options -errorcode] eq {ROWBASE STOP}}]
+}
+
+# the kit's tech LEF
+proc kit_tech_lef {} {
+    set pdk_root [setting PDK_ROOT ""]
+    if {$pdk_root eq ""} {
+        stop "PDK_ROOT is not set"
+    }
+    return [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+}
