@@ -157,14 +157,26 @@ def drop_orphans(layout, top):
 def def_pins(def_path):
     with open(def_path, errors="replace") as handle:
         text = handle.read()
-    section = re.search(r"^\s*PINS\s+\d+\s*;(.*?)^\s*END\s+PINS", text, re.M | re.S)
-    if section is None:
-        return []
+
+    # Fail on a PINS section that cannot be read, so the pin check is never skipped.
+    header = re.search(r"^\s*PINS\s+(\d+)\s*;", text, re.M)
+    if header is None:
+        raise MergeError(f"DEF {def_path} has no PINS section, so its pins cannot be checked")
+    end = re.compile(r"^\s*END\s+PINS\b", re.M).search(text, header.end())
+    if end is None:
+        raise MergeError(f"DEF {def_path} has no END PINS")
+
     names = []
-    for statement in section.group(1).split(";"):
+    for statement in text[header.end():end.start()].split(";"):
+        if not statement.strip():
+            continue
         match = re.match(r"\s*-\s+(\S+)", statement)
-        if match:
-            names.append(match.group(1))
+        if match is None:
+            raise MergeError(f"DEF {def_path} has a PINS entry without a pin name: "
+                             f"{statement.strip().splitlines()[0]}")
+        names.append(match.group(1))
+    if len(names) != int(header.group(1)):
+        raise MergeError(f"DEF {def_path} gives PINS {header.group(1)} but lists {count(len(names), 'pin')}")
     return names
 
 

@@ -35,6 +35,22 @@ proc merge {def out args} {
     return $log
 }
 
+# Give the pin names that the merge reads from a DEF, or its message. Python
+# runs with -B, so the import writes no bytecode into block/.
+proc pins_of {def} {
+    global python root
+    set script {
+import sys
+sys.path.insert(0, sys.argv[1])
+import merge_gds
+try:
+    print(" ".join(merge_gds.def_pins(sys.argv[2])))
+except merge_gds.MergeError as error:
+    print(f"merge_gds: {error}")
+}
+    exec $python -B -c $script $root/block $def
+}
+
 proc summary {gds} {
     global python cases
     exec $python $cases/summary.py $gds
@@ -91,6 +107,32 @@ test def_not_def {a file that is not DEF fails} -body {
     merge $scratch/not_def.def $scratch/missing/out.gds --gds-dir $scratch/gds
 } -returnCodes error -match glob -result {merge_gds: DEF */not_def.def names no design}
 
+test def_no_pins {a DEF without a PINS section fails, because its pins cannot be checked} -body {
+    merge $scratch/no_pins.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */no_pins.def has no PINS section, so its pins cannot be checked}
+
+test def_pins_count_high {a PINS count above the pins listed fails} -body {
+    merge $scratch/pins_count_high.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */pins_count_high.def gives PINS 3 but lists 2 pins}
+
+test def_pins_count_low {a PINS count below the pins listed fails} -body {
+    merge $scratch/pins_count_low.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */pins_count_low.def gives PINS 1 but lists 2 pins}
+
+# KLayout refuses these DEFs before the pins are read, so the reader is called on its own.
+
+test pins_read {the pin reader gives the listed pins} -body {
+    pins_of $scratch/two_inv.def
+} -result {a y}
+
+test pins_unnamed {a PINS entry without a pin name fails} -body {
+    pins_of $scratch/pins_unnamed.def
+} -match glob -result {merge_gds: DEF */pins_unnamed.def has a PINS entry without a pin name: + NET a + DIRECTION INPUT + USE SIGNAL}
+
+test pins_no_end {a PINS section without END PINS fails} -body {
+    pins_of $scratch/pins_no_end.def
+} -match glob -result {merge_gds: DEF */pins_no_end.def has no END PINS}
+
 test out_unwritable {an output folder that cannot be made fails} -setup {
     close [open $scratch/plain_file w]
 } -body {
@@ -104,6 +146,7 @@ test failure_leaves_nothing {a failed merge leaves no output, partial or stale} 
     catch {merge $scratch/inv_and_buf.def $scratch/stale/out.gds --gds-dir $scratch/gds}
     catch {merge $scratch/truncated.def $scratch/stale/other.gds --gds-dir $scratch/gds}
     catch {merge $scratch/two_inv.def $scratch/stale/third.gds --gds-dir $scratch/misnamed}
+    catch {merge $scratch/no_pins.def $scratch/stale/fourth.gds --gds-dir $scratch/gds}
     files_in $scratch/stale
 } -result {}
 
