@@ -4,12 +4,14 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set def_path [file join $root build block final.def]
+set cases [file join $root tests cases block]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_block_taps.[pid]]
+source [file join $root tests built.tcl]
 
-# rows as {y orient x_start} and taps as {y x orient}, in um
+# give rows as {y orient x_start} and taps as {y x orient}, in um
 proc read_block {path} {
     if {![file readable $path]} {
-        error "no $path; run make block"
+        error "cannot read $path"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -25,7 +27,18 @@ proc read_block {path} {
     foreach {match x y orient} [regexp -all -inline -line {^\s*- \S+ rb_tap .*\( (\d+) (\d+) \) (\S+) ;} $text] {
         lappend taps [list [expr {$y / double($dbu)}] [expr {$x / double($dbu)}] $orient]
     }
+    if {[llength $rows] == 0} {
+        error "$path has no rb_site row"
+    }
+    if {[llength $taps] == 0} {
+        error "$path has no rb_tap"
+    }
     return [list [lsort -real -index 0 $rows] $taps]
+}
+
+# read the routed block, which must be no older than its sources
+proc built_block {} {
+    read_block [require_built $::root build/block/final.def block]
 }
 
 # tap places of one row from the core's left edge, endcaps included
@@ -50,7 +63,7 @@ proc largest_gap {places} {
 }
 
 test taps_per_row {each row has its endcaps and the documented taps inside} -body {
-    lassign [read_block $def_path] rows taps
+    lassign [built_block] rows taps
     set result {}
     foreach row $rows {
         lassign $row y orient x_start
@@ -60,7 +73,7 @@ test taps_per_row {each row has its endcaps and the documented taps inside} -bod
 } -result {N {0.00 17.28 34.56 51.84 59.04} FS {0.00 36.00 59.04} N {0.00 17.76 53.76 59.04} FS {0.00 17.28 34.56 51.84 59.04}}
 
 test largest_strip_gap {the largest gap between ties in a shared strip is 18.24 um} -body {
-    lassign [read_block $def_path] rows taps
+    lassign [built_block] rows taps
     set places {}
     foreach row $rows {
         lassign $row y orient x_start
@@ -83,7 +96,11 @@ test gap_cases {the gap of unequal places is found in either order} -body {
 } -result {10.00 10.00 10.00}
 
 test no_block {a missing DEF fails} -body {
-    read_block [file join $root build block nokit.def]
-} -returnCodes error -match glob -result {no *nokit.def; run make block}
+    read_block [file join $scratch none.def]
+} -returnCodes error -match glob -result {cannot read */none.def}
+
+test no_rows {a DEF without rb_site rows fails} -body {
+    read_block [file join $cases no_rows.def.in]
+} -returnCodes error -match glob -result {*/no_rows.def.in has no rb_site row}
 
 cleanupTests
