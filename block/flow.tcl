@@ -33,7 +33,7 @@ proc main {} {
     set top rb_block
     set out [setting RB_BLOCK_OUT build/block]
 
-    # four rows of 126 sites, the core two rows above the die edge
+    # size the die for four rows of 126 sites, the core two rows above its edge
     set die_area {0 0 70.08 25.20}
     set core_area {4.80 6.30 65.28 18.90}
 

@@ -7,7 +7,7 @@
 # track. One grid serves every row only when the rows agree on both phases, so
 # a row that does not is refused.
 proc rowbase_tracks {} {
-    # template grid in um from an R0 cell's bottom and left edges
+    # set the template grid, in um from an R0 cell's bottom and left edges
     set pitch_y 0.42
     set offset_y 0.21
     set pitch_x 0.48
@@ -24,7 +24,7 @@ proc rowbase_tracks {} {
         error "tracks: the block has no rows; make the floorplan first"
     }
 
-    # lowest R0 row and leftmost row start
+    # find the lowest R0 row and the leftmost row start
     set lowest ""
     set left ""
     foreach row $rows {
@@ -40,7 +40,7 @@ proc rowbase_tracks {} {
         error "tracks: the block has no R0 row"
     }
 
-    # phases from the die origin, in DBU
+    # take the phases from the die origin, in DBU
     set grid_y [expr {round($pitch_y * $dbu)}]
     set grid_x [expr {round($pitch_x * $dbu)}]
     set start_y [expr {round($offset_y * $dbu)}]
@@ -48,7 +48,7 @@ proc rowbase_tracks {} {
     set phase_y [expr {($lowest + $start_y - [$die yMin]) % $grid_y}]
     set phase_x [expr {($left + $start_x - [$die xMin]) % $grid_x}]
 
-    # check every row against both phases; an MX row counts its tracks down from its top
+    # check every row against both phases, counting down from the top of an MX row
     foreach row $rows {
         lassign [$row getOrigin] x y
         set orient [$row getOrient]
@@ -69,6 +69,7 @@ proc rowbase_tracks {} {
         }
     }
 
+    # make the tracks
     set phase_y_um [expr {double($phase_y) / $dbu}]
     set phase_x_um [expr {double($phase_x) / $dbu}]
     foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

@@ -1,6 +1,6 @@
 # rowbase OpenROAD helpers
 
-# value of an environment variable, or the default when it is unset or empty
+# give an environment variable's value, or the default when it is unset or empty
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -14,11 +14,12 @@ proc stop {message} {
     return -code error -errorcode {ROWBASE STOP} $message
 }
 
+# tell a stop from any other error
 proc stopped {options} {
     return [expr {[dict get $options -errorcode] eq {ROWBASE STOP}}]
 }
 
-# the kit's tech LEF
+# give the kit's tech LEF
 proc kit_tech_lef {} {
     set pdk_root [setting PDK_ROOT ""]
     if {$pdk_root eq ""} {

@@ -113,6 +113,14 @@ test rows_r0_above_r0_upper_first {an R0 row straight above another, listed firs
     probe_fails 6.30 {{R0 0 1} {R0 0 0}}
 } -result {1 {tracks: row ROW_0 (R0 at y 9.45 um) is off the horizontal tracks of the lowest R0 row}}
 
+test rows_mirrored_y {a row in another orientation than R0 or MX stops with a message} -body {
+    probe_fails 6.30 {{R0 0 0} {MY 0 1}}
+} -result {1 {tracks: row ROW_1 is MY, and only R0 and MX rows are supported}}
+
+test rows_no_r0 {a floorplan of MX rows only stops with a message} -body {
+    probe_fails 6.30 {{MX 0 1} {MX 0 3}}
+} -result {1 {tracks: the block has no R0 row}}
+
 test no_rows {tracks before a floorplan stop with a message} -body {
     set status [catch {exec openroad -no_init -exit [file join $cases no_rows.tcl] 2>@1} output]
     list $status [string match {*tracks: the block has no rows*} $output]
