@@ -175,6 +175,8 @@ def def_pins(def_path):
             raise MergeError(f"DEF {def_path} has a PINS entry without a pin name: "
                              f"{statement.strip().splitlines()[0]}")
         names.append(match.group(1))
+    if not names and int(header.group(1)) == 0:
+        raise MergeError(f"DEF {def_path} lists no pins, so no pin label can be checked")
     if len(names) != int(header.group(1)):
         raise MergeError(f"DEF {def_path} gives PINS {header.group(1)} but lists {count(len(names), 'pin')}")
     return names

@@ -119,6 +119,10 @@ test def_pins_count_low {a PINS count below the pins listed fails} -body {
     merge $scratch/pins_count_low.def $scratch/missing/out.gds --gds-dir $scratch/gds
 } -returnCodes error -match glob -result {merge_gds: DEF */pins_count_low.def gives PINS 1 but lists 2 pins}
 
+test def_pins_zero {a DEF whose PINS section lists no pin fails, because nothing can be checked} -body {
+    merge $scratch/pins_zero.def $scratch/missing/out.gds --gds-dir $scratch/gds
+} -returnCodes error -match glob -result {merge_gds: DEF */pins_zero.def lists no pins, so no pin label can be checked}
+
 # KLayout refuses these DEFs before the pins are read, so the reader is called on its own.
 
 test pins_read {the pin reader gives the listed pins} -body {
