@@ -1,29 +1,43 @@
 # rowbase row template
 
 namespace eval rb {
-    # row and grid, in um
+    # row, in um
     variable height 3.15
     variable site 0.48
     variable rail_half 0.13
-    variable track_y0 0.21
-    variable track_dy 0.42
-    variable track_x0 0.24
-    variable track_dx 0.48
+
+    # rule values
+    variable poly_half 0.09         ;# half of Gat.b
+    variable diff_half 0.105        ;# half of Act.b
+    variable gate_length 0.13       ;# Gat.a
+    variable gate_extension 0.18    ;# Gat.c
+    variable nwell_enclose 0.31     ;# NW.c, P+ Activ in NWell
+    variable nwell_space 0.31       ;# NW.d, N+ Activ outside NWell
+    variable contact_size 0.16      ;# Cnt.a
+    variable contact_space 0.18     ;# Cnt.b
+    variable diff_surround 0.07     ;# Cnt.c
+    variable poly_surround 0.07     ;# Cnt.d
+    variable contact_to_gate 0.11   ;# Cnt.f
+    variable metal_surround 0.05    ;# M1.c1, endcap over Cont
+    variable via1_size 0.19         ;# V1.a
+    variable via1_surround 0.01     ;# V1.c, across a strip
 
     # well and select edges
     variable nwell_y 1.39
     variable nwell_over 0.24
-    variable psd_y 1.39
+    variable psd_y $nwell_y
 
     # device rows
-    variable nmos_y0 0.27
-    variable nmos_y1_max 1.08
-    variable pmos_y0_min 1.70
-    variable pmos_y1 2.88
+    variable nmos_y0 [expr {$poly_half + $gate_extension}]
+    variable nmos_y1_max [expr {$nwell_y - $nwell_space}]
+    variable pmos_y0_min [expr {$nwell_y + $nwell_enclose}]
+    variable pmos_y1 [expr {$height - $poly_half - $gate_extension}]
 
-    # contact array
-    variable cut 0.16
-    variable cut_space 0.18
+    # one-gate columns from the left edge
+    variable drain_x [expr {$diff_half + $diff_surround}]
+    variable gate_x [expr {$drain_x + $contact_size + $contact_to_gate}]
+    variable source_x [expr {$gate_x + $gate_length + $contact_to_gate}]
+    variable diff_x2 [expr {$source_x + $contact_size + $diff_surround}]
 
     variable cell ""
     variable width 0
@@ -32,8 +46,8 @@ namespace eval rb {
 }
 
 # convert um to Magic internal units (200 to the um with this tech)
-# Magic commands are called unqualified: Magic looks its commands up by the
-# name as typed, so ::box fails where box works.
+# Call Magic commands unqualified in this namespace. Magic looks a command up
+# by the name as typed, so ::box fails where box works.
 proc rb::iu {value} {
     return [expr {int(round($value * 200.0))}]
 }
@@ -42,11 +56,14 @@ proc rb::at {x1 y1 x2 y2} {
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
 }
 
-# start a cell of a whole number of sites; the caller loads the cell first,
-# because Magic's box fails inside the same top-level command as the load
+# start a cell of a whole number of sites
+# Load the cell before this call, because Magic's box fails inside the same
+# top-level command as the load.
 proc rb::begin {name sites} {
     variable cell $name
-    variable width [expr {$sites * $::rb::site}]
+    variable site
+    variable height
+    variable width [expr {$sites * $site}]
     variable ports {}
     variable psd_boxes {}
     puts "rowbase: drawing $name ($sites sites)"
@@ -56,7 +73,7 @@ proc rb::begin {name sites} {
     drc off
     snap internal
     units internal
-    property FIXED_BBOX "0 0 [iu $width] [iu $::rb::height]"
+    property FIXED_BBOX "0 0 [iu $width] [iu $height]"
 }
 
 proc rb::paint_rect {layer x1 y1 x2 y2} {
@@ -64,10 +81,10 @@ proc rb::paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# port label on metal; the order of calls is the port order
+# paint a port's metal and label it, in port order
 proc rb::pin {name layer x1 y1 x2 y2 {direction ""} {use signal}} {
     variable ports
-    at $x1 $y1 $x2 $y2
+    paint_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     if {$name ni $ports} {
         lappend ports $name
@@ -80,15 +97,7 @@ proc rb::pin {name layer x1 y1 x2 y2 {direction ""} {use signal}} {
     port $name use $use
 }
 
-# rails centred on the bottom and top edges
-proc rb::rails {} {
-    variable width
-    variable height
-    variable rail_half
-    paint_rect m1 0 [expr {-$rail_half}] $width $rail_half
-    paint_rect m1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
-}
-
+# make both rails, centred on the bottom and top edges, and their ports
 proc rb::rail_pins {} {
     variable width
     variable height
@@ -97,7 +106,23 @@ proc rb::rail_pins {} {
     pin VSS m1 0 [expr {-$rail_half}] $width $rail_half inout ground
 }
 
-# NWell from the template edge past the top and both sides
+# give the centre of vertical track k, one over the middle of every site
+proc rb::track_x {k} {
+    variable site
+    return [expr {($k + 0.5) * $site}]
+}
+
+# give the box of a Metal1 strip over vertical tracks, wide enough for Via1
+proc rb::strip {tracks y1 y2} {
+    variable via1_size
+    variable via1_surround
+    set half [expr {$via1_size / 2.0 + $via1_surround}]
+    set x1 [expr {[track_x [lindex $tracks 0]] - $half}]
+    set x2 [expr {[track_x [lindex $tracks end]] + $half}]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# paint NWell from the template edge past the top and both sides
 proc rb::nwell {} {
     variable width
     variable height
@@ -106,26 +131,156 @@ proc rb::nwell {} {
     paint_rect nwell [expr {-$nwell_over}] $nwell_y [expr {$width + $nwell_over}] [expr {$height + $nwell_over}]
 }
 
-# pSD band as a mask hint, which the kit's GDS output ORs into pSD
+# add a pSD box as a mask hint, which the kit's GDS output ORs into pSD
 proc rb::psd_add {x1 y1 x2 y2} {
     variable psd_boxes
     lappend psd_boxes [iu $x1] [iu $y1] [iu $x2] [iu $y2]
 }
 
-proc rb::psd_band {} {
+# add the pSD band, less a hole {x1 y1 x2 y2} closed on all four sides
+proc rb::psd_band {{hole {}}} {
     variable width
     variable height
     variable psd_y
-    psd_add 0 $psd_y $width $height
+    if {[llength $hole] == 0} {
+        psd_add 0 $psd_y $width $height
+        return
+    }
+
+    # check that a ring is left around the hole
+    if {![string is list $hole] || [llength $hole] != 4} {
+        error "rowbase: pSD hole must be x1 y1 x2 y2, not '$hole'"
+    }
+    lassign $hole x1 y1 x2 y2
+    foreach value $hole {
+        if {![string is double -strict $value]} {
+            error "rowbase: pSD hole must be x1 y1 x2 y2 in um, not '$hole'"
+        }
+    }
+    if {!(0 < [iu $x1] && [iu $x1] < [iu $x2] && [iu $x2] < [iu $width]
+          && [iu $psd_y] < [iu $y1] && [iu $y1] < [iu $y2] && [iu $y2] < [iu $height])} {
+        error "rowbase: pSD hole $hole is not closed inside the band"
+    }
+
+    # add the ring below, beside and above the hole
+    psd_add 0 $psd_y $width $y1
+    psd_add 0 $y1 $x1 $y2
+    psd_add $x2 $y1 $width $y2
+    psd_add 0 $y2 $width $height
 }
 
-# contact column of n cuts from (x, y), as one drawn contact
-proc rb::contacts {type x y n} {
-    variable cut
-    variable cut_space
-    set top [expr {$y + $n * $cut + ($n - 1) * $cut_space}]
-    paint_rect $type $x $y [expr {$x + $cut}] $top
-    return $top
+# paint NMOS diffusion of width w up from the bottom of its row
+proc rb::ndiff {w} {
+    variable diff_half
+    variable diff_x2
+    variable nmos_y0
+    variable nmos_y1_max
+    if {![string is double -strict $w] || $w <= 0} {
+        error "rowbase: NMOS width must be a number of um above 0, not '$w'"
+    }
+    set top [expr {$nmos_y0 + $w}]
+    if {[iu $top] > [iu $nmos_y1_max]} {
+        error "rowbase: NMOS of $w um reaches [format %g $top] um, above the row limit of [format %g $nmos_y1_max] um"
+    }
+    paint_rect ndiff $diff_half $nmos_y0 $diff_x2 $top
+}
+
+# paint PMOS diffusion of width w down from the top of its row
+proc rb::pdiff {w} {
+    variable diff_half
+    variable diff_x2
+    variable pmos_y0_min
+    variable pmos_y1
+    if {![string is double -strict $w] || $w <= 0} {
+        error "rowbase: PMOS width must be a number of um above 0, not '$w'"
+    }
+    set bottom [expr {$pmos_y1 - $w}]
+    if {[iu $bottom] < [iu $pmos_y0_min]} {
+        error "rowbase: PMOS of $w um reaches down to [format %g $bottom] um, below the row limit of [format %g $pmos_y0_min] um"
+    }
+    paint_rect pdiff $diff_half $bottom $diff_x2 $pmos_y1
+}
+
+# paint the gate across both rows, ending at the poly half rule
+proc rb::gate {} {
+    variable gate_x
+    variable gate_length
+    variable poly_half
+    variable height
+    paint_rect poly $gate_x $poly_half [expr {$gate_x + $gate_length}] [expr {$height - $poly_half}]
+}
+
+# paint a poly contact centred on a vertical track, with its pad strapped to the gate
+proc rb::gate_contact {track y} {
+    variable gate_x
+    variable gate_length
+    variable contact_size
+    variable poly_surround
+    set x [expr {[track_x $track] - $contact_size / 2.0}]
+    paint_rect poly [expr {$gate_x + $gate_length}] [expr {$y - $poly_surround}] \
+        [expr {$x + $contact_size + $poly_surround}] [expr {$y + $contact_size + $poly_surround}]
+    contacts pc $x $y 1
+}
+
+# give the top of a column of n contacts from y
+proc rb::column_top {y n} {
+    variable contact_size
+    variable contact_space
+    if {![string is integer -strict $n] || $n < 1} {
+        error "rowbase: a contact column needs a whole number of contacts, not '$n'"
+    }
+    return [expr {$y + $n * $contact_size + ($n - 1) * $contact_space}]
+}
+
+# paint a column of n contacts from (x, y) as one drawn contact, with its
+# Metal1 run into a rail when one is named
+proc rb::contacts {type x y n {rail ""}} {
+    variable contact_size
+    variable metal_surround
+    variable height
+    set top [column_top $y $n]
+    set y1 [expr {$y - $metal_surround}]
+    set y2 [expr {$top + $metal_surround}]
+    switch -- $rail {
+        "" {}
+        VSS {set y1 0}
+        VDD {set y2 $height}
+        default {error "rowbase: no rail '$rail', name VDD or VSS"}
+    }
+    paint_rect $type $x $y [expr {$x + $contact_size}] $top
+    paint_rect m1 $x $y1 [expr {$x + $contact_size}] $y2
+}
+
+# contact the drain column left of the gate
+proc rb::drain_contacts {type y n} {
+    variable drain_x
+    contacts $type $drain_x $y $n
+}
+
+# contact the source column right of the gate and run it into its rail
+proc rb::source_contacts {type y n rail} {
+    variable source_x
+    if {$rail ni {VDD VSS}} {
+        error "rowbase: a source column needs its rail, VDD or VSS, not '$rail'"
+    }
+    contacts $type $source_x $y $n $rail
+}
+
+# paint a tie diffusion around a column of n contacts, joined to a rail
+proc rb::tie {type x y n rail} {
+    variable contact_size
+    variable diff_surround
+    set diffusions {nsc nsd psc psd}
+    if {![dict exists $diffusions $type]} {
+        error "rowbase: no tie of type '$type', use nsc or psc"
+    }
+    if {$rail ni {VDD VSS}} {
+        error "rowbase: a tie needs its rail, VDD or VSS, not '$rail'"
+    }
+    set top [column_top $y $n]
+    paint_rect [dict get $diffusions $type] [expr {$x - $diff_surround}] [expr {$y - $diff_surround}] \
+        [expr {$x + $contact_size + $diff_surround}] [expr {$top + $diff_surround}]
+    contacts $type $x $y $n $rail
 }
 
 # write the cell to build/mag and build/gds

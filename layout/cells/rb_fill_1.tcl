@@ -4,10 +4,11 @@ source layout/template.tcl
 load rb_fill_1 -silent
 rb::begin rb_fill_1 1
 
-# rails, well and select only
-rb::rails
+# paint well and select only
 rb::nwell
 rb::psd_band
+
+# make rails and label ports
 rb::rail_pins
 
 rb::finish build

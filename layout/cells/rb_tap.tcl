@@ -4,27 +4,24 @@ source layout/template.tcl
 load rb_tap -silent
 rb::begin rb_tap 3
 
-# rails and well
-rb::rails
+# paint well
 rb::nwell
 
-# pSD band with a closed hole over the NWell tie; a hole open to the top
-# edge left pSD.a and pSD.b notches against the flipped row above
-rb::psd_add 0 1.39 1.44 1.90
-rb::psd_add 0 1.90 0.48 2.84
-rb::psd_add 0.96 1.90 1.44 2.84
-rb::psd_add 0 2.84 1.44 3.15
+# add pSD with a closed hole over the NWell tie
+# A hole open to the top edge left pSD.a and pSD.b notches against the
+# flipped row above.
+rb::psd_band {0.48 1.90 0.96 2.84}
 
-# NWell tie, drawn as nsd so that no nBuLay is written
-rb::paint_rect nsd 0.57 2.05 0.87 2.69
-rb::contacts nsc 0.64 2.12 2
-rb::paint_rect m1 0.64 2.07 0.80 3.15
+# centre both ties
+set column [expr {($rb::width - $rb::contact_size) / 2}]
 
-# substrate tie on its own pSD island, which the kit's output grows from the diffusion
-rb::paint_rect psd 0.57 0.30 0.87 0.94
-rb::contacts psc 0.64 0.37 2
-rb::paint_rect m1 0.64 0 0.80 0.92
+# tie NWell to VDD, drawn as nsd so that no nBuLay is written
+rb::tie nsc $column 2.12 2 VDD
 
+# tie the substrate to VSS on its own pSD island, which the kit's output grows from the diffusion
+rb::tie psc $column 0.37 2 VSS
+
+# make rails and label ports
 rb::rail_pins
 
 rb::finish build
