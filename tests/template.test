@@ -1,0 +1,184 @@
+# row template procedures
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout template.tcl]
+
+# stand in for the Magic commands that the template calls
+# Define them inside rb, where they are found before any global command, so
+# that other test files in this interpreter never see them.
+set calls {}
+set current {}
+proc rb::box {values args} {
+    set ::current $args
+}
+proc rb::paint {layer} {
+    lappend ::calls [list paint $layer {*}$::current]
+}
+proc rb::label {name position layer} {
+    lappend ::calls [list label $name $layer {*}$::current]
+}
+proc rb::port {name args} {
+    lappend ::calls [list port $name {*}$args]
+}
+
+# start an empty cell of three sites and clear the log
+proc fresh {} {
+    set ::calls {}
+    set ::rb::width [expr {3 * $::rb::site}]
+    set ::rb::ports {}
+    set ::rb::psd_boxes {}
+}
+
+proc iu_list {values} {
+    lmap value $values {rb::iu $value}
+}
+
+# values derived from the rules
+
+test device_rows {row edges come from the rule values} -body {
+    iu_list [list $rb::nmos_y0 $rb::nmos_y1_max $rb::pmos_y0_min $rb::pmos_y1]
+} -result {54 216 340 576}
+
+test one_gate_columns {drain, gate, source and diffusion edge from the left edge} -body {
+    iu_list [list $rb::drain_x $rb::gate_x $rb::source_x $rb::diff_x2]
+} -result {35 89 137 183}
+
+test strip_one_track {a strip on track 0 is 0.21 um wide around 0.24 um} -body {
+    iu_list [rb::strip 0 0.33 2.72]
+} -result {27 66 69 544}
+
+test strip_across_tracks {a strip over tracks 0 to 2 runs from the first strip edge to the last} -body {
+    iu_list [rb::strip {0 2} 0.79 1.05]
+} -result {27 158 261 210}
+
+# pins
+
+test pin_paints_label_box {a pin paints exactly the box it labels} -setup fresh -body {
+    rb::pin A m1 {*}[rb::strip 2 0.905 2.455] input
+    lrange $calls 0 1
+} -result {{paint m1 219 181 261 491} {label A m1 219 181 261 491}}
+
+test rail_pins_after_signal {rails are painted, labelled and numbered after the signal pins} -setup fresh -body {
+    rb::pin Y m1 {*}[rb::strip 0 0.33 2.72] output
+    rb::rail_pins
+    lsearch -all -inline -regexp $calls {^(paint|port \S+ make)}
+} -result {{paint m1 27 66 69 544} {port Y make 1} {paint m1 0 604 288 656} {port VDD make 2} {paint m1 0 -26 288 26} {port VSS make 3}}
+
+# device rows, a case at and just past each limit
+
+test ndiff_at_limit {NMOS up to the row top is painted} -setup fresh -body {
+    rb::ndiff 0.81
+    set calls
+} -result {{paint ndiff 21 54 183 216}}
+
+test ndiff_past_limit {NMOS 0.005 um past the row top fails} -setup fresh -body {
+    rb::ndiff 0.815
+} -returnCodes error -result {rowbase: NMOS of 0.815 um reaches 1.085 um, above the row limit of 1.08 um}
+
+test pdiff_at_limit {PMOS down to the row bottom is painted} -setup fresh -body {
+    rb::pdiff 1.18
+    set calls
+} -result {{paint pdiff 21 340 183 576}}
+
+test pdiff_past_limit {PMOS 0.005 um past the row bottom fails} -setup fresh -body {
+    rb::pdiff 1.185
+} -returnCodes error -result {rowbase: PMOS of 1.185 um reaches down to 1.695 um, below the row limit of 1.7 um}
+
+test ndiff_garbled {an NMOS width that is no number fails} -setup fresh -body {
+    rb::ndiff 0.74u
+} -returnCodes error -result {rowbase: NMOS width must be a number of um above 0, not '0.74u'}
+
+test pdiff_zero {a PMOS width of 0 fails} -setup fresh -body {
+    rb::pdiff 0
+} -returnCodes error -result {rowbase: PMOS width must be a number of um above 0, not '0'}
+
+# gate and contacts
+
+test gate_contact_pad {the pad reaches from the gate to 0.07 um past a contact on track 2} -setup fresh -body {
+    rb::gate_contact 2 1.39
+    set calls
+} -result {{paint poly 115 264 270 324} {paint pc 224 278 256 310} {paint m1 224 268 256 320}}
+
+test source_to_vss {a source column runs its Metal1 down to the cell edge} -setup fresh -body {
+    rb::source_contacts ndc 0.34 2 VSS
+    set calls
+} -result {{paint ndc 137 68 169 168} {paint m1 137 0 169 178}}
+
+test source_to_vdd {a source column runs its Metal1 up to the cell edge} -setup fresh -body {
+    rb::source_contacts pdc 1.97 3 VDD
+    set calls
+} -result {{paint pdc 137 394 169 562} {paint m1 137 384 169 630}}
+
+test source_without_rail {a source column without a rail fails} -setup fresh -body {
+    rb::source_contacts ndc 0.34 2 ""
+} -returnCodes error -result {rowbase: a source column needs its rail, VDD or VSS, not ''}
+
+test contacts_wrong_rail {a rail other than VDD or VSS fails} -setup fresh -body {
+    rb::contacts ndc 0.685 0.34 2 GND
+} -returnCodes error -result {rowbase: no rail 'GND', name VDD or VSS}
+
+test contacts_none {a column of no contacts fails} -setup fresh -body {
+    rb::drain_contacts ndc 0.38 0
+} -returnCodes error -result {rowbase: a contact column needs a whole number of contacts, not '0'}
+
+test contacts_garbled {a contact count that is no whole number fails} -setup fresh -body {
+    rb::drain_contacts ndc 0.38 2.5
+} -returnCodes error -result {rowbase: a contact column needs a whole number of contacts, not '2.5'}
+
+# ties
+
+test tie_substrate {a substrate tie paints P+ diffusion 0.07 um around its contacts} -setup fresh -body {
+    rb::tie psc 0.64 0.37 2 VSS
+    set calls
+} -result {{paint psd 114 60 174 188} {paint psc 128 74 160 174} {paint m1 128 0 160 184}}
+
+test tie_wrong_type {a tie of a diffusion contact type fails} -setup fresh -body {
+    rb::tie ndc 0.64 0.37 2 VSS
+} -returnCodes error -result {rowbase: no tie of type 'ndc', use nsc or psc}
+
+test tie_without_rail {a tie without a rail fails} -setup fresh -body {
+    rb::tie nsc 0.64 2.12 2 ""
+} -returnCodes error -result {rowbase: a tie needs its rail, VDD or VSS, not ''}
+
+# pSD band and hole
+
+test psd_band_whole {the band runs from the NWell edge to the top edge} -setup fresh -body {
+    rb::psd_band
+    set rb::psd_boxes
+} -result {0 278 288 630}
+
+test psd_band_hole {a closed hole leaves four boxes around it} -setup fresh -body {
+    rb::psd_band {0.48 1.90 0.96 2.84}
+    set rb::psd_boxes
+} -result {0 278 288 380 0 380 96 568 192 380 288 568 0 568 288 630}
+
+test psd_hole_at_side {a hole that reaches a side edge fails} -setup fresh -body {
+    rb::psd_band {0 1.90 0.96 2.84}
+} -returnCodes error -result {rowbase: pSD hole 0 1.90 0.96 2.84 is not closed inside the band}
+
+test psd_hole_at_top {a hole that reaches the top edge fails} -setup fresh -body {
+    rb::psd_band {0.48 1.90 0.96 3.15}
+} -returnCodes error -result {rowbase: pSD hole 0.48 1.90 0.96 3.15 is not closed inside the band}
+
+test psd_hole_at_bottom {a hole that reaches the band edge fails} -setup fresh -body {
+    rb::psd_band {0.48 1.39 0.96 2.84}
+} -returnCodes error -result {rowbase: pSD hole 0.48 1.39 0.96 2.84 is not closed inside the band}
+
+test psd_hole_reversed {a hole with its corners swapped fails} -setup fresh -body {
+    rb::psd_band {0.96 1.90 0.48 2.84}
+} -returnCodes error -result {rowbase: pSD hole 0.96 1.90 0.48 2.84 is not closed inside the band}
+
+test psd_hole_garbled {a hole that is not four numbers fails} -setup fresh -body {
+    rb::psd_band {0.48 1.90 0.96}
+} -returnCodes error -result {rowbase: pSD hole must be x1 y1 x2 y2, not '0.48 1.90 0.96'}
+
+test psd_hole_not_number {a hole with a word in it fails} -setup fresh -body {
+    rb::psd_band {0.48 1.90 0.96 top}
+} -returnCodes error -result {rowbase: pSD hole must be x1 y1 x2 y2 in um, not '0.48 1.90 0.96 top'}
+
+namespace delete rb
+unset calls current
+cleanupTests
