@@ -66,7 +66,7 @@ Magic also generates pSD by itself, 0.18 um around P+ diffusion and 0.30 um arou
 | PMOS Activ, top | up to 2.88 um | 3.15 um less 0.09 um half rule and Gat.c 0.18 um | 5.8 |
 | Poly contact | 1.22 to 1.56 um | Cnt.e keeps a contact on GatPoly 0.14 um from Activ | 5.14 |
 
-The poly contact range holds when a cell uses the whole of both device rows, and it leaves room for one 0.16 um contact (Cnt.a) with its 0.07 um poly enclosure (Cnt.d). A cell with narrower devices has more room between the rows. Logic cells are tapless and carry no well or substrate ties. Ties are placed only in `rb_tap`.
+layout/template.tcl computes these edges from the rule values, and `rb::ndiff` and `rb::pdiff` stop with an error when a device passes the NMOS top or PMOS bottom limit. The poly contact range holds when a cell uses the whole of both device rows, and it leaves room for one 0.16 um contact (Cnt.a) with its 0.07 um poly enclosure (Cnt.d). A cell with narrower devices has more room between the rows. Logic cells are tapless and carry no well or substrate ties. Ties are placed only in `rb_tap`.
 
 ## Cell edges
 
@@ -91,7 +91,7 @@ Signal pins are Metal1 shapes on the track grid, clear of the rails, with at lea
 
 On a vertical strip 0.21 um wide the endcaps lie along the strip, and the strip must reach 0.145 um past a track to use it. A vertical strip can use the five tracks from 0.63 to 2.31 um at most. Reaching the 2.73 um track would bring it to 2.875 um, 0.145 um from the VDD rail, which M1.b does not allow. The 2.73 um track takes a horizontal landing only.
 
-The pins of rb_inv_1 below are counted from the drawn coordinates in layout/cells/rb_inv_1.tcl, not by the tool.
+The pins of rb_inv_1 below are counted from the strips drawn in layout/cells/rb_inv_1.tcl, not by the tool. The script draws A as `rb::strip 2 0.905 2.455` and Y as `rb::strip 0 0.33 2.72`, which gives the Metal1 boxes in the table.
 
 | Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -137,7 +137,7 @@ At equal width a rowbase cell takes 1 - 3.15/3.78 = 16.7% less area than a cell 
 | Shape | Magic type | x (um) | y (um) | Notes |
 | --- | --- | --- | --- | --- |
 | NWell tie | `nsd` (N+ Activ in NWell), two `nsc` contacts | 0.57 to 0.87 | 2.05 to 2.69 | Metal1 0.64 to 0.80 um up to the VDD rail |
-| Hole in the pSD band | left out of `MASKHINTS_PSD` | 0.48 to 0.96 | 1.90 to 2.84 | closed on all four sides |
+| Hole in the pSD band | left out of `MASKHINTS_PSD` by `rb::psd_band` | 0.48 to 0.96 | 1.90 to 2.84 | closed on all four sides |
 | Substrate tie | `psd` (P+ Activ), two `psc` contacts | 0.57 to 0.87 | 0.30 to 0.94 | Metal1 0.64 to 0.80 um down to the VSS rail |
 | pSD island | grown by the kit's GDS output | 0.54 to 0.90 | 0.27 to 0.97 | 0.03 um around the tie Activ |
 | NWell | `nwell`, as in logic cells | -0.24 to 1.68 | 1.39 to 3.39 | |
@@ -185,18 +185,28 @@ The plan had taps 35.52 um apart, starting at 17.76 um in R0 rows and 35.52 um i
 
 A cell script sources layout/template.tcl, loads its cell and calls the procedures below. Coordinates are in um from the cell's lower left corner. `make` runs each script in Magic with tech/rowbase.magicrc and writes build/mag/CELL.mag and build/gds/CELL.gds.
 
+The template names each rule value once, with its rule name, and derives the device rows and the one-gate columns from them. The columns follow the chain given for rb_inv_1 from the left edge. The drain contacts start at 0.175 um, the gate at 0.445 um and the source contacts at 0.685 um, and the diffusion runs from 0.105 to 0.915 um. Every contact column gets Metal1 of its own width with the 0.05 um endcap of M1.c1 at both ends. Every pin box is given once, to `rb::pin`, which paints the metal that it labels.
+
 | Procedure | What it does |
 | --- | --- |
 | `rb::begin NAME SITES` | starts the loaded cell, turns Magic's DRC off, sets internal units and `FIXED_BBOX` |
-| `rb::rails` | paints both rails |
 | `rb::nwell` | paints the NWell from 1.39 um, past the top and both sides |
-| `rb::psd_band` | adds the pSD band from 1.39 um to the top edge |
-| `rb::psd_add X1 Y1 X2 Y2` | adds one box to the pSD hints (rb_tap builds its ring this way) |
+| `rb::psd_band ?HOLE?` | adds the pSD band from 1.39 um to the top edge, less a hole `{X1 Y1 X2 Y2}` that must be closed on all four sides (rb_tap) |
+| `rb::ndiff W` | paints NMOS diffusion W um high from the bottom of the NMOS row, across the one-gate columns |
+| `rb::pdiff W` | paints PMOS diffusion W um high down from the top of the PMOS row |
+| `rb::gate` | paints the gate across both rows, 0.09 um from the bottom and top edges |
+| `rb::gate_contact TRACK Y` | paints a poly contact from height Y, centred on vertical track TRACK, and its pad strapped to the gate |
+| `rb::drain_contacts TYPE Y N` | paints N contacts from height Y in the drain column |
+| `rb::source_contacts TYPE Y N RAIL` | paints N contacts from height Y in the source column and runs their Metal1 to the VDD or VSS edge |
+| `rb::contacts TYPE X Y N ?RAIL?` | paints a column of N contacts (0.16 um, 0.18 um apart) from (X, Y) |
+| `rb::tie TYPE X Y N RAIL` | paints an `nsc` or `psc` column with its `nsd` or `psd` diffusion 0.07 um around it, joined to a rail |
+| `rb::strip TRACKS Y1 Y2` | returns the box of a Metal1 strip 0.21 um wide over the vertical tracks in TRACKS (one index, or the first and last) |
 | `rb::paint_rect LAYER X1 Y1 X2 Y2` | paints one rectangle |
-| `rb::contacts TYPE X Y N` | paints a column of N cuts (0.16 um, 0.18 um apart) from (X, Y) and returns its top |
-| `rb::pin NAME LAYER X1 Y1 X2 Y2 ?DIRECTION? ?USE?` | labels a port, in the order of the calls |
-| `rb::rail_pins` | makes the VDD and VSS ports on the rails |
+| `rb::pin NAME LAYER X1 Y1 X2 Y2 ?DIRECTION? ?USE?` | paints the box and labels it as a port, in the order of the calls |
+| `rb::rail_pins` | paints both rails and makes the VDD and VSS ports on them |
 | `rb::finish BUILD` | writes `MASKHINTS_PSD`, saves the .mag and writes the GDS |
+
+A track index counts the vertical tracks of the routing table from 0 at the left edge. Call `rb::rail_pins` after the signal pins, because the port numbers follow the order of the calls.
 
 A minimal cell looks like this:
 
@@ -204,13 +214,14 @@ A minimal cell looks like this:
 source layout/template.tcl
 load rb_fill_1 -silent
 rb::begin rb_fill_1 1
-rb::rails
 rb::nwell
 rb::psd_band
 rb::rail_pins
 rb::finish build
 quit -noprompt
 ```
+
+tests/template.test runs the procedures in tclsh with Magic's commands stood in. It checks the derived rows and columns, the strip boxes, that a pin paints the box it labels, both row limits at and 0.005 um past the limit, the pSD hole, and garbled input.
 
 These Magic traps were met while the procedures were written.
 
@@ -220,4 +231,4 @@ These Magic traps were met while the procedures were written.
 | `save` with a path renames the cell. | `rb::finish` changes into build/mag and saves the cell by name. |
 | `FIXED_BBOX` is read in internal units. Set under `units microns`, the LEF size and GDS boundary come out 200 times too large. | `rb::begin` sets it after `units internal`. |
 | `box` fails inside the same top-level command as the `load`. | Load the cell in the script before `rb::begin`. |
-| `MASKHINTS_PSD` takes its coordinates as separate words, not as one string. | Add boxes with `rb::psd_add` and let `rb::finish` write the property. |
+| `MASKHINTS_PSD` takes its coordinates as separate words, not as one string. | `rb::psd_band` collects the boxes and `rb::finish` writes the property. |
