@@ -33,7 +33,7 @@ proc sheet::fail {message} {
 }
 
 # figures of one cell at one corner: delays, slews, capacitance, leakage
-proc sheet::measure {cell corner extracted build} {
+proc sheet::measure {cell corner extracted work} {
     variable slew
     variable load
     variable kit_cells
@@ -50,7 +50,7 @@ proc sheet::measure {cell corner extracted build} {
     set char::slews [list 0.0186 $slew]
     set char::loads [list 0.001 $load]
     set char::cap_point {1 0}
-    set status [catch {char::corner $cell $corner $build $extracted} library]
+    set status [catch {char::corner $cell $corner $work $extracted} library]
     lassign $saved char::slews char::loads char::cap_point
     if {$status} {
         return -code error $library
@@ -216,8 +216,9 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
     return "[join $out \n]\n"
 }
 
-# measure every cell and its kit cell, and write the datasheets
-proc sheet::build {cells out build} {
+# measure every cell and its kit cell from build, write the datasheets in out
+# and the run folders in work
+proc sheet::build {cells out build work} {
     variable pairs
     variable corners
     variable kit_cells
@@ -237,7 +238,7 @@ proc sheet::build {cells out build} {
         }
         foreach corner $corners {
             foreach name [expr {$kit eq "" ? [list $cell] : [list $cell $kit]}] {
-                dict set results $corner $name [measure $name $corner $build/extracted $build/datasheets]
+                dict set results $corner $name [measure $name $corner $build/extracted $work]
             }
         }
     }
@@ -269,7 +270,7 @@ proc sheet::build {cells out build} {
             if {![dict exists $results $corner $high] || ![dict exists $results $corner $low]} {
                 continue
             }
-            set level [tie::level $high $low $build/extracted $corner $build/datasheets/tie/$high/$corner]
+            set level [tie::level $high $low $build/extracted $corner $work/tie/$high/$corner]
             dict set results $corner $high tie_mv [dict get $level hi_drop_mv]
             dict set results $corner $low tie_mv [dict get $level lo_rise_mv]
         }
@@ -299,7 +300,7 @@ if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
     if {[llength $cells] == 0} {
         set cells [dict keys $sheet::pairs]
     }
-    if {[catch {sheet::build $cells [lindex $argv 0] build} message]} {
+    if {[catch {sheet::build $cells [lindex $argv 0] build build/datasheets} message]} {
         puts stderr $message
         exit 1
     }
