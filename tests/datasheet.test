@@ -354,39 +354,41 @@ test tie_leakage_second_simulation {both columns of both tie datasheets give the
     set result
 } -result {1 1 1 1 1 1 1 1}
 
-# sg13g2_inv_1's A to Y delays in the kit's Liberty, looked up by OpenSTA, in ps
-proc sta_delays {corner} {
-    set folder [file join $::scratch sta $corner]
+# sg13g2_inv_1's A to Y delays in the kit's Liberty, looked up by OpenROAD's timer, in ps
+proc kit_liberty_delays {corner} {
+    set folder [file join $::scratch kit_liberty $corner]
     file mkdir $folder
-    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
     set handle [open $folder/top.v w]
     puts $handle "module top (a, y);\n  input a;\n  output y;\n  sg13g2_inv_1 u1 (.A(a), .Y(y));\nendmodule"
     close $handle
     set handle [open $folder/run.tcl w]
-    puts $handle [join [list "read_liberty $library" "read_verilog $folder/top.v" "link_design top" \
+    puts $handle [join [list \
+        "read_lef $kit/lef/sg13g2_tech.lef" "read_lef $kit/lef/sg13g2_stdcell.lef" \
+        "read_liberty $kit/lib/sg13g2_stdcell_$corner.lib" "read_verilog $folder/top.v" "link_design top" \
         "set_input_transition $sheet::slew \[get_ports a\]" "set_load $sheet::load \[get_ports y\]" \
         "report_dcalc -from u1/A -to u1/Y -digits 5"] \n]
     close $handle
-    set report [exec sta -no_init -exit $folder/run.tcl 2>@1]
+    set report [exec openroad -no_init -exit $folder/run.tcl 2>@1]
     set delays {}
     foreach {edge pattern} {rise {A v -> Y \^} fall {A \^ -> Y v}} {
         if {![regexp "(?w)^$pattern\$.*?^Delay = (\\S+)\$" $report -> delay]} {
-            error "OpenSTA gave no $edge delay of sg13g2_inv_1 at $corner"
+            error "OpenROAD gave no $edge delay of sg13g2_inv_1 at $corner"
         }
         dict set delays $edge [expr {1000.0 * $delay}]
     }
     return $delays
 }
 
-test kit_liberty_note {the note's kit delays equal OpenSTA's lookup in the kit's Liberty within 0.1 ps, edge by edge} -body {
+test kit_liberty_note {the note's kit delays equal OpenROAD's lookup in the kit's Liberty within 0.1 ps, edge by edge} -body {
     set text [sheet_text rb_inv_1]
     set result {}
     foreach corner $corners {
         if {![regexp "(\[0-9.\]+) ps rise and (\[0-9.\]+) ps fall at $corner" $text -> rise fall]} {
             error "the note of rb_inv_1 has no kit delays at $corner"
         }
-        set sta [sta_delays $corner]
-        lappend result [expr {abs($rise - [dict get $sta rise]) <= 0.1}] [expr {abs($fall - [dict get $sta fall]) <= 0.1}]
+        set timer [kit_liberty_delays $corner]
+        lappend result [expr {abs($rise - [dict get $timer rise]) <= 0.1}] [expr {abs($fall - [dict get $timer fall]) <= 0.1}]
     }
     set result
 } -result {1 1 1 1}
