@@ -242,9 +242,10 @@ proc hand_capacitance {cell input output} {
 
 # The hand figure takes the whole oxide capacitance over the whole swing, but
 # the channel charge builds up only above threshold and the overlap regions
-# partly deplete, so the simulated figure lies below it. It was 0.82 of it for
-# rb_inv_1 and 0.81 for sg13g2_inv_1; a window of 0.7 to 1.0 still catches a
-# figure doubled or halved.
+# partly deplete, so the simulated figure lies below it. The datasheets of
+# make datasheets gave 0.82 of it for rb_inv_1 and 0.81 for sg13g2_inv_1 at
+# the typical corner. A window of 0.7 to 1.0 still catches a figure doubled
+# or halved.
 test capacitance_hand {the datasheet's pin capacitance of both inverters lies between 0.7 and 1.0 of a hand figure from the model card} -body {
     set result {}
     foreach cell {rb_inv_1 sg13g2_inv_1} column {0 1} {

@@ -69,3 +69,22 @@ ngspice 45 sometimes stopped with "timestep too small" at the very end of a tran
 ## Models
 
 The Verilog model of each cell has the function of each output as an assign and a specify block with one path per arc. Its delays are the cell_rise and cell_fall entries at the middle of the typical tables (input slew 0.3294 ns, load 0.039 pF), so they lie inside the tables' range. Tap and filler models have no ports.
+
+## Datasheets
+
+`make datasheets` writes a datasheet for every cell beside its nearest kit cell (build/datasheets/cells/, copied to docs/cells/ by `make views`). char/datasheet.tcl characterises both cells on a two-point grid whose upper point is the comparison point (an input slew of 0.0966 ns and a load of 23.4 fF) and runs benches/tie_level.sp on the tie cells. Its run folders are placed under build/datasheets.
+
+The sign-off simulates the Liberty again but not the datasheets, so tests/datasheet.test compares each kind of figure, in both columns, with a second source:
+
+| Figure | Second source |
+| --- | --- |
+| delay | the Liberty table at the same point, and benches/inverter_delay.sp |
+| output slew | benches/inverter_delay.sp |
+| input capacitance | benches/inverter_input_cap.sp, which charges the input with a constant 10 uA, and a hand figure from the kit's PSP model card |
+| leakage | benches/inverter_leakage.sp, an operating point in each input state |
+| tie level and tie leakage | benches/tie_sweep.sp, a DC sweep of the load current read at 10 uA and at no load |
+| kit delays in the note | the kit's Liberty as OpenROAD's timer looks it up (`report_dcalc`) |
+
+These benches are written apart from the characteriser. They leave out the models and the instance lines, which the test puts in from each netlist's port order, and each bound is given in its test's description.
+
+The hand figure adds, for each device whose gate is on the input, the oxide capacitance over PSP's charge width and length, and on each side the overlap and outer fringe capacitance, to the extracted couplings of the input. A side or coupling on the output counts twice. The simulated figure lies below the hand figure, because the channel charge builds up only above threshold and the overlap regions partly deplete.
