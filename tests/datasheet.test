@@ -203,10 +203,10 @@ set device_models {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_p
 # (cfrw x (W + dwq) / 1 um). Each extracted coupling from the input adds its
 # value. A side or coupling on the output counts twice, because the output
 # swings the other way.
-proc hand_capacitance {cell input output} {
+proc hand_capacitance {netlist input output} {
     set epsilon0 8.8541878128e-12
     set total 0.0
-    set text [read_text [netlist $cell]]
+    set text [read_text $netlist]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} [string map {= " "} $line]]
         if {[regexp -nocase {^x} [lindex $words 0]] && [dict exists $::device_models [lindex $words 5]]} {
@@ -249,7 +249,7 @@ proc hand_capacitance {cell input output} {
 test capacitance_hand {the datasheet's pin capacitance of both inverters lies between 0.7 and 1.0 of a hand figure from the model card} -body {
     set result {}
     foreach cell {rb_inv_1 sg13g2_inv_1} column {0 1} {
-        set ratio [expr {[sheet_figure rb_inv_1 typ_1p20V_25C "input capacitance, A (fF)" $column] / [hand_capacitance $cell A Y]}]
+        set ratio [expr {[sheet_figure rb_inv_1 typ_1p20V_25C "input capacitance, A (fF)" $column] / [hand_capacitance [netlist $cell] A Y]}]
         lappend result [expr {$ratio >= 0.7 && $ratio <= 1.0}]
     }
     set result
@@ -258,7 +258,7 @@ test capacitance_hand {the datasheet's pin capacitance of both inverters lies be
 test capacitance_hand_figure {the hand figure of rb_inv_1 adds up as written} -body {
     # gates 0.433 + 0.482, overlaps and fringes 3 x (0.236 + 0.146) + 3 x (0.318 + 0.114),
     # couplings 0.221 + 0.232 + 2 x 0.065
-    format %.2f [hand_capacitance rb_inv_1 A Y]
+    format %.2f [hand_capacitance [file join $root tests cases datasheet rb_inv_1.spice] A Y]
 } -result 3.94
 
 # a value of the kit's model card, evaluated at pre_layout=0, one finger and corner factors of 1
@@ -423,6 +423,16 @@ test two_inputs {a two-input cell gets a row for each arc and a capacitance for 
     list [dict get $figures arcs] [dict get $figures inputs] \
         [expr {[dict get $figures delay_fall_ps.0] != [dict get $figures delay_fall_ps.1]}]
 } -result {{{A to Y} {B to Y}} {A B} 1}
+
+test build_into_scratch {the datasheets and run folders go where they are told, and the datasheets equal the built ones} -body {
+    require_built $root build/lef/rowbase.lef build/lef/rowbase.lef
+    sheet::build {rb_tiehi rb_tielo} $scratch/sheets [file join $root build] $scratch/sheet_runs
+    set result {}
+    foreach cell {rb_tiehi rb_tielo} {
+        lappend result [expr {[read_text $scratch/sheets/$cell.md] eq [sheet_text $cell]}]
+    }
+    lappend result [file isdirectory $scratch/sheet_runs/tie] [file isdirectory $scratch/sheet_runs/char]
+} -result {1 1 1 1}
 
 test kit_cell_unknown {a kit cell that does not exist fails} -body {
     require_built $root build/lef/rowbase.lef build/lef/rowbase.lef
