@@ -5,9 +5,11 @@ This table holds every failing case that was found in the plan of the
 rowbase row template and flow before drawing began, the cases of issue 9
 that held for the plan, and, from row 10 on, the cases of a second review of
 stage 0.1 as built (its layouts, characteriser, datasheets, checks and block
-flow). Each row gives the fix and the check, run or stage that shows it.
-Later work that changes the architecture gets the same review, and its cases
-are added here as new rows.
+flow). Rows 18 to 25 are the gaps that a third review showed in a copy of
+stage 0.1, where a planted change broke a reported figure while every test
+still passed. Each row gives the fix and the check, run or stage that shows
+it. Later work that changes the architecture gets the same review, and its
+cases are added here as new rows.
 
 .. list-table:: Failing cases and their fixes
    :header-rows: 1
@@ -197,3 +199,85 @@ are added here as new rows.
      - tests/pool.test: spares tried once each in order, a third failure
        fails the job, other errors are not retried, and .spiceinit ends
        with ``set num_threads=1``.
+   * - 18
+     - Only the datasheet's delays had a second source. Swapping the rise
+       and fall slews or doubling the pin capacitance in char/datasheet.tcl
+       left every test passing and docs/cells/rb_inv_1.md wrong.
+     - medium
+     - Each kind of datasheet figure is compared in both columns (rowbase
+       cell and kit cell) at one point: slews with benches/inverter_delay.sp,
+       pin capacitance with benches/inverter_input_cap.sp (constant-current
+       charging) and with a hand figure from the kit's model card, leakage
+       with benches/inverter_leakage.sp, the tie levels with
+       benches/tie_sweep.sp, and the kit's Liberty note with OpenROAD's
+       timer. The hand figure runs high, because it charges the whole oxide
+       over the swing, and the datasheet gives 0.82 (rb_inv_1) and 0.81
+       (sg13g2_inv_1) of it, so its window is 0.7 to 1.0.
+     - tests/datasheet.test, and the planted faults datasheet_slews_swapped
+       and datasheet_capacitance_doubled in signoff's faults check. Not
+       caught: rb_inv_1 and sg13g2_inv_1 give equal leakage and delays
+       within 0.2%, so a swap of the two columns shows only in the
+       capacitance and tie rows.
+   * - 19
+     - The largest-capacitance picks of char/char.tcl, over side states and
+       over arcs, had no test. Turning max into min made every capacitance
+       0 and every test still passed.
+     - medium
+     - ``char::corner`` is split into ``char::leakage``, ``char::arc_jobs``,
+       ``char::worst_states`` and ``char::liberty_arcs``, and both picks are
+       tested on made-up run results with unequal values in both orders.
+       The Liberty written before and after the split was byte-equal.
+     - tests/char.test ``side_state_capacitance_largest`` and
+       ``arc_capacitance_largest``, with the planted faults
+       char_capacitance_min and char_pin_capacitance_min.
+   * - 20
+     - The LEF post-pass's height check was tried at 3.20 um only, so a
+       tolerance loosened to 0.049 um passed every test.
+     - low
+     - Cases one 0.005 um grid step under and over the 3.15 um row, both
+       refused. The exact height passes in ``width_1p440``.
+     - tests/lef_post.test ``height_3p145`` and ``height_3p155``, with the
+       planted fault lef_height_tolerance.
+   * - 21
+     - char/grid_study.tcl had no tests and wrote only into build/, and
+       docs/characterisation.md gave its figures without the run.
+     - low
+     - The study is in procedures with an output folder, its 2 ps cut-off
+       is one variable, and the guide names the two runs that made its
+       tables.
+     - tests/grid_study.test, with the planted fault grid_study_cutoff.
+   * - 22
+     - benches/kit_tie_level.tcl assumed that both libraries put the output
+       port first, and had no tests.
+     - low
+     - Each instance line follows its netlist's port order, and a netlist
+       that is missing, garbled or has no single output fails.
+     - tests/kit_tie_level.test, with a case netlist whose ports come in
+       another order.
+   * - 23
+     - tests/tracks.test built rows bottom-up only, so the pick of the
+       lowest R0 row and the leftmost start was never tried.
+     - low
+     - Cases with rows in other orders and starts. tech/tracks.tcl also
+       refuses a row that no single track grid serves, because the phase
+       is taken modulo the pitch and a wrong pick would otherwise not show.
+     - tests/tracks.test, with the planted fault tracks_first_row.
+   * - 24
+     - block/merge_gds.py skipped its pin-label check when the DEF had no
+       PINS section.
+     - low
+     - A DEF with no PINS section, no END PINS, an unnamed entry, a count
+       that differs from the pins listed, or no pin at all fails.
+     - tests/merge_gds.test, with the planted fault
+       merge_gds_no_pins_passes.
+   * - 25
+     - tests/datasheet.test and tests/block_taps.test read build/ without
+       rebuilding, so ``make unit`` could pass on stale files, and the char
+       and datasheet tests wrote into the checkout's build/.
+     - low
+     - ``make unit`` builds first, every read of build/ in a test goes
+       through ``require_built`` (tests/built.tcl), which fails on a file
+       that is missing or older than its sources as the Makefile sees them,
+       and tests write only under a temporary folder.
+     - tests/built.test, and the ``require_built`` calls in the datasheet
+       and block_taps tests.

@@ -256,10 +256,10 @@ test capacitance_hand {the datasheet's pin capacitance of both inverters lies be
 } -result {1 1}
 
 test capacitance_hand_figure {the hand figure of rb_inv_1 adds up as written} -body {
-    # gates 0.433 + 0.482, overlaps and fringes 3 x (0.236 + 0.146) + 3 x (0.318 + 0.114),
-    # couplings 0.221 + 0.232 + 2 x 0.065
-    format %.2f [hand_capacitance [file join $root tests cases datasheet rb_inv_1.spice] A Y]
-} -result 3.94
+    # gates 0.4327 + 0.4818, sides 3 x 0.3821 (NMOS) + 3 x 0.4312 (PMOS), couplings
+    # 0.2 + 0.2 + 2 x 0.1, 3.954 fF in all; the VDD to Y coupling does not touch A
+    format %.3f [hand_capacitance [file join $root tests cases datasheet rb_inv_1.spice] A Y]
+} -result 3.954
 
 # a value of the kit's model card, evaluated at pre_layout=0, one finger and corner factors of 1
 proc kit_card_value {text model name} {

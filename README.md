@@ -57,9 +57,9 @@ The views are written under build/: the LEF, the Liberty of both corners (docs/c
 
 | Folder | Holds |
 | --- | --- |
-| tech/ | Magic start-up file, the `rb_site` LEF and the track script |
+| tech/ | Magic start-up file, the `rb_site` LEF, the track script and the OpenROAD helpers that the block flow and the pin-access check share |
 | block/ | block netlist, OpenROAD flow and GDS merge |
-| benches/ | SPICE benches that the sign-off runs, and the kit comparison |
+| benches/ | SPICE benches that the sign-off runs, the kit comparison, and the second-simulation benches that tests/datasheet.test runs against the datasheets |
 | char/ | characteriser, Liberty and Verilog writers, grid study |
 | checks/ | the pin-access check |
 | layout/ | row template procedures, one drawing script a cell, LEF post-pass |
