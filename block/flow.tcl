@@ -106,11 +106,4 @@ proc main {} {
 }
 
 # report any error as the last flow line
-if {[catch main message options]} {
-    if {[stopped $options]} {
-        puts "flow: $message"
-    } else {
-        puts "flow: Tcl error: $message"
-    }
-    exit 1
-}
+run_main "flow: "

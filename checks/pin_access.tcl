@@ -275,13 +275,5 @@ proc main {} {
     return 1
 }
 
-# Every error ends with a FAIL line and a non-zero status.
-if {[catch main status options]} {
-    if {[stopped $options]} {
-        puts "pin_access: FAIL $status"
-    } else {
-        puts "pin_access: FAIL Tcl error: $status"
-    }
-    exit 1
-}
-exit $status
+# end every error with a FAIL line and a non-zero status
+exit [run_main "pin_access: FAIL "]

@@ -19,6 +19,20 @@ proc stopped {options} {
     return [expr {[dict get $options -errorcode] eq {ROWBASE STOP}}]
 }
 
+# run main and give its result; any error prints as one last line that
+# begins with prefix, and exits 1
+proc run_main {prefix} {
+    if {[catch main result options]} {
+        if {[stopped $options]} {
+            puts "$prefix$result"
+        } else {
+            puts "${prefix}Tcl error: $result"
+        }
+        exit 1
+    }
+    return $result
+}
+
 # give the kit's tech LEF
 proc kit_tech_lef {} {
     set pdk_root [setting PDK_ROOT ""]
