@@ -169,15 +169,20 @@ proc rb::psd_band {{hole {}}} {
     psd_add 0 $y2 $width $height
 }
 
+# refuse a device width that is not a number above zero
+proc rb::check_width {device w} {
+    if {![string is double -strict $w] || $w <= 0} {
+        error "rowbase: $device width must be a number of um above 0, not '$w'"
+    }
+}
+
 # paint NMOS diffusion of width w up from the bottom of its row
 proc rb::ndiff {w} {
     variable diff_half
     variable diff_x2
     variable nmos_y0
     variable nmos_y1_max
-    if {![string is double -strict $w] || $w <= 0} {
-        error "rowbase: NMOS width must be a number of um above 0, not '$w'"
-    }
+    check_width NMOS $w
     set top [expr {$nmos_y0 + $w}]
     if {[iu $top] > [iu $nmos_y1_max]} {
         error "rowbase: NMOS of $w um reaches [format %g $top] um, above the row limit of [format %g $nmos_y1_max] um"
@@ -191,9 +196,7 @@ proc rb::pdiff {w} {
     variable diff_x2
     variable pmos_y0_min
     variable pmos_y1
-    if {![string is double -strict $w] || $w <= 0} {
-        error "rowbase: PMOS width must be a number of um above 0, not '$w'"
-    }
+    check_width PMOS $w
     set bottom [expr {$pmos_y1 - $w}]
     if {[iu $bottom] < [iu $pmos_y0_min]} {
         error "rowbase: PMOS of $w um reaches down to [format %g $bottom] um, below the row limit of [format %g $pmos_y0_min] um"
