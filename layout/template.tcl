@@ -33,11 +33,11 @@ namespace eval rb {
     variable pmos_y0_min [expr {$nwell_y + $nwell_enclose}]
     variable pmos_y1 [expr {$height - $poly_half - $gate_extension}]
 
-    # one-gate columns from the left edge
-    variable drain_x [expr {$diff_half + $diff_surround}]
-    variable gate_x [expr {$drain_x + $contact_size + $contact_to_gate}]
-    variable source_x [expr {$gate_x + $gate_length + $contact_to_gate}]
-    variable diff_x2 [expr {$source_x + $contact_size + $diff_surround}]
+    # columns, set by rb::columns
+    variable contact_xs {}
+    variable gate_xs {}
+    variable diff_x1 0
+    variable diff_x2 0
 
     variable cell ""
     variable width 0
@@ -73,6 +73,8 @@ proc rb::begin {name sites} {
     drc off
     snap internal
     units internal
+    variable contact_xs {}
+    variable gate_xs {}
     property FIXED_BBOX "0 0 [iu $width] [iu $height]"
 }
 
@@ -176,53 +178,127 @@ proc rb::check_width {device w} {
     }
 }
 
+# lay out contact columns (c) and gates (g) left to right, the diffusion
+# starting at x0; every gate has a contact column on each side
+proc rb::columns {kinds {x0 ""}} {
+    variable diff_half
+    variable diff_surround
+    variable contact_size
+    variable contact_to_gate
+    variable gate_length
+    variable width
+    variable contact_xs
+    variable gate_xs
+    variable diff_x1
+    variable diff_x2
+    if {$x0 eq ""} {
+        set x0 $diff_half
+    }
+    if {![string is double -strict $x0]} {
+        error "rowbase: columns start at a number of um, not '$x0'"
+    }
+    if {![regexp {^c( g c)*$} [join $kinds " "]]} {
+        error "rowbase: columns must run c g c ... c, not '$kinds'"
+    }
+
+    # step across each column by its contact or gate and Cnt.f
+    set contacts {}
+    set gates {}
+    set x [expr {$x0 + $diff_surround}]
+    foreach kind $kinds {
+        if {$kind eq "c"} {
+            lappend contacts $x
+            set x [expr {$x + $contact_size + $contact_to_gate}]
+        } else {
+            lappend gates $x
+            set x [expr {$x + $gate_length + $contact_to_gate}]
+        }
+    }
+    set right [expr {[lindex $contacts end] + $contact_size + $diff_surround}]
+    set limit [expr {$width - $diff_half}]
+    if {[iu $x0] < [iu $diff_half] || [iu $right] > [iu $limit]} {
+        error "rowbase: columns '$kinds' from [format %g $x0] um run to [format %g $right] um,\
+            past the [format %g $diff_half] to [format %g $limit] um of a [format %g $width] um cell"
+    }
+    set contact_xs $contacts
+    set gate_xs $gates
+    set diff_x1 $x0
+    set diff_x2 $right
+}
+
+# refuse diffusion before the columns are laid out
+proc rb::check_columns {} {
+    variable contact_xs
+    if {[llength $contact_xs] == 0} {
+        error "rowbase: lay out the columns with rb::columns before the diffusion"
+    }
+}
+
 # paint NMOS diffusion of width w up from the bottom of its row
 proc rb::ndiff {w} {
-    variable diff_half
+    variable diff_x1
     variable diff_x2
     variable nmos_y0
     variable nmos_y1_max
     check_width NMOS $w
+    check_columns
     set top [expr {$nmos_y0 + $w}]
     if {[iu $top] > [iu $nmos_y1_max]} {
         error "rowbase: NMOS of $w um reaches [format %g $top] um, above the row limit of [format %g $nmos_y1_max] um"
     }
-    paint_rect ndiff $diff_half $nmos_y0 $diff_x2 $top
+    paint_rect ndiff $diff_x1 $nmos_y0 $diff_x2 $top
 }
 
 # paint PMOS diffusion of width w down from the top of its row
 proc rb::pdiff {w} {
-    variable diff_half
+    variable diff_x1
     variable diff_x2
     variable pmos_y0_min
     variable pmos_y1
     check_width PMOS $w
+    check_columns
     set bottom [expr {$pmos_y1 - $w}]
     if {[iu $bottom] < [iu $pmos_y0_min]} {
         error "rowbase: PMOS of $w um reaches down to [format %g $bottom] um, below the row limit of [format %g $pmos_y0_min] um"
     }
-    paint_rect pdiff $diff_half $bottom $diff_x2 $pmos_y1
+    paint_rect pdiff $diff_x1 $bottom $diff_x2 $pmos_y1
 }
 
-# paint the gate across both rows, ending at the poly half rule
-proc rb::gate {} {
-    variable gate_x
+# give the left edge of a gate or contact column by its index
+proc rb::column_x {list index what} {
+    if {![string is integer -strict $index] || $index < 0 || $index >= [llength $list]} {
+        error "rowbase: no $what $index; the columns have [llength $list]"
+    }
+    return [lindex $list $index]
+}
+
+# paint a gate across both rows, ending at the poly half rule
+proc rb::gate {{index 0}} {
+    variable gate_xs
     variable gate_length
     variable poly_half
     variable height
-    paint_rect poly $gate_x $poly_half [expr {$gate_x + $gate_length}] [expr {$height - $poly_half}]
+    set x [column_x $gate_xs $index gate]
+    paint_rect poly $x $poly_half [expr {$x + $gate_length}] [expr {$height - $poly_half}]
 }
 
-# paint a poly contact centred on a vertical track, with its pad strapped to the gate
-proc rb::gate_contact {track y} {
-    variable gate_x
+# paint a poly contact centred at x from height y, its pad strapped to a gate
+proc rb::gate_contact_at {x y {index 0}} {
+    variable gate_xs
     variable gate_length
     variable contact_size
     variable poly_surround
-    set x [expr {[track_x $track] - $contact_size / 2.0}]
-    paint_rect poly [expr {$gate_x + $gate_length}] [expr {$y - $poly_surround}] \
-        [expr {$x + $contact_size + $poly_surround}] [expr {$y + $contact_size + $poly_surround}]
-    contacts pc $x $y 1
+    set gate [column_x $gate_xs $index gate]
+    set x1 [expr {$x - $contact_size / 2.0}]
+    set pad_x1 [expr {min($gate, $x1 - $poly_surround)}]
+    set pad_x2 [expr {max($gate + $gate_length, $x1 + $contact_size + $poly_surround)}]
+    paint_rect poly $pad_x1 [expr {$y - $poly_surround}] $pad_x2 [expr {$y + $contact_size + $poly_surround}]
+    contacts pc $x1 $y 1
+}
+
+# paint a poly contact centred on a vertical track, its pad strapped to a gate
+proc rb::gate_contact {track y {index 0}} {
+    gate_contact_at [track_x $track] $y $index
 }
 
 # give the top of a column of n contacts from y
@@ -254,19 +330,24 @@ proc rb::contacts {type x y n {rail ""}} {
     paint_rect m1 $x $y1 [expr {$x + $contact_size}] $y2
 }
 
-# contact the drain column left of the gate
-proc rb::drain_contacts {type y n} {
-    variable drain_x
-    contacts $type $drain_x $y $n
+# paint n contacts from height y in a contact column, its Metal1 run into a
+# rail when one is named
+proc rb::column_contacts {type index y n {rail ""}} {
+    variable contact_xs
+    contacts $type [column_x $contact_xs $index "contact column"] $y $n $rail
 }
 
-# contact the source column right of the gate and run it into its rail
+# contact the drain column left of a one-gate cell's gate
+proc rb::drain_contacts {type y n} {
+    column_contacts $type 0 $y $n
+}
+
+# contact the source column right of a one-gate cell's gate, into its rail
 proc rb::source_contacts {type y n rail} {
-    variable source_x
     if {$rail ni {VDD VSS}} {
         error "rowbase: a source column needs its rail, VDD or VSS, not '$rail'"
     }
-    contacts $type $source_x $y $n $rail
+    column_contacts $type 1 $y $n $rail
 }
 
 # paint a tie diffusion around a column of n contacts, joined to a rail

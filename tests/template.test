@@ -30,6 +30,13 @@ proc fresh {} {
     set ::rb::width [expr {3 * $::rb::site}]
     set ::rb::ports {}
     set ::rb::psd_boxes {}
+    rb::columns {c g c}
+}
+
+# start an empty cell of n sites
+proc sites {n} {
+    fresh
+    set ::rb::width [expr {$n * $::rb::site}]
 }
 
 proc iu_list {values} {
@@ -42,9 +49,70 @@ test device_rows {row edges come from the rule values} -body {
     iu_list [list $rb::nmos_y0 $rb::nmos_y1_max $rb::pmos_y0_min $rb::pmos_y1]
 } -result {54 216 340 576}
 
-test one_gate_columns {drain, gate, source and diffusion edge from the left edge} -body {
-    iu_list [list $rb::drain_x $rb::gate_x $rb::source_x $rb::diff_x2]
-} -result {35 89 137 183}
+test one_gate_columns {drain, gate, source and diffusion edge from the left edge} -setup fresh -body {
+    iu_list [list {*}$rb::contact_xs {*}$rb::gate_xs $rb::diff_x1 $rb::diff_x2]
+} -result {35 137 89 21 183}
+
+# columns of more gates
+
+test two_gate_columns {two gates with a contact column between them fit in four sites} -setup {sites 4} -body {
+    rb::columns {c g c g c} 0.495
+    iu_list [list {*}$rb::contact_xs {*}$rb::gate_xs $rb::diff_x1 $rb::diff_x2]
+} -result {113 215 317 167 269 99 363}
+
+test three_gates_at_limit {three gates from the left edge end 0.105 um inside five sites} -setup {sites 5} -body {
+    rb::columns {c g c g c g c} 0.465
+    iu_list [list $rb::diff_x1 $rb::diff_x2]
+} -result {93 459}
+
+test three_gates_past_limit {three gates 0.005 um further right fail} -setup {sites 5} -body {
+    rb::columns {c g c g c g c} 0.47
+} -returnCodes error -result {rowbase: columns 'c g c g c g c' from 0.47 um run to 2.3 um, past the 0.105 to 2.295 um of a 2.4 um cell}
+
+test three_gates_in_four_sites {three contacted gates need a cell of 2.04 um, more than the 1.92 um of four sites} -setup {sites 4} -body {
+    rb::columns {c g c g c g c}
+} -returnCodes error -result {rowbase: columns 'c g c g c g c' from 0.105 um run to 1.935 um, past the 0.105 to 1.815 um of a 1.92 um cell}
+
+test two_gates_in_three_sites {two contacted gates need a cell of 1.53 um, more than the 1.44 um of three sites} -setup fresh -body {
+    rb::columns {c g c g c}
+} -returnCodes error -result {rowbase: columns 'c g c g c' from 0.105 um run to 1.425 um, past the 0.105 to 1.335 um of a 1.44 um cell}
+
+test columns_left_of_half_rule {diffusion 0.005 um left of the half rule fails} -setup fresh -body {
+    rb::columns {c g c} 0.1
+} -returnCodes error -result {rowbase: columns 'c g c' from 0.1 um run to 0.91 um, past the 0.105 to 1.335 um of a 1.44 um cell}
+
+test columns_two_gates_together {two gates without a contact column between them fail} -setup {sites 4} -body {
+    rb::columns {c g g c}
+} -returnCodes error -result {rowbase: columns must run c g c ... c, not 'c g g c'}
+
+test columns_garbled_start {a start that is no number fails} -setup fresh -body {
+    rb::columns {c g c} left
+} -returnCodes error -result {rowbase: columns start at a number of um, not 'left'}
+
+test columns_failed_keep_old {a failed layout leaves the columns as they were} -setup fresh -body {
+    catch {rb::columns {c g c g c g c}}
+    iu_list $rb::contact_xs
+} -result {35 137}
+
+test gate_by_index {the second gate of a two-gate cell is painted at its own column} -setup {sites 4} -body {
+    rb::columns {c g c g c} 0.495
+    rb::gate 1
+    set calls
+} -result {{paint poly 269 18 295 612}}
+
+test gate_past_last {a gate index past the last gate fails} -setup fresh -body {
+    rb::gate 1
+} -returnCodes error -result {rowbase: no gate 1; the columns have 1}
+
+test column_contacts_by_index {contacts of the third column of a two-gate cell run into VDD} -setup {sites 4} -body {
+    rb::columns {c g c g c} 0.495
+    rb::column_contacts pdc 2 2.31 2 VDD
+    set calls
+} -result {{paint pdc 317 462 349 562} {paint m1 317 452 349 630}}
+
+test column_contacts_garbled {a column index that is no whole number fails} -setup fresh -body {
+    rb::column_contacts ndc x 0.34 1
+} -returnCodes error -result {rowbase: no contact column x; the columns have 2}
 
 test strip_one_track {a strip on track 0 is 0.21 um wide around 0.24 um} -body {
     iu_list [rb::strip 0 0.33 2.72]
@@ -91,6 +159,11 @@ test ndiff_garbled {an NMOS width that is no number fails} -setup fresh -body {
     rb::ndiff 0.74u
 } -returnCodes error -result {rowbase: NMOS width must be a number of um above 0, not '0.74u'}
 
+test ndiff_without_columns {diffusion before the columns are laid out fails} -setup fresh -body {
+    set rb::contact_xs {}
+    rb::ndiff 0.74
+} -returnCodes error -result {rowbase: lay out the columns with rb::columns before the diffusion}
+
 test pdiff_zero {a PMOS width of 0 fails} -setup fresh -body {
     rb::pdiff 0
 } -returnCodes error -result {rowbase: PMOS width must be a number of um above 0, not '0'}
@@ -100,7 +173,18 @@ test pdiff_zero {a PMOS width of 0 fails} -setup fresh -body {
 test gate_contact_pad {the pad reaches from the gate to 0.07 um past a contact on track 2} -setup fresh -body {
     rb::gate_contact 2 1.39
     set calls
-} -result {{paint poly 115 264 270 324} {paint pc 224 278 256 310} {paint m1 224 268 256 320}}
+} -result {{paint poly 89 264 270 324} {paint pc 224 278 256 310} {paint m1 224 268 256 320}}
+
+test gate_contact_left {a contact left of its gate gets a pad from 0.07 um before it to the gate's far edge} -setup {sites 4} -body {
+    rb::columns {c g c g c} 0.495
+    rb::gate_contact 0 1.39
+    set calls
+} -result {{paint poly 18 264 193 324} {paint pc 32 278 64 310} {paint m1 32 268 64 320}}
+
+test gate_contact_on_gate {a contact centred on its gate gets a pad 0.07 um around it} -setup fresh -body {
+    rb::gate_contact_at 0.51 1.39
+    lrange $calls 0 0
+} -result {{paint poly 72 264 132 324}}
 
 test source_to_vss {a source column runs its Metal1 down to the cell edge} -setup fresh -body {
     rb::source_contacts ndc 0.34 2 VSS

@@ -9,6 +9,7 @@ rb::nwell
 rb::psd_band
 
 # paint diffusion, drain column on the left
+rb::columns {c g c}
 rb::ndiff 0.74
 rb::pdiff 1.12
 

@@ -8,6 +8,9 @@ rb::begin rb_tiehi 3
 rb::nwell
 rb::psd_band
 
+# lay out one gate between two contact columns
+rb::columns {c g c}
+
 # paint diffusion
 # The diode-connected NMOS holds the gate low and the PMOS drives HI.
 rb::ndiff 0.40

@@ -8,6 +8,9 @@ rb::begin rb_tielo 3
 rb::nwell
 rb::psd_band
 
+# lay out one gate between two contact columns
+rb::columns {c g c}
+
 # paint diffusion
 # The diode-connected PMOS holds the gate high and the NMOS drives LO.
 rb::ndiff 0.81
