@@ -185,19 +185,22 @@ Latch-up rules are not checked by default (section 7.2), and signoff's routed ch
 
 A cell script sources layout/template.tcl, loads its cell and calls the procedures below. Coordinates are in um from the cell's lower left corner. `make` runs each script in Magic with tech/rowbase.magicrc and writes build/mag/CELL.mag and build/gds/CELL.gds.
 
-The template names each rule value once, with its rule name, and derives the device rows and the one-gate columns from them. The columns follow the chain given for rb_inv_1 from the left edge. The drain contacts start at 0.175 um, the gate at 0.445 um and the source contacts at 0.685 um, and the diffusion runs from 0.105 to 0.915 um. Every contact column gets Metal1 of its own width with the 0.05 um endcap of M1.c1 at both ends. Every pin box is given once, to `rb::pin`, which paints the metal that it labels.
+The template names each rule value once, with its rule name, and derives the device rows from them. You lay out the columns of a cell with `rb::columns`, which steps from the diffusion's left edge across contact columns (`c`) and gates (`g`) by Cnt.c, Cnt.a, Cnt.f and the gate length, and refuses a layout that runs past the 0.105 um half rule at either side. Every gate has a contact column on each side, whether or not you contact it in a given row, so an uncontacted series node keeps the pitch of a contacted one. For rb_inv_1, `rb::columns {c g c}` from the left edge gives the drain contacts at 0.175 um, the gate at 0.445 um, the source contacts at 0.685 um and the diffusion from 0.105 to 0.915 um. Every contact column gets Metal1 of its own width with the 0.05 um endcap of M1.c1 at both ends. Every pin box is given once, to `rb::pin`, which paints the metal that it labels.
 
 | Procedure | What it does |
 | --- | --- |
 | `rb::begin NAME SITES` | starts the loaded cell, turns Magic's DRC off, sets internal units and `FIXED_BBOX` |
 | `rb::nwell` | paints the NWell from 1.39 um, past the top and both sides |
 | `rb::psd_band ?HOLE?` | adds the pSD band from 1.39 um to the top edge, less a hole `{X1 Y1 X2 Y2}` that must be closed on all four sides (rb_tap) |
-| `rb::ndiff W` | paints NMOS diffusion W um high from the bottom of the NMOS row, across the one-gate columns |
+| `rb::columns KINDS ?X0?` | lays out contact columns and gates, `c g c ...`, with the diffusion from X0 (default 0.105 um) |
+| `rb::ndiff W` | paints NMOS diffusion W um high from the bottom of the NMOS row, across the columns |
 | `rb::pdiff W` | paints PMOS diffusion W um high down from the top of the PMOS row |
-| `rb::gate` | paints the gate across both rows, 0.09 um from the bottom and top edges |
-| `rb::gate_contact TRACK Y` | paints a poly contact from height Y, centred on vertical track TRACK, and its pad strapped to the gate |
-| `rb::drain_contacts TYPE Y N` | paints N contacts from height Y in the drain column |
-| `rb::source_contacts TYPE Y N RAIL` | paints N contacts from height Y in the source column and runs their Metal1 to the VDD or VSS edge |
+| `rb::gate ?INDEX?` | paints gate INDEX (from 0 at the left) across both rows, 0.09 um from the bottom and top edges |
+| `rb::gate_contact TRACK Y ?INDEX?` | paints a poly contact from height Y, centred on vertical track TRACK, and its pad strapped to gate INDEX on either side |
+| `rb::gate_contact_at X Y ?INDEX?` | the same, centred at X um, for a contact between two gates |
+| `rb::column_contacts TYPE INDEX Y N ?RAIL?` | paints N contacts from height Y in contact column INDEX, with their Metal1 run to the VDD or VSS edge when RAIL is given |
+| `rb::drain_contacts TYPE Y N` | paints N contacts from height Y in column 0 of a one-gate cell |
+| `rb::source_contacts TYPE Y N RAIL` | paints N contacts from height Y in column 1 of a one-gate cell and runs their Metal1 to the VDD or VSS edge |
 | `rb::contacts TYPE X Y N ?RAIL?` | paints a column of N contacts (0.16 um, 0.18 um apart) from (X, Y) |
 | `rb::tie TYPE X Y N RAIL` | paints an `nsc` or `psc` column with its `nsd` or `psd` diffusion 0.07 um around it, joined to a rail |
 | `rb::strip TRACKS Y1 Y2` | returns the box of a Metal1 strip 0.21 um wide over the vertical tracks in TRACKS (one index, or the first and last) |
@@ -221,7 +224,7 @@ rb::finish build
 quit -noprompt
 ```
 
-tests/template.test runs the procedures in tclsh with Magic's commands stood in. It checks the derived rows and columns, the strip boxes, that a pin paints the box it labels, both row limits at and 0.005 um past the limit, the pSD hole, and garbled input.
+tests/template.test runs the procedures in tclsh with Magic's commands stood in. It checks the derived rows, the columns of one, two and three gates, each at and 0.005 um past the cell edge, the strip boxes, that a pin paints the box it labels, both row limits at and 0.005 um past the limit, the pSD hole, and garbled input.
 
 These Magic traps were met while the procedures were written.
 
