@@ -20,6 +20,8 @@ rb::gate_contact 0 1.30 0
 rb::gate_contact 3 1.30 1
 
 # tie the PMOS sources on both sides to VDD
+# Column 2 has two contacts from 2.31 um, so that its Metal1 stops 0.18 um
+# above the end of B's strip and B keeps the 1.89 um track.
 rb::column_contacts pdc 0 1.97 3 VDD
 rb::column_contacts pdc 2 2.31 2 VDD
 
@@ -27,7 +29,9 @@ rb::column_contacts pdc 2 2.31 2 VDD
 rb::column_contacts pdc 1 1.83 3
 
 # contact the NMOS drain and source
-# The series node in column 1 is shared diffusion without a contact.
+# The series node in column 1 is shared diffusion without a contact. The
+# source has a single contact, so that B's strip can start at 0.73 um and
+# keep the 1.05 um track.
 rb::column_contacts ndc 0 0.38 2
 rb::column_contacts ndc 2 0.34 1 VSS
 
