@@ -25,6 +25,8 @@ rb::gate_contact_at 1.38 1.22 1
 rb::gate_contact 4 1.39 2
 
 # contact the NMOS, leaving the node between A1 and A2 bare
+# The VSS columns get one contact each, so that the Y and A2 strips above them
+# keep M1.b from their Metal1.
 rb::column_contacts ndc 0 0.34 1 VSS
 rb::column_contacts ndc 1 0.38 2
 rb::column_contacts ndc 3 0.34 1 VSS
