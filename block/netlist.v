@@ -1,14 +1,17 @@
-// rowbase stage 0.1 block
+// rowbase hand-written block
 
 // Four inverter chains of eight: two start at block inputs, one at a tie-high
-// and one at a tie-low. Taps and fill are added by the flow.
-module rb_block (in0, in1, out0, out1, out2, out3);
+// and one at a tie-low. A NAND2 joins the middles of the input chains and an
+// AOI21 takes its output with the middles of the tie chains, so that its A2
+// is held at 1 and its B at 0. Taps and fill are added by the flow.
+module rb_block (in0, in1, out0, out1, out2, out3, out4);
     input in0;
     input in1;
     output out0;
     output out1;
     output out2;
     output out3;
+    output out4;
 
     wire high;
     wire low;
@@ -16,6 +19,7 @@ module rb_block (in0, in1, out0, out1, out2, out3);
     wire b1, b2, b3, b4, b5, b6, b7;
     wire c1, c2, c3, c4, c5, c6, c7;
     wire d1, d2, d3, d4, d5, d6, d7;
+    wire both;
 
     rb_tiehi tie_high (.HI(high));
     rb_tielo tie_low (.LO(low));
@@ -55,4 +59,7 @@ module rb_block (in0, in1, out0, out1, out2, out3);
     rb_inv_1 d_inv6 (.A(d5), .Y(d6));
     rb_inv_1 d_inv7 (.A(d6), .Y(d7));
     rb_inv_1 d_inv8 (.A(d7), .Y(out3));
+
+    rb_nand2_1 join_nand (.A(a4), .B(b4), .Y(both));
+    rb_aoi21_1 join_aoi (.A1(both), .A2(c4), .B(d4), .Y(out4));
 endmodule

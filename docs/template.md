@@ -83,7 +83,7 @@ Each shape keeps the distance below from each cell edge. Metal1 that joins a rai
 | NWell | drawn 0.24 um past the side edges | overlaps the neighbour's well on the same net (5.1) |
 | pSD | band drawn to both side edges | bands abut, otherwise pSD.b 0.31 um (5.10) |
 
-With these distances any cell may abut any other in any flip. In `signoff run signoff/rowbase.toml --only drc,abutment`, rb_tap, rb_fill_1, rb_tiehi, rb_tielo and rb_inv_1 pass the kit's DRC deck and signoff's abutment check.
+With these distances any cell may abut any other in any flip. In `signoff run signoff/rowbase.toml --only drc,abutment`, rb_tap, rb_fill_1, rb_tiehi, rb_tielo, rb_inv_1, rb_nand2_1 and rb_aoi21_1 pass the kit's DRC deck and signoff's abutment check.
 
 ## Signal pins
 
@@ -125,6 +125,58 @@ rb_inv_1 uses the transistor widths of the kit's inverter in three sites.
 The rb_inv_1 size comes from layout/cells/rb_inv_1.tcl, and signoff reports it as `rb_inv_1.area_um2=4.536` in `signoff run signoff/rowbase.toml`. The kit figures come from the kit's LEF and CDL.
 
 Two sites (0.96 um) cannot hold a contacted source and drain. Across the cell you need 0.105 + 0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07 + 0.105 = 1.02 um. The terms are the half rule, Cnt.c, Cnt.a, Cnt.f, the gate length, Cnt.f, Cnt.a, Cnt.c and the half rule (sections 5.5, 5.8 and 5.14).
+
+## rb_nand2_1
+
+rb_nand2_1 uses the transistor widths of the kit's NAND in four sites. The two NMOS are in series with A next to Y, and the node between them is shared diffusion without a contact. The two PMOS share the Y column between their gates.
+
+| Item | rb_nand2_1 | sg13g2_nand2_1 |
+| --- | --- | --- |
+| NMOS W / L | 2 x 0.74 / 0.13 um, in series | 2 x 0.74 / 0.13 um, in series |
+| PMOS W / L | 2 x 1.12 / 0.13 um, in parallel | 2 x 1.12 / 0.13 um, in parallel |
+| Size | 1.92 x 3.15 um | 1.92 x 3.78 um |
+| Area | 6.048 um2 | 7.258 um2 |
+
+The script lays out its columns with `rb::columns {c g c g c} 0.495`, which keeps track 0 clear of diffusion for A. The gate contacts of A and B sit in the band between the rows, on tracks 0 and 3. B's strip runs from 0.73 to 2.08 um, 0.18 um (M1.b) clear of the VSS and VDD Metal1 of the right-hand column, so that column has one NMOS contact and two PMOS contacts from 2.31 um.
+
+| Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
+| --- | --- | --- | --- | --- | --- | --- |
+| A | input | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+| B | input | 1.575 to 1.785 | 0.73 to 2.08 | 1.68 um | 1.05, 1.47, 1.89 | 3 |
+| Y | output | 1.095 to 1.305 | 0.33 to 2.72 | 1.20 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+
+Three sites (1.44 um) cannot hold the two parallel PMOS, because they need three contacted columns. Across the cell you need 0.105 + 0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07 + 0.105 = 1.53 um. The terms are the half rule, Cnt.c, Cnt.a, Cnt.f, the gate length, Cnt.f, Cnt.a, Cnt.f, the gate length, Cnt.f, Cnt.a, Cnt.c and the half rule (sections 5.5, 5.8 and 5.14). tests/template.test holds this case (`two_gates_in_three_sites`).
+
+## rb_aoi21_1
+
+rb_aoi21_1 uses the transistor widths of the kit's sg13g2_a21oi_1 in five sites. The gates run B, A1, A2 from the left. The NMOS row holds VSS, Y, the bare node between A1 and A2, and VSS. The PMOS row holds Y, P, VDD and P, and a Metal1 strap joins both P columns below the VDD contacts.
+
+| Item | rb_aoi21_1 | sg13g2_a21oi_1 |
+| --- | --- | --- |
+| NMOS W / L | 3 x 0.74 / 0.13 um (A1 and A2 in series, B beside them) | the same |
+| PMOS W / L | 3 x 1.12 / 0.13 um (A1 and A2 in parallel, B in series) | the same |
+| Size | 2.40 x 3.15 um | 2.40 x 3.78 um |
+| Area | 7.56 um2 | 9.072 um2 |
+
+The A1 contact sits on its own gate (`rb::gate_contact_at`), because a pad reaching a track would come within Gat.b of gate A2. The VSS columns have one contact each, so that the Y jog and the A2 strip above them keep M1.b from their Metal1.
+
+| Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
+| --- | --- | --- | --- | --- | --- | --- |
+| A1 | input | 1.575 to 1.785 | 0.33 to 1.64 | 1.68 um | 0.63, 1.05, 1.47 | 3 |
+| A2 | input | 2.055 to 2.265 | 0.73 to 1.64 | 2.16 um | 1.05, 1.47 | 2 |
+| B | input | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+| Y | output | 0.615 to 0.825 | 0.73 to 2.72 | 0.72 um | 1.05, 1.47, 1.89, 2.31 | 4 |
+
+Four sites (1.92 um, 0.667 of the kit's area) cannot hold the PMOS row. Its devices join VDD to P twice and P to Y once, so one diffusion strip visits P twice in every gate order, and the two P regions need contacts to be joined. Across the cell you need 0.105 + 0.07 + 4 x 0.16 + 6 x 0.11 + 3 x 0.13 + 0.07 + 0.105 = 2.04 um, with the same terms as for rb_nand2_1 (`three_gates_in_four_sites` in tests/template.test). The NMOS row alone would fit, with the bare node between A1 and A2 at Gat.b. These other arrangements were worked through on paper and do not fit either:
+
+| Arrangement | What stops it |
+| --- | --- |
+| B split in two, so that both P nodes are bare | 2.15 um, and a device more than the kit's netlist |
+| VDD-A1-P-A2-VDD and P-B-Y as two strips side by side | 2.55 um, with Act.b 0.21 um between the strips |
+| two PMOS strips stacked | 2 x W + 0.21 um does not fit the 1.18 um PMOS row, even with 0.56 um fingers |
+| P contacted in a diffusion tab outside the channel | the tab needs 0.30 um (Cnt.a and Cnt.c), and the PMOS row leaves 0.06 um |
+| gates turned horizontal | 1.32 um for two gates, more than the 1.18 um PMOS row |
+| a column shared with the neighbour | breaks the 0.105 um Activ half rule that lets any cell abut any other |
 
 ## Area against 3.78 um rows
 
