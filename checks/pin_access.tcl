@@ -136,16 +136,48 @@ proc floorplan {masters cells site row_height} {
     return [list $rows $offsets]
 }
 
+# Give the pin shapes on layer of every placed cell as rectangle lists by
+# {cell pin}, in the block's DBU. Via shapes in a pin are left out.
+proc pin_shapes {block layer} {
+    set shapes {}
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        set cell [$master getName]
+        lassign [$inst getOrigin] origin_x origin_y
+        foreach mterm [$master getMTerms] {
+            set rects {}
+            foreach mpin [$mterm getMPins] {
+                foreach box [$mpin getGeometry] {
+                    if {[$box isVia] || [[$box getTechLayer] getName] ne $layer} {
+                        continue
+                    }
+                    set rect [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+                    lappend rects [pinaccess::place $rect [$inst getOrient] $origin_x $origin_y]
+                }
+            }
+            dict set shapes [list $cell [$mterm getName]] $rects
+        }
+    }
+    return $shapes
+}
+
 # Counts of one orientation from the points OpenROAD has just found. The list
 # holds only the last run's points, so each orientation has a run of its own.
+# A point's place is taken from the instance's lower left corner and a pin
+# shape's from its origin, as OpenDB gives them.
 proc count_points {block orient} {
     set tech [ord::get_db_tech]
+    set layer Metal1
     set grid_x [[$block findTrackGrid [$tech findLayer Metal2]] getGridX]
-    set grid_y [[$block findTrackGrid [$tech findLayer Metal1]] getGridY]
+    set grid_y [[$block findTrackGrid [$tech findLayer $layer]] getGridY]
     set location {}
     foreach inst [$block getInsts] {
         dict set location [[$inst getMaster] getName] [$inst getLocation]
     }
+    if {[catch {pinaccess::landing [$block getDefUnits]} sides]} {
+        stop $sides
+    }
+    set shapes [pin_shapes $block $layer]
     set points {}
     foreach point [$block getAccessPoints] {
         set mpin [$point getMPin]
@@ -163,7 +195,10 @@ proc count_points {block orient} {
             [$point hasAccess UP] [expr {$inst_x + $x}] [expr {$inst_y + $y}]]
     }
     puts "pin_access: $orient gave [llength $points] [pinaccess::plural [llength $points] point] of any kind"
-    return [pinaccess::count $points $grid_x $grid_y]
+    if {[catch {pinaccess::count $points $grid_x $grid_y $shapes $sides $layer} counts]} {
+        stop "$counts in $orient"
+    }
+    return $counts
 }
 
 # place every cell in one orientation and run the analysis
