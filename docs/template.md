@@ -100,7 +100,7 @@ The pins of rb_inv_1 below are counted from the strips drawn in layout/cells/rb_
 
 The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um with V1.c1.
 
-`make pin-access` runs checks/pin_access.tcl in OpenROAD. It places every cell of build/lef/rowbase.lef in an N row and then in an FS row on `rb_site`, with the tracks of tech/tracks.tcl, runs OpenROAD's `pin_access`, and counts for each signal pin the distinct points on Metal1 with a via up whose place lies on a track crossing. Every pin needs at least two in both orientations. The check writes build/checks/pin_access.txt and ends with a line `pin_access: PASS` or `pin_access: FAIL`. On the cells of this stage it gave:
+`make pin-access` runs checks/pin_access.tcl in OpenROAD. It places every cell of build/lef/rowbase.lef in an N row and then in an FS row on `rb_site`, with the tracks of tech/tracks.tcl, and runs OpenROAD's `pin_access`. For each signal pin it counts the distinct points on Metal1 with a via up that lie on a track crossing and whose Via1 landing (see Rails), upright or turned, is covered by the pin's Metal1 rectangles in the placed cell. A landing may span two rectangles of the pin that touch or overlap. Every pin needs at least two such points in both orientations, and a pin with no Metal1 rectangle fails. The check writes build/checks/pin_access.txt and ends with a line `pin_access: PASS` or `pin_access: FAIL`. On the cells of this stage it gave:
 
 | Cell | Pin | N | FS |
 | --- | --- | --- | --- |
@@ -109,7 +109,9 @@ The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um 
 | rb_tiehi | HI | 3 | 3 |
 | rb_tielo | LO | 3 | 3 |
 
-The counts of rb_inv_1 equal the ones counted by hand above, and tests/pin_access.test holds them to it. OpenROAD gave 15 points in each orientation, all on track crossings. The planted fault tests/faults/pin_one_access_point.patch cuts A down to the 1.47 um track, and the check then fails with `pin_access: FAIL rb_inv_1 A has 1 access point in N (at least 2)`.
+The counts of rb_inv_1 equal the ones counted by hand above, and tests/pin_access.test holds them to it. OpenROAD gave 15 points in each orientation, all on track crossings with their landings inside the pins. The planted fault tests/faults/pin_one_access_point.patch cuts A down to the 1.47 um track, and the check then fails with `pin_access: FAIL rb_inv_1 A has 1 access point in N (at least 2)`.
+
+Note that OpenROAD also offers points on track crossings whose Via1 landing is not inside the pin's Metal1, and these do not count. The test cell rb_test_stub in tests/cases/pin_access/landing.lef gets two points on the 0.63 um track, at x 0.72 um and 1.20 um. Only the landing at 1.20 um is inside the pin, so the cell fails with one point. The planted fault tests/faults/pin_landing_ignored.patch drops the landing test from the count, and `tclsh tests/all.tcl -file pin_access.test -match count_landing` then fails.
 
 ## rb_inv_1
 
