@@ -106,10 +106,17 @@ The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um 
 | --- | --- | --- | --- |
 | rb_inv_1 | A | 4 | 4 |
 | rb_inv_1 | Y | 5 | 5 |
+| rb_nand2_1 | A | 5 | 5 |
+| rb_nand2_1 | B | 3 | 3 |
+| rb_nand2_1 | Y | 5 | 5 |
+| rb_aoi21_1 | A1 | 3 | 3 |
+| rb_aoi21_1 | A2 | 2 | 2 |
+| rb_aoi21_1 | B | 5 | 5 |
+| rb_aoi21_1 | Y | 4 | 4 |
 | rb_tiehi | HI | 3 | 3 |
 | rb_tielo | LO | 3 | 3 |
 
-The counts of rb_inv_1 equal the ones counted by hand above, and tests/pin_access.test holds them to it. OpenROAD gave 15 points in each orientation, all on track crossings with their landings inside the pins. The planted fault tests/faults/pin_one_access_point.patch cuts A down to the 1.47 um track, and the check then fails with `pin_access: FAIL rb_inv_1 A has 1 access point in N (at least 2)`.
+Each count equals the hand count in the pin table of its cell, and tests/pin_access.test holds rb_inv_1's counts to it. The planted fault tests/faults/pin_one_access_point.patch cuts A down to the 1.47 um track, and the check then fails with `pin_access: FAIL rb_inv_1 A has 1 access point in N (at least 2)`.
 
 Note that OpenROAD also offers points on track crossings whose Via1 landing is not inside the pin's Metal1, and these do not count. The test cell rb_test_stub in tests/cases/pin_access/landing.lef gets two points on the 0.63 um track, at x 0.72 um and 1.20 um. Only the landing at 1.20 um is inside the pin, so the cell fails with one point. The planted fault tests/faults/pin_landing_ignored.patch drops the landing test from the count, and `tclsh tests/all.tcl -file pin_access.test -match count_landing` then fails.
 
