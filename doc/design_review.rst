@@ -7,7 +7,8 @@ that held for the plan, and, from row 10 on, the cases of a second review of
 stage 0.1 as built (its layouts, characteriser, datasheets, checks and block
 flow). Rows 18 to 25 are the gaps that a third review showed in a copy of
 stage 0.1, where a planted change broke a reported figure while every test
-still passed. Each row gives the fix and the check, run or stage that shows
+still passed. Rows from 26 on come from drawing and characterising the spare
+gates of stage 0.2. Each row gives the fix and the check, run or stage that shows
 it. Later work that changes the architecture gets the same review, and its
 cases are added here as new rows.
 
@@ -281,3 +282,38 @@ cases are added here as new rows.
        and tests write only under a temporary folder.
      - tests/built.test, and the ``require_built`` calls in the datasheet
        and block_taps tests.
+   * - 26
+     - The pin-access check counted every Metal1 point with a via up on a
+       track crossing. OpenROAD also offers crossings where the Via1
+       landing is not inside the pin, so rb_nand2_1 Y got 6 points and
+       rb_aoi21_1 Y 5 against hand counts of 5 and 4, and a pin with one
+       true point and one such point would pass.
+     - medium
+     - A point counts only when a 0.21 by 0.29 um landing (V1.a, V1.c,
+       V1.c1), upright or turned, is covered by the union of the pin's
+       Metal1 rectangles in the placed cell. A pin with points and no
+       Metal1 rectangle fails.
+     - tests/pin_access.test (landing and count_landing cases on
+       hand-written rectangles, landing_off_pin on
+       tests/cases/pin_access/landing.lef), with the planted fault
+       pin_landing_ignored.
+   * - 27
+     - rb_aoi21_1 does not fit four sites (0.667 of the kit's area). The
+       PMOS row needs four contacted columns in every gate order, 2.04 um
+       against 1.92 um, and no other arrangement worked through fits
+       (docs/template.md, rb_aoi21_1).
+     - low
+     - None within the rules: the cell takes five sites, 0.833 of the
+       kit's area, as the kit's widths give.
+     - tests/template.test (three_gates_in_four_sites), and signoff's drc,
+       abutment and lvs on the five-site cell.
+   * - 28
+     - The planted cut of rb_nand2_1's series node also breaks Act.c
+       (0.23 um of diffusion beside a gate), because the gates are 0.38 um
+       apart and a cut between two such extensions needs 0.67 um. A fault
+       judged by the whole run would then be caught by drc as well as lvs.
+     - low
+     - None for the cell. The fault is judged by the lvs item of
+       rb_nand2_1 alone (fails = "lvs:rb_nand2_1"), whose message names
+       the split series node.
+     - signoff's faults check, entry nand2_series_node_cut.
