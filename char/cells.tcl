@@ -8,6 +8,8 @@ namespace eval cells {
         rb_tiehi  {kind tie outputs {HI 1}}
         rb_tielo  {kind tie outputs {LO 0}}
         rb_inv_1  {kind logic inputs {A} outputs {Y !A}}
+        rb_nand2_1 {kind logic inputs {A B} outputs {Y {!(A & B)}}}
+        rb_aoi21_1 {kind logic inputs {A1 A2 B} outputs {Y {!((A1 & A2) | B)}}}
     }
 }
 

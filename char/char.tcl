@@ -308,8 +308,8 @@ proc char::worst_states {plan results vdd mean_leak label} {
     return $tables
 }
 
-# the arcs' tables in Liberty form, and the largest capacitance of each input
-# over its arcs at the capacitance point
+# the arcs' tables in Liberty form with the side state of each entry, and the
+# largest capacitance of each input over its arcs at the capacitance point
 proc char::liberty_arcs {arcs tables slews loads cap_point} {
     set arcs_out {}
     lassign $cap_point cap_i cap_j
@@ -318,7 +318,7 @@ proc char::liberty_arcs {arcs tables slews loads cap_point} {
         set arc_name "[dict get $arc input]_[dict get $arc output]"
         set arc_data [dict create input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense]]
         foreach edge {rise fall} {
-            foreach quantity {delay slew energy} {
+            foreach quantity {delay slew energy side} {
                 set rows {}
                 for {set i 0} {$i < [llength $slews]} {incr i} {
                     set row {}
@@ -390,7 +390,8 @@ proc char::corner {cells corner build {extracted ""}} {
     return $library
 }
 
-# command line: tclsh char/char.tcl CORNER [CELL...], build folder from RB_BUILD
+# command line: tclsh char/char.tcl CORNER [CELL...], build folder from RB_BUILD,
+# the library's cells from RB_CELLS
 if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
     set build [char::setting RB_BUILD build]
     lassign $argv corner
@@ -401,9 +402,11 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
     }
 
     # write some cells to a file of their own, never to the library's
+    # The library holds the drawn cells that make lists, which can be fewer
+    # than the cells with a function in char/cells.tcl.
     set path $build/lib/rowbase_$corner.lib
     if {[llength $cells] == 0} {
-        set cells [cells::names]
+        set cells [char::setting RB_CELLS [cells::names]]
     } else {
         set path $build/char/$corner/some_cells.lib
     }

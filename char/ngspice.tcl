@@ -98,11 +98,13 @@ proc ngs::check_log {log source} {
     }
 }
 
-# figures printed as "name = number"; each asked name must be there, once, as a number
+# figures printed as "name = number", or as a .measure result whose number
+# is followed by its points ("targ= ... trig= ..."); each asked name must be
+# there, once, as a number
 proc ngs::figures {log names source} {
     set found {}
     foreach line [split $log "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+[a-z]+=\s*\S+)*\s*$} $line -> name value]} {
             if {$name in $names} {
                 if {[dict exists $found $name]} {
                     fail "$source: $name printed twice"

@@ -21,3 +21,26 @@ proc require_built {folder path target} {
     }
     error "make could not judge $path: [string trim $output]"
 }
+
+set built_reported {}
+
+# A build file for a test: from RB_BUILD when that is set, else through
+# require_built. A file under RB_BUILD is taken as it is, because make can't
+# judge its age, and a progress line says so.
+proc built_file {folder path target} {
+    if {![info exists ::env(RB_BUILD)] || $::env(RB_BUILD) eq ""} {
+        return [require_built $folder $path $target]
+    }
+    if {![string match build/* $path]} {
+        error "$path is not under build/"
+    }
+    set file [file join $::env(RB_BUILD) [string range $path 6 end]]
+    if {![file exists $file]} {
+        error "$file is missing (RB_BUILD is set)"
+    }
+    if {![dict exists $::built_reported $file]} {
+        puts "built: $file from RB_BUILD, its age not judged"
+        dict set ::built_reported $file 1
+    }
+    return $file
+}

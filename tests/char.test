@@ -95,7 +95,7 @@ proc arc_tables {caps} {
         foreach edge {rise fall} {
             foreach i {0 1} {
                 foreach j {0 1} {
-                    dict set tables [list $arc_name $edge $i $j] {delay 0.1 slew 0.05 energy 0.001}
+                    dict set tables [list $arc_name $edge $i $j] {delay 0.1 slew 0.05 energy 0.001 side {B 1}}
                     dict set tables [list $arc_name cap $edge $i $j] 0.009
                 }
             }
@@ -185,6 +185,16 @@ test some_cells_own_file {a run of some cells leaves the library's Liberty alone
         [file exists $build/char/typ_1p20V_25C/some_cells.lib] [file mtime $library] [string trim [ngs::read_file $library]]
 } -result {0 1 1 1700000000 {stand-in for the library's Liberty}}
 
+test library_cells_from_make {a library run writes the cells that RB_CELLS lists, and no others} -setup {
+    set build $scratch/library_cells/build
+    file mkdir $build/lef
+    file copy -force [file join $root lef rowbase.lef] $build/lef/rowbase.lef
+} -body {
+    set status [catch {exec env RB_BUILD=$build RB_CELLS=rb_tap\ rb_fill_1 tclsh [file join $root char char.tcl] typ_1p20V_25C 2>@1} output]
+    set text [ngs::read_file $build/lib/rowbase_typ_1p20V_25C.lib]
+    list $status [regexp -all -inline {cell \([a-z0-9_]+\)} $text]
+} -result {0 {{cell (rb_tap)} {cell (rb_fill_1)}}}
+
 test cell_unknown {a cell without a function fails} -body {
     cells::get nokit_inv_1
 } -returnCodes error -result {cells: no function is known for nokit_inv_1}
@@ -201,6 +211,16 @@ test arcs_side_states {an and-or-invert arc lists every side state that sensitis
 } -cleanup {
     dict unset cells::table rb_test_aoi
 } -result {A1 negative_unate {{A2 1 B 0}}}
+
+test arcs_nand2 {rb_nand2_1 has one side state for each input, 2 in all, each arc negative unate} -body {
+    lmap arc [cells::arcs rb_nand2_1] {list [dict get $arc input] [dict get $arc sense] [dict get $arc states]}
+} -result {{A negative_unate {{B 1}}} {B negative_unate {{A 1}}}}
+
+test arcs_aoi21 {rb_aoi21_1 has 5 side states in all, B the three states of A1 and A2 that let it switch Y, each arc negative unate} -body {
+    set arcs [cells::arcs rb_aoi21_1]
+    list [tcl::mathop::+ {*}[lmap arc $arcs {llength [dict get $arc states]}]] \
+        [lmap arc $arcs {list [dict get $arc input] [dict get $arc sense] [dict get $arc states]}]
+} -result {5 {{A1 negative_unate {{A2 1 B 0}}} {A2 negative_unate {{A1 1 B 0}}} {B negative_unate {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}}}}
 
 test when_strings {leakage states are named with their outputs} -body {
     list [cells::when rb_inv_1 {A 0}] [cells::when rb_inv_1 {A 1}]

@@ -19,6 +19,14 @@ test figures_garbled {a figure that is not a number fails} -body {
     ngs::figures "hi_drop_mv = nan\nlo_rise_mv = 9.4\n" {hi_drop_mv lo_rise_mv} log
 } -returnCodes error -result {ngspice: log: hi_drop_mv = nan is not a number}
 
+test figures_measure {a .measure result is read with its trigger and target points after it} -body {
+    ngs::figures "rise_delay          =  1.343947e-10 targ=  9.186895e-09 trig=  9.052500e-09\n" {rise_delay} log
+} -result {rise_delay 1.343947e-10}
+
+test figures_measure_garbled {a .measure result that is not a number fails} -body {
+    ngs::figures "rise_delay          =  failed targ=  9.186895e-09 trig=  9.052500e-09\n" {rise_delay} log
+} -returnCodes error -result {ngspice: log: rise_delay = failed is not a number}
+
 test figures_twice {a figure printed twice fails} -body {
     ngs::figures "hi_drop_mv = 1\nhi_drop_mv = 2\n" {hi_drop_mv} log
 } -returnCodes error -result {ngspice: log: hi_drop_mv printed twice}

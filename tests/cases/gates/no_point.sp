@@ -1,0 +1,3 @@
+* a bench without its point, a case for tests/gates.test
+vdd vdd 0 {vdd}
+.end
