@@ -16,6 +16,8 @@ namespace eval sheet {
         rb_tiehi  {kit sg13g2_tiehi about "constant 1 through a PMOS whose gate a diode-connected NMOS holds low"}
         rb_tielo  {kit sg13g2_tielo about "constant 0 through an NMOS whose gate a diode-connected PMOS holds high"}
         rb_inv_1  {kit sg13g2_inv_1 about "inverter"}
+        rb_nand2_1 {kit sg13g2_nand2_1 about "two-input NAND gate"}
+        rb_aoi21_1 {kit sg13g2_a21oi_1 about "and-or-invert gate, whose output is low when A1 and A2 are both high or B is high"}
     }
 
     # kit cells as the characteriser reads them
@@ -24,6 +26,8 @@ namespace eval sheet {
         sg13g2_tiehi  {kind tie outputs {L_HI 1}}
         sg13g2_tielo  {kind tie outputs {L_LO 0}}
         sg13g2_inv_1  {kind logic inputs {A} outputs {Y !A}}
+        sg13g2_nand2_1 {kind logic inputs {A B} outputs {Y {!(A & B)}}}
+        sg13g2_a21oi_1 {kind logic inputs {A1 A2 B1} outputs {Y {!((A1 & A2) | B1)}}}
     }
     variable corners {typ_1p20V_25C slow_1p08V_125C}
 }
@@ -67,6 +71,7 @@ proc sheet::measure {cell corner extracted work} {
         foreach edge {rise fall} {
             dict set figures delay_${edge}_ps.$index [expr {1000.0 * [lindex [dict get $arc delay $edge] 1 1]}]
             dict set figures slew_${edge}_ps.$index [expr {1000.0 * [lindex [dict get $arc slew $edge] 1 1]}]
+            dict set figures side_$edge.$index [lindex [dict get $arc side $edge] 1 1]
         }
         incr index
     }
@@ -120,8 +125,435 @@ proc sheet::ratio {figures kit_figures name} {
     return [format %.2f [expr {[dict get $figures $name] / [dict get $kit_figures $name]}]]
 }
 
-# one datasheet in Markdown
-proc sheet::text {cell kit about ports function sizes kit_sizes results} {
+# a SPICE number with its scale suffix
+proc sheet::spice_number {text where} {
+    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[kmunpf])?$} $text -> number suffix]} {
+        fail "$where: '$text' is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# devices (um and um2) and couplings (fF) of one cell in an extracted netlist
+proc sheet::read_netlist {path cell} {
+    set models {sg13_lv_nmos n sg13_lv_pmos p}
+    set ports [char::ports $path $cell]
+    set devices {}
+    set couplings {}
+    set lines [split [ngs::read_file $path] \n]
+    set continued [lsearch -regexp $lines {^\s*\+}]
+    if {$continued >= 0} {
+        fail "$path line [expr {$continued + 1}]: a line continued with + is not read"
+    }
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path line $number"
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [lindex $words 0]]
+        if {$kind eq "" || [string index $kind 0] eq "*"} {
+            continue
+        }
+        if {$kind eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {$kind eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+
+        # read a device with its sizes, or a coupling
+        switch -glob -- $kind {
+            x* {
+                lassign $words name drain gate source body model
+                if {![dict exists $models $model]} {
+                    fail "$where: device model '$model' is not one this reader knows"
+                }
+                set parameters {}
+                foreach word [lrange $words 6 end] {
+                    if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+                        fail "$where: '$word' is not a parameter"
+                    }
+                    dict set parameters [string tolower $key] $value
+                }
+                set device [dict create name $name drain $drain gate $gate source $source type [dict get $models $model]]
+                foreach {key scale} {w 1e6 l 1e6 ad 1e12 as 1e12} {
+                    if {![dict exists $parameters $key]} {
+                        fail "$where: device $name has no $key"
+                    }
+                    dict set device $key [expr {[spice_number [dict get $parameters $key] $where] * $scale}]
+                }
+                lappend devices $device
+            }
+            c* {
+                if {[llength $words] != 4} {
+                    fail "$where: a coupling needs two nodes and a value"
+                }
+                lassign $words - first second value
+                lappend couplings [list $first $second [expr {[spice_number $value $where] * 1e15}]]
+            }
+            default {
+                fail "$where: '[lindex $words 0]' is neither a device nor a coupling"
+            }
+        }
+    }
+    if {[llength $devices] == 0} {
+        fail "$path: $cell has no devices"
+    }
+    return [dict create ports $ports devices $devices couplings $couplings]
+}
+
+# extracted capacitance on a node, or between two nodes, in fF
+proc sheet::wiring {netlist node {other ""}} {
+    set total 0.0
+    foreach coupling [dict get $netlist couplings] {
+        lassign $coupling first second value
+        if {$first ne $second && $node in [list $first $second] && ($other eq "" || $other in [list $first $second])} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+# drain and source area on a node, in um2
+proc sheet::diffusion {netlist node} {
+    set total 0.0
+    foreach device [dict get $netlist devices] {
+        foreach {terminal area} {drain ad source as} {
+            if {[dict get $device $terminal] eq $node} {
+                set total [expr {$total + [dict get $device $area]}]
+            }
+        }
+    }
+    return $total
+}
+
+proc sheet::gate_area {netlist pin} {
+    set total 0.0
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device gate] eq $pin} {
+            set total [expr {$total + [dict get $device w] * [dict get $device l]}]
+        }
+    }
+    return $total
+}
+
+# every path of devices from node to rail that visits no node twice
+proc sheet::paths {devices node rail visited} {
+    if {$node eq $rail} {
+        return [list {}]
+    }
+    set found {}
+    foreach device $devices {
+        foreach {from to} {drain source source drain} {
+            set next [dict get $device $to]
+            if {[dict get $device $from] ne $node || $next in $visited} {
+                continue
+            }
+            foreach rest [paths $devices $next $rail [concat $visited [list $next]]] {
+                lappend found [concat [list $device] $rest]
+            }
+        }
+    }
+    return $found
+}
+
+# The shortest conducting path from the output to the rail of its edge that
+# passes a device of the input, with levels giving every input's level; returns
+# {devices position narrowest inner} (position counted from the output,
+# narrowest as W/L, inner as the nodes between), or "" when there is none.
+proc sheet::stack {netlist output edge input levels} {
+    set type [expr {$edge eq "rise" ? "p" : "n"}]
+    set rail [expr {$edge eq "rise" ? "VDD" : "VSS"}]
+    set conducting {}
+    foreach device [dict get $netlist devices] {
+        set gate [dict get $device gate]
+        if {[dict get $device type] ne $type} {
+            continue
+        }
+        if {$gate in {VDD VSS}} {
+            set level [expr {$gate eq "VDD"}]
+        } elseif {[dict exists $levels $gate]} {
+            set level [dict get $levels $gate]
+        } else {
+            continue
+        }
+        if {$level == ($type eq "n")} {
+            lappend conducting $device
+        }
+    }
+
+    set best ""
+    foreach path [paths $conducting $output $rail [list $output]] {
+        set position 0
+        set narrowest ""
+        set inner {}
+        set node $output
+        set index 0
+        foreach device $path {
+            incr index
+            if {$position == 0 && [dict get $device gate] eq $input} {
+                set position $index
+            }
+            set ratio [expr {[dict get $device w] / [dict get $device l]}]
+            if {$narrowest eq "" || $ratio < $narrowest} {
+                set narrowest $ratio
+            }
+            set node [dict get $device [expr {[dict get $device drain] eq $node ? "source" : "drain"}]]
+            if {$node ne $rail} {
+                lappend inner $node
+            }
+        }
+        if {$position == 0} {
+            continue
+        }
+        set candidate [list [llength $path] $position $narrowest $inner]
+        if {$best eq "" || [llength $path] < [lindex $best 0] || ([llength $path] == [lindex $best 0] && $position < [lindex $best 1])} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# true when this cell's figure is larger than the kit cell's as printed, and by over 1%
+proc sheet::larger {own kit format} {
+    return [expr {[format $format $own] > [format $format $kit] && $own > 1.01 * $kit}]
+}
+
+proc sheet::side_text {side} {
+    if {[llength $side] == 0} {
+        return "none"
+    }
+    return [join [lmap {pin level} $side {string cat $pin = $level}] " "]
+}
+
+# Differences behind a slower arc: the bench's side state, the conducting
+# stack and the capacitance on its nodes. own and kit are dicts of cell,
+# netlist, input, output, side and function; pins maps the kit cell's pins
+# to this cell's.
+proc sheet::arc_causes {own kit edge pins} {
+    set causes {}
+    set output [dict get $own output]
+    set input [dict get $own input]
+    set rail [expr {$edge eq "rise" ? "VDD" : "VSS"}]
+
+    # compare the side states under this cell's pin names
+    set mapped {}
+    foreach {pin level} [dict get $kit side] {
+        dict set mapped [dict get $pins $pin] $level
+    }
+    if {[lsort -stride 2 $mapped] ne [lsort -stride 2 [dict get $own side]]} {
+        lappend causes "the bench's slowest side state is [side_text [dict get $own side]] here and [side_text [dict get $kit side]] in [dict get $kit cell]"
+    }
+
+    # trace each cell's stack with the input at the level that makes the edge
+    set stacks {}
+    foreach view [list $own $kit] {
+        set levels ""
+        foreach level {0 1} {
+            set vector [dict merge [dict get $view side] [list [dict get $view input] $level]]
+            if {[cells::evaluate [dict get $view function] [dict keys $vector] $vector] == ($edge eq "rise")} {
+                set levels $vector
+            }
+        }
+        if {$levels eq ""} {
+            fail "[dict get $view cell]: no level of [dict get $view input] makes a $edge at [dict get $view output]"
+        }
+        lappend stacks [stack [dict get $view netlist] [dict get $view output] $edge [dict get $view input] $levels]
+    }
+    lassign $stacks own_stack kit_stack
+    if {$own_stack eq "" || $kit_stack eq ""} {
+        lappend causes "the path from $output to $rail through $input's device could not be traced in both netlists"
+    } else {
+        lassign $own_stack own_count own_position own_narrowest own_inner
+        lassign $kit_stack kit_count kit_position kit_narrowest kit_inner
+        if {$own_count > $kit_count} {
+            lappend causes "a longer series stack ($own_count devices from $output to $rail against $kit_count)"
+        }
+        if {$own_position != $kit_position} {
+            lappend causes "$input's device at place $own_position of $own_count from $output here and $kit_position of $kit_count in [dict get $kit cell]"
+        }
+        if {[larger [expr {1.0 / $own_narrowest}] [expr {1.0 / $kit_narrowest}] %.3f]} {
+            lappend causes [format "a narrower device on that path (W/L %.2f against %.2f)" $own_narrowest $kit_narrowest]
+        }
+        set inner {}
+        foreach view [list $own $kit] nodes [list $own_inner $kit_inner] {
+            set netlist [dict get $view netlist]
+            lappend inner [tcl::mathop::+ 0.0 {*}[lmap node $nodes {wiring $netlist $node}]] \
+                [tcl::mathop::+ 0.0 {*}[lmap node $nodes {diffusion $netlist $node}]]
+        }
+        lassign $inner own_wiring own_area kit_wiring kit_area
+        if {[larger $own_wiring $kit_wiring %.3f]} {
+            lappend causes [format "more wiring capacitance on the stack's inner nodes (%.3f against %.3f fF)" $own_wiring $kit_wiring]
+        }
+        if {[larger $own_area $kit_area %.3f]} {
+            lappend causes [format "more drain and source area on the stack's inner nodes (%.3f against %.3f um2)" $own_area $kit_area]
+        }
+    }
+
+    # compare the output node and its coupling to the input
+    set own_net [dict get $own netlist]
+    set kit_net [dict get $kit netlist]
+    set kit_output [dict get $kit output]
+    set kit_input [dict get $kit input]
+    foreach {name own_value kit_value unit text} [list \
+            wiring [wiring $own_net $output] [wiring $kit_net $kit_output] fF "more wiring capacitance on $output" \
+            area [diffusion $own_net $output] [diffusion $kit_net $kit_output] um2 "more drain and source area on $output" \
+            coupling [wiring $own_net $input $output] [wiring $kit_net $kit_input $kit_output] fF "more coupling from $input to $output"] {
+        if {[larger $own_value $kit_value %.3f]} {
+            lappend causes [format "%s (%.3f against %.3f %s)" $text $own_value $kit_value $unit]
+        }
+    }
+    if {[llength $causes] == 0} {
+        lappend causes "no difference in side state, series stack, device size or node capacitance that would slow this cell was found"
+    }
+    return $causes
+}
+
+# differences behind a larger input capacitance
+proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs} {
+    set causes {}
+    set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {wiring $own_net $pin $output}]]
+    set kit_coupling [tcl::mathop::+ 0.0 {*}[lmap output $kit_outputs {wiring $kit_net $kit_pin $output}]]
+    foreach {own_value kit_value format text} [list \
+            [gate_area $own_net $pin] [gate_area $kit_net $kit_pin] "more gate area on %s (%.4f against %.4f um2)" $pin \
+            [wiring $own_net $pin] [wiring $kit_net $kit_pin] "more wiring capacitance on %s (%.3f against %.3f fF)" $pin \
+            $own_coupling $kit_coupling "more coupling from %s to the output (%.3f against %.3f fF)" $pin] {
+        if {[larger $own_value $kit_value %.4f]} {
+            lappend causes [format $format $text $own_value $kit_value]
+        }
+    }
+    if {[llength $causes] == 0} {
+        lappend causes "no difference in gate area or wiring capacitance on $pin that would raise it was found"
+    }
+    return $causes
+}
+
+# differences behind a larger leakage
+proc sheet::leakage_causes {own_net kit_net} {
+    set figures {}
+    foreach netlist [list $own_net $kit_net] {
+        set widths {n 0.0 p 0.0}
+        set shortest ""
+        foreach device [dict get $netlist devices] {
+            dict set widths [dict get $device type] [expr {[dict get $widths [dict get $device type]] + [dict get $device w]}]
+            if {$shortest eq "" || [dict get $device l] < $shortest} {
+                set shortest [dict get $device l]
+            }
+        }
+        lappend figures [list [dict get $widths n] [dict get $widths p] [llength [dict get $netlist devices]] $shortest]
+    }
+    lassign $figures own kit
+    set causes {}
+    foreach index {0 1} type {NMOS PMOS} {
+        if {[larger [lindex $own $index] [lindex $kit $index] %.3f]} {
+            lappend causes [format "more %s width (%.2f against %.2f um)" $type [lindex $own $index] [lindex $kit $index]]
+        }
+    }
+    if {[lindex $own 2] > [lindex $kit 2]} {
+        lappend causes "more devices ([lindex $own 2] against [lindex $kit 2])"
+    }
+    if {[larger [expr {1.0 / [lindex $own 3]}] [expr {1.0 / [lindex $kit 3]}] %.4f]} {
+        lappend causes [format "a shorter channel (L %.3f against %.3f um)" [lindex $own 3] [lindex $kit 3]]
+    }
+    if {[llength $causes] == 0} {
+        lappend causes "no difference in device count, width or length that would raise it was found"
+    }
+    return $causes
+}
+
+# differences behind a tie output further from its rail: the output device and what holds its gate
+proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
+    set rail [expr {$level ? "VDD" : "VSS"}]
+    set figures {}
+    foreach netlist [list $own_net $kit_net] node [list $output $kit_output] {
+        set device ""
+        foreach candidate [dict get $netlist devices] {
+            if {[lsort [list [dict get $candidate drain] [dict get $candidate source]]] eq [lsort [list $node $rail]]} {
+                set device $candidate
+            }
+        }
+        if {$device eq ""} {
+            fail "no device joins $node to $rail"
+        }
+
+        # a gate held by diode-connected devices only has no device that drives it
+        set gate [dict get $device gate]
+        set driven 0
+        foreach other [dict get $netlist devices] {
+            if {$gate in [list [dict get $other drain] [dict get $other source]] && [dict get $other gate] ne $gate} {
+                set driven 1
+            }
+        }
+        lappend figures [list [expr {[dict get $device w] / [dict get $device l]}] $driven]
+    }
+    lassign $figures own kit
+    set causes {}
+    if {[larger [expr {1.0 / [lindex $own 0]}] [expr {1.0 / [lindex $kit 0]}] %.3f]} {
+        lappend causes [format "a narrower output device (W/L %.2f against %.2f)" [lindex $own 0] [lindex $kit 0]]
+    }
+    if {![lindex $own 1] && [lindex $kit 1]} {
+        lappend causes "the output device's gate is held by a diode-connected device only here, and driven in $kit_cell"
+    }
+    if {[llength $causes] == 0} {
+        lappend causes "no difference in the output device's size or in what holds its gate was found"
+    }
+    return $causes
+}
+
+# the causes of one figure's ratio above 1.00, read from both extracted netlists
+proc sheet::causes {cell kit name own other extracted} {
+    set own_net [read_netlist [file join $extracted $cell.spice] $cell]
+    set kit_net [read_netlist [file join $extracted $kit.spice] $kit]
+    set own_outputs [dict get [cells::get $cell] outputs]
+    set kit_outputs [dict get [cells::get $kit] outputs]
+
+    # kit pins by their place among the inputs, as the figures line them up
+    set own_inputs [dict get [dict merge {inputs {}} $own] inputs]
+    set kit_inputs [dict get [dict merge {inputs {}} $other] inputs]
+    set pins {}
+    foreach pin $kit_inputs own_pin $own_inputs {
+        dict set pins $pin $own_pin
+    }
+
+    if {[regexp {^(?:delay|slew)_(rise|fall)_ps\.([0-9]+)$} $name -> edge index]} {
+        set views {}
+        foreach figures [list $own $other] view_cell [list $cell $kit] netlist [list $own_net $kit_net] outputs [list $own_outputs $kit_outputs] {
+            lassign [lindex [dict get $figures arcs] $index] input - output
+            lappend views [dict create cell $view_cell netlist $netlist input $input output $output \
+                side [dict get $figures side_$edge.$index] function [dict get $outputs $output]]
+        }
+        return [arc_causes {*}$views $edge $pins]
+    }
+    if {[regexp {^capacitance_ff\.([0-9]+)$} $name -> index]} {
+        return [capacitance_causes $own_net $kit_net [lindex $own_inputs $index] [lindex $kit_inputs $index] \
+            [dict keys $own_outputs] [dict keys $kit_outputs]]
+    }
+    if {$name eq "leakage_pw"} {
+        return [leakage_causes $own_net $kit_net]
+    }
+    if {$name eq "tie_mv"} {
+        lassign $own_outputs output level
+        return [tie_causes $own_net $kit_net $kit $output [lindex $kit_outputs 0] $level]
+    }
+    fail "$cell: no cause finder for the figure $name"
+}
+
+# phrases as sentences
+proc sheet::sentences {phrases} {
+    return [join [lmap phrase $phrases {string cat [string toupper [string index $phrase 0]] [string range $phrase 1 end] .}]]
+}
+
+# one datasheet in Markdown; extracted holds both cells' netlists
+proc sheet::text {cell kit about ports function sizes kit_sizes results extracted} {
     variable slew
     variable load
     variable corners
@@ -164,6 +596,9 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
     lappend out [format "| width x height (um) | %.2f x %.2f | %.2f x %.2f | |" $width $height $kit_width $kit_height]
     lappend out [format "| area (um2) | %.3f | %.3f | %.3f |" $area $kit_area [expr {$area / $kit_area}]] ""
     lappend out "The sizes come from build/lef/rowbase.lef and the kit's sg13g2_stdcell.lef." ""
+    if {[format %.3f [expr {$area / $kit_area}]] > 1.0} {
+        lappend out [format "The area ratio is above 1.00 because the cell is %.2f um wide against %.2f um, more than the lower row makes up." $width $kit_width] ""
+    }
 
     # figures beside the kit cell
     set kind [dict get [dict get $results typ_1p20V_25C $cell] kind]
@@ -179,6 +614,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
     }
     lappend out "| Corner | Figure | $cell | $kit | Ratio |" "| --- | --- | --- | --- | --- |"
     set notes {}
+    set above {}
     foreach corner $corners {
         set own [dict get $results $corner $cell]
         set other [dict get $results $corner $kit]
@@ -201,7 +637,14 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
             if {![dict exists $own $name]} {
                 continue
             }
-            lappend out "| $corner | $label | [value $own $name $format] | [value $other $name $format] | [ratio $own $other $name] |"
+            set ratio [ratio $own $other $name]
+            lappend out "| $corner | $label | [value $own $name $format] | [value $other $name $format] | $ratio |"
+
+            # find the cause of each ratio above 1.00; rows of equal causes join
+            if {$ratio ne "-" && $ratio > 1.0} {
+                set cause [sentences [causes $cell $kit $name $own $other $extracted]]
+                dict lappend above [list $label $cause] "$ratio at $corner"
+            }
         }
         if {[dict exists $other kit_liberty]} {
             lassign [dict get $other kit_liberty] rise fall
@@ -212,6 +655,16 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results} {
     lappend out ""
     if {[llength $notes] > 0} {
         lappend out "For the arc $noted_arc, the kit's own Liberty files give $kit [join $notes { and }] at this point, from the kit's own extraction and characterisation, which this bench does not repeat." ""
+    }
+    if {[dict size $above] > 0} {
+        lappend out "## Ratios above 1.00" ""
+        lappend out "The causes are the differences that char/datasheet.tcl found between the two extracted netlists, and between the bench's slowest side states, in the direction of a larger figure. The place of the input's device in its stack is given whenever it differs. A row says so when no such difference was found." ""
+        lappend out "| Figure | Ratio | Cause |" "| --- | --- | --- |"
+        dict for {key ratios} $above {
+            lassign $key label cause
+            lappend out "| $label | [join $ratios {, }] | $cause |"
+        }
+        lappend out ""
     }
     return "[join $out \n]\n"
 }
@@ -281,7 +734,7 @@ proc sheet::build {cells out build work} {
         set kit [dict get $pairs $cell kit]
         set entry [cells::get $cell]
         set ports [char::ports $build/extracted/$cell.spice $cell]
-        set text [text $cell $kit [dict get $pairs $cell about] $ports [dict get $entry outputs] $sizes $kit_sizes $results]
+        set text [text $cell $kit [dict get $pairs $cell about] $ports [dict get $entry outputs] $sizes $kit_sizes $results $build/extracted]
         set handle [open $out/$cell.md w]
         puts -nonewline $handle $text
         close $handle

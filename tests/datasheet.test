@@ -18,7 +18,7 @@ proc read_text {path} {
 
 # a built datasheet, fresh
 proc sheet_text {cell} {
-    return [read_text [require_built $::root build/datasheets/cells/$cell.md datasheets]]
+    return [read_text [built_file $::root build/datasheets/cells/$cell.md datasheets]]
 }
 
 # a figure of a built datasheet: corner, label, then this cell's and the kit cell's column
@@ -36,12 +36,25 @@ proc sheet_figure {cell corner label column} {
 }
 
 proc library {corner} {
-    set path [require_built $::root build/lib/rowbase_$corner.lib char]
+    set path [built_file $::root build/lib/rowbase_$corner.lib char]
     return [libread::library [libread::read_file $path]]
 }
 
 proc netlist {cell} {
-    return [require_built $::root build/extracted/$cell.spice build/extracted/$cell.spice]
+    return [built_file $::root build/extracted/$cell.spice build/extracted/$cell.spice]
+}
+
+# the build folder that the datasheets were made from
+proc build_folder {} {
+    return [file dirname [file dirname [built_file $::root build/lef/rowbase.lef build/lef/rowbase.lef]]]
+}
+
+# logic cells with more than one input
+set gates {rb_nand2_1 rb_aoi21_1}
+
+# a cell's arcs as the datasheet names them
+proc sheet_arcs {cell} {
+    return [lmap arc [cells::arcs $cell] {list [dict get $arc input] [dict get $arc output]}]
 }
 
 proc near {value other bound} {
@@ -93,18 +106,33 @@ proc inverter_bench {cell corner} {
         {rise_ps fall_ps rise_slew_ps fall_slew_ps}]
 }
 
-test delay_against_liberty {the datasheet's delays equal the Liberty tables at the same point within 5%, edge by edge} -body {
+# the datasheet's delays of some cells against the Liberty within 5%, arc by
+# arc and edge by edge: the count of checks and each result once
+proc delays_against_liberty {cells} {
     set result {}
-    foreach corner $corners {
+    foreach corner $::corners {
         set lib [library $corner]
-        foreach edge {rise fall} {
-            set sheet [sheet_figure rb_inv_1 $corner "$edge delay, A to Y (ps)" 0]
-            set table [sheet::liberty_delay $lib rb_inv_1 A Y $edge $sheet::slew $sheet::load]
-            lappend result [near $sheet $table 0.05]
+        foreach cell $cells {
+            foreach arc [sheet_arcs $cell] {
+                lassign $arc input output
+                foreach edge {rise fall} {
+                    set sheet [sheet_figure $cell $corner "$edge delay, $input to $output (ps)" 0]
+                    set table [sheet::liberty_delay $lib $cell $input $output $edge $sheet::slew $sheet::load]
+                    lappend result [near $sheet $table 0.05]
+                }
+            }
         }
     }
-    set result
-} -result {1 1 1 1}
+    return [list [llength $result] [lsort -unique $result]]
+}
+
+test delay_against_liberty {the inverter datasheet's delays equal the Liberty tables at the same point within 5%, edge by edge} -body {
+    delays_against_liberty rb_inv_1
+} -result {4 1}
+
+test delay_against_liberty_gates {the nand2 and aoi21 datasheets' delays equal the Liberty tables at the same point within 5%, arc by arc and edge by edge} -body {
+    delays_against_liberty $gates
+} -result {20 1}
 
 test delay_second_simulation {the datasheet's delays of both inverters agree with a separate deck within 5%, edge by edge} -body {
     set result {}
@@ -201,9 +229,10 @@ set device_models {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_p
 # (1 + lvarl 1um / L) - 2 lap + dlq, WEcv = W + wvaro - 2 wot + dwq) and on each
 # side its overlap (epsroxo eps0 / toxovo x WEcv x lov) and outer fringe
 # (cfrw x (W + dwq) / 1 um). Each extracted coupling from the input adds its
-# value. A side or coupling on the output counts twice, because the output
-# swings the other way.
-proc hand_capacitance {netlist input output} {
+# value. A side or coupling on one of the outputs counts twice, because the
+# output swings the other way; outputs holds the output and the inner nodes
+# that the side inputs join to it (following_nodes).
+proc hand_capacitance {netlist input outputs} {
     set epsilon0 8.8541878128e-12
     set total 0.0
     set text [read_text $netlist]
@@ -225,7 +254,7 @@ proc hand_capacitance {netlist input output} {
             set width_cv [expr {$width + $wvaro - 2 * $wot + $dwq}]
             set total [expr {$total + $oxide * $width_cv * $length_cv}]
             foreach side [list $drain $source] {
-                set factor [expr {$side eq $output ? 2 : 1}]
+                set factor [expr {$side in $outputs ? 2 : 1}]
                 set total [expr {$total + $factor * ($overlap_oxide * $width_cv * $lov + $cfrw * ($width + $dwq) / 1e-6)}]
             }
         } elseif {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] == 4} {
@@ -233,32 +262,103 @@ proc hand_capacitance {netlist input output} {
             if {$input ni [list $first $second]} {
                 continue
             }
-            set factor [expr {$output in [list $first $second] ? 2 : 1}]
+            set factor [expr {$first in $outputs || $second in $outputs ? 2 : 1}]
             set total [expr {$total + $factor * $value}]
         }
     }
     return [expr {$total * 1e15}]
 }
 
+# The output and the inner nodes that a side state joins to it through a
+# conducting device whose gate is a side input
+proc following_nodes {netlist input output side} {
+    set channels {}
+    foreach line [split [read_text $netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} [lindex $words 0]] || ![dict exists $::device_models [lindex $words 5]]} {
+            continue
+        }
+        lassign $words - drain gate source - model
+        if {$gate eq $input || ![dict exists $side $gate]} {
+            continue
+        }
+        if {[dict get $side $gate] == [string match *nmos $model]} {
+            lappend channels [list $drain $source]
+        }
+    }
+    set nodes [list $output]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach channel $channels {
+            lassign $channel first second
+            foreach {from to} [list $first $second $second $first] {
+                if {$from in $nodes && $to ni $nodes && $to ni {VDD VSS}} {
+                    lappend nodes $to
+                    set grown 1
+                }
+            }
+        }
+    }
+    return $nodes
+}
+
+# the largest hand figure of an input over the side states of its arcs, as the characteriser keeps the largest
+proc hand_largest {name input} {
+    set largest 0.0
+    foreach arc [cells::arcs $name] {
+        if {[dict get $arc input] ne $input} {
+            continue
+        }
+        foreach side [dict get $arc states] {
+            set outputs [following_nodes [netlist $name] $input [dict get $arc output] $side]
+            set largest [expr {max($largest, [hand_capacitance [netlist $name] $input $outputs])}]
+        }
+    }
+    return $largest
+}
+
 # The hand figure takes the whole oxide capacitance over the whole swing, but
 # the channel charge builds up only above threshold and the overlap regions
 # partly deplete, so the simulated figure lies below it. The datasheets of
 # make datasheets gave 0.82 of it for rb_inv_1 and 0.81 for sg13g2_inv_1 at
-# the typical corner. A window of 0.7 to 1.0 still catches a figure doubled
-# or halved.
-test capacitance_hand {the datasheet's pin capacitance of both inverters lies between 0.7 and 1.0 of a hand figure from the model card} -body {
+# the typical corner, and sg13g2_nand2_1 and sg13g2_a21oi_1 gave 0.76 to 0.83
+# over their inputs. A window of 0.7 to 1.0 still catches a figure doubled
+# or halved. Before inner nodes that follow the output counted twice,
+# sg13g2_a21oi_1's A2 came to 0.99.
+proc capacitance_hand_ratios {cells} {
     set result {}
-    foreach cell {rb_inv_1 sg13g2_inv_1} column {0 1} {
-        set ratio [expr {[sheet_figure rb_inv_1 typ_1p20V_25C "input capacitance, A (fF)" $column] / [hand_capacitance [netlist $cell] A Y]}]
-        lappend result [expr {$ratio >= 0.7 && $ratio <= 1.0}]
+    foreach cell $cells {
+        set kit [dict get $sheet::pairs $cell kit]
+        dict set cells::table $kit [dict get $sheet::kit_cells $kit]
+        foreach pin [lsort [dict get [cells::get $cell] inputs]] kit_pin [lsort [dict get [cells::get $kit] inputs]] {
+            foreach name [list $cell $kit] input [list $pin $kit_pin] column {0 1} {
+                set ratio [expr {[sheet_figure $cell typ_1p20V_25C "input capacitance, $pin (fF)" $column] / [hand_largest $name $input]}]
+                puts [format "datasheet.test: %s %s at %.3f of the hand figure" $name $input $ratio]
+                lappend result [expr {$ratio >= 0.7 && $ratio <= 1.0}]
+            }
+        }
     }
-    set result
-} -result {1 1}
+    return [list [llength $result] [lsort -unique $result]]
+}
+
+test capacitance_hand {the pin capacitance of both inverters lies between 0.7 and 1.0 of a hand figure from the model card} -body {
+    capacitance_hand_ratios rb_inv_1
+} -result {2 1}
+
+test capacitance_hand_gates {the pin capacitance of every input of both gates and their kit cells lies between 0.7 and 1.0 of a hand figure from the model card} -body {
+    capacitance_hand_ratios $gates
+} -result {10 1}
+
+test following_nodes_side_state {the inner node of a nand2 follows Y when the side input joins it, and not otherwise} -body {
+    set netlist [file join $root tests cases datasheet rb_case_nand2.spice]
+    list [following_nodes $netlist B Y {A 1}] [following_nodes $netlist A Y {B 1}]
+} -result {{Y s} Y}
 
 test capacitance_hand_figure {the hand figure of rb_inv_1 adds up as written} -body {
     # gates 0.4327 + 0.4818, sides 3 x 0.3821 (NMOS) + 3 x 0.4312 (PMOS), couplings
     # 0.2 + 0.2 + 2 x 0.1, 3.954 fF in all; the VDD to Y coupling does not touch A
-    format %.3f [hand_capacitance [file join $root tests cases datasheet rb_inv_1.spice] A Y]
+    format %.3f [hand_capacitance [file join $root tests cases datasheet rb_inv_1.spice] A {Y}]
 } -result 3.954
 
 # a value of the kit's model card, evaluated at pre_layout=0, one finger and corner factors of 1
@@ -306,6 +406,46 @@ test leakage_second_simulation {the datasheet's leakage of both inverters is the
     }
     set result
 } -result {1 1 1 1}
+
+# leakage of every input vector of a gate from one operating point, in pW
+proc gate_leakage {cell corner} {
+    if {[dict exists $sheet::kit_cells $cell]} {
+        dict set cells::table $cell [dict get $sheet::kit_cells $cell]
+    }
+    set inputs [dict get [cells::get $cell] inputs]
+    set vectors [cells::vectors $inputs]
+    set lines {}
+    set names {}
+    for {set index 0} {$index < 8} {incr index} {
+        if {$index >= [llength $vectors]} {
+            lappend lines INSTANCE_$index "* no vector $index"
+            continue
+        }
+        set nodes [list Y y$index VDD vdd$index VSS vss]
+        foreach {pin level} [lindex $vectors $index] {
+            lappend nodes $pin [expr {$level ? "high" : "low"}]
+        }
+        lappend lines INSTANCE_$index [instance_line x$index $cell $nodes]
+        lappend names leak${index}_pw
+    }
+    set bench [run_bench gate_leakage.sp $corner [list $cell] $lines $names]
+    return [lmap name $names {dict get $bench $name}]
+}
+
+test leakage_gates {the datasheet's leakage of both multi-input gates and their kit cells is the mean of a separate operating point run in every input vector, within 2%} -body {
+    set result {}
+    foreach cell $gates {
+        set kit [dict get $sheet::pairs $cell kit]
+        foreach name [list $cell $kit] column {0 1} {
+            foreach corner $corners {
+                set leakage [gate_leakage $name $corner]
+                set mean [expr {[tcl::mathop::+ {*}$leakage] / [llength $leakage]}]
+                lappend result [llength $leakage] [near [sheet_figure $cell $corner "leakage (pW)" $column] $mean 0.02]
+            }
+        }
+    }
+    set result
+} -result {4 1 4 1 4 1 4 1 8 1 8 1 8 1 8 1}
 
 # tie levels and leakage of one pair from a DC sweep of the load current
 proc tie_sweep {high low corner} {
@@ -355,53 +495,102 @@ test tie_leakage_second_simulation {both columns of both tie datasheets give the
     set result
 } -result {1 1 1 1 1 1 1 1}
 
-# sg13g2_inv_1's A to Y delays in the kit's Liberty, looked up by OpenROAD's timer, in ps
-proc kit_liberty_delays {corner} {
-    set folder [file join $::scratch kit_liberty $corner]
+# a kit cell's delays from one input to Y in the kit's Liberty, looked up by OpenROAD's timer, in ps
+proc kit_liberty_delays {corner cell input} {
+    set folder [file join $::scratch kit_liberty $cell $corner]
     file mkdir $folder
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+    set inputs [dict get $sheet::kit_cells $cell inputs]
+    set ports [lmap pin $inputs {string tolower $pin}]
     set handle [open $folder/top.v w]
-    puts $handle "module top (a, y);\n  input a;\n  output y;\n  sg13g2_inv_1 u1 (.A(a), .Y(y));\nendmodule"
+    puts $handle "module top ([join $ports {, }], y);\n  input [join $ports {, }];\n  output y;"
+    puts $handle "  $cell u1 ([join [lmap pin $inputs port $ports {string cat .$pin ( $port )}] {, }], .Y(y));\nendmodule"
     close $handle
     set handle [open $folder/run.tcl w]
     puts $handle [join [list \
         "read_lef $kit/lef/sg13g2_tech.lef" "read_lef $kit/lef/sg13g2_stdcell.lef" \
         "read_liberty $kit/lib/sg13g2_stdcell_$corner.lib" "read_verilog $folder/top.v" "link_design top" \
-        "set_input_transition $sheet::slew \[get_ports a\]" "set_load $sheet::load \[get_ports y\]" \
-        "report_dcalc -from u1/A -to u1/Y -digits 5"] \n]
+        "set_input_transition $sheet::slew \[get_ports [string tolower $input]\]" "set_load $sheet::load \[get_ports y\]" \
+        "report_dcalc -from u1/$input -to u1/Y -digits 5"] \n]
     close $handle
     set report [exec openroad -no_init -exit $folder/run.tcl 2>@1]
     set delays {}
-    foreach {edge pattern} {rise {A v -> Y \^} fall {A \^ -> Y v}} {
+    foreach {edge pattern} [list rise "$input v -> Y \\^" fall "$input \\^ -> Y v"] {
         if {![regexp "(?w)^$pattern\$.*?^Delay = (\\S+)\$" $report -> delay]} {
-            error "OpenROAD gave no $edge delay of sg13g2_inv_1 at $corner"
+            error "OpenROAD gave no $edge delay of $cell from $input at $corner"
         }
         dict set delays $edge [expr {1000.0 * $delay}]
     }
     return $delays
 }
 
-test kit_liberty_note {the note's kit delays equal OpenROAD's lookup in the kit's Liberty within 0.1 ps, edge by edge} -body {
-    set text [sheet_text rb_inv_1]
+# each note's kit delays against OpenROAD's lookup within 0.1 ps, edge by edge
+proc kit_notes {cells} {
     set result {}
-    foreach corner $corners {
-        if {![regexp "(\[0-9.\]+) ps rise and (\[0-9.\]+) ps fall at $corner" $text -> rise fall]} {
-            error "the note of rb_inv_1 has no kit delays at $corner"
+    foreach cell $cells {
+        set text [sheet_text $cell]
+        set kit [dict get $sheet::pairs $cell kit]
+        if {![regexp {For the arc (\S+) to Y, } $text -> input]} {
+            error "the note of $cell names no arc"
         }
-        set timer [kit_liberty_delays $corner]
-        lappend result [expr {abs($rise - [dict get $timer rise]) <= 0.1}] [expr {abs($fall - [dict get $timer fall]) <= 0.1}]
+        foreach corner $::corners {
+            if {![regexp "(\[0-9.\]+) ps rise and (\[0-9.\]+) ps fall at $corner" $text -> rise fall]} {
+                error "the note of $cell has no kit delays at $corner"
+            }
+            set timer [kit_liberty_delays $corner $kit [lindex [lsort [dict get $sheet::kit_cells $kit inputs]] 0]]
+            lappend result [expr {abs($rise - [dict get $timer rise]) <= 0.1}] [expr {abs($fall - [dict get $timer fall]) <= 0.1}]
+        }
     }
-    set result
+    return $result
+}
+
+test kit_liberty_note {the inverter note's kit delays equal OpenROAD's lookup in the kit's Liberty within 0.1 ps, edge by edge} -body {
+    kit_notes rb_inv_1
 } -result {1 1 1 1}
+
+test kit_liberty_note_gates {the gate notes' kit delays equal OpenROAD's lookup in the kit's Liberty within 0.1 ps, edge by edge} -body {
+    kit_notes $gates
+} -result {1 1 1 1 1 1 1 1}
 
 test area_ratio_inverter {rb_inv_1's area ratio is 3.15 / 3.78 at equal width} -body {
     # 1.44 x 3.15 = 4.536 um2 against 1.44 x 3.78 = 5.4432 um2
     list [sheet_figure rb_inv_1 "" "area (um2)" 2] [format %.3f [expr {3.15 / 3.78}]]
 } -result {0.833 0.833}
 
+test area_ratio_gates {rb_nand2_1 and rb_aoi21_1 are as wide as their kit cells, so their area ratios are 3.15 / 3.78} -body {
+    list [sheet_figure rb_nand2_1 "" "area (um2)" 2] [sheet_figure rb_aoi21_1 "" "area (um2)" 2] [format %.3f [expr {3.15 / 3.78}]]
+} -result {0.833 0.833 0.833}
+
 test area_ratio_tie {rb_tiehi's area ratio is 1.44 x 3.15 against 1.92 x 3.78} -body {
     list [sheet_figure rb_tiehi "" "area (um2)" 2] [format %.3f [expr {1.44 * 3.15 / (1.92 * 3.78)}]]
 } -result {0.625 0.625}
+
+# the labels of a built sheet's figures whose ratio is above 1.00, and of its rows of causes
+proc ratio_rows {cell} {
+    set above {}
+    set explained {}
+    set section 0
+    foreach line [split [sheet_text $cell] \n] {
+        if {[string match "## Ratios above 1.00" $line]} {
+            set section 1
+        }
+        set cells [lmap item [split [string trim $line |] |] {string trim $item}]
+        if {!$section && [llength $cells] == 5 && [string is double -strict [lindex $cells 4]] && [lindex $cells 4] > 1.0} {
+            lappend above [lindex $cells 1]
+        }
+        if {$section && [llength $cells] == 3 && [lindex $cells 0] ni {Figure ---}} {
+            lappend explained [lindex $cells 0]
+        }
+    }
+    return [list [lsort -unique $above] [lsort $explained]]
+}
+
+test ratios_have_causes {every figure of the built sheets with a ratio above 1.00 has a row of causes} -body {
+    lmap cell {rb_inv_1 rb_tiehi rb_tielo} {
+        lassign [ratio_rows $cell] above explained
+        list $cell [llength $above] [expr {$above eq [lsort -unique $explained]}]
+    }
+} -result {{rb_inv_1 1 1} {rb_tiehi 1 1} {rb_tielo 1 1}}
 
 test grid_point_only {a point off the Liberty grid is refused} -body {
     sheet::liberty_delay [library typ_1p20V_25C] rb_inv_1 A Y rise 0.1 $sheet::load
@@ -417,16 +606,13 @@ test two_inputs {a two-input cell gets a row for each arc and a capacitance for 
     if {$status} {
         error $message
     }
-    dict set sheet::kit_cells sg13g2_nand2_1 {kind logic inputs {A B} outputs {Y !(A&B)}}
     set figures [sheet::measure sg13g2_nand2_1 typ_1p20V_25C $extracted [file join $scratch nand2]]
-    dict unset sheet::kit_cells sg13g2_nand2_1
     list [dict get $figures arcs] [dict get $figures inputs] \
         [expr {[dict get $figures delay_fall_ps.0] != [dict get $figures delay_fall_ps.1]}]
 } -result {{{A to Y} {B to Y}} {A B} 1}
 
 test build_into_scratch {the datasheets and run folders go where they are told, and the datasheets equal the built ones} -body {
-    require_built $root build/lef/rowbase.lef build/lef/rowbase.lef
-    sheet::build {rb_tiehi rb_tielo} $scratch/sheets [file join $root build] $scratch/sheet_runs
+    sheet::build {rb_tiehi rb_tielo} $scratch/sheets [build_folder] $scratch/sheet_runs
     set result {}
     foreach cell {rb_tiehi rb_tielo} {
         lappend result [expr {[read_text $scratch/sheets/$cell.md] eq [sheet_text $cell]}]
@@ -435,10 +621,9 @@ test build_into_scratch {the datasheets and run folders go where they are told, 
 } -result {1 1 1 1}
 
 test kit_cell_unknown {a kit cell that does not exist fails} -body {
-    require_built $root build/lef/rowbase.lef build/lef/rowbase.lef
     set saved $sheet::pairs
     dict set sheet::pairs rb_inv_1 kit nokit_inv_1
-    catch {sheet::build rb_inv_1 $scratch/out [file join $root build] $scratch/work} message
+    catch {sheet::build rb_inv_1 $scratch/out [build_folder] $scratch/work} message
     set sheet::pairs $saved
     set message
 } -result {datasheet: nokit_inv_1 is not a cell of the kit's library}
@@ -446,6 +631,152 @@ test kit_cell_unknown {a kit cell that does not exist fails} -body {
 test netlist_garbled {a garbled extracted netlist fails} -body {
     sheet::measure rb_inv_1 typ_1p20V_25C [file join $root tests cases char garbled] $scratch
 } -returnCodes error -match glob -result {char: *rb_inv_1.spice has no .ends}
+
+# Cause finder, on hand-written case netlists
+
+set case_folder [file join $root tests cases datasheet]
+proc case_netlist {cell} {
+    set file [expr {$cell eq "rb_case_nand2" ? "rb_case_nand2.spice" : "gates.spice"}]
+    return [sheet::read_netlist [file join $::case_folder $file] $cell]
+}
+
+# an arc of a case netlist in the form that sheet::arc_causes takes
+proc case_arc {cell input side {function {!(A & B)}}} {
+    return [dict create cell $cell netlist [case_netlist $cell] input $input output Y side $side function $function]
+}
+set same_pins {A A B B}
+set no_difference "no difference in side state, series stack, device size or node capacitance that would slow this cell was found"
+
+test cause_netlist_read {a case netlist gives its devices, couplings, and the wiring, drain and gate areas of its nodes} -body {
+    set netlist [case_netlist rb_case_nand2]
+    list [llength [dict get $netlist devices]] [llength [dict get $netlist couplings]] [format %.3f [sheet::wiring $netlist Y]] \
+        [format %.3f [sheet::wiring $netlist A Y]] [format %.3f [sheet::diffusion $netlist Y]] [format %.4f [sheet::gate_area $netlist A]]
+} -result {4 7 0.790 0.180 0.670 0.2418}
+
+test cause_spice_numbers {SPICE numbers are read with their scale suffixes, and a garbled one fails} -body {
+    list [lmap text {0.74u 1.2e-16 2meg 1m 1f .5p} {format %g [sheet::spice_number $text case]}] \
+        [catch {sheet::spice_number 0.74x case} message] $message
+} -result {{7.4e-07 1.2e-16 2e+06 0.001 1e-15 5e-13} 1 {datasheet: case: '0.74x' is not a number}}
+
+test cause_netlist_garbled {a netlist that the cause finder can't read in full fails} -body {
+    lmap file {device_no_width resistor continued width_garbled no_devices nokit} {
+        catch {sheet::read_netlist [file join $case_folder $file.spice] rb_case_nand2} message
+        regsub {/\S*/} $message ""
+    }
+} -result {{datasheet: device_no_width.spice line 3: device X0 has no w} {datasheet: resistor.spice line 4: 'R0' is neither a device nor a coupling} {datasheet: continued.spice line 4: a line continued with + is not read} {datasheet: width_garbled.spice line 3: '0.74x' is not a number} {datasheet: no_devices.spice: rb_case_nand2 has no devices} {ngspice: cannot read nokit.spice}}
+
+test stack_nand2 {the conducting stack of each nand2 arc: devices, the input's place, narrowest W/L and inner nodes} -body {
+    set netlist [case_netlist rb_case_nand2]
+    lmap {edge input levels} {fall A {A 1 B 1} fall B {A 1 B 1} rise A {A 0 B 1}} {
+        lassign [sheet::stack $netlist Y $edge $input $levels] count position narrowest inner
+        list $count $position [format %.2f $narrowest] $inner
+    }
+} -result {{2 1 5.69 s} {2 2 5.69 s} {1 1 8.62 {}}}
+
+test stack_shortest_either_order {of two conducting paths through the input, the shorter is kept, whatever the device order} -body {
+    set netlist [case_netlist rb_case_paths]
+    set reversed [dict replace $netlist devices [lreverse [dict get $netlist devices]]]
+    lmap net [list $netlist $reversed] {lrange [sheet::stack $net Y rise A {A 0}] 0 1}
+} -result {{1 1} {1 1}}
+
+test stack_narrowest_either_order {the narrowest device on the path is found, whatever the device order} -body {
+    set netlist [case_netlist rb_case_nand2_sizes]
+    set reversed [dict replace $netlist devices [lreverse [dict get $netlist devices]]]
+    lmap net [list $netlist $reversed] {format %.2f [lindex [sheet::stack $net Y fall A {A 1 B 1}] 2]}
+} -result {3.85 3.85}
+
+test stack_none {a network with no conducting path through the input gives none} -body {
+    sheet::stack [case_netlist rb_case_nand2] Y fall A {A 1 B 0}
+} -result {}
+
+test arc_causes_equal {equal netlists and side states give no cause, and say so} -body {
+    sheet::arc_causes [case_arc rb_case_nand2 A {B 1}] [case_arc rb_case_nand2 A {B 1}] fall $same_pins
+} -result [list $no_difference]
+
+test arc_causes_output_node {more wiring and drain on Y is a cause in one order only} -body {
+    list [sheet::arc_causes [case_arc rb_case_nand2_more_y A {B 1}] [case_arc rb_case_nand2 A {B 1}] fall $same_pins] \
+        [sheet::arc_causes [case_arc rb_case_nand2 A {B 1}] [case_arc rb_case_nand2_more_y A {B 1}] fall $same_pins]
+} -result [list {{more wiring capacitance on Y (0.990 against 0.790 fF)} {more drain and source area on Y (0.770 against 0.670 um2)}} [list $no_difference]]
+
+test arc_causes_longer_stack {a longer series stack is a cause in one order only} -body {
+    list [sheet::arc_causes [case_arc rb_case_nand2_long A {B 1}] [case_arc rb_case_nand2 A {B 1}] fall $same_pins] \
+        [sheet::arc_causes [case_arc rb_case_nand2 A {B 1}] [case_arc rb_case_nand2_long A {B 1}] fall $same_pins]
+} -result [list {{a longer series stack (3 devices from Y to VSS against 2)} {more drain and source area on the stack's inner nodes (0.560 against 0.280 um2)}} [list $no_difference]]
+
+test arc_causes_place {the input's place in its stack is given in both orders} -body {
+    list [sheet::arc_causes [case_arc rb_case_nand2_swapped A {B 1}] [case_arc rb_case_nand2 A {B 1}] fall $same_pins] \
+        [sheet::arc_causes [case_arc rb_case_nand2 A {B 1}] [case_arc rb_case_nand2_swapped A {B 1}] fall $same_pins]
+} -result {{{A's device at place 2 of 2 from Y here and 1 of 2 in rb_case_nand2}} {{A's device at place 1 of 2 from Y here and 2 of 2 in rb_case_nand2_swapped}}}
+
+test arc_causes_narrower {a narrower device on the path is a cause in one order only} -body {
+    list [sheet::arc_causes [case_arc rb_case_nand2_sizes A {B 1}] [case_arc rb_case_nand2 A {B 1}] fall $same_pins] \
+        [sheet::arc_causes [case_arc rb_case_nand2 A {B 1}] [case_arc rb_case_nand2_sizes A {B 1}] fall $same_pins]
+} -result [list {{a narrower device on that path (W/L 3.85 against 5.69)}} [list $no_difference]]
+
+test arc_causes_side_state {a different slowest side state is a cause, compared under this cell's pin names} -body {
+    set function {!((A1 & A2) | B)}
+    set kit_function {!((A1 & A2) | B1)}
+    set pins {A1 A1 A2 A2 B1 B}
+    set own [case_arc rb_case_aoi21 B {A1 1 A2 0} $function]
+    lmap kit_side {{A1 1 A2 0} {A1 0 A2 1}} {
+        sheet::arc_causes $own [case_arc rb_case_a21oi B1 $kit_side $kit_function] rise $pins
+    }
+} -result [list [list $no_difference] {{the bench's slowest side state is A1=1 A2=0 here and A1=0 A2=1 in rb_case_a21oi}}]
+
+test capacitance_causes_order {more gate area on an input is a cause in one order only} -body {
+    list [sheet::capacitance_causes [case_netlist rb_case_nand2_sizes] [case_netlist rb_case_nand2] A A Y Y] \
+        [sheet::capacitance_causes [case_netlist rb_case_nand2] [case_netlist rb_case_nand2_sizes] A A Y Y]
+} -result {{{more gate area on A (0.2938 against 0.2418 um2)}} {{no difference in gate area or wiring capacitance on A that would raise it was found}}}
+
+test leakage_causes_order {more devices and NMOS width are causes in one order only} -body {
+    list [sheet::leakage_causes [case_netlist rb_case_nand2_long] [case_netlist rb_case_nand2]] \
+        [sheet::leakage_causes [case_netlist rb_case_nand2] [case_netlist rb_case_nand2_long]]
+} -result {{{more NMOS width (2.22 against 1.48 um)} {more devices (5 against 4)}} {{no difference in device count, width or length that would raise it was found}}}
+
+test tie_causes_order {a gate held by a diode only, and a narrower output device, are causes in one order only} -body {
+    list [sheet::tie_causes [case_netlist rb_case_tiehi_diode] [case_netlist rb_case_tiehi_driven] rb_case_tiehi_driven HI HI 1] \
+        [sheet::tie_causes [case_netlist rb_case_tiehi_driven] [case_netlist rb_case_tiehi_diode] rb_case_tiehi_diode HI HI 1]
+} -result {{{the output device's gate is held by a diode-connected device only here, and driven in rb_case_tiehi_driven}} {{a narrower output device (W/L 8.88 against 9.08)}}}
+
+# a datasheet of a case nand2 beside a copy of itself, in folder, whose rise
+# delay is value against 100 ps; gives its rise delay rows, its ratio section
+# and any line on its area
+proc case_sheet {folder value {width 1.92}} {
+    foreach cell {rb_case_nand2 rb_case_nand2_own} {
+        dict set cells::table $cell {kind logic inputs {A B} outputs {Y {!(A & B)}}}
+    }
+    set own [dict create kind logic arcs {{A to Y}} inputs {A B} delay_rise_ps.0 $value side_rise.0 {B 1}]
+    set other [dict replace $own delay_rise_ps.0 100.0]
+    set results {}
+    foreach corner $::corners {
+        dict set results $corner rb_case_nand2_own $own
+        dict set results $corner rb_case_nand2 $other
+    }
+    set text [sheet::text rb_case_nand2_own rb_case_nand2 "case" {Y A B VDD VSS} {Y {!(A & B)}} \
+        [list rb_case_nand2_own [list $width 3.15]] {rb_case_nand2 {1.92 3.78}} $results $folder]
+    return [lsearch -all -inline -regexp [split $text \n] {^## Ratios|rise delay|^The area ratio}]
+}
+
+test ratio_limit {a ratio printed as 1.00 gets no cause, and one printed as 1.01 gets one} -setup {
+    set folder [file join $scratch ratio_limit]
+    file mkdir $folder
+    file copy -force [file join $case_folder rb_case_nand2.spice] $folder
+    set handle [open $folder/rb_case_nand2_own.spice w]
+    puts -nonewline $handle [string map {rb_case_nand2 rb_case_nand2_own} [read_text $folder/rb_case_nand2.spice]]
+    close $handle
+} -body {
+    list [case_sheet $folder 100.49] [case_sheet $folder 100.51]
+} -result [list {{| typ_1p20V_25C | rise delay, A to Y (ps) | 100.5 | 100.0 | 1.00 |} {| slow_1p08V_125C | rise delay, A to Y (ps) | 100.5 | 100.0 | 1.00 |}} [list {| typ_1p20V_25C | rise delay, A to Y (ps) | 100.5 | 100.0 | 1.01 |} {| slow_1p08V_125C | rise delay, A to Y (ps) | 100.5 | 100.0 | 1.01 |} {## Ratios above 1.00} "| rise delay, A to Y (ps) | 1.01 at typ_1p20V_25C, 1.01 at slow_1p08V_125C | [string toupper [string index $no_difference 0]][string range $no_difference 1 end]. |"]]
+
+test area_ratio_limit {an area ratio printed as 0.998 gets no line, and one printed as 1.042 says how wide the cell is} -body {
+    set folder [file join $scratch ratio_limit]
+    list [lsearch -inline [case_sheet $folder 100.0 2.30] {The area*}] [lsearch -inline [case_sheet $folder 100.0 2.40] {The area*}]
+} -result {{} {The area ratio is above 1.00 because the cell is 2.40 um wide against 1.92 um, more than the lower row makes up.}}
+
+test causes_unknown_figure {a figure that has no cause finder fails} -body {
+    dict set cells::table rb_case_nand2 {kind logic inputs {A B} outputs {Y {!(A & B)}}}
+    sheet::causes rb_case_nand2 rb_case_nand2 nokit_figure {} {} $case_folder
+} -returnCodes error -result {datasheet: rb_case_nand2: no cause finder for the figure nokit_figure}
 
 file delete -force $scratch
 cleanupTests

@@ -5,15 +5,16 @@ The timing and power views of rowbase come from the project's own ngspice runs. 
     make char          # both Liberty files and the Verilog models
     make views         # copies them to lib/ and verilog/ for a commit
 
-You can also run one corner, or some cells, by hand. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone.
+You can also run one corner, or some cells, by hand. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone. A run of the library takes its cells from RB_CELLS, which make sets to the drawn cells, because char/cells.tcl can know the function of a cell whose layout is not drawn yet. Without RB_CELLS it takes every cell of char/cells.tcl.
 
-    tclsh char/char.tcl typ_1p20V_25C
+    RB_CELLS="rb_tap rb_fill_1 rb_tiehi rb_tielo rb_inv_1" tclsh char/char.tcl typ_1p20V_25C
     tclsh char/char.tcl typ_1p20V_25C rb_inv_1
     tclsh char/verilog.tcl build/lib/rowbase_typ_1p20V_25C.lib build/verilog
 
-The environment setting RB_BUILD moves the build folder (default build). char/char.tcl then reads RB_BUILD/extracted and RB_BUILD/lef/rowbase.lef, and writes under RB_BUILD/char and RB_BUILD/lib. The unit tests use it to run in a scratch folder.
+The environment setting RB_BUILD moves the build folder (default build). char/char.tcl then reads RB_BUILD/extracted and RB_BUILD/lef/rowbase.lef, and writes under RB_BUILD/char and RB_BUILD/lib. The unit tests use it to run in a scratch folder. The tests that read build files (through `built_file` in tests/built.tcl) read them from RB_BUILD when it is set, without judging their age, so you can run them on a build folder of stand-in netlists.
 
     RB_BUILD=/tmp/rb_build tclsh char/char.tcl typ_1p20V_25C rb_tap
+    RB_BUILD=/tmp/rb_build tclsh tests/all.tcl -file gates.test
 
 ## Corners
 
@@ -49,9 +50,11 @@ The Liberty's `default_input_pin_cap` and `default_inout_pin_cap` are 0.002 pF, 
 | `char::leakage` | Runs one DC deck over every input vector and returns the leakage of each `when`. |
 | `char::arc_jobs` | Writes one transient deck, with two spares, for each arc, sensitising side state and grid point. |
 | `char::worst_states` | Checks every run, then keeps the slowest side state at each point and the largest input capacitance over the side states. |
-| `char::liberty_arcs` | Puts each arc's delay, slew and energy tables in Liberty order, and keeps each input's largest capacitance over its arcs at the capacitance point. |
+| `char::liberty_arcs` | Puts each arc's delay, slew and energy tables in Liberty order, with the side state of each entry for the datasheets, and keeps each input's largest capacitance over its arcs at the capacitance point. |
 
 A failed run fails the cell, and the message gives the count of failed runs and the first failure.
+
+tests/gates.test reads the Liberty of rb_nand2_1 and rb_aoi21_1 back. It checks each function, one negative unate arc from every input, every leakage `when`, and that each delay entry is the slowest of the side-state runs in build/char at that point, with that run's slew in the transition table. OpenSTA (in OpenROAD) must read both files without a warning.
 
 ## Table grid
 
@@ -92,7 +95,18 @@ ngspice 45 sometimes stopped with "timestep too small" at the very end of a tran
 
 ## Models
 
-The Verilog model of each cell has the function of each output as an assign and a specify block with one path per arc. Its delays are the cell_rise and cell_fall entries at the middle of the typical tables (input slew 0.3294 ns, load 0.039 pF), so they lie inside the tables' range. Tap and filler models have no ports.
+The Verilog model of each cell has the function of each output as an assign and a specify block with one path per arc. Its delays are the cell_rise and cell_fall entries at the middle of the typical tables (input slew 0.3294 ns, load 0.039 pF), so they lie inside the tables' range. Tap and filler models have no ports. tests/gates.test simulates every input vector of the rb_nand2_1 and rb_aoi21_1 models in Icarus Verilog and compares the output with the function in char/cells.tcl.
+
+## Delay cross-check
+
+One delay of each multi-input gate is simulated again by a deck written apart from the characteriser, and tests/gates.test compares it with the typical Liberty entry at the same point. Each deck holds its point in a `.param` line, and the test looks the entry up there.
+
+| Bench | Arc | Point | Side state |
+| --- | --- | --- | --- |
+| benches/nand2_delay.sp | B to Y, rising output | 2.5074 ns, 1 fF | A high |
+| benches/aoi21_delay.sp | B to Y, rising output | 2.5074 ns, 64.8 fF | the slowest of the three copies (A1 and A2 at 00, 01 and 10) |
+
+The bound is 1%. The bench and the characteriser's deck share the netlist, the models, the ramp and the 10 ps maximum step, and agreed within 0.01 ps on stand-in netlists (the kit's sg13g2_nand2_1 and sg13g2_a21oi_1 as `signoff extract` writes them, renamed), run by `RB_BUILD=DIR tclsh tests/all.tcl -file gates.test` before the two layouts existed. There the entries of the other inputs, of the other edge and of the aoi21's fastest side state lay 9% to 40% from the checked entry, so a table taken from any of them fails. The test delay_entries_apart holds each of them more than twice the bound away on every run. The aoi21's other slow side state (A1 low, A2 high) lay 1.1% from the slowest, so the bench does not tell those two apart, and liberty_slowest_side_state in the same file does.
 
 ## Datasheets
 
@@ -108,7 +122,21 @@ The sign-off simulates the Liberty again but not the datasheets, so tests/datash
 | leakage | benches/inverter_leakage.sp, an operating point in each input state |
 | tie level and tie leakage | benches/tie_sweep.sp, a DC sweep of the load current read at 10 uA and at no load |
 | kit delays in the note | the kit's Liberty as OpenROAD's timer looks it up (`report_dcalc`) |
+| leakage of a gate with more than one input | benches/gate_leakage.sp, an operating point with one copy of the cell in each input vector |
 
 These benches are written apart from the characteriser. They leave out the models and the instance lines, which the test puts in from each netlist's port order, and each bound is given in its test's description.
 
-The hand figure adds, for each device whose gate is on the input, the oxide capacitance over PSP's charge width and length, and on each side the overlap and outer fringe capacitance, to the extracted couplings of the input. A side or coupling on the output counts twice. The simulated figure lies below the hand figure, because the channel charge builds up only above threshold and the overlap regions partly deplete.
+The hand figure adds, for each device whose gate is on the input, the oxide capacitance over PSP's charge width and length, and on each side the overlap and outer fringe capacitance, to the extracted couplings of the input. A side or coupling on the output counts twice, and so does one on an inner node that a side input's conducting device joins to the output. The largest figure over the side states is taken, as the characteriser keeps the largest capacitance. The simulated figure lies below the hand figure, because the channel charge builds up only above threshold and the overlap regions partly deplete.
+
+### Ratios above 1.00
+
+Every datasheet figure whose ratio to the kit cell is printed above 1.00 gets a row under "Ratios above 1.00" that gives its causes. char/datasheet.tcl reads them from the two extracted netlists, and for a delay or slew from the slowest side states of the two benches. It lists only the differences that would make the figure larger, by over 1% and visible at the printed precision, and otherwise says that none was found. The input's place in its stack is listed whenever it differs.
+
+| Figure | Differences looked for |
+| --- | --- |
+| delay, slew | slowest side state, devices in series from the output to the rail through the input's device, the input's place in that stack, its narrowest W/L, wiring capacitance and drain area on its inner nodes and on the output, coupling from the input to the output |
+| input capacitance | gate area, wiring capacitance on the input, coupling to the output |
+| leakage | total NMOS and PMOS width, device count, shortest channel |
+| tie level | W/L of the output device, and whether its gate is held by a diode-connected device only |
+
+The reader takes only MOS devices and couplings. Any other line in the subcircuit, such as a resistor or a continued line, fails the datasheet.
