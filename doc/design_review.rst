@@ -317,3 +317,47 @@ cases are added here as new rows.
        rb_nand2_1 alone (fails = "lvs:rb_nand2_1"), whose message names
        the split series node.
      - signoff's faults check, entry nand2_series_node_cut.
+   * - 29
+     - Every cell with a function in char/cells.tcl went into the library's
+       Liberty, so a cell added there before its layout broke ``make char``.
+     - low
+     - The library run takes its cells from ``RB_CELLS``, which make sets to
+       ``$(CELLS)``.
+     - tests/char.test (library_cells_from_make).
+   * - 30
+     - No test simulated a multi-input arc a second time. A characteriser
+       that gave every input the first input's tables passed every test.
+     - medium
+     - benches/nand2_delay.sp and benches/aoi21_delay.sp are compared with
+       the Liberty within 1% at one point each (B to Y rise), where the
+       other inputs, the other edge and, for rb_aoi21_1, the fastest side
+       state lie more than twice the bound away. Icarus runs every input
+       vector of both Verilog models against the Liberty function. Not
+       caught by the bench: rb_aoi21_1's two slow side states of B, 1.1%
+       apart; tests/gates.test (liberty_slowest_side_state) checks that
+       pick against the characteriser's own run logs only.
+     - tests/gates.test, with the planted fault char_first_arc_tables.
+   * - 31
+     - Datasheet ratios above 1.00 had no stated cause, and the hand
+       capacitance figure held a stack's inner nodes fixed. With a side
+       input on, an inner node follows the output, so its overlap
+       capacitance is doubled as the drain's is, and without it
+       sg13g2_a21oi_1 A2 came to 0.99 of the hand figure.
+     - low
+     - Each sheet lists the differences between the two extracted
+       netlists that point towards each ratio above 1.00, and the hand
+       figure counts an inner node that follows the output twice.
+     - tests/datasheet.test (the cause, ratio_limit, ratios_have_causes and
+       capacitance_hand_gates cases).
+   * - 32
+     - Pin strips over all five tracks of their column added input
+       capacitance and coupling to Y. With B of rb_aoi21_1 over five
+       tracks, ``make datasheets`` gave B 1.20 of the kit cell's
+       capacitance and delays of 1.00 to 1.02 of the kit cell's.
+     - low
+     - A of rb_nand2_1 and B of rb_aoi21_1 cover three tracks. Their
+       capacitance ratios fell to 0.96 and 1.05 and every delay of
+       rb_aoi21_1 to 1.00 of the kit cell's, rounded.
+     - ``make datasheets`` (docs/cells/rb_nand2_1.md and
+       docs/cells/rb_aoi21_1.md) and ``make pin-access`` (three points
+       each).

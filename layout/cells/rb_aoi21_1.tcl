@@ -52,7 +52,7 @@ rb::paint_rect m1 1.30 1.17 [lindex [rb::strip 3 0 0] 2] 1.43
 # paint and label ports
 rb::pin A1 m1 {*}[rb::strip 3 0.33 1.64] input
 rb::pin A2 m1 {*}[rb::strip 4 0.73 1.64] input
-rb::pin B m1 {*}[rb::strip 0 0.33 2.72] input
+rb::pin B m1 {*}[rb::strip 0 0.905 2.035] input
 rb::pin Y m1 {*}[rb::strip 1 0.73 2.72] output
 rb::rail_pins
 

@@ -39,7 +39,7 @@ rb::column_contacts ndc 2 0.34 1 VSS
 rb::paint_rect m1 [lindex $rb::contact_xs 0] 0.33 [rb::track_x 2] 0.54
 
 # paint and label ports, B between the VSS and VDD metal of column 2
-rb::pin A m1 {*}[rb::strip 0 0.33 2.72] input
+rb::pin A m1 {*}[rb::strip 0 0.905 2.035] input
 rb::pin B m1 {*}[rb::strip 3 0.73 2.08] input
 rb::pin Y m1 {*}[rb::strip 2 0.33 2.72] output
 rb::rail_pins

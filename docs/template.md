@@ -106,12 +106,12 @@ The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um 
 | --- | --- | --- | --- |
 | rb_inv_1 | A | 4 | 4 |
 | rb_inv_1 | Y | 5 | 5 |
-| rb_nand2_1 | A | 5 | 5 |
+| rb_nand2_1 | A | 3 | 3 |
 | rb_nand2_1 | B | 3 | 3 |
 | rb_nand2_1 | Y | 5 | 5 |
 | rb_aoi21_1 | A1 | 3 | 3 |
 | rb_aoi21_1 | A2 | 2 | 2 |
-| rb_aoi21_1 | B | 5 | 5 |
+| rb_aoi21_1 | B | 3 | 3 |
 | rb_aoi21_1 | Y | 4 | 4 |
 | rb_tiehi | HI | 3 | 3 |
 | rb_tielo | LO | 3 | 3 |
@@ -146,11 +146,11 @@ rb_nand2_1 uses the transistor widths of the kit's NAND in four sites. The two N
 | Size | 1.92 x 3.15 um | 1.92 x 3.78 um |
 | Area | 6.048 um2 | 7.258 um2 |
 
-The script lays out its columns with `rb::columns {c g c g c} 0.495`, which keeps track 0 clear of diffusion for A. The gate contacts of A and B sit in the band between the rows, on tracks 0 and 3. B's strip runs from 0.73 to 2.08 um, 0.18 um (M1.b) clear of the VSS and VDD Metal1 of the right-hand column, so that column has one NMOS contact and two PMOS contacts from 2.31 um.
+The script lays out its columns with `rb::columns {c g c g c} 0.495`, which keeps track 0 clear of diffusion for A. A's strip covers three tracks, not the five that track 0 offers, because the longer strip added 0.42 fF to A in `make datasheets` (1.09 of the kit cell's capacitance against 0.96). The gate contacts of A and B sit in the band between the rows, on tracks 0 and 3. B's strip runs from 0.73 to 2.08 um, 0.18 um (M1.b) clear of the VSS and VDD Metal1 of the right-hand column, so that column has one NMOS contact and two PMOS contacts from 2.31 um.
 
 | Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
 | --- | --- | --- | --- | --- | --- | --- |
-| A | input | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+| A | input | 0.135 to 0.345 | 0.905 to 2.035 | 0.24 um | 1.05, 1.47, 1.89 | 3 |
 | B | input | 1.575 to 1.785 | 0.73 to 2.08 | 1.68 um | 1.05, 1.47, 1.89 | 3 |
 | Y | output | 1.095 to 1.305 | 0.33 to 2.72 | 1.20 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
 
@@ -167,13 +167,13 @@ rb_aoi21_1 uses the transistor widths of the kit's sg13g2_a21oi_1 in five sites.
 | Size | 2.40 x 3.15 um | 2.40 x 3.78 um |
 | Area | 7.56 um2 | 9.072 um2 |
 
-The A1 contact sits on its own gate (`rb::gate_contact_at`), because a pad reaching a track would come within Gat.b of gate A2. The VSS columns have one contact each, so that the Y jog and the A2 strip above them keep M1.b from their Metal1.
+B's strip covers three of the five tracks that track 0 offers. With all five, `make datasheets` gave B 1.20 of the kit cell's capacitance and every delay 1.00 to 1.02 of the kit cell's at both corners, from B's coupling to Y. The A1 contact sits on its own gate (`rb::gate_contact_at`), because a pad reaching a track would come within Gat.b of gate A2. The VSS columns have one contact each, so that the Y jog and the A2 strip above them keep M1.b from their Metal1.
 
 | Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
 | --- | --- | --- | --- | --- | --- | --- |
 | A1 | input | 1.575 to 1.785 | 0.33 to 1.64 | 1.68 um | 0.63, 1.05, 1.47 | 3 |
 | A2 | input | 2.055 to 2.265 | 0.73 to 1.64 | 2.16 um | 1.05, 1.47 | 2 |
-| B | input | 0.135 to 0.345 | 0.33 to 2.72 | 0.24 um | 0.63, 1.05, 1.47, 1.89, 2.31 | 5 |
+| B | input | 0.135 to 0.345 | 0.905 to 2.035 | 0.24 um | 1.05, 1.47, 1.89 | 3 |
 | Y | output | 0.615 to 0.825 | 0.73 to 2.72 | 0.72 um | 1.05, 1.47, 1.89, 2.31 | 4 |
 
 Four sites (1.92 um, 0.667 of the kit's area) cannot hold the PMOS row. Its devices join VDD to P twice and P to Y once, so one diffusion strip visits P twice in every gate order, and the two P regions need contacts to be joined. Across the cell you need 0.105 + 0.07 + 4 x 0.16 + 6 x 0.11 + 3 x 0.13 + 0.07 + 0.105 = 2.04 um, with the same terms as for rb_nand2_1 (`three_gates_in_four_sites` in tests/template.test). The NMOS row alone would fit, with the bare node between A1 and A2 at Gat.b. These other arrangements were worked through on paper and do not fit either:

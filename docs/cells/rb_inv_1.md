@@ -41,3 +41,11 @@ Both cells were extracted by `signoff extract` and simulated by the same bench a
 
 For the arc A to Y, the kit's own Liberty files give sg13g2_inv_1 127.4 ps rise and 117.8 ps fall at typ_1p20V_25C and 172.2 ps rise and 162.2 ps fall at slow_1p08V_125C at this point, from the kit's own extraction and characterisation, which this bench does not repeat.
 
+## Ratios above 1.00
+
+The causes are the differences that char/datasheet.tcl found between the two extracted netlists, and between the bench's slowest side states, in the direction of a larger figure. The place of the input's device in its stack is given whenever it differs. A row says so when no such difference was found.
+
+| Figure | Ratio | Cause |
+| --- | --- | --- |
+| input capacitance, A (fF) | 1.05 at typ_1p20V_25C, 1.05 at slow_1p08V_125C | More wiring capacitance on A (0.518 against 0.361 fF). |
+

@@ -30,3 +30,11 @@ Both cells were extracted by `signoff extract` and simulated by the same benches
 | slow_1p08V_125C | leakage (pW) | 5.4 | 12.7 | 0.43 |
 | slow_1p08V_125C | output off its rail at 10 uA (mV) | 24.6 | 24.8 | 0.99 |
 
+## Ratios above 1.00
+
+The causes are the differences that char/datasheet.tcl found between the two extracted netlists, and between the bench's slowest side states, in the direction of a larger figure. The place of the input's device in its stack is given whenever it differs. A row says so when no such difference was found.
+
+| Figure | Ratio | Cause |
+| --- | --- | --- |
+| output off its rail at 10 uA (mV) | 1.06 at typ_1p20V_25C | The output device's gate is held by a diode-connected device only here, and driven in sg13g2_tiehi. |
+

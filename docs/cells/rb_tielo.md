@@ -30,3 +30,11 @@ Both cells were extracted by `signoff extract` and simulated by the same benches
 | slow_1p08V_125C | leakage (pW) | 4.4 | 11.5 | 0.39 |
 | slow_1p08V_125C | output off its rail at 10 uA (mV) | 13.8 | 12.5 | 1.10 |
 
+## Ratios above 1.00
+
+The causes are the differences that char/datasheet.tcl found between the two extracted netlists, and between the bench's slowest side states, in the direction of a larger figure. The place of the input's device in its stack is given whenever it differs. A row says so when no such difference was found.
+
+| Figure | Ratio | Cause |
+| --- | --- | --- |
+| output off its rail at 10 uA (mV) | 1.17 at typ_1p20V_25C, 1.10 at slow_1p08V_125C | A narrower output device (W/L 6.23 against 6.77). The output device's gate is held by a diode-connected device only here, and driven in sg13g2_tielo. |
+
