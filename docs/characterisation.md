@@ -16,6 +16,10 @@ The environment setting RB_BUILD moves the build folder (default build). char/ch
     RB_BUILD=/tmp/rb_build tclsh char/char.tcl typ_1p20V_25C rb_tap
     RB_BUILD=/tmp/rb_build tclsh tests/all.tcl -file gates.test
 
+## Run time
+
+The grid has 8 input slews and 9 loads, so each side state of an arc takes 72 transients. rb_inv_1 has one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 576 transients a corner and 1,152 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, with CI running on two other cores, took 4 min 20 s, against the 8 minutes that the plan allows the characterisation.
+
 ## Corners
 
 | Corner | Models | VDD (V) | Temperature (C) | Liberty |

@@ -167,7 +167,7 @@ rb_aoi21_1 uses the transistor widths of the kit's sg13g2_a21oi_1 in five sites.
 | Size | 2.40 x 3.15 um | 2.40 x 3.78 um |
 | Area | 7.56 um2 | 9.072 um2 |
 
-B's strip covers three of the five tracks that track 0 offers. With all five, `make datasheets` gave B 1.20 of the kit cell's capacitance and every delay 1.00 to 1.02 of the kit cell's at both corners, from B's coupling to Y. The A1 contact sits on its own gate (`rb::gate_contact_at`), because a pad reaching a track would come within Gat.b of gate A2. The VSS columns have one contact each, so that the Y jog and the A2 strip above them keep M1.b from their Metal1.
+In `make datasheets`, every delay and slew of rb_aoi21_1 lies between 1.001 and 1.005 of the kit cell's at both corners, which the datasheet shows as 1.00. The excess comes from the wiring capacitance on Y, 0.687 fF in the extracted netlist against the kit cell's 0.639 fF. B's strip covers three of the five tracks that track 0 offers. With all five, `make datasheets` gave B 1.20 of the kit cell's capacitance and every delay 1.00 to 1.02 of the kit cell's at both corners, from B's coupling to Y. The A1 contact sits on its own gate (`rb::gate_contact_at`), because a pad reaching a track would come within Gat.b of gate A2. The VSS columns have one contact each, so that the Y jog and the A2 strip above them keep M1.b from their Metal1.
 
 | Pin | Direction | Metal1 x (um) | Metal1 y (um) | Vertical track | Horizontal tracks covered | Access points |
 | --- | --- | --- | --- | --- | --- | --- |
