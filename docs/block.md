@@ -106,7 +106,7 @@ These figures come from `make block` at the default target, with every cell of t
 | rb_fill_4, rb_fill_2, rb_fill_1 | 40, 32, 40 |
 | total | 325 |
 
-`taskset -c 2,3 make block` took 3.9 s of wall time from a built tree with only block/flow.tcl touched (the flow and the GDS merge), against the 5 minutes that the budget allows.
+`taskset -c 2,3 make block` took 3.9 s of wall time from a built tree with only block/flow.tcl touched (the flow and the GDS merge).
 
 ### Utilisation sweep
 

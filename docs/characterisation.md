@@ -18,7 +18,7 @@ The environment setting RB_BUILD moves the build folder (default build). char/ch
 
 ## Run time
 
-The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, which also draws the cells and extracts them, took 5 min 37 s with nothing else running, against the 8 minutes that the plan allows the characterisation. An earlier run of the same command, with CI on two other cores, took 4 min 20 s for the 1,152 transients of the three logic cells of drive 1.
+The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, which also draws the cells and extracts them, took 5 min 37 s with nothing else running. An earlier run of the same command, with CI on two other cores, took 4 min 20 s for the 1,152 transients of the three logic cells of drive 1.
 
 ## Corners
 
