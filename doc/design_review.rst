@@ -164,18 +164,20 @@ cases are added here as new rows.
        diode-connected device only, so after power-up the gate settles by
        subthreshold conduction, which the DC tie bench does not see. In a
        transient with a 100 ps VDD ramp and the 10 uA load from the start
-       (tests/cases/tie_power_up/tie_power_up.sp, run by
-       ``tclsh tests/cases/tie_power_up/run.tcl`` on the extracted cells),
+       (benches/tie_power_up.sp, run by ``tclsh benches/tie_power_up.tcl``
+       on the extracted cells),
        rb_tiehi was 29.2 mV below VDD 20 ns after the ramp and 18.7 mV after
        2 us at typ_1p20V_25C, and 38.0 mV and 26.2 mV at slow_1p08V_125C.
        The DC bench gives 17.8 mV and 24.6 mV.
      - low
-     - Not fixed. Both corners stay under the 50 mV limit through the
-       power-up. A tie cell whose output gate is driven actively, as the
-       kit's four-transistor cell does, or a power-up row in the tie bench,
-       is listed as ``todo:study:tie_power_up``, to be run again when the
-       fast corner exists.
-     - tests/cases/tie_power_up/run.tcl (a study, not a gate).
+     - Not fixed. Both corners stay under the 50 mV limit from 20 ns
+       after the ramp on, and no specification row sets a limit on the
+       level after power-up, so the figures stand in the README's tie
+       section and no pending row is kept for them. A tie cell whose output
+       gate is driven actively, as the kit's four-transistor cell does,
+       would settle faster.
+     - ``tclsh benches/tie_power_up.tcl`` (a study, not a gate), figures in
+       README.md.
    * - 14
      - The datasheet's delay was compared with the Liberty at a grid point
        that the same deck made, so a wrong threshold in the characteriser's

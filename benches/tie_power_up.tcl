@@ -1,14 +1,14 @@
-# tie power-up study
+# tie cell levels after power-up
 
-source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] char ngspice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
 
-set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
 set figures {hi_drop_20ns_mv hi_drop_200ns_mv hi_drop_2us_mv lo_rise_20ns_mv lo_rise_2us_mv}
 set out [expr {[llength $argv] ? [lindex $argv 0] : "$root/build/study/tie_power_up"}]
 
 # run both corners on the extracted tie cells
 if {[catch {
-    set body [ngs::body [ngs::read_file $root/tests/cases/tie_power_up/tie_power_up.sp]]
+    set body [ngs::body [ngs::read_file $root/benches/tie_power_up.sp]]
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         set includes {}
         foreach cell {rb_tiehi rb_tielo} {

@@ -36,6 +36,15 @@ A tie cell's output reaches its rail only through a transistor, so a gate input 
 
 The rowbase figures equal those of the spec rows `tiehi_drop` and `tielo_rise` in `signoff run signoff/rowbase.toml` (17.818 and 24.584 mV, 9.4107 and 13.779 mV). The tie-high misses the 20 mV stretch row at the slow corner, as the kit's own tie-high does in this run. Meeting it would take a second PMOS finger and a fourth site.
 
+Each tie cell holds its output transistor's gate with a diode-connected device only, so after power-up the gate settles by subthreshold conduction, which the DC bench does not see. benches/tie_power_up.sp ramps VDD from 0 in 100 ps with the 10 uA loads on from the start. `tclsh benches/tie_power_up.tcl` runs it on the extracted cells and gave, in mV from the rail:
+
+| Corner | Tie-high, 20 ns | Tie-high, 200 ns | Tie-high, 2 us | Tie-low, 20 ns | Tie-low, 2 us |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 29.2 | 21.7 | 18.7 | 13.7 | 9.9 |
+| slow_1p08V_125C | 38.0 | 30.7 | 26.2 | 23.5 | 14.2 |
+
+The times are counted from the start of the ramp. Both cells stay within the 50 mV of the spec rows from 20 ns on, and settle towards the DC figures. No specification row sets a limit on the level after power-up.
+
 ## Block
 
 The block is the comparator and parity circuit of block/rtl (two 8-bit operands; equal, greater, less and the parity of each), which `make synth` maps onto rowbase cells with Yosys (build/block/mapped.v) and block/prove.tcl proves equal to the RTL. `make block` runs block/flow.tcl in OpenROAD. It adds one spare of each logic cell, each with its own tie cell on every input, and an rb_antenna on every block input. It sizes the core from the cell area at a 70% target (RB_UTILISATION), with taps and endcaps counted, and places rb_tap as the endcap and with `tapcell -distance 18`. It places the cells, then an rb_decap_4 in every gap of eight sites or more, fills with rb_fill_4, rb_fill_2 and rb_fill_1, and routes on Metal1 to Metal5. It stops on any router violation or unrouted net and writes build/block/unreachable_pins.txt. block/merge_gds.py then puts each cell's own GDS into the routed layout, and the sign-off's routed check runs the kit's DRC, LU.a and LU.b among them, and LVS on build/block/final.gds. `make block-timing` gives the worst input to output delay at both corners, and `make block-sweep` runs the flow at 70% to 100%. `make kit-block` (also in `make test`) maps and routes the same RTL on the kit's sg13g2_stdcell for comparison. On this block rowbase takes 2.2 times the kit's core area at 70%, because its five logic cells map to 137 cells against the kit's 45, though each cell is 16.7% smaller (docs/block.md). `make readiness` (also in `make test`) writes build/block/readiness.md, copied to docs/readiness.md by `make views`: inputs on a rail, the distance from every device to a contacted tie against the 20 um of LU.a and LU.b, and the cells of the library, each gated, with the antenna, density and unreachable-pin findings reported. docs/block.md gives the figures, among them these:
