@@ -1,24 +1,12 @@
 Design review
 =============
 
-This table holds every failing case that was found in the plan of the
-rowbase row template and flow before drawing began, the cases of issue 9
-that held for the plan, and, from row 10 on, the cases of a second review of
-stage 0.1 as built (its layouts, characteriser, datasheets, checks and block
-flow). Rows 18 to 25 are the gaps that a third review showed in a copy of
-stage 0.1, where a planted change broke a reported figure while every test
-still passed. Rows 26 to 32 come from drawing and characterising the spare
-gates of stage 0.2, and rows from 33 on from its drive cells rb_buf_2 and
-rb_inv_4 and the load indices scaled by drive. Rows 41 to 50 come from one
-fresh reviewer's review of that change of the characterisation, with a probe
-for each, rows 51 to 57 from the fillers, the decap and its bench, rows 58 to 67
-from the antenna-area check and the antenna cell, rows 68 to 76 from
-the synthesised block of stage 0.3, rows 77 to 81 from one fresh
-reviewer's review of these changes to the architecture, each with a probe,
-rows 82 to 85 from the readiness report, and rows from 86 on from the
-block on the kit's library. Each row gives the fix and the check, run or stage that shows
-it. Later work that changes the architecture gets the same review, and its
-cases are added here as new rows.
+The table below lists every failing case found in the design of rowbase, in
+its plan, its cells, its characterisation, its checks and its block flow,
+with the severity of each, the fix or the reason for none, and the test,
+check or run that covers it. A change that alters the architecture is read
+by one fresh reviewer, and the cases found are added as new rows. Rows are
+numbered in the order in which they were found.
 
 .. list-table:: Failing cases and their fixes
    :header-rows: 1
