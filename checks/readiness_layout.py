@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 # Tie distance of a merged layout
 
 import argparse
@@ -169,23 +170,23 @@ def main():
     try:
         layout.read(args.gds)
     except Exception as error:
-        print(f"tie: cannot read {args.gds}: {str(error).splitlines()[0]}")
+        print(f"readiness_layout: cannot read {args.gds}: {str(error).splitlines()[0]}")
         return 1
     top = layout.cell(args.top)
     if top is None:
-        print(f"tie: {args.gds} has no cell {args.top}")
+        print(f"readiness_layout: {args.gds} has no cell {args.top}")
         return 1
     try:
         rows = measure(layout, top, args.core)
     except LayoutError as error:
-        print(f"tie: {error}")
+        print(f"readiness_layout: {error}")
         return 1
 
     # one line a strip for the report to read
     for kind, box, distance, x, y, ties in rows:
         shown = "inf" if math.isinf(distance) else f"{distance:.2f}"
         print(f"strip {kind} {box[0]:.2f} {box[1]:.2f} {box[2]:.2f} {box[3]:.2f} worst {shown} at {x:.2f} {y:.2f} ties {ties}")
-    print(f"tie: {len(rows)} strips measured")
+    print(f"readiness_layout: {len(rows)} strips measured")
     return 0
 
 

@@ -47,13 +47,13 @@ proc readiness::read_strips {text} {
                 error "unread strip line: $line"
             }
             lappend rows [list $kind [list $x0 $y0 $x1 $y1] $worst $x $y $ties]
-        } elseif {[regexp {^tie: (\d+) strips measured$} $line -> count]} {
+        } elseif {[regexp {^readiness_layout: (\d+) strips measured$} $line -> count]} {
             if {$count != [llength $rows]} {
                 error "the layout script counted $count strips and gave [llength $rows]"
             }
             set closed 1
-        } elseif {[string match "tie: *" $line]} {
-            error "the layout script stopped: [string range $line 5 end]"
+        } elseif {[string match "readiness_layout: *" $line]} {
+            error "the layout script stopped: [string range $line 18 end]"
         } elseif {$line ne ""} {
             error "unread line from the layout script: $line"
         }

@@ -89,11 +89,11 @@ test strips_no_count {layout output without its closing count fails} -body {
 } -returnCodes error -result {the layout script gave no strip count}
 
 test strips_garbled {a garbled strip line fails} -body {
-    readiness::read_strips "strip nwell 0 0 1 1 worst far at 0 0 ties 1\ntie: 1 strips measured"
+    readiness::read_strips "strip nwell 0 0 1 1 worst far at 0 0 ties 1\nreadiness_layout: 1 strips measured"
 } -returnCodes error -match glob -result {unread*}
 
 test strips_stopped {the layout script's own error fails} -body {
-    readiness::read_strips "tie: no VDD label on Metal1"
+    readiness::read_strips "readiness_layout: no VDD label on Metal1"
 } -returnCodes error -result {the layout script stopped: no VDD label on Metal1}
 
 test strips_layout_unread {a GDS that cannot be read fails in the layout script} -body {
