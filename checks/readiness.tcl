@@ -78,38 +78,6 @@ proc tie_strips {gds top core} {
     return $rows
 }
 
-# run check_antennas and give {net pin} violations
-proc antenna_violations {report} {
-    file delete $report
-    if {[catch {check_antennas -report_file $report} message]} {
-        stop "check_antennas failed: $message"
-    }
-    if {![file readable $report]} {
-        stop "check_antennas wrote no report"
-    }
-    set handle [open $report r]
-    set text [read $handle]
-    close $handle
-    set pins [readiness::read_antenna $text]
-
-    # Ask for each signal net too, and stop when the report's nets differ,
-    # because the report's layout is read by pattern.
-    set nets {}
-    foreach net [[ord::get_db_block] getNets] {
-        if {[$net getSigType] in {POWER GROUND} || [$net isSpecial]} {
-            continue
-        }
-        if {[ant::check_net_violation [$net getName]]} {
-            lappend nets [$net getName]
-        }
-    }
-    set reported [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    if {[lsort $nets] ne $reported} {
-        stop "check_antennas flags nets {[lsort $nets]}, and its report was read as {$reported}"
-    }
-    return $pins
-}
-
 # run the kit's density rules and give {rule ratio limit} rows, one for each
 # marker, and the rules that ran
 proc density_figures {gds top folder} {
@@ -226,15 +194,13 @@ proc main {} {
     }
 
     # report antenna violations
-    set antennas [antenna_violations [file join $block_folder readiness_antenna.rpt]]
-    puts "readiness: check_antennas gives [llength $antennas] violating pins"
-    lappend lines "" "## Antenna (reported)" "" "| Net | Pin |" "| --- | --- |"
-    foreach violation $antennas {
-        lappend lines "| [lindex $violation 0] | [lindex $violation 1] |"
+    if {[catch {readiness::antenna_violations [file join $block_folder readiness_antenna.rpt]} antennas]} {
+        stop $antennas
     }
-    if {[llength $antennas] == 0} {
-        lappend lines "| none | none |"
-    }
+    set nets [llength [lsort -unique [lmap violation $antennas {lindex $violation 0}]]]
+    puts "readiness: check_antennas gives [readiness::plural [llength $antennas] {violating pin}]\
+        on [readiness::plural $nets net]"
+    lappend lines "" "## Antenna (reported)" "" "| Net | Pin |" "| --- | --- |" {*}[readiness::antenna_rows $antennas]
 
     # report density
     puts "readiness: running the kit's density rules"

@@ -128,27 +128,154 @@ proc readiness::read_unreachable {path} {
     return $pins
 }
 
-# Read OpenROAD's antenna report into {net pin} pairs of violations. The
-# report lists a net line and under it each violating pin.
-proc readiness::read_antenna {text} {
+# Read OpenROAD's antenna report into {net pin} pairs, one for each pin with
+# a VIOLATED ratio. The report lists every gate pin of a violating net, clean
+# ones too, and each pin's layers with their ratios. It carries no count or
+# closing line, so a cut is caught by its block structure where it can be, and
+# otherwise by check_antennas's own counts of violating nets and pins.
+proc readiness::read_antenna {text nets pins} {
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "the antenna report is cut inside a line"
+    }
     set violations {}
     set net ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*Net:\s*(\S+)} $line -> net]} {
-            continue
+    set net_count 0
+    set state start
+    foreach line [split [string range $text 0 end-1] \n] {
+        if {[regexp {^Net:\s+(\S+)\s*$} $line -> name]} {
+            set kind net
+        } elseif {[regexp {^\s+Pin:\s+(\S+) \(\S+\)\s*$} $line -> name]} {
+            set kind pin
+        } elseif {[regexp {^\s+Layer:\s+(\S+)\s*$} $line -> name]} {
+            set kind layer
+        } elseif {[regexp {^\s+(?:Partial|Cumulative) area ratio:\s+(\S+)\s*$} $line -> value]
+                && [string is double -strict $value]} {
+            set kind ratio
+        } elseif {[regexp {^\s+Required ratio:\s+(\S+) \([A-Za-z ]+\)\s*(\(VIOLATED\))?\s*$} $line -> value flag]
+                && [string is double -strict $value]} {
+            set kind required
+        } elseif {[string trim $line] eq ""} {
+            set kind blank
+        } else {
+            error "the antenna report has an unread line: $line"
         }
-        if {[regexp {^\s*Pin:\s*(\S+)} $line -> pin]} {
-            if {$net eq ""} {
-                error "the antenna report gives pin $pin before any net"
+
+        # follow the blocks: net, pin, layer, ratio and required pairs, and
+        # a blank line after each layer and after each pin
+        switch -- $state,$kind {
+            start,net - pin_end,net {
+                if {$state eq "pin_end" && !$net_violated} {
+                    error "the antenna report lists net $net without a violated pin"
+                }
+                set net $name
+                set net_violated 0
+                incr net_count
+                set state net
             }
-            lappend violations [list $net $pin]
+            net,pin - pin_end,pin {
+                set pin $name
+                set pin_violated 0
+                set state pin
+            }
+            pin,layer - layer_end,layer {
+                set state layer
+            }
+            layer,ratio - ratios,ratio {
+                set state ratio
+            }
+            ratio,required {
+                if {$flag ne ""} {
+                    set pin_violated 1
+                }
+                set state ratios
+            }
+            ratios,blank {
+                set state layer_end
+            }
+            layer_end,blank {
+                if {$pin_violated} {
+                    lappend violations [list $net $pin]
+                    set net_violated 1
+                }
+                set state pin_end
+            }
+            start,pin {
+                error "the antenna report gives pin $name before any net"
+            }
+            default {
+                error "the antenna report has a line out of place after net $net: $line"
+            }
         }
+    }
+
+    # close the last net and check the counts
+    if {$state ni {start pin_end}} {
+        error "the antenna report is cut short in net $net"
+    }
+    if {$state eq "pin_end" && !$net_violated} {
+        error "the antenna report lists net $net without a violated pin"
+    }
+    if {$net_count != $nets || [llength $violations] != $pins} {
+        error "the antenna report holds [readiness::plural [llength $violations] {violating pin}] on\
+            [readiness::plural $net_count net], and check_antennas counted [readiness::plural $pins pin] on\
+            [readiness::plural $nets net]"
     }
     return $violations
 }
 
-# Read the density figures of the kit's deck from its log, as {rule value
-# limit} rows; the deck logs each figure as "<rule> ... density ... <value>".
+# give check_antennas's counts of violating nets and pins from its messages
+proc readiness::antenna_counts {log} {
+    set nets [regexp -all -inline -line {^\[INFO ANT-0002\] Found (\d+) net violations?\.$} $log]
+    set pins [regexp -all -inline -line {^\[INFO ANT-0001\] Found (\d+) pin violations?\.$} $log]
+    if {[llength $nets] != 2 || [llength $pins] != 2} {
+        error "check_antennas did not print its net and pin counts (ANT-0002 and ANT-0001) once each"
+    }
+    return [list [lindex $nets 1] [lindex $pins 1]]
+}
+
+# Run check_antennas in OpenROAD on the loaded block and give its {net pin}
+# violations. Each signal net is also asked for on its own, and the script
+# stops when those nets differ from the report's.
+proc readiness::antenna_violations {report} {
+    file delete $report
+    if {[catch {tee -variable log [list check_antennas -report_file $report]} message]} {
+        error "check_antennas failed: $message"
+    }
+    if {![file readable $report]} {
+        error "check_antennas wrote no report"
+    }
+    set handle [open $report r]
+    set text [read $handle]
+    close $handle
+    lassign [readiness::antenna_counts $log] nets pins
+    set violations [readiness::read_antenna $text $nets $pins]
+
+    # ask for each signal net
+    set flagged {}
+    foreach net [[ord::get_db_block] getNets] {
+        if {[$net getSigType] in {POWER GROUND} || [$net isSpecial]} {
+            continue
+        }
+        if {[ant::check_net_violation [$net getName]]} {
+            lappend flagged [$net getName]
+        }
+    }
+    set reported [lsort -unique [lmap violation $violations {lindex $violation 0}]]
+    if {[lsort $flagged] ne $reported} {
+        error "check_antennas flags nets {[lsort $flagged]}, and its report was read as {$reported}"
+    }
+    return $violations
+}
+
+# give the rows of the antenna table
+proc readiness::antenna_rows {violations} {
+    if {[llength $violations] == 0} {
+        return [list "| none | none |"]
+    }
+    return [lmap violation $violations {format "| %s | %s |" {*}$violation}]
+}
+
+# give "1 word" or "N words"
 proc readiness::plural {count word} {
     return [expr {$count == 1 ? "$count $word" : "$count ${word}s"}]
 }

@@ -11,6 +11,16 @@ source [file join $root tests built.tcl]
 source [file join $root checks readiness_report.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
 
+# read a file of the antenna fixture
+proc fixture {name} {
+    set handle [open [file join $::root tests fixtures readiness_antenna $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set antenna_report [fixture antenna.rpt]
+set antenna_counts [readiness::antenna_counts [fixture antenna_counts.txt]]
+
 # measure one drawn strip; give the layout script's worst distance
 proc strip_distance {distance contacted} {
     set gds [file join $::scratch strip_${distance}_$contacted.gds]
@@ -119,8 +129,58 @@ test unreachable_garbled {an unreachable list without the flow's header fails} -
 } -returnCodes error -match glob -result {*does not begin with the flow's header}
 
 test antenna_pin_first {an antenna report with a pin before its net fails} -body {
-    readiness::read_antenna "  Pin: u1/A (rb_inv_1)\n"
+    readiness::read_antenna "  Pin:   u1/A (rb_inv_1)\n" 0 0
 } -returnCodes error -result {the antenna report gives pin u1/A before any net}
+
+test antenna_fixture_pins {each violating pin of a real report is read with its net, and a clean pin is not} -body {
+    readiness::read_antenna $antenna_report {*}$antenna_counts
+} -result {{a far_a1/A} {a far_a2/A} {b far_b/A} {d d_low/A}}
+
+test antenna_empty {an empty report with counts of zero gives no violation} -body {
+    readiness::read_antenna "" 0 0
+} -result {}
+
+test antenna_rows {each violating pin of a real report is a row of the antenna table} -body {
+    readiness::antenna_rows [readiness::read_antenna $antenna_report {*}$antenna_counts]
+} -result {{| a | far_a1/A |} {| a | far_a2/A |} {| b | far_b/A |} {| d | d_low/A |}}
+
+test antenna_table_routed {check_antennas on the routed case fills the antenna table in OpenROAD} -body {
+    set folder [file join $scratch antenna_case]
+    set case [file join $root tests cases readiness_antenna]
+    exec env RB_CASE_OUT=$folder openroad -no_init -exit [file join $case route.tcl] >& [file join $scratch route.log]
+    catch {exec env RB_CASE_OUT=$folder openroad -no_init -exit [file join $case table.tcl] 2>@1} output
+    set rows [lmap line [lsearch -all -inline [split $output \n] table:*] {string range $line 7 end}]
+    puts "readiness: routed case table [join $rows {, }]"
+    set rows
+} -result {{| a | far_a1/A |} {| a | far_a2/A |} {| b | far_b/A |} {| d | d_low/A |}}
+
+test antenna_garbled {a garbled line in the antenna report fails} -body {
+    readiness::read_antenna [string map {"Partial area ratio" "Partial ratio"} $antenna_report] {*}$antenna_counts
+} -returnCodes error -match glob -result {the antenna report has an unread line: *Partial ratio:*}
+
+test antenna_cut_in_line {an antenna report cut part way through a line fails} -body {
+    set cut [string range $antenna_report 0 [string first "Required ratio:  200.00" $antenna_report]+20]
+    readiness::read_antenna $cut {*}$antenna_counts
+} -returnCodes error -result {the antenna report is cut inside a line}
+
+test antenna_cut_in_layer {an antenna report cut at a line end inside a layer fails} -body {
+    set cut [string range $antenna_report 0 [string first "Layer: Via2" $antenna_report [string first "Net: b" $antenna_report]]+11]
+    readiness::read_antenna $cut {*}$antenna_counts
+} -returnCodes error -result {the antenna report is cut short in net b}
+
+test antenna_cut_after_clean_pin {an antenna report cut after the clean pin of a violating net fails} -body {
+    set cut [string range $antenna_report 0 [string first "  Pin:   d_low/A" $antenna_report]-1]
+    readiness::read_antenna $cut {*}$antenna_counts
+} -returnCodes error -result {the antenna report lists net d without a violated pin}
+
+test antenna_cut_between_nets {an antenna report cut between nets fails on check_antennas's counts} -body {
+    set cut [string range $antenna_report 0 [string first "Net: d" $antenna_report]-1]
+    readiness::read_antenna $cut {*}$antenna_counts
+} -returnCodes error -result {the antenna report holds 3 violating pins on 2 nets, and check_antennas counted 4 pins on 3 nets}
+
+test antenna_counts_missing {check_antennas output without its pin count fails} -body {
+    readiness::antenna_counts "\[INFO ANT-0002\] Found 3 net violations.\n"
+} -returnCodes error -result {check_antennas did not print its net and pin counts (ANT-0002 and ANT-0001) once each}
 
 test report_no_database {the report fails on a missing database} -body {
     file mkdir [file join $scratch empty]
