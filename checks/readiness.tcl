@@ -78,47 +78,6 @@ proc tie_strips {gds top core} {
     return $rows
 }
 
-# run the kit's density rules and give {rule ratio limit} rows, one for each
-# marker, and the rules that ran
-proc density_figures {gds top folder} {
-    set python [setting PYTHON_EXE python3]
-    set deck [file join [setting PDK_ROOT ""] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-    if {![file readable $deck]} {
-        stop "cannot read $deck"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    set status [catch {exec $python $deck --path=$gds --topcell=$top --run_dir=$folder --density_only \
-        --density_thr=1 >& [file join $folder run.log]} message]
-    set logs [glob -nocomplain -directory $folder *density*.log]
-    set databases [glob -nocomplain -directory $folder *density*.lyrdb]
-    if {[llength $databases] != 1 || [llength $logs] == 0} {
-        stop "the kit's density run wrote no report (see $folder/run.log)"
-    }
-    set handle [open [lindex $logs 0] r]
-    set log [read $handle]
-    close $handle
-    set rules [lsort -unique [lmap {match rule} [regexp -all -inline {Executing rule (\S+)} $log] {set rule}]]
-    if {[llength $rules] == 0} {
-        stop "the kit's density log names no rule"
-    }
-    set status [catch {exec $python [file join $::checks readiness_density.py] [lindex $databases 0]} output]
-    if {$status} {
-        stop "the density report could not be read: $output"
-    }
-    set figures {}
-    foreach line [split [string trim $output] \n] {
-        if {$line eq ""} {
-            continue
-        }
-        if {![regexp {^marker (\S+) (\S+) (\S+)$} $line -> rule ratio limit]} {
-            stop "unread density line: $line"
-        }
-        lappend figures [list $rule $ratio $limit]
-    }
-    return [list $rules $figures]
-}
-
 proc main {} {
     set block_folder [setting RB_BLOCK_OUT build/block]
     set odb [file join $block_folder final.odb]
@@ -204,17 +163,21 @@ proc main {} {
 
     # report density
     puts "readiness: running the kit's density rules"
-    lassign [density_figures $gds $top [file join $block_folder readiness_density]] rules figures
+    set runner [file join [setting PDK_ROOT ""] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    set python [setting PYTHON_EXE python3]
+    if {[catch {readiness::density_figures $python $runner $gds $top [file join $block_folder readiness_density]} \
+            density]} {
+        stop $density
+    }
+    lassign $density rules figures
     puts "readiness: [llength $rules] density rules ran, [llength $figures] markers"
-    set flagged [lsort -unique [lmap figure $figures {lindex $figure 0}]]
-    set clear [lmap rule $rules {expr {$rule in $flagged ? [continue] : $rule}}]
     lappend lines "" "## Density (reported)" "" \
         "The kit's deck (run_drc.py --density_only) gives a figure only for a rule that it flags." "" \
         "| Rule | Density (%) | Limit (%) |" "| --- | --- | --- |"
     foreach figure $figures {
         lappend lines "| [join $figure { | }] |"
     }
-    lappend lines "" "Not flagged: [join $clear {, }]."
+    lappend lines "" "Not flagged: [join [readiness::density_clear $rules $figures] {, }]."
 
     # report unreachable pins
     if {[catch {readiness::read_unreachable $unreachable_list} unreachable]} {

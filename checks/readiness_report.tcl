@@ -1,6 +1,7 @@
 # rowbase readiness items
 
 namespace eval readiness {}
+set readiness::density_script [file join [file dirname [file normalize [info script]]] readiness_density.py]
 
 # LU.a and LU.b allow 20 um from P+ or N+ Activ to its tie (SG13G2 Layout Rules, section 7.2.2)
 set readiness::tie_limit 20.0
@@ -273,6 +274,132 @@ proc readiness::antenna_rows {violations} {
         return [list "| none | none |"]
     }
     return [lmap violation $violations {format "| %s | %s |" {*}$violation}]
+}
+
+# Read the density script's lines of one kind (rule or marker) and check its
+# closing count. A rule line gives the name, a marker line {rule ratio limit}.
+proc readiness::read_density {text kind} {
+    set rows {}
+    set closed 0
+    foreach line [split [string trim $text] \n] {
+        set line [string trim $line]
+        if {$kind eq "rule" && [regexp {^rule (\S+)$} $line -> rule]} {
+            lappend rows $rule
+        } elseif {$kind eq "marker" && [regexp {^marker (\S+) (\S+) (\S+)$} $line -> rule ratio limit]
+                && [string is double -strict $ratio] && [string is double -strict $limit]} {
+            lappend rows [list $rule $ratio $limit]
+        } elseif {[regexp {^readiness_density: (\d+) (?:rules in the deck|markers read)$} $line -> count]} {
+            if {$count != [llength $rows]} {
+                error "the density script counted $count and gave [llength $rows]"
+            }
+            set closed 1
+        } elseif {[string match "readiness_density: *" $line]} {
+            error "the density script stopped: [string range $line 19 end]"
+        } elseif {$line ne ""} {
+            error "unread line from the density script: $line"
+        }
+    }
+    if {!$closed} {
+        error "the density script gave no count"
+    }
+    return $rows
+}
+
+# give the rules that the deck's log says it executed, sorted
+proc readiness::ran_rules {log} {
+    return [lsort -unique [lmap {match rule} [regexp -all -inline -line {Executing rule (\S+)$} $log] {set rule}]]
+}
+
+# fail unless every rule of the deck ran and every rule that ran is in the deck
+proc readiness::check_density_rules {deck ran} {
+    set missing {}
+    foreach rule $deck {
+        if {$rule ni $ran} {
+            lappend missing $rule
+        }
+    }
+    if {[llength $missing] != 0} {
+        error "the kit's density deck did not run [join $missing {, }]"
+    }
+    foreach rule $ran {
+        if {$rule ni $deck} {
+            error "the density log names $rule, which the deck does not hold"
+        }
+    }
+}
+
+# Fail unless the markers' rules are exactly those that run_drc.py names as
+# violated in its log, and unless a failed run named at least one.
+proc readiness::check_density_verdict {figures log status} {
+    if {[regexp -line {Violated rules are : \{(.*)\}\s*$} $log -> names]} {
+        set verdict [lsort -unique [lmap {match rule} [regexp -all -inline {'([^']+)'} $names] {set rule}]]
+    } elseif {[string match "*DRC Check Passed*" $log]} {
+        set verdict {}
+    } else {
+        error "run_drc.py gave no verdict"
+    }
+    set flagged [lsort -unique [lmap figure $figures {lindex $figure 0}]]
+    if {$flagged ne $verdict} {
+        error "the density report has markers of {$flagged}, and run_drc.py names {$verdict} as violated"
+    }
+    if {$status && [llength $verdict] == 0} {
+        error "run_drc.py failed without a violated rule"
+    }
+}
+
+# give the rules that ran without a marker
+proc readiness::density_clear {rules figures} {
+    set flagged [lmap figure $figures {lindex $figure 0}]
+    set clear {}
+    foreach rule $rules {
+        if {$rule ni $flagged} {
+            lappend clear $rule
+        }
+    }
+    return $clear
+}
+
+# Run the kit's density deck (run_drc.py --density_only) on a GDS in folder,
+# and give the rules that ran and a {rule ratio limit} row for each marker.
+# Every rule of the deck must run, and the markers must match the rules that
+# run_drc.py names as violated.
+proc readiness::density_figures {python runner gds top folder} {
+    set deck [file join [file dirname $runner] rule_decks density.drc]
+    set script $::readiness::density_script
+    foreach path [list $runner $deck $gds] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    catch {exec $python $script rules $deck} output
+    set deck_rules [readiness::read_density $output rule]
+
+    # run the deck
+    file delete -force $folder
+    file mkdir $folder
+    set run_log [file join $folder run.log]
+    set status [catch {exec $python $runner --path=$gds --topcell=$top --run_dir=$folder --density_only \
+        --density_thr=1 >& $run_log}]
+    set logs [glob -nocomplain -directory $folder *density*.log]
+    set databases [glob -nocomplain -directory $folder *density*.lyrdb]
+    if {[llength $databases] != 1 || [llength $logs] != 1} {
+        error "the kit's density run wrote no report (see $run_log)"
+    }
+
+    # check that every rule ran
+    set handle [open [lindex $logs 0] r]
+    set ran [readiness::ran_rules [read $handle]]
+    close $handle
+    readiness::check_density_rules $deck_rules $ran
+
+    # read the markers and hold them to the run's verdict
+    catch {exec $python $script markers [lindex $databases 0]} output
+    set figures [readiness::read_density $output marker]
+    set handle [open $run_log r]
+    set log [read $handle]
+    close $handle
+    readiness::check_density_verdict $figures $log $status
+    return [list $ran $figures]
 }
 
 # give "1 word" or "N words"

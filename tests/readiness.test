@@ -21,6 +21,44 @@ proc fixture {name} {
 set antenna_report [fixture antenna.rpt]
 set antenna_counts [readiness::antenna_counts [fixture antenna_counts.txt]]
 
+# density script and the kit's deck
+set density_script [file join $root checks readiness_density.py]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set density_runner [file join $pdk_root ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+set density_deck [file join [file dirname $density_runner] rule_decks density.drc]
+
+# draw a density case in the scratch folder; give its path
+proc density_gds {name metal1 metal3} {
+    set gds [file join $::scratch $name.gds]
+    exec $::python [file join $::root tests cases readiness_density density_gds.py] --out $gds \
+        --metal1 $metal1 --metal3 $metal3
+    return $gds
+}
+
+# Run the density path on a drawn case once, in a folder of its own, and
+# give {rules figures}.
+set density_runs {}
+proc density_run {name metal1 metal3} {
+    if {![dict exists $::density_runs $name]} {
+        set gds [density_gds $name $metal1 $metal3]
+        set result [readiness::density_figures $::python $::density_runner $gds density [file join $::scratch $name]]
+        puts "readiness: density case $name, Metal1 $metal1%, Metal3 $metal3%,\
+            [llength [lindex $result 1]] markers"
+        dict set ::density_runs $name $result
+    }
+    return [dict get $::density_runs $name]
+}
+
+# give the text of one file of the density run on the outside case
+proc density_file {pattern} {
+    density_run outside 34.9 60.1
+    set paths [glob -directory [file join $::scratch outside] $pattern]
+    set handle [open [lindex $paths 0] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # measure one drawn strip; give the layout script's worst distance
 proc strip_distance {distance contacted} {
     set gds [file join $::scratch strip_${distance}_$contacted.gds]
@@ -181,6 +219,92 @@ test antenna_cut_between_nets {an antenna report cut between nets fails on check
 test antenna_counts_missing {check_antennas output without its pin count fails} -body {
     readiness::antenna_counts "\[INFO ANT-0002\] Found 3 net violations.\n"
 } -returnCodes error -result {check_antennas did not print its net and pin counts (ANT-0002 and ANT-0001) once each}
+
+test density_outside {Metal1 just under its 35% minimum and Metal3 just over its 60% maximum are flagged} -body {
+    lassign [density_run outside 34.9 60.1] rules figures
+    list [lsearch -all -inline -index 0 $figures M1.j] [lsearch -all -inline -index 0 $figures M3.k] \
+        [lmap rule {M1.j M3.k} {expr {$rule in [readiness::density_clear $rules $figures]}}]
+} -result {{{M1.j 34.900 35.000}} {{M3.k 60.100 60.000}} {0 0}}
+
+test density_inside {Metal1 just over its minimum and Metal3 just under its maximum are not flagged} -body {
+    lassign [density_run inside 35.1 59.9] rules figures
+    set clear [readiness::density_clear $rules $figures]
+    list [lmap rule {M1.j M1.k M3.j M3.k} {expr {$rule in $clear}}] \
+        [lsearch -all -inline -regexp -index 0 $figures {^M[13]\.[jk]$}]
+} -result {{1 1 1 1} {}}
+
+test density_deck_rules {the rule list read from the kit's deck holds the rules that it names in loops} -body {
+    catch {exec $python $density_script rules $density_deck} output
+    set rules [readiness::read_density $output rule]
+    list [llength $rules] [lrange $rules 7 14] [lrange $rules 15 24] [lrange $rules end-6 end]
+} -result {37 {M2.j M3.j M4.j M5.j M2.k M3.k M4.k M5.k}\
+    {M1Fil.h M2Fil.h M3Fil.h M4Fil.h M5Fil.h M1Fil.k M2Fil.k M3Fil.k M4Fil.k M5Fil.k}\
+    {Slt.i_M1 Slt.i_M2 Slt.i_M3 Slt.i_M4 Slt.i_M5 Slt.i_TM1 Slt.i_TM2}}
+
+test density_rule_missing {a rule of the deck missing from the rules that ran fails} -body {
+    catch {exec $python $density_script rules $density_deck} output
+    set rules [readiness::read_density $output rule]
+    readiness::check_density_rules $rules [lsearch -all -inline -not -exact $rules M3Fil.k]
+} -returnCodes error -result {the kit's density deck did not run M3Fil.k}
+
+test density_rule_skipped {a deck copy whose TM2.d never logs that it ran fails the density run} -body {
+    set copy [file join $scratch kit tech drc]
+    file mkdir [file dirname $copy]
+    file copy [file dirname $density_runner] $copy
+    set deck [file join $copy rule_decks density.drc]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set line "logger.info('Executing rule TM2.d')"
+    if {[string first $line $text] < 0} {
+        error "the kit's deck has no line $line"
+    }
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list $line "if false\n$line\nend"] $text]
+    close $handle
+    set gds [density_gds skipped 34.9 60.1]
+    readiness::density_figures $python [file join $copy run_drc.py] $gds density [file join $scratch skipped]
+} -returnCodes error -result {the kit's density deck did not run TM2.d}
+
+test density_report_missing {a missing density report fails} -body {
+    catch {exec $python $density_script markers [file join $scratch missing.lyrdb]} output
+    readiness::read_density $output marker
+} -returnCodes error -match glob -result {the density script stopped: cannot read */missing.lyrdb}
+
+test density_report_garbled {a garbled density report fails} -body {
+    set path [file join $scratch garbled.lyrdb]
+    set handle [open $path w]
+    puts $handle "not a report database"
+    close $handle
+    catch {exec $python $density_script markers $path} output
+    readiness::read_density $output marker
+} -returnCodes error -match glob -result {the density script stopped: cannot read */garbled.lyrdb: *}
+
+test density_report_cut {a density report cut part way fails} -body {
+    set text [density_file *density.lyrdb]
+    set path [file join $scratch cut.lyrdb]
+    set handle [open $path w]
+    puts -nonewline $handle [string range $text 0 [expr {[string length $text] / 2}]]
+    close $handle
+    catch {exec $python $density_script markers $path} output
+    readiness::read_density $output marker
+} -returnCodes error -match glob -result {the density script stopped: cannot read */cut.lyrdb: *}
+
+test density_report_without_markers {a report database without the markers that run_drc.py names fails} -body {
+    set text [density_file *density.lyrdb]
+    set path [file join $scratch no_markers.lyrdb]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub {<items>.*</items>} $text {<items>
+ </items>}]
+    close $handle
+    catch {exec $python $density_script markers $path} output
+    set figures [readiness::read_density $output marker]
+    readiness::check_density_verdict $figures [density_file run.log] 1
+} -returnCodes error -match glob -result {the density report has markers of {}, and run_drc.py names {AFil.g * M1.j * M3.k *} as violated}
+
+test density_no_verdict {a run_drc.py log without its verdict fails} -body {
+    readiness::check_density_verdict {} "Running IHP-SG13G2 density checks\n" 0
+} -returnCodes error -result {run_drc.py gave no verdict}
 
 test report_no_database {the report fails on a missing database} -body {
     file mkdir [file join $scratch empty]
