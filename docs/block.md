@@ -162,13 +162,17 @@ rowbase gains in cell height and loses in the mapping. For the same mapping coun
 | Inputs on a rail | yes | the database: an input pin on a POWER, GROUND or special net, on a signal net that no output pin or block input drives, or on no net fails |
 | Tap interval | yes | checks/readiness_layout.py on the merged GDS, against 20 um (LU.a and LU.b, SG13G2 Layout Rules, section 7.2.2) |
 | Cells | yes | a count of every cell in the Makefile's CELLS, where a missing one fails |
-| Antenna | reported | `check_antennas` with the kit's tech LEF rules, and `ant::check_net_violation` on each signal net |
-| Density | reported | the kit's `run_drc.py --density_only` on the merged GDS, read from its report database |
+| Antenna | reported | `check_antennas` with the kit's tech LEF rules, held to its own counts and to `ant::check_net_violation` on each signal net |
+| Density | reported | the kit's `run_drc.py --density_only` on the merged GDS, read from its report database, with every rule of the kit's density.drc run |
 | Unreachable pins | reported | build/block/unreachable_pins.txt from the block flow |
 
 A decap's gates sit on the rails inside the cell and are no input pins, so rb_decap_4 never trips the rail rule.
 
 The tap interval is measured from contacted ties only. A tie is N+ Activ in NWell or P+ Activ in the substrate with a Cont under the Metal1 that carries its rail's label (VDD or VSS). The kit's LU.b takes uncontacted P+ diffusion as a tie, and signoff's routed check passes a block whose rb_tap has lost its substrate contacts, so you must not rely on either for this figure. Every other Activ counts as device diffusion, the antenna diodes included. The NWell and the substrate inside the core are split into merged strips, and each diffusion is measured to the nearest contacted tie of its own strip at its corners and on a 0.1 um grid over it.
+
+The antenna report of `check_antennas` lists every gate pin of a violating net, clean ones too, so a pin counts as a violation only when one of its ratios is marked VIOLATED. The report has no count or closing line. The script therefore checks its blocks (net, pin, layer, each ratio with its required ratio, and the blank lines that close a layer and a pin), and holds the nets and pins that it read to the counts that `check_antennas` prints (ANT-0002 and ANT-0001). A report cut inside a block fails on its structure, and one cut between nets or pins fails on the counts. tests/fixtures/readiness_antenna holds a real report with three violating nets, made from a routed case in tests/cases/readiness_antenna.
+
+The density rules are read from the kit's rule_decks/density.drc, those that it names in loops included, and the script fails unless the deck's log shows each of them running. The markers must name exactly the rules that run_drc.py gives as violated. Note that the local-window rules (AFil.g2, AFil.g3 and M1Fil.h to M5Fil.k) use 800 um windows. M1Fil.h (at least 25%) did not flag Metal1 at 20% in a 100 um square, and it did flag the same density in a 1,000 um square. The block is smaller than one window, so for these rules "Not flagged" means that they were not checked.
 
 The routed block at the default 70% target passes with these figures (`taskset -c 4-7 make readiness`):
 
