@@ -80,6 +80,7 @@ proc readiness::worst_strip {rows} {
     return $worst
 }
 
+# tell whether the first distance is larger, where inf is larger than any number
 proc readiness::farther {first second} {
     if {$second eq "inf"} {
         return 0
@@ -89,10 +90,13 @@ proc readiness::farther {first second} {
 
 # give the strip rows over the tie limit
 proc readiness::wide_strips {rows limit} {
-    return [lmap row $rows {
-        if {![readiness::farther [lindex $row 2] $limit]} continue
-        set row
-    }]
+    set wide {}
+    foreach row $rows {
+        if {[readiness::farther [lindex $row 2] $limit]} {
+            lappend wide $row
+        }
+    }
+    return $wide
 }
 
 # give the cells of the library that the block lacks; counts is {cell count}
