@@ -21,6 +21,17 @@ proc fixture {name} {
 set antenna_report [fixture antenna.rpt]
 set antenna_counts [readiness::antenna_counts [fixture antenna_counts.txt]]
 
+# route the antenna case once into the scratch folder; give the folder
+proc antenna_case {} {
+    set folder [file join $::scratch antenna_case]
+    if {![file exists [file join $folder final.odb]]} {
+        exec env RB_CASE_OUT=$folder openroad -no_init -exit [file join $::root tests cases readiness_antenna route.tcl] \
+            >& [file join $::scratch route.log]
+        puts "readiness: routed the antenna case"
+    }
+    return $folder
+}
+
 # density script and the kit's deck
 set density_script [file join $root checks readiness_density.py]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
@@ -183,14 +194,30 @@ test antenna_rows {each violating pin of a real report is a row of the antenna t
 } -result {{| a | far_a1/A |} {| a | far_a2/A |} {| b | far_b/A |} {| d | d_low/A |}}
 
 test antenna_table_routed {check_antennas on the routed case fills the antenna table in OpenROAD} -body {
-    set folder [file join $scratch antenna_case]
-    set case [file join $root tests cases readiness_antenna]
-    exec env RB_CASE_OUT=$folder openroad -no_init -exit [file join $case route.tcl] >& [file join $scratch route.log]
-    catch {exec env RB_CASE_OUT=$folder openroad -no_init -exit [file join $case table.tcl] 2>@1} output
+    set folder [antenna_case]
+    set table [file join $root tests cases readiness_antenna table.tcl]
+    catch {exec env RB_CASE_OUT=$folder openroad -no_init -exit $table 2>@1} output
     set rows [lmap line [lsearch -all -inline [split $output \n] table:*] {string range $line 7 end}]
     puts "readiness: routed case table [join $rows {, }]"
     set rows
 } -result {{| a | far_a1/A |} {| a | far_a2/A |} {| b | far_b/A |} {| d | d_low/A |}}
+
+test antenna_readiness_report {the readiness report of the routed case lists each violating pin and fails only on its taps} -body {
+    set folder [antenna_case]
+    set gds_folder [file dirname [built_file $root build/gds/rb_inv_1.gds cells]]
+    set tech_lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    exec $python [file join $root block merge_gds.py] --def [file join $folder final.def] --lef $tech_lef \
+        --lef [file join $root lef rowbase.lef] --gds-dir $gds_folder --out [file join $folder final.gds]
+    catch {exec env RB_BLOCK_OUT=$folder RB_CELLS=rb_inv_1 openroad -no_init -exit \
+        [file join $root checks readiness.tcl] 2>@1} output
+    set failures [lsearch -all -inline [split $output \n] "readiness: FAIL *"]
+    puts "readiness: routed case gave [llength $failures] failures"
+    set handle [open [file join $folder readiness.md] r]
+    set report [read $handle]
+    close $handle
+    regexp {## Antenna \(reported\)\n\n\| Net \| Pin \|\n\| --- \| --- \|\n(.*?)\n\n} $report -> rows
+    list [split $rows \n] [lsearch -all -inline -not $failures "*no contacted tie*"]
+} -result {{{| a | far_a1/A |} {| a | far_a2/A |} {| b | far_b/A |} {| d | d_low/A |}} {}}
 
 test antenna_garbled {a garbled line in the antenna report fails} -body {
     readiness::read_antenna [string map {"Partial area ratio" "Partial ratio"} $antenna_report] {*}$antenna_counts

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source [file join $root tech util.tcl]
+source [file join $root block helpers.tcl]
 
 # place an instance in a row, counted from the bottom, x in um
 proc place_in_row {name x row} {
@@ -58,11 +59,13 @@ proc main {} {
     if {[detailed_route_num_drvs] != 0} {
         stop "detailed_route left [detailed_route_num_drvs] violations"
     }
+    write_unreachable [file join $out unreachable_pins.txt] tests/cases/readiness_antenna/route.tcl
     write_db [file join $out final.odb]
+    write_def [file join $out final.def]
 
     # write the antenna report
     check_antennas -report_file [file join $out antenna.rpt]
-    puts "route: wrote [file join $out final.odb] and [file join $out antenna.rpt]"
+    puts "route: wrote final.odb, final.def, unreachable_pins.txt and antenna.rpt in $out"
 }
 
 run_main "route: "
