@@ -242,6 +242,8 @@ proc readiness::antenna_counts {log} {
 # violations. Each signal net is also asked for on its own, and the script
 # stops when those nets differ from the report's.
 proc readiness::antenna_violations {report} {
+    # Hand tee the command as a built list, because tee expands its words
+    # without substitution and a braced $report would name a file "$report".
     file delete $report
     if {[catch {tee -variable log [list check_antennas -report_file $report]} message]} {
         error "check_antennas failed: $message"
