@@ -78,79 +78,6 @@ proc tie_strips {gds top core} {
     return $rows
 }
 
-# run check_antennas and give {net pin} violations
-proc antenna_violations {report} {
-    file delete $report
-    if {[catch {check_antennas -report_file $report} message]} {
-        stop "check_antennas failed: $message"
-    }
-    if {![file readable $report]} {
-        stop "check_antennas wrote no report"
-    }
-    set handle [open $report r]
-    set text [read $handle]
-    close $handle
-    set pins [readiness::read_antenna $text]
-
-    # Ask for each signal net too, and stop when the report's nets differ,
-    # because the report's layout is read by pattern.
-    set nets {}
-    foreach net [[ord::get_db_block] getNets] {
-        if {[$net getSigType] in {POWER GROUND} || [$net isSpecial]} {
-            continue
-        }
-        if {[ant::check_net_violation [$net getName]]} {
-            lappend nets [$net getName]
-        }
-    }
-    set reported [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    if {[lsort $nets] ne $reported} {
-        stop "check_antennas flags nets {[lsort $nets]}, and its report was read as {$reported}"
-    }
-    return $pins
-}
-
-# run the kit's density rules and give {rule ratio limit} rows, one for each
-# marker, and the rules that ran
-proc density_figures {gds top folder} {
-    set python [setting PYTHON_EXE python3]
-    set deck [file join [setting PDK_ROOT ""] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-    if {![file readable $deck]} {
-        stop "cannot read $deck"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    set status [catch {exec $python $deck --path=$gds --topcell=$top --run_dir=$folder --density_only \
-        --density_thr=1 >& [file join $folder run.log]} message]
-    set logs [glob -nocomplain -directory $folder *density*.log]
-    set databases [glob -nocomplain -directory $folder *density*.lyrdb]
-    if {[llength $databases] != 1 || [llength $logs] == 0} {
-        stop "the kit's density run wrote no report (see $folder/run.log)"
-    }
-    set handle [open [lindex $logs 0] r]
-    set log [read $handle]
-    close $handle
-    set rules [lsort -unique [lmap {match rule} [regexp -all -inline {Executing rule (\S+)} $log] {set rule}]]
-    if {[llength $rules] == 0} {
-        stop "the kit's density log names no rule"
-    }
-    set status [catch {exec $python [file join $::checks readiness_density.py] [lindex $databases 0]} output]
-    if {$status} {
-        stop "the density report could not be read: $output"
-    }
-    set figures {}
-    foreach line [split [string trim $output] \n] {
-        if {$line eq ""} {
-            continue
-        }
-        if {![regexp {^marker (\S+) (\S+) (\S+)$} $line -> rule ratio limit]} {
-            stop "unread density line: $line"
-        }
-        lappend figures [list $rule $ratio $limit]
-    }
-    return [list $rules $figures]
-}
-
 proc main {} {
     set block_folder [setting RB_BLOCK_OUT build/block]
     set odb [file join $block_folder final.odb]
@@ -226,29 +153,31 @@ proc main {} {
     }
 
     # report antenna violations
-    set antennas [antenna_violations [file join $block_folder readiness_antenna.rpt]]
-    puts "readiness: check_antennas gives [llength $antennas] violating pins"
-    lappend lines "" "## Antenna (reported)" "" "| Net | Pin |" "| --- | --- |"
-    foreach violation $antennas {
-        lappend lines "| [lindex $violation 0] | [lindex $violation 1] |"
+    if {[catch {readiness::antenna_violations [file join $block_folder readiness_antenna.rpt]} antennas]} {
+        stop $antennas
     }
-    if {[llength $antennas] == 0} {
-        lappend lines "| none | none |"
-    }
+    set nets [llength [lsort -unique [lmap violation $antennas {lindex $violation 0}]]]
+    puts "readiness: check_antennas gives [readiness::plural [llength $antennas] {violating pin}]\
+        on [readiness::plural $nets net]"
+    lappend lines "" "## Antenna (reported)" "" "| Net | Pin |" "| --- | --- |" {*}[readiness::antenna_rows $antennas]
 
     # report density
     puts "readiness: running the kit's density rules"
-    lassign [density_figures $gds $top [file join $block_folder readiness_density]] rules figures
+    set runner [file join [setting PDK_ROOT ""] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    set python [setting PYTHON_EXE python3]
+    if {[catch {readiness::density_figures $python $runner $gds $top [file join $block_folder readiness_density]} \
+            density]} {
+        stop $density
+    }
+    lassign $density rules figures
     puts "readiness: [llength $rules] density rules ran, [llength $figures] markers"
-    set flagged [lsort -unique [lmap figure $figures {lindex $figure 0}]]
-    set clear [lmap rule $rules {expr {$rule in $flagged ? [continue] : $rule}}]
     lappend lines "" "## Density (reported)" "" \
         "The kit's deck (run_drc.py --density_only) gives a figure only for a rule that it flags." "" \
         "| Rule | Density (%) | Limit (%) |" "| --- | --- | --- |"
     foreach figure $figures {
         lappend lines "| [join $figure { | }] |"
     }
-    lappend lines "" "Not flagged: [join $clear {, }]."
+    lappend lines "" "Not flagged: [join [readiness::density_clear $rules $figures] {, }]."
 
     # report unreachable pins
     if {[catch {readiness::read_unreachable $unreachable_list} unreachable]} {
