@@ -868,10 +868,12 @@ numbered in the order in which they were found.
        checks/readiness_density.py was run only on the block's own report,
        and the kit's deck gives figures only for the rules that it flags.
      - low
-     - None yet. The density figures are reported, not gated, and nine
-       flagged rules are listed in signoff/pending
-       (``todo:readiness:density``).
-     - ``make readiness`` (docs/readiness.md).
+     - The density figures are reported, not gated, and nine flagged rules
+       are listed in signoff/pending (``todo:readiness:density``). The
+       reader got tests of its own on the kit's deck run over generated
+       layouts (row 88).
+     - ``make readiness`` (docs/readiness.md); tests/readiness.test
+       ``density_*``.
    * - 86
      - On the synthesised block rowbase takes 2.23 times the kit's core area
        at 70% (1,560.38 against 698.54 um2) and 2.00 times at the highest
@@ -888,3 +890,45 @@ numbered in the order in which they were found.
        logic's leakage 21% higher.
      - ``make kit-block`` (in ``make test``), ``make block-timing``
        (docs/block.md, Against the kit's library).
+   * - 87
+     - The antenna reader had never seen a report with a violation in it
+       (``todo:readiness:antenna_format``). On a real report of a routed
+       case it would have listed the clean pin ``d_high/A`` of a violating
+       net, because ``check_antennas`` lists every gate pin of a violating
+       net, clean ones too. The report has no count or closing line, so a
+       cut report could have read as fewer violations.
+     - medium
+     - A pin counts only where one of its ratios is marked VIOLATED. The
+       reader follows the report's block structure (net, pin, layer, ratio
+       and required lines, blank lines after each layer and pin) and holds
+       the nets and pins that it read to the tool's own counts (ANT-0002
+       and ANT-0001), beside the per-net ``ant::check_net_violation``
+       query. Read alone, without the counts, a report cut exactly between
+       whole nets looks whole, and an empty file reads as a clean block;
+       checks/readiness.tcl always has the counts. The antenna item is
+       reported in the readiness report and gated nowhere in the project,
+       and signoff's cells checks leave antennas out.
+     - tests/readiness.test ``antenna_*`` on the committed report of
+       tests/fixtures/readiness_antenna (made by
+       tests/cases/readiness_antenna/route.tcl), the routed case in
+       OpenROAD and the whole readiness report on it, a garbled report and
+       four cuts; the faults ``readiness_antenna_*`` and
+       ``readiness_report_antenna_net_rows``.
+   * - 88
+     - checks/readiness_density.py had no tests of its own, and a density
+       rule of the kit's deck that did not run vanished from the report
+       unnoticed: the rules were taken from the run's log, and the deck's
+       exit status was not read.
+     - medium
+     - The rule list is read from the kit's density.drc, names built in
+       loops included (37 rules), and the report fails unless each one ran.
+       The markers must match the rules that run_drc.py names as violated,
+       and a failed run must name one. A missing, garbled or cut report
+       fails. The deck's 800 um window rules (AFil.g2, AFil.g3, M1Fil.h to
+       M5Fil.k) flag nothing on a block of 50 um, so their place under
+       "Not flagged" means that they had no window to judge.
+     - tests/readiness.test ``density_*``: the kit's deck on generated
+       layouts with Metal1 at 34.9% and 35.1% (M1.j, at least 35%) and
+       Metal3 at 60.1% and 59.9% (M3.k, at most 60%), a deck copy that
+       skips TM2.d, and missing, garbled and cut reports; the faults
+       ``readiness_density_*``.
