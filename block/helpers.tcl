@@ -172,29 +172,71 @@ proc place_decaps {master_name min_sites} {
     return $count
 }
 
-# Write every cell terminal on a signal net that the router's pin access left
-# without an access point, one instance/pin and its reason a line; give the count.
-proc write_unreachable {path writer} {
+# give the signal net of a terminal, or an empty string
+proc signal_net {iterm} {
+    set net [$iterm getNet]
+    if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} {
+        return ""
+    }
+    return [$net getName]
+}
+
+# Give the terminals that pin access stopped on, one {instance pin reason} each,
+# from the router's messages. DRT-0073 names a terminal without an access
+# point, and DRT-0087 an instance whose points combine into no pattern, so
+# each of its signal terminals is given.
+proc stopped_terminals {messages} {
     set block [ord::get_db_block]
-    set lines {}
-    foreach inst [by_name [$block getInsts]] {
-        foreach iterm [$inst getITerms] {
-            set net [$iterm getNet]
-            if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} {
-                continue
-            }
-            if {[llength [$iterm getPrefAccessPoints]] == 0} {
-                lappend lines "[$inst getName]/[[$iterm getMTerm] getName] no access point on net [$net getName]"
+    set terminals {}
+    foreach {match inst pin} [regexp -all -inline -line \
+            {^\[ERROR DRT-0073\] No access point for (\S+)/([^/\s]+) \(\S+\)\.$} $messages] {
+        set iterm [$block findITerm $inst/$pin]
+        if {$iterm eq "NULL"} {
+            stop "the router names $inst/$pin, which is not in the block"
+        }
+        lappend terminals [list $inst $pin "no access point on net [signal_net $iterm] (DRT-0073)"]
+    }
+    foreach {match inst} [regexp -all -inline -line \
+            {^\[WARNING DRT-0087\] No valid pattern for unique instance (\S+), master is \S+\.$} $messages] {
+        set found [$block findInst $inst]
+        if {$found eq "NULL"} {
+            stop "the router names $inst, which is not in the block"
+        }
+        foreach iterm [$found getITerms] {
+            set net [signal_net $iterm]
+            if {$net ne ""} {
+                lappend terminals [list $inst [[$iterm getMTerm] getName] \
+                    "no access pattern for its instance on net $net (DRT-0087)"]
             }
         }
     }
+    return [lsort -unique $terminals]
+}
+
+# give the signal terminals that routing left without a preferred access point
+proc terminals_without_access {} {
+    set terminals {}
+    foreach inst [by_name [[ord::get_db_block] getInsts]] {
+        foreach iterm [$inst getITerms] {
+            set net [signal_net $iterm]
+            if {$net ne "" && [llength [$iterm getPrefAccessPoints]] == 0} {
+                lappend terminals [list [$inst getName] [[$iterm getMTerm] getName] "no access point on net $net"]
+            }
+        }
+    }
+    return $terminals
+}
+
+# write terminals {instance pin reason}, one instance/pin and its reason a line; give the count
+proc write_unreachable {path writer terminals} {
     set handle [open $path w]
-    puts $handle "# unreachable pins of [$block getName], written by $writer: instance/pin and reason"
-    foreach line $lines {
-        puts $handle $line
+    puts $handle "# unreachable pins of [[ord::get_db_block] getName], written by $writer: instance/pin and reason"
+    foreach terminal $terminals {
+        lassign $terminal inst pin reason
+        puts $handle "$inst/$pin $reason"
     }
     close $handle
-    return [llength $lines]
+    return [llength $terminals]
 }
 
 # give the sorted masters that the netlist instantiates, each of which must be in the LEF
@@ -299,13 +341,29 @@ proc master_counts {} {
 # stop on any violation or unrouted net, and write the database and DEF.
 proc route_and_write {out script start} {
     puts "flow: routing on Metal1 to Metal5"
+    file delete $out/unreachable_pins.txt
     set_routing_layers -signal Metal1-Metal5
     global_route
-    detailed_route -or_seed 1 -output_drc $out/route_drc.rpt
+
+    # Keep the router's messages, because pin access stops it on an
+    # unreachable pin before any access point reaches the database.
+    utl::teeStringBegin
+    set failed [catch {detailed_route -or_seed 1 -output_drc $out/route_drc.rpt} message]
+    set messages [utl::teeStringEnd]
 
     # list the pins that pin access could not reach
-    set unreachable [write_unreachable $out/unreachable_pins.txt $script]
+    set terminals [stopped_terminals $messages]
+    if {$failed && [llength $terminals] == 0} {
+        stop "detailed_route stopped with $message"
+    }
+    if {!$failed} {
+        set terminals [terminals_without_access]
+    }
+    set unreachable [write_unreachable $out/unreachable_pins.txt $script $terminals]
     puts "flow: $unreachable unreachable [expr {$unreachable == 1 ? "pin" : "pins"}], listed in $out/unreachable_pins.txt"
+    if {$failed} {
+        stop "pin access stopped detailed_route with $message"
+    }
 
     # stop on any violation or unrouted net
     set violations [detailed_route_num_drvs]

@@ -9,6 +9,9 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 source [file join $root tests built.tcl]
 source [file join $root tests def.tcl]
 
+file delete -force $scratch
+file mkdir $scratch
+
 # give the pins of a list as {instance pin reason}; comment lines start with #
 proc read_unreachable {path} {
     if {![file readable $path]} {
@@ -53,6 +56,42 @@ test list_no_reason {a pin without its reason fails} -body {
     read_unreachable [file join $cases no_reason.txt]
 } -returnCodes error -match glob -result {*no_reason.txt line 2 is not instance/pin and reason: _105_/B}
 
+# Run the flow at 30% on the committed LEF with a case macro added, and give
+# its status, its last flow line and the list it wrote. The core at 70% is
+# too narrow for the Metal4 straps.
+proc flow_with {name} {
+    set handle [open [file join $::root lef rowbase.lef] r]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $::cases $name.lef] r]
+    set macro [read $handle]
+    close $handle
+    set lef [file join $::scratch $name.lef]
+    set handle [open $lef w]
+    puts -nonewline $handle [regsub {END LIBRARY\s*$} $text "$macro\nEND LIBRARY\n"]
+    close $handle
+
+    set out [file join $::scratch $name]
+    set command [list env RB_CELL_LEF=$lef RB_NETLIST=[file join $::cases $name.v] RB_BLOCK_OUT=$out \
+        RB_UTILISATION=30 openroad -no_init -exit block/flow.tcl]
+    set here [pwd]
+    cd $::root
+    set status [catch {exec {*}$command 2>@1} output]
+    cd $here
+    set lines [lsearch -all -inline -regexp [split $output \n] {^flow: }]
+    puts "block_unreachable: $name: [lindex $lines end]"
+    return [list $status [lindex $lines end] [read_unreachable [file join $out unreachable_pins.txt]]]
+}
+
+# blocks with a pin that pin access can't reach
+test blocked_pin {a pin under a Metal2 obstruction is listed before the flow stops} -body {
+    flow_with blocked_pin
+} -result {1 {flow: pin access stopped detailed_route with DRT-0073} {{gate A {no access point on net in0 (DRT-0073)}}}}
+
+test clashing_pins {pins whose access points combine into no pattern are listed before the flow stops} -body {
+    flow_with clashing_pins
+} -result {1 {flow: pin access stopped detailed_route with DRT-0085} {{gate A {no access pattern for its instance on net in0 (DRT-0087)}} {gate B {no access pattern for its instance on net in1 (DRT-0087)}} {gate Y {no access pattern for its instance on net out0 (DRT-0087)}}}}
+
 # the built block
 test block_list {the flow's list has its header and names placed instances only} -body {
     set path [built_file $root build/block/unreachable_pins.txt block]
@@ -71,4 +110,5 @@ test block_list {the flow's list has its header and names placed instances only}
     list $header $unknown
 } -result {{# unreachable pins of rb_block, written by block/flow.tcl: instance/pin and reason} {}}
 
+file delete -force $scratch
 cleanupTests
