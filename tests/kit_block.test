@@ -9,9 +9,15 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 source [file join $root tech util.tcl]
 source [file join $root char liberty_read.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root tests built.tcl]
 
 # run the kit flow with some settings replaced and give its status and last flow line
 proc kit_flow {settings} {
+    return [lrange [kit_flow_lines $settings] 0 1]
+}
+
+# run the kit flow with some settings replaced and give its status, last flow line and every flow line
+proc kit_flow_lines {settings} {
     dict set settings RB_BLOCK_OUT $::scratch/block
     set saved {}
     foreach {name value} $settings {
@@ -32,7 +38,7 @@ proc kit_flow {settings} {
         }
     }
     set lines [lsearch -all -inline -regexp [split $output \n] {^flow: }]
-    return [list $status [lindex $lines end]]
+    return [list $status [lindex $lines end] $lines]
 }
 
 # give a stop's message, or the result when there is none
@@ -61,6 +67,15 @@ test unset_flow_home {an unset FLOW_HOME stops the flow} -body {
 test missing_netlist {a missing netlist stops the flow} -body {
     kit_flow [list RB_NETLIST $scratch/none.v]
 } -result [list 1 "flow: cannot read $scratch/none.v"]
+
+# routing the kit's mapped netlist
+test kit_routes {the kit flow routes the kit's netlist with no violation and writes its database} -body {
+    set netlist [built_file $root build/kit_block/mapped.v build/kit_block/mapped.v]
+    lassign [kit_flow_lines [list RB_NETLIST $netlist]] status last lines
+    puts "kit_block: [join $lines "\nkit_block: "]"
+    list $status [regexp {^flow: routed with 0 violations in \d+ s$} [lindex $lines end-1]] $last \
+        [expr {[file exists $scratch/block/final.odb] && [file size $scratch/block/final.odb] > 0}]
+} -result [list 0 1 "flow: wrote $scratch/block/final.odb and $scratch/block/final.def" 1]
 
 # sweep lines of the kit flow's log
 test sweep_routed {a routed kit run gives the sweep's routed line} -body {
