@@ -2,15 +2,38 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char liberty_read.tcl]
 
-# Give the Liberty cells with a function on an output. These are the logic
-# and tie cells, because taps, fillers, decaps and antenna cells have none.
-proc function_cells {liberty} {
+# give the library group of a Liberty file, or stop
+proc liberty_library {liberty} {
     if {![file readable $liberty]} {
         stop "cannot read $liberty"
     }
     if {[catch {libread::library [libread::read_file $liberty]} library]} {
         stop $library
     }
+    return $library
+}
+
+# stop unless a tie setting names a cell of the Liberty and an output pin of that cell
+proc check_tie {name value library liberty} {
+    lassign $value cell_name pin_name
+    foreach cell [libread::cells $library] {
+        if {[libread::name $cell] ne $cell_name} {
+            continue
+        }
+        foreach pin [libread::pins $cell] {
+            if {[libread::name $pin] eq $pin_name && [libread::attribute $pin direction] eq "output"} {
+                return
+            }
+        }
+        stop "$name is '$value', and $cell_name has no output pin $pin_name in $liberty"
+    }
+    stop "$name is '$value', and $liberty has no cell $cell_name"
+}
+
+# Give the Liberty cells with a function on an output. These are the logic
+# and tie cells, because taps, fillers, decaps and antenna cells have none.
+proc function_cells {liberty} {
+    set library [liberty_library $liberty]
     set cells {}
     foreach cell [libread::cells $library] {
         foreach pin [libread::pins $cell] {

@@ -26,6 +26,12 @@ proc main {} {
             stop "cannot read $path"
         }
     }
+
+    # check the tie cells against the Liberty
+    set library [liberty_library $liberty]
+    foreach {name value} [list RB_TIE_HIGH $tie_high RB_TIE_LOW $tie_low] {
+        check_tie $name $value $library $liberty
+    }
     file delete $mapped
     set start [clock milliseconds]
 

@@ -16,7 +16,7 @@ The RTL is written in Verilog 2005 in block/rtl/comparator_parity.v, with the to
 | parity_a | output | 1 | XOR of the bits of a |
 | parity_b | output | 1 | XOR of the bits of b |
 
-`make synth` runs `yosys -c block/synth.tcl`. The script synthesises the RTL with `synth -top rb_block -flatten` and maps it with `abc -liberty` onto the typical Liberty. The tap, fillers, decaps, tie cells and antenna cell are passed as `-dont_use`. `hilomap` then gives every constant bit its own rb_tiehi or rb_tielo.
+`make synth` runs `yosys -c block/synth.tcl`. The script synthesises the RTL with `synth -top rb_block -flatten` and maps it with `abc -liberty` onto the typical Liberty. The tap, fillers, decaps, tie cells and antenna cell are passed as `-dont_use`. `hilomap` then gives every constant bit its own rb_tiehi or rb_tielo, the cells and output pins that RB_TIE_HIGH and RB_TIE_LOW name (`rb_tiehi HI` and `rb_tielo LO` by default). Before any work the script stops unless each of these settings is two words, a cell of the Liberty and an output pin of that cell.
 
 The script writes build/block/mapped.v and reads it back into a fresh design. It stops with a non-zero exit when the netlist holds a cell without a Liberty function (a Yosys gate such as `$_AND_`, a kit cell, a filler or an unknown cell), a second module, or a constant that no tie cell drives. You can point it at other files with RB_RTL, RB_LIBERTY and RB_MAPPED.
 
