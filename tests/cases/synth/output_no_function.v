@@ -1,0 +1,16 @@
+// output_no_function: a test case of tests/synth.test; a cell whose output pin has no function in output_no_function.lib, beside an rb_inv_1
+module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
+    input [7:0] a;
+    input [7:0] b;
+    output eq;
+    output gt;
+    output lt;
+    output parity_a;
+    output parity_b;
+
+    rb_test_open g0 (.A(a[0]), .Y(eq));
+    rb_inv_1 g1 (.A(a[1]), .Y(gt));
+    rb_inv_1 g2 (.A(a[2]), .Y(lt));
+    rb_inv_1 g3 (.A(a[3]), .Y(parity_a));
+    rb_inv_1 g4 (.A(b[3]), .Y(parity_b));
+endmodule
