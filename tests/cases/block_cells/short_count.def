@@ -1,4 +1,4 @@
-# short_count: a test case of tests/block_cells.test, written by hand
+# short_count: a test case of tests/block_cells.test
 VERSION 5.8 ;
 DESIGN case ;
 UNITS DISTANCE MICRONS 1000 ;

@@ -1,4 +1,4 @@
-// constants: a test case of tests/synth.test, written by hand; an RTL with two outputs held at 1 and one at 0
+// constants: a test case of tests/synth.test; an RTL with two outputs held at 1 and one at 0
 module rb_block (a, b, eq, one, zero);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-// expression: a test case of tests/synth.test, written by hand; an AND written as an expression, as write_verilog gives an unmapped gate
+// expression: a test case of tests/synth.test; an AND written as an expression, as write_verilog gives an unmapped gate
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-// filler_cell: a test case of tests/synth.test, written by hand; a filler among the logic cells
+// filler_cell: a test case of tests/synth.test; a filler among the logic cells
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-/* garbled: a test case of tests/synth.test, written by hand; a cell group that is never closed */
+/* garbled: a test case of tests/synth.test; a cell group that is never closed */
 library (garbled) {
   cell (rb_inv_1) {
     area : 4.536;

@@ -1,4 +1,4 @@
-// garbled: a test case of tests/synth.test, written by hand; an instance without its closing parenthesis
+// garbled: a test case of tests/synth.test; an instance without its closing parenthesis
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-// internal_and_kit: a test case of tests/synth.test, written by hand; an unmapped Yosys gate and two kit cells
+// internal_and_kit: a test case of tests/synth.test; an unmapped Yosys gate and two kit cells
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

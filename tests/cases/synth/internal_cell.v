@@ -1,4 +1,4 @@
-// internal_cell: a test case of tests/synth.test, written by hand; Yosys's own AND gate left unmapped
+// internal_cell: a test case of tests/synth.test; Yosys's own AND gate left unmapped
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-// kit_cell: a test case of tests/synth.test, written by hand; one of the kit's cells in place of a rowbase cell
+// kit_cell: a test case of tests/synth.test; one of the kit's cells in place of a rowbase cell
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

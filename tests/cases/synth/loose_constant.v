@@ -1,4 +1,4 @@
-// loose_constant: a test case of tests/synth.test, written by hand; an output held at 0 with no tie cell
+// loose_constant: a test case of tests/synth.test; an output held at 0 with no tie cell
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

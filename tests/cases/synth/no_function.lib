@@ -1,4 +1,4 @@
-/* no_function: a test case of tests/synth.test, written by hand; a library whose only cell has no function */
+/* no_function: a test case of tests/synth.test; a library whose only cell has no function */
 library (no_function) {
   cell (rb_tap) {
     area : 4.536;

@@ -1,4 +1,4 @@
-// register: a test case of tests/synth.test, written by hand; an RTL with a register, which no rowbase cell maps
+// register: a test case of tests/synth.test; an RTL with a register, which no rowbase cell maps
 module rb_block (clock, a, b, eq);
     input clock;
     input [7:0] a;

@@ -1,4 +1,4 @@
-// two_modules: a test case of tests/synth.test, written by hand; a second module beside rb_block
+// two_modules: a test case of tests/synth.test; a second module beside rb_block
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;

@@ -1,4 +1,4 @@
-// unknown_cell: a test case of tests/synth.test, written by hand; a cell that no library holds
+// unknown_cell: a test case of tests/synth.test; a cell that no library holds
 module rb_block (a, b, eq, gt, lt, parity_a, parity_b);
     input [7:0] a;
     input [7:0] b;
