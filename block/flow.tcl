@@ -331,6 +331,15 @@ proc main {} {
     # fill the rest, widest first
     filler_placement {rb_fill_4 rb_fill_2 rb_fill_1}
 
+    # report the row cells, every cell of the LEF, that the block lacks
+    set row_cells {}
+    foreach lib [[ord::get_db] getLibs] {
+        foreach master [$lib getMasters] {
+            lappend row_cells [$master getName]
+        }
+    }
+    report_row_cells [lsort $row_cells]
+
     # route, list unreachable pins, stop on any violation, and write the results
     route_and_write $out block/flow.tcl $start
 }

@@ -73,9 +73,30 @@ proc worst_first {rows} {
     return [lsort -real -decreasing -index 2 $rows]
 }
 
+# Give the row cells that a flow log names as missing from its block, as
+# {found names}, {absent {}} when the log has no row cell line, or
+# {garbled line} when the line does not parse or its count disagrees.
+proc missing_row_cells {text} {
+    set lines [lsearch -all -inline -regexp [split $text \n] {^flow: .*row cell}]
+    if {[llength $lines] == 0} {
+        return {absent {}}
+    }
+    set line [lindex $lines end]
+    if {[regexp {^flow: \d+ row cells?, none missing from the block$} $line]} {
+        return {found {}}
+    }
+    if {[regexp {^flow: \d+ row cells?, (\d+) missing from the block: (\S+(, \S+)*)$} $line -> count names]} {
+        set names [split [string map {", " " "} $names]]
+        if {[llength $names] == $count} {
+            return [list found $names]
+        }
+    }
+    return [list garbled $line]
+}
+
 # Give the sweep's line for one target from the flow's exit status and log.
 # A run counts as routed only when it exited 0 and its log has the core,
-# utilisation and routed lines.
+# utilisation, row cell and routed lines.
 proc sweep_line {target status log seconds} {
     if {![file readable $log]} {
         return "sweep: $target% failed after $seconds s: cannot read $log"
@@ -89,9 +110,14 @@ proc sweep_line {target status log seconds} {
     set use [regexp -inline -line {^flow: cells .* utilisation (\S+)% \(target} $text]
     set pins [regexp -inline -line {^flow: (\d+) unreachable pins?,} $text]
     set routed [regexp -line {^flow: routed with 0 violations} $text]
-    if {$status == 0 && $routed && [llength $core] && [llength $use] && [llength $pins]} {
-        return [format "sweep: %s%% routed with 0 violations, utilisation %s%%, core %s x %s um, %s unreachable, %d s" \
-            $target [lindex $use 1] [lindex $core 1] [lindex $core 2] [lindex $pins 1] $seconds]
+    lassign [missing_row_cells $text] cells_state missing
+    if {$cells_state eq "garbled"} {
+        return "sweep: $target% failed after $seconds s: the row cell line does not parse: $missing"
+    }
+    if {$status == 0 && $routed && [llength $core] && [llength $use] && [llength $pins] && $cells_state eq "found"} {
+        set cells [expr {[llength $missing] ? "row cells missing [join $missing]" : "no row cell missing"}]
+        return [format "sweep: %s%% routed with 0 violations, utilisation %s%%, core %s x %s um, %s unreachable, %s, %d s" \
+            $target [lindex $use 1] [lindex $core 1] [lindex $core 2] [lindex $pins 1] $cells $seconds]
     }
     set reason [expr {[llength $flow_lines] ? [lindex $flow_lines end] : "no flow line"}]
     if {$status == 0} {
@@ -334,6 +360,21 @@ proc master_counts {} {
         dict incr counts [[$inst getMaster] getName]
     }
     return [lsort -stride 2 $counts]
+}
+
+# print how many of the row cells the block lacks, and which
+proc report_row_cells {row_cells} {
+    set counts [master_counts]
+    set missing [lmap name $row_cells {
+        if {[dict exists $counts $name]} continue
+        set name
+    }]
+    set total "[llength $row_cells] row [expr {[llength $row_cells] == 1 ? "cell" : "cells"}]"
+    if {[llength $missing] == 0} {
+        puts "flow: $total, none missing from the block"
+    } else {
+        puts "flow: $total, [llength $missing] missing from the block: [join $missing {, }]"
+    }
 }
 
 

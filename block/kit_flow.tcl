@@ -98,6 +98,10 @@ proc main {} {
     puts "flow: placed $decaps sg13g2_decap_4"
     filler_placement {sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
 
+    # Report the decap and fillers that the block lacks. The rest of the
+    # kit's library comes in only through the mapping.
+    report_row_cells {sg13g2_decap_4 sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4}
+
     # route, list unreachable pins, stop on any violation, and write the results
     route_and_write $out block/kit_flow.tcl $start
 }

@@ -130,7 +130,19 @@ test floorplan_missing {a missing DEF fails} -body {
 # sweep lines
 test sweep_routed {a routed run gives its figures} -body {
     sweep_line 70 0 [file join $cases routed.log] 3
-} -result {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, 3 s}
+} -result {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, no row cell missing, 3 s}
+
+test sweep_row_cells_missing {a routed run names the row cells that its block lacks} -body {
+    sweep_line 70 0 [file join $cases row_cells_missing.log] 3
+} -result {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, row cells missing rb_decap_4 rb_fill_4, 3 s}
+
+test sweep_no_row_cell_line {a run that exits 0 without its row cell line fails} -body {
+    sweep_line 70 0 [file join $cases no_row_cell_line.log] 3
+} -result {sweep: 70% failed after 3 s: exit 0 without the routed lines, last flow: wrote build/block/final.odb and build/block/final.def}
+
+test sweep_row_cells_garbled {a row cell line whose names disagree with its count fails} -body {
+    sweep_line 70 0 [file join $cases row_cells_garbled.log] 3
+} -result {sweep: 70% failed after 3 s: the row cell line does not parse: flow: 13 row cells, 2 missing from the block: rb_decap_4}
 
 test sweep_failed {a failed run gives its last flow line and first error} -body {
     sweep_line 100 1 [file join $cases failed.log] 1

@@ -10,6 +10,11 @@ set committed_lef [file join $root lef rowbase.lef]
 
 # run the flow from the project root with some settings replaced and give its status and last flow line
 proc flow {settings} {
+    return [lrange [flow_lines $settings] 0 1]
+}
+
+# run the flow with some settings replaced and give its status, last flow line and every flow line
+proc flow_lines {settings} {
     if {![dict exists $settings RB_BLOCK_OUT]} {
         dict set settings RB_BLOCK_OUT $::scratch/block
     }
@@ -32,7 +37,7 @@ proc flow {settings} {
         }
     }
     set lines [lsearch -all -inline -regexp [split $output \n] {^flow: }]
-    return [list $status [lindex $lines end]]
+    return [list $status [lindex $lines end] $lines]
 }
 
 file delete -force $scratch
@@ -87,6 +92,25 @@ test no_antenna_cell {a cell LEF without rb_antenna stops the flow} -setup {
 } -body {
     flow [list RB_CELL_LEF $scratch/no_antenna.lef RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_antenna is not in $scratch/no_antenna.lef"]
+
+# The one-inverter block routes at 30%, where its core is wide enough for
+# the Metal4 straps, and holds every cell of the committed LEF.
+test row_cell_missing {a LEF cell that the block does not hold is named in the row cell line} -setup {
+    set handle [open $committed_lef r]
+    set text [read $handle]
+    close $handle
+    set handle [open $cases/unused_cell.lef r]
+    set macro [read $handle]
+    close $handle
+    set handle [open $scratch/unused_cell.lef w]
+    puts -nonewline $handle [regsub {END LIBRARY\s*$} $text "$macro\nEND LIBRARY\n"]
+    close $handle
+} -body {
+    lassign [flow_lines [list RB_CELL_LEF $scratch/unused_cell.lef RB_NETLIST $cases/one_inverter.v RB_UTILISATION 30]] \
+        status last lines
+    puts "block_flow: [join $lines "\nblock_flow: "]"
+    list $status [lsearch -all -inline -regexp $lines {row cell}]
+} -result {0 {{flow: 14 row cells, 1 missing from the block: rb_test_unused}}}
 
 file delete -force $scratch
 cleanupTests

@@ -74,13 +74,15 @@ test kit_routes {the kit flow routes the kit's netlist with no violation and wri
     lassign [kit_flow_lines [list RB_NETLIST $netlist]] status last lines
     puts "kit_block: [join $lines "\nkit_block: "]"
     list $status [regexp {^flow: routed with 0 violations in \d+ s$} [lindex $lines end-1]] $last \
-        [expr {[file exists $scratch/block/final.odb] && [file size $scratch/block/final.odb] > 0}]
-} -result [list 0 1 "flow: wrote $scratch/block/final.odb and $scratch/block/final.def" 1]
+        [expr {[file exists $scratch/block/final.odb] && [file size $scratch/block/final.odb] > 0}] \
+        [lsearch -all -inline -regexp $lines {row cell}]
+} -result [list 0 1 "flow: wrote $scratch/block/final.odb and $scratch/block/final.def" 1 \
+    {{flow: 4 row cells, none missing from the block}}]
 
 # sweep lines of the kit flow's log
 test sweep_routed {a routed kit run gives the sweep's routed line} -body {
     sweep_line 70 0 $cases/routed.log 16
-} -result {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, 16 s}
+} -result {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, no row cell missing, 16 s}
 
 test sweep_unrouted {a kit run without the routed line fails even with exit 0} -body {
     sweep_line 70 0 $cases/unrouted.log 16
