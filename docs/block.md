@@ -27,7 +27,7 @@ The script writes build/block/mapped.v and reads it back into a fresh design. It
 | rb_aoi21_1 | 12 | 90.72 |
 | Total | 137 | 810.432 |
 
-The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. The mapping took 0.31 s.
+The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. `taskset -c 2,3,4 make build/block/mapped.v` reported 0.22 s for the mapping.
 
 ABC's Liberty reader asserts on a table whose index is longer than its template's, and the tables of rb_buf_2 and rb_inv_4 have 11 loads. The Liberty writer therefore gives each table size a template of its own (`delay_template_8x11`), which tests/load_reach.test checks.
 
@@ -75,7 +75,7 @@ Every block input gets an rb_antenna with its A on the input's net. After the pi
 
 rb_decap_4 is placed at the left end of every free gap of eight sites or more, in a step of its own, and `filler_placement` then fills the rest with rb_fill_4, rb_fill_2 and rb_fill_1, widest first. The router uses Metal1 to Metal5. The flow stops when `detailed_route` leaves a violation or when `design_is_routed` finds a net unrouted.
 
-The flow writes the cell terminals on signal nets that the router's pin access could not reach to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header, and prints the count. A terminal without any access point (DRT-0073), or an instance whose access points combine into no pattern (DRT-0087), stops `detailed_route` before any access point reaches the database. The flow therefore keeps the router's messages, lists the terminals that they name, and then stops. Note that the router names one instance for each set of instances with the same master and placement, so other instances may share a listed pin's fault. After a completed route the list holds every terminal without a preferred access point. A listed pin is a miss for the pending list.
+The flow writes the cell terminals on signal nets that the router's pin access could not reach to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header, and prints the count. A terminal without any access point (DRT-0073), or an instance whose access points combine into no pattern (DRT-0087), stops `detailed_route` before any access point reaches the database. The flow therefore keeps the router's messages, lists the terminals that they name, and then stops. Note that the router names one instance for each group that it takes as alike (the same master and orientation on the same track offsets), so other instances may share a listed pin's fault. After a completed route the list holds every terminal without a preferred access point. A listed pin is a miss for the pending list.
 
 tests/block_unreachable.test runs the flow on two cases that it adds to lef/rowbase.lef, an rb_inv_1 whose A lies under a Metal2 obstruction and an rb_nand2_1 whose A and B are cut to small squares 0.18 um apart, and reads each list.
 
@@ -112,19 +112,21 @@ These figures come from `make block` at the default target, with every cell of t
 
 ### Utilisation sweep
 
-`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, up to four runs at once, or fewer when `nproc` gives fewer cores (RB_SWEEP_JOBS, RB_SWEEP_TARGETS and RB_SWEEP_OUT change this). It prints a line per target and the highest target below which every target routed with no violation. `taskset -c 2-7 make block-sweep` gave:
+`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, as many runs at once as `nproc` gives and four at most (RB_SWEEP_JOBS, RB_SWEEP_TARGETS and RB_SWEEP_OUT change this). It prints a line per target and the highest target below which every target routed with no violation.
 
-| Target | Result | Utilisation | Core (um) |
-| --- | --- | --- | --- |
-| 70% | routed, 0 violations | 69.8% | 41.28 x 37.80 |
-| 75% | routed, 0 violations | 75.0% | 38.40 x 37.80 |
-| 80% | routed, 0 violations | 79.8% | 38.88 x 34.65 |
-| 85% | routed, 0 violations | 84.8% | 35.52 x 34.65 |
-| 90% | routed, 0 violations | 89.6% | 33.60 x 34.65 |
-| 95% | routed, 0 violations | 95.0% | 34.56 x 31.50 |
-| 100% | global placement stops (GPL-0301, 102.9% with its pin density allowance) | | |
+After the fill step the flow prints how many row cells there are and which of them the block holds no instance of. The row cells are every cell of the cell LEF, and build/lef/rowbase.lef holds exactly the Makefile's CELLS. The sweep copies that list into each target's line, and a run whose log lacks the row cell line, or whose line does not parse, counts as failed. `taskset -c 2,3,4 make block-sweep` gave:
 
-The highest target that routes is 95%. Note that a routed block is not a complete one at every target. From 90% no gap is eight sites wide, so the block holds no rb_decap_4, and at 95% it holds no rb_fill_4 either. signoff's routed check needs every row cell in the block, and at 95% it fails for that reason alone (its DRC and LVS items pass, checked with `signoff run signoff/rowbase.toml --only routed -v` on the 95% run). The default stays at 70%.
+| Target | Result | Utilisation | Core (um) | Row cells missing |
+| --- | --- | --- | --- | --- |
+| 70% | routed, 0 violations | 69.8% | 41.28 x 37.80 | none |
+| 75% | routed, 0 violations | 75.0% | 38.40 x 37.80 | none |
+| 80% | routed, 0 violations | 79.8% | 38.88 x 34.65 | none |
+| 85% | routed, 0 violations | 84.8% | 35.52 x 34.65 | none |
+| 90% | routed, 0 violations | 89.6% | 33.60 x 34.65 | rb_decap_4 |
+| 95% | routed, 0 violations | 95.0% | 34.56 x 31.50 | rb_decap_4, rb_fill_4 |
+| 100% | global placement stops (GPL-0301, 102.9% with its pin density allowance) | | | |
+
+The highest target that routes is 95%, but only the targets up to 85% give a block with every row cell. At 90% no gap is eight sites wide, so no rb_decap_4 is placed, and at 95% no rb_fill_4 either. signoff's routed check and the readiness report fail a block that lacks a row cell. An earlier run of `signoff run signoff/rowbase.toml --only routed -v` on the 95% block failed for that reason alone and passed its DRC and LVS items. Neither check was run on the blocks of this sweep. The default stays at 70%.
 
 ### Timing
 
