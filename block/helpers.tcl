@@ -398,7 +398,7 @@ proc route_and_write {out script start} {
         stop "detailed_route stopped with $message"
     }
     if {!$failed} {
-        set terminals [terminals_without_access]
+        set terminals [lsort -unique [concat $terminals [terminals_without_access]]]
     }
     set unreachable [write_unreachable $out/unreachable_pins.txt $script $terminals]
     puts "flow: $unreachable unreachable [expr {$unreachable == 1 ? "pin" : "pins"}], listed in $out/unreachable_pins.txt"

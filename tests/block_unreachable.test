@@ -92,6 +92,32 @@ test clashing_pins {pins whose access points combine into no pattern are listed 
     flow_with clashing_pins
 } -result {1 {flow: pin access stopped detailed_route with DRT-0085} {{gate A {no access pattern for its instance on net in0 (DRT-0087)}} {gate B {no access pattern for its instance on net in1 (DRT-0087)}} {gate Y {no access pattern for its instance on net out0 (DRT-0087)}}}}
 
+# Give the terminals that router messages name, read against one linked
+# inverter, or the stop's message.
+proc router_messages {lines} {
+    set command [list env RB_ROOT=$::root RB_MESSAGES=[join $lines \n] \
+        openroad -no_init -exit [file join $::cases router_messages.tcl]]
+    catch {exec {*}$command 2>@1} output
+    return [lindex [lsearch -all -inline -regexp [split $output \n] {^messages: }] end]
+}
+
+# router messages
+test messages_both {both messages are read, with their reasons, each terminal once a reason} -body {
+    router_messages {
+        {[ERROR DRT-0073] No access point for gate/A (rb_inv_1).}
+        {[WARNING DRT-0087] No valid pattern for unique instance gate, master is rb_inv_1.}
+        {[ERROR DRT-0073] No access point for gate/A (rb_inv_1).}
+    }
+} -result {messages: {gate A {no access pattern for its instance on net in0 (DRT-0087)}} {gate A {no access point on net in0 (DRT-0073)}} {gate Y {no access pattern for its instance on net out0 (DRT-0087)}}}
+
+test messages_unknown_terminal {a terminal that the block lacks stops the list} -body {
+    router_messages {{[ERROR DRT-0073] No access point for gate/Z (rb_inv_1).}}
+} -result {messages: the router names gate/Z, which is not in the block}
+
+test messages_unknown_instance {an instance that the block lacks stops the list} -body {
+    router_messages {{[WARNING DRT-0087] No valid pattern for unique instance other, master is rb_inv_1.}}
+} -result {messages: the router names other, which is not in the block}
+
 # the built block
 test block_list {the flow's list has its header and names placed instances only} -body {
     set path [built_file $root build/block/unreachable_pins.txt block]

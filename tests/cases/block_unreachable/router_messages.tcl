@@ -1,0 +1,13 @@
+# router message driver of tests/block_unreachable.test
+
+source [file join $env(RB_ROOT) tech util.tcl]
+source [file join $env(RB_ROOT) block helpers.tcl]
+
+# link one inverter and give the terminals that the messages in RB_MESSAGES name
+proc main {} {
+    read_and_link [kit_tech_lef] [file join $::env(RB_ROOT) lef rowbase.lef] \
+        [file join $::env(RB_ROOT) tests cases block one_inverter.v] rb_block
+    puts "messages: [stopped_terminals $::env(RB_MESSAGES)]"
+}
+
+run_main "messages: "
