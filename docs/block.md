@@ -141,7 +141,7 @@ The figures come from `taskset -c 2-7 make block-timing`. The antenna cells sit 
 
 ### Against the kit's library
 
-`make kit-block` builds the same block on sg13g2_stdcell, read in place from PDK_ROOT and the installed flow. block/synth.tcl maps the RTL onto the kit's typical Liberty with the kit's tie cells (sg13g2_tiehi and sg13g2_tielo, settings RB_TIE_HIGH and RB_TIE_LOW) and with its fillers, decaps, tie and antenna cells and the platform's own don't-use cells kept out (RB_DONT_USE). block/kit_flow.tcl places and routes the netlist on the kit's CoreSite (3.78 um rows) with the platform's make_tracks.tcl, the same margins, power straps, decap rule and routing layers as the rowbase flow, and no taps, because the kit's cells carry their own well ties. It adds no spares and no antenna cells, so the comparison is of the mapped logic. The target then runs the sweep from 60% to 100% in build/kit_block/util_NN and block/timing.tcl with the kit's Liberty (RB_LIB_DIR and RB_LIB_PREFIX).
+`make kit-block` builds the same block on sg13g2_stdcell, read in place from PDK_ROOT and the installed flow. block/synth.tcl maps the RTL onto the kit's typical Liberty with the kit's tie cells (sg13g2_tiehi and sg13g2_tielo, settings RB_TIE_HIGH and RB_TIE_LOW) and with its fillers, decaps, tie and antenna cells and the platform's own don't-use cells kept out (RB_DONT_USE). block/kit_flow.tcl places and routes the netlist on the kit's CoreSite (3.78 um rows) with the platform's make_tracks.tcl, the same margins, power straps, decap rule and routing layers as the rowbase flow, and no taps, because the kit's cells carry their own well ties. It adds no spares and no antenna cells, so the comparison is of the mapped logic, and its row cell line counts only the kit's decap and three fillers, which it places itself. The target then runs the sweep from 60% to 100% in build/kit_block/util_NN and block/timing.tcl with the kit's Liberty (RB_LIB_DIR and RB_LIB_PREFIX).
 
 | Figure | rowbase | sg13g2_stdcell | Ratio |
 | --- | --- | --- | --- |
