@@ -81,7 +81,7 @@ tests/block_unreachable.test runs the flow on two cases that it adds to lef/rowb
 
 ### Results
 
-These figures come from `make block` at the default target, with every cell of the library built.
+These figures come from `taskset -c 2,3,4 make block` at the default target, with every cell of the library built.
 
 | Item | Value |
 | --- | --- |
@@ -108,7 +108,7 @@ These figures come from `make block` at the default target, with every cell of t
 | rb_fill_4, rb_fill_2, rb_fill_1 | 40, 32, 40 |
 | total | 325 |
 
-`taskset -c 2,3 make block` took 3.9 s of wall time from a built tree with only block/flow.tcl touched (the flow and the GDS merge).
+`taskset -c 2,3,4 make block` took 5.5 s of wall time from a built tree with only block/flow.tcl and block/helpers.tcl changed (the flow and the GDS merge).
 
 ### Utilisation sweep
 
@@ -151,7 +151,7 @@ The figures come from `taskset -c 2-7 make block-timing`. The antenna cells sit 
 | worst delay, typical and slow (ps) | 1,083 and 1,703 (`make block-timing`) | 1,145 and 1,810 (`make kit-block`) | 0.95 and 0.94 |
 | leakage, typical (nW) | 16.53, 7.56 in the logic (`make block-timing`) | 7.81, 6.23 in the logic (`make kit-block`) | 2.12, 1.21 in the logic |
 
-The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also prints the sum over the logic alone.
+In `taskset -c 2,3,4 make kit-block` every kit target up to 75% holds the decap and all three fillers, and the targets from 80% to 90% hold no sg13g2_decap_4. The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also prints the sum over the logic alone.
 
 rowbase gains in cell height and loses in the mapping. For the same mapping counts (101 NAND2, 24 inverters and 12 AOI21) the kit's cells have the same widths, so their area is 972.52 um2 and rowbase's 810.43 um2 is 83.3% of it, exactly the ratio of the row heights. The kit's library, however, gives ABC XOR2, XNOR2, NAND4 and AOI221 gates, so the kit's netlist needs 45 cells where rowbase's five logic cells need 137. The block therefore takes about twice the kit's core area on rowbase. The twelve rb_decap_4 account for 7.51 nW of rowbase's leakage (625.9 pW each). The delays are close because both critical paths run from a[7] or b[7] through the comparator to gt.
 
