@@ -75,7 +75,7 @@ Every block input gets an rb_antenna with its A on the input's net. After the pi
 
 rb_decap_4 is placed at the left end of every free gap of eight sites or more, in a step of its own, and `filler_placement` then fills the rest with rb_fill_4, rb_fill_2 and rb_fill_1, widest first. The router uses Metal1 to Metal5. The flow stops when `detailed_route` leaves a violation or when `design_is_routed` finds a net unrouted.
 
-The flow writes the cell terminals on signal nets that the router's pin access could not reach to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header, and prints the count. A terminal without any access point (DRT-0073), or an instance whose access points combine into no pattern (DRT-0087), stops `detailed_route` before any access point reaches the database. The flow therefore keeps the router's messages, lists the terminals that they name, and then stops. Note that the router names one instance for each group that it takes as alike (the same master and orientation on the same track offsets), so other instances may share a listed pin's fault. After a completed route the list holds every terminal without a preferred access point. A listed pin is a miss for the pending list.
+The flow writes the cell terminals on signal nets that the router's pin access could not reach to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header, and prints the count. A terminal without any access point (the error DRT-0073), or an instance whose access points combine into no pattern (the warning DRT-0087, then the error DRT-0085), stops `detailed_route` before any access point reaches the database. The flow therefore keeps the router's messages, lists the terminals that they name, and then stops. Note that the router names one instance for each group that it takes as alike (the same master and orientation on the same track offsets), so other instances may share a listed pin's fault. After a completed route the list holds every terminal without a preferred access point. A listed pin is a miss for the pending list.
 
 tests/block_unreachable.test runs the flow on two cases that it adds to lef/rowbase.lef, an rb_inv_1 whose A lies under a Metal2 obstruction and an rb_nand2_1 whose A and B are cut to small squares 0.18 um apart, and reads each list.
 
