@@ -9,9 +9,15 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 source [file join $root tech util.tcl]
 source [file join $root char liberty_read.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root tests built.tcl]
 
 # run the kit flow with some settings replaced and give its status and last flow line
 proc kit_flow {settings} {
+    return [lrange [kit_flow_lines $settings] 0 1]
+}
+
+# run the kit flow with some settings replaced and give its status, last flow line and every flow line
+proc kit_flow_lines {settings} {
     dict set settings RB_BLOCK_OUT $::scratch/block
     set saved {}
     foreach {name value} $settings {
@@ -32,7 +38,7 @@ proc kit_flow {settings} {
         }
     }
     set lines [lsearch -all -inline -regexp [split $output \n] {^flow: }]
-    return [list $status [lindex $lines end]]
+    return [list $status [lindex $lines end] $lines]
 }
 
 # give a stop's message, or the result when there is none
@@ -62,10 +68,21 @@ test missing_netlist {a missing netlist stops the flow} -body {
     kit_flow [list RB_NETLIST $scratch/none.v]
 } -result [list 1 "flow: cannot read $scratch/none.v"]
 
+# routing the kit's mapped netlist
+test kit_routes {the kit flow routes the kit's netlist with no violation and writes its database} -body {
+    set netlist [built_file $root build/kit_block/mapped.v build/kit_block/mapped.v]
+    lassign [kit_flow_lines [list RB_NETLIST $netlist]] status last lines
+    puts "kit_block: [join $lines "\nkit_block: "]"
+    list $status [regexp {^flow: routed with 0 violations in \d+ s$} [lindex $lines end-1]] $last \
+        [expr {[file exists $scratch/block/final.odb] && [file size $scratch/block/final.odb] > 0}] \
+        [lsearch -all -inline -regexp $lines {row cell}]
+} -result [list 0 1 "flow: wrote $scratch/block/final.odb and $scratch/block/final.def" 1 \
+    {{flow: 4 row cells, none missing from the block}}]
+
 # sweep lines of the kit flow's log
 test sweep_routed {a routed kit run gives the sweep's routed line} -body {
     sweep_line 70 0 $cases/routed.log 16
-} -result {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, 16 s}
+} -result {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, no row cell missing, 16 s}
 
 test sweep_unrouted {a kit run without the routed line fails even with exit 0} -body {
     sweep_line 70 0 $cases/unrouted.log 16

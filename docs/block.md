@@ -16,7 +16,7 @@ The RTL is written in Verilog 2005 in block/rtl/comparator_parity.v, with the to
 | parity_a | output | 1 | XOR of the bits of a |
 | parity_b | output | 1 | XOR of the bits of b |
 
-`make synth` runs `yosys -c block/synth.tcl`. The script synthesises the RTL with `synth -top rb_block -flatten` and maps it with `abc -liberty` onto the typical Liberty. The tap, fillers, decaps, tie cells and antenna cell are passed as `-dont_use`. `hilomap` then gives every constant bit its own rb_tiehi or rb_tielo.
+`make synth` runs `yosys -c block/synth.tcl`. The script synthesises the RTL with `synth -top rb_block -flatten` and maps it with `abc -liberty` onto the typical Liberty. The tap, fillers, decaps, tie cells and antenna cell are passed as `-dont_use`. `hilomap` then gives every constant bit its own rb_tiehi or rb_tielo, the cells and output pins that RB_TIE_HIGH and RB_TIE_LOW name (`rb_tiehi HI` and `rb_tielo LO` by default). Before any work the script stops unless each of these settings is two words, a cell of the Liberty and an output pin of that cell.
 
 The script writes build/block/mapped.v and reads it back into a fresh design. It stops with a non-zero exit when the netlist holds a cell without a Liberty function (a Yosys gate such as `$_AND_`, a kit cell, a filler or an unknown cell), a second module, or a constant that no tie cell drives. You can point it at other files with RB_RTL, RB_LIBERTY and RB_MAPPED.
 
@@ -27,7 +27,7 @@ The script writes build/block/mapped.v and reads it back into a fresh design. It
 | rb_aoi21_1 | 12 | 90.72 |
 | Total | 137 | 810.432 |
 
-The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. The mapping took 0.31 s.
+The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. `taskset -c 2,3,4 make build/block/mapped.v` reported 0.22 s for the mapping.
 
 ABC's Liberty reader asserts on a table whose index is longer than its template's, and the tables of rb_buf_2 and rb_inv_4 have 11 loads. The Liberty writer therefore gives each table size a template of its own (`delay_template_8x11`), which tests/load_reach.test checks.
 
@@ -75,11 +75,13 @@ Every block input gets an rb_antenna with its A on the input's net. After the pi
 
 rb_decap_4 is placed at the left end of every free gap of eight sites or more, in a step of its own, and `filler_placement` then fills the rest with rb_fill_4, rb_fill_2 and rb_fill_1, widest first. The router uses Metal1 to Metal5. The flow stops when `detailed_route` leaves a violation or when `design_is_routed` finds a net unrouted.
 
-Every cell terminal on a signal net whose instance got no access point from the router's pin access is written to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header. The flow prints the count. A listed pin is a miss for the pending list.
+The flow writes the cell terminals on signal nets that the router's pin access could not reach to build/block/unreachable_pins.txt, one `instance/pin reason` a line under a comment header, and prints the count. A terminal without any access point (the error DRT-0073), or an instance whose access points combine into no pattern (the warning DRT-0087, then the error DRT-0085), stops `detailed_route` before any access point reaches the database. The flow therefore keeps the router's messages, lists the terminals that they name, and then stops. Note that the router names one instance for each group that it takes as alike (the same master and orientation on the same track offsets), so other instances may share a listed pin's fault. After a completed route the list holds every terminal without a preferred access point. A listed pin is a miss for the pending list.
+
+tests/block_unreachable.test runs the flow on two cases that it adds to lef/rowbase.lef, an rb_inv_1 whose A lies under a Metal2 obstruction and an rb_nand2_1 whose A and B are cut to small squares 0.18 um apart, and reads each list.
 
 ### Results
 
-These figures come from `make block` at the default target, with every cell of the library built.
+These figures come from `taskset -c 2,3,4 make block` at the default target, with every cell of the library built.
 
 | Item | Value |
 | --- | --- |
@@ -106,23 +108,25 @@ These figures come from `make block` at the default target, with every cell of t
 | rb_fill_4, rb_fill_2, rb_fill_1 | 40, 32, 40 |
 | total | 325 |
 
-`taskset -c 2,3 make block` took 3.9 s of wall time from a built tree with only block/flow.tcl touched (the flow and the GDS merge).
+`taskset -c 2,3,4 make block` took 5.5 s of wall time from a built tree with only block/flow.tcl and block/helpers.tcl changed (the flow and the GDS merge).
 
 ### Utilisation sweep
 
-`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, up to four runs at once, or fewer when `nproc` gives fewer cores (RB_SWEEP_JOBS, RB_SWEEP_TARGETS and RB_SWEEP_OUT change this). It prints a line per target and the highest target below which every target routed with no violation. `taskset -c 2-7 make block-sweep` gave:
+`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, as many runs at once as `nproc` gives and four at most (RB_SWEEP_JOBS, RB_SWEEP_TARGETS and RB_SWEEP_OUT change this). It prints a line per target and the highest target below which every target routed with no violation.
 
-| Target | Result | Utilisation | Core (um) |
-| --- | --- | --- | --- |
-| 70% | routed, 0 violations | 69.8% | 41.28 x 37.80 |
-| 75% | routed, 0 violations | 75.0% | 38.40 x 37.80 |
-| 80% | routed, 0 violations | 79.8% | 38.88 x 34.65 |
-| 85% | routed, 0 violations | 84.8% | 35.52 x 34.65 |
-| 90% | routed, 0 violations | 89.6% | 33.60 x 34.65 |
-| 95% | routed, 0 violations | 95.0% | 34.56 x 31.50 |
-| 100% | global placement stops (GPL-0301, 102.9% with its pin density allowance) | | |
+After the fill step the flow prints how many row cells there are and which of them the block holds no instance of. The row cells are every cell of the cell LEF, and build/lef/rowbase.lef holds exactly the Makefile's CELLS. The sweep copies that list into each target's line, and a run whose log lacks the row cell line, or whose line does not parse, counts as failed. `taskset -c 2,3,4 make block-sweep` gave:
 
-The highest target that routes is 95%. Note that a routed block is not a complete one at every target. From 90% no gap is eight sites wide, so the block holds no rb_decap_4, and at 95% it holds no rb_fill_4 either. signoff's routed check needs every row cell in the block, and at 95% it fails for that reason alone (its DRC and LVS items pass, checked with `signoff run signoff/rowbase.toml --only routed -v` on the 95% run). The default stays at 70%.
+| Target | Result | Utilisation | Core (um) | Row cells missing |
+| --- | --- | --- | --- | --- |
+| 70% | routed, 0 violations | 69.8% | 41.28 x 37.80 | none |
+| 75% | routed, 0 violations | 75.0% | 38.40 x 37.80 | none |
+| 80% | routed, 0 violations | 79.8% | 38.88 x 34.65 | none |
+| 85% | routed, 0 violations | 84.8% | 35.52 x 34.65 | none |
+| 90% | routed, 0 violations | 89.6% | 33.60 x 34.65 | rb_decap_4 |
+| 95% | routed, 0 violations | 95.0% | 34.56 x 31.50 | rb_decap_4, rb_fill_4 |
+| 100% | global placement stops (GPL-0301, 102.9% with its pin density allowance) | | | |
+
+The highest target that routes is 95%, but only the targets up to 85% give a block with every row cell. At 90% no gap is eight sites wide, so no rb_decap_4 is placed, and at 95% no rb_fill_4 either. signoff's routed check and the readiness report fail a block that lacks a row cell. An earlier run of `signoff run signoff/rowbase.toml --only routed -v` on the 95% block failed for that reason alone and passed its DRC and LVS items. Neither check was run on the blocks of this sweep. The default stays at 70%.
 
 ### Timing
 
@@ -137,7 +141,7 @@ The figures come from `taskset -c 2-7 make block-timing`. The antenna cells sit 
 
 ### Against the kit's library
 
-`make kit-block` builds the same block on sg13g2_stdcell, read in place from PDK_ROOT and the installed flow. block/synth.tcl maps the RTL onto the kit's typical Liberty with the kit's tie cells (sg13g2_tiehi and sg13g2_tielo, settings RB_TIE_HIGH and RB_TIE_LOW) and with its fillers, decaps, tie and antenna cells and the platform's own don't-use cells kept out (RB_DONT_USE). block/kit_flow.tcl places and routes the netlist on the kit's CoreSite (3.78 um rows) with the platform's make_tracks.tcl, the same margins, power straps, decap rule and routing layers as the rowbase flow, and no taps, because the kit's cells carry their own well ties. It adds no spares and no antenna cells, so the comparison is of the mapped logic. The target then runs the sweep from 60% to 100% in build/kit_block/util_NN and block/timing.tcl with the kit's Liberty (RB_LIB_DIR and RB_LIB_PREFIX).
+`make kit-block` builds the same block on sg13g2_stdcell, read in place from PDK_ROOT and the installed flow. block/synth.tcl maps the RTL onto the kit's typical Liberty with the kit's tie cells (sg13g2_tiehi and sg13g2_tielo, settings RB_TIE_HIGH and RB_TIE_LOW) and with its fillers, decaps, tie and antenna cells and the platform's own don't-use cells kept out (RB_DONT_USE). block/kit_flow.tcl places and routes the netlist on the kit's CoreSite (3.78 um rows) with the platform's make_tracks.tcl, the same margins, power straps, decap rule and routing layers as the rowbase flow, and no taps, because the kit's cells carry their own well ties. It adds no spares and no antenna cells, so the comparison is of the mapped logic, and its row cell line counts only the kit's decap and three fillers, which it places itself. The target then runs the sweep from 60% to 100% in build/kit_block/util_NN and block/timing.tcl with the kit's Liberty (RB_LIB_DIR and RB_LIB_PREFIX).
 
 | Figure | rowbase | sg13g2_stdcell | Ratio |
 | --- | --- | --- | --- |
@@ -147,7 +151,7 @@ The figures come from `taskset -c 2-7 make block-timing`. The antenna cells sit 
 | worst delay, typical and slow (ps) | 1,083 and 1,703 (`make block-timing`) | 1,145 and 1,810 (`make kit-block`) | 0.95 and 0.94 |
 | leakage, typical (nW) | 16.53, 7.56 in the logic (`make block-timing`) | 7.81, 6.23 in the logic (`make kit-block`) | 2.12, 1.21 in the logic |
 
-The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also prints the sum over the logic alone.
+In `taskset -c 2,3,4 make kit-block` every kit target up to 75% holds the decap and all three fillers, and the targets from 80% to 90% hold no sg13g2_decap_4. The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also prints the sum over the logic alone.
 
 rowbase gains in cell height and loses in the mapping. For the same mapping counts (101 NAND2, 24 inverters and 12 AOI21) the kit's cells have the same widths, so their area is 972.52 um2 and rowbase's 810.43 um2 is 83.3% of it, exactly the ratio of the row heights. The kit's library, however, gives ABC XOR2, XNOR2, NAND4 and AOI221 gates, so the kit's netlist needs 45 cells where rowbase's five logic cells need 137. The block therefore takes about twice the kit's core area on rowbase. The twelve rb_decap_4 account for 7.51 nW of rowbase's leakage (625.9 pW each). The delays are close because both critical paths run from a[7] or b[7] through the comparator to gt.
 
