@@ -782,9 +782,11 @@ numbered in the order in which they were found.
      - No test shows the unreachable-pin list catching a real unreachable
        terminal, because the block has none.
      - low
-     - None yet. The tests check the list's format, a missing list and that
-       each listed instance exists.
-     - tests/block_unreachable.test.
+     - The tests first checked only the list's format, a missing list and
+       that each listed instance exists. The cases of row 89 then showed
+       that the list could not catch a real terminal, and the flow was
+       changed there.
+     - tests/block_unreachable.test (row 89).
    * - 77
      - tests/block_taps.test measured only the gaps between the taps of a
        strip, so a row without endcaps, or whose first tap lay 30 um from
@@ -802,10 +804,13 @@ numbered in the order in which they were found.
        rb_fill_1, rb_fill_2, rb_fill_4 and rb_decap_4 are in the block only
        where its gaps happen to hold them (row 72).
      - medium
-     - None yet: ``todo:block:fixed_fillers`` in signoff/pending. signoff's
-       routed check and tests/block_cells.test fail a default block that
-       lacks a row cell.
-     - tests/block_cells.test (every_library_cell); ``make block-sweep``.
+     - No fixed rb_fill_1 is placed, and the architecture no longer asks
+       for one. The readiness report gates the count of every row cell,
+       signoff's routed check and tests/block_cells.test fail a default
+       block that lacks one, and each sweep line names the row cells that
+       its block lacks (row 93).
+     - tests/block_cells.test (every_library_cell); ``make readiness``;
+       ``make block-sweep``.
    * - 79
      - The capacitance method of an input without an arc gives
        sg13g2_antennanp 1.976 fF at the typical corner, 83% above the
@@ -932,3 +937,63 @@ numbered in the order in which they were found.
        Metal3 at 60.1% and 59.9% (M3.k, at most 60%), a deck copy that
        skips TM2.d, and missing, garbled and cut reports; the faults
        ``readiness_density_*``.
+   * - 89
+     - The unreachable-pin list could never catch a real unreachable
+       terminal. With OpenROAD 26Q2 a terminal without an access point
+       stops ``detailed_route`` with DRT-0073, and an instance whose points
+       combine into no pattern stops it with DRT-0087 and then DRT-0085.
+       Both happen before any access point reaches the database, so the
+       flow stopped without writing the list.
+     - medium
+     - ``route_and_write`` keeps the router's messages, lists each terminal
+       that DRT-0073 names and each signal terminal of an instance that
+       DRT-0087 names, writes the list and then stops. After a completed
+       route it adds every terminal without a preferred access point; that
+       path has still not been seen with a terminal in it. The router names
+       one instance for each group that it takes as alike, so other
+       instances with the same fault may go unlisted.
+     - tests/block_unreachable.test (``blocked_pin``: rb_inv_1 with a Metal2
+       obstruction over A; ``clashing_pins``: rb_nand2_1 with A and B cut
+       to 0.21 um squares 0.18 um apart; ``messages_*``); the faults
+       ``block_unreachable_*``.
+   * - 90
+     - block/kit_flow.tcl had no test that it routes.
+     - low
+     - A test runs the kit flow on build/kit_block/mapped.v in a scratch
+       folder and needs exit 0, the routed line with 0 violations, the
+       written database and its row cell line.
+     - tests/kit_block.test (``kit_routes``); the fault
+       ``kit_flow_no_tracks``.
+   * - 91
+     - RB_TIE_HIGH and RB_TIE_LOW were checked only for two words. A cell
+       that the Liberty lacks, a pin that the cell lacks, or an input pin
+       mapped the block with exit 0, because its RTL has no constant.
+     - medium
+     - block/synth.tcl checks each setting against the Liberty before any
+       work (``check_tie`` in block/mapped_check.tcl).
+     - tests/synth.test (``tie_high_*`` and ``tie_low_*``: a missing cell,
+       a missing pin, an input pin, one word); the faults
+       ``synth_tie_*_unchecked``.
+   * - 92
+     - No test Liberty held a cell with an output pin and no function, so
+       a mapped-netlist check that dropped the function condition passed
+       every test (found by a random draw of ten bugs).
+     - medium
+     - tests/cases/synth/output_no_function.lib and .v: rb_test_open has an
+       output without a function, and the check must refuse it.
+     - tests/synth.test (``check_output_no_function``); the fault
+       ``mapped_check_function_dropped``.
+   * - 93
+     - The row cells that each sweep target lacks were inferred from the
+       decap gap rule, and ``todo:block:fixed_fillers`` held the question
+       open.
+     - medium
+     - The flow prints the row cells that its block lacks, and each sweep
+       line carries them. A log without that line, or with names that
+       disagree with its count, fails the run. In the sweep, 90% lacks
+       rb_decap_4 and 95% lacks rb_decap_4 and rb_fill_4. The default
+       target stays at 70%, and the pending row is closed.
+     - tests/block_floorplan.test (``sweep_*``), tests/block_flow.test
+       (``row_cell_missing``), tests/kit_block.test; ``make block-sweep``
+       (docs/block.md); the faults ``sweep_row_*`` and
+       ``block_row_cells_from_block``.
