@@ -447,6 +447,24 @@ test related_pin_unknown {an arc from a pin the cell lacks fails} -body {
     one_cell "A" "timing () { related_pin : C; $rise_table }"
 } -returnCodes error -result {verilog: c pin Y: related_pin C is not an input pin}
 
+# tables of one index
+
+test one_index_lookup {a table of one index is read on a point past its first and between two points} -body {
+    set table {index_1 {0.001 0.01 0.05 0.1 0.3} values {{0.021 0.046 0.113 0.187 0.524}}}
+    lmap point {0.05 0.075 0.2} {format %.4f [verilog::lookup $table [list $point]]}
+} -result {0.1130 0.1500 0.3555}
+
+test one_index_model {arcs with tables of one index get the entries at the middle point} -body {
+    set out_dir [file join $scratch one_index]
+    lassign [writer_cli [file join $cases one_index.lib] $out_dir] status stdout stderr
+    set result [list $status $stderr]
+    foreach cell {rb_inv_1 rb_buf_2} {
+        set text [slurp [file join $out_dir $cell.v]]
+        lappend result [regexp -inline -line {// delays.*$} $text] [paths $text]
+    }
+    set result
+} -result {0 {} {{// delays: table entries at load 0.05 pF}} {{A Y 0.1130 0.0890}} {{// delays: table entries at input slew 0.2 ns}} {{A X 0.1040 0.1180}}}
+
 # compile and simulate the good models; a missing Icarus Verilog fails
 test iverilog_present {Icarus Verilog is on PATH} -body {
     list [expr {[auto_execok iverilog] ne ""}] [expr {[auto_execok vvp] ne ""}]
