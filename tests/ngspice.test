@@ -7,6 +7,34 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/char/ngspice.tcl
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_ngspice.[pid]]
 
+# kit lookup, with PDK_ROOT put back after each test
+set saved_pdk_root [array get env PDK_ROOT]
+proc restore_pdk_root {} {
+    unset -nocomplain ::env(PDK_ROOT)
+    array set ::env $::saved_pdk_root
+}
+
+test pdk_root_unset {without PDK_ROOT the kit lookup fails} -setup {
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    ngs::pdk_root
+} -cleanup {
+    restore_pdk_root
+} -returnCodes error -result {ngspice: PDK_ROOT does not hold ihp-sg13g2}
+
+test pdk_root_no_kit {a PDK_ROOT folder without ihp-sg13g2 fails the kit lookup} -setup {
+    file mkdir $scratch/nokit
+    set env(PDK_ROOT) $scratch/nokit
+} -body {
+    ngs::pdk_root
+} -cleanup {
+    restore_pdk_root
+} -returnCodes error -result {ngspice: PDK_ROOT does not hold ihp-sg13g2}
+
+test pdk_root_kit {a PDK_ROOT that holds the kit is given back} -body {
+    expr {[ngs::pdk_root] eq $env(PDK_ROOT)}
+} -result 1
+
 test figures_found {both figures are read from a log} -body {
     ngs::figures "x\nhi_drop_mv = 17.8\nlo_rise_mv = 9.41\n" {hi_drop_mv lo_rise_mv} log
 } -result {hi_drop_mv 17.8 lo_rise_mv 9.41}
