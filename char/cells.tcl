@@ -44,7 +44,8 @@ proc cells::names {} {
     return [dict keys $table]
 }
 
-# Liberty function to a Tcl expression over the variable array named by vars
+# translate a Liberty function to Tcl
+# The expression reads the input levels from an array v in the caller.
 proc cells::to_expr {function inputs} {
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[()!&|^'*+]|\S} $function]
     set out {}
@@ -77,7 +78,8 @@ proc cells::to_expr {function inputs} {
     return $out
 }
 
-# value of an output for one input vector (a dict of pin to 0 or 1)
+# evaluate a function for one input vector
+# The vector is a dict of pin to 0 or 1.
 proc cells::evaluate {function inputs vector} {
     set expression [to_expr $function $inputs]
     array set v $vector
@@ -87,7 +89,7 @@ proc cells::evaluate {function inputs vector} {
     return [expr {$value ? 1 : 0}]
 }
 
-# every input vector, as dicts
+# list every input vector as a dict
 proc cells::vectors {inputs} {
     set count [llength $inputs]
     set result {}
@@ -101,7 +103,8 @@ proc cells::vectors {inputs} {
     return $result
 }
 
-# arcs of a logic cell: input, output, sense and the side states that sensitise it
+# find the arcs of a logic cell
+# Each arc keeps its sense and the side states that sensitise it.
 proc cells::arcs {cell} {
     set entry [get $cell]
     set inputs [dict get $entry inputs]
@@ -130,7 +133,8 @@ proc cells::arcs {cell} {
     return $arcs
 }
 
-# Liberty when string of a full input vector and the outputs it gives
+# write the when string of an input vector
+# It names the level of every output that is not constant as well.
 proc cells::when {cell vector} {
     set entry [get $cell]
     set inputs [dict get $entry inputs]

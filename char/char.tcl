@@ -8,16 +8,21 @@ source [file join $char_dir liberty.tcl]
 
 namespace eval char {
     # input slew (20% to 80%, ns) and load (pF) grids
-    # The kit's 7 x 7 grid with a slew of 0.0576 ns and loads of 0.0056 and
-    # 0.0122 pF added, where the tables bend (char/grid_study.tcl).
+    # They are the kit's 7 x 7 grid with a slew of 0.0576 ns and loads of
+    # 0.0056 and 0.0122 pF added where the tables bend (char/grid_study.tcl).
+    # char::cell_loads scales the loads of a cell whose drive is above 1.
     variable slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    # A cell of drive D above 1 keeps the first two loads and takes D times
-    # each load after the first, then each added point at the ratio of the
-    # last two (docs/characterisation.md).
+
+    # largest transient time step (s, in SPICE form)
     variable max_step 10p
+
+    # start of the first input edge (ns)
     variable start_ns 0.2
+
+    # most ngspice runs at once (runs)
     variable jobs_cap 8
+
     # grid point whose input charge gives the pin capacitance (0.0576 ns, 1 fF)
     variable cap_point {1 0}
     # levels of an input that starts no arc, for Simpson's rule (an even count)
@@ -28,7 +33,8 @@ proc char::fail {message} {
     return -code error "char: $message"
 }
 
-# a folder from the environment, or its default
+# read a setting from the environment
+# An unset or empty setting gives the default.
 proc char::setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -36,7 +42,7 @@ proc char::setting {name default} {
     return $default
 }
 
-# port order of an extracted netlist's subcircuit
+# read the port order of a subcircuit
 proc char::ports {netlist cell} {
     set text [ngs::read_file $netlist]
     set pattern "(?in)^\\s*\\.subckt\\s+$cell\\s+(\[^\\n\]*)$"
@@ -60,7 +66,8 @@ proc char::ports {netlist cell} {
     return $ports
 }
 
-# the instance line, each port on a node of its own name
+# write the instance line
+# Each port goes on a node of its own name.
 proc char::instance {cell ports} {
     set nodes {}
     foreach port $ports {
@@ -73,21 +80,24 @@ proc char::preamble {cell netlist corner title} {
     return "* $title\n[ngs::header $corner]\n.include $netlist\nvdd vdd 0 {vdd}\nvss vss 0 0"
 }
 
-# edge timing of one run, in ns: first edge, second edge, end
+# time the edges of one run
+# It returns the ramp, the two input edges and the end, in ns.
 proc char::times {slew load corner {drive 1}} {
     variable start_ns
     set ramp [expr {$slew / 0.6}]
     set slow [expr {[dict get [ngs::corner $corner] process] eq "ss" ? 1.6 : 1.0}]
 
-    # windows on a 10 ps grid: ngspice stopped with "timestep too small"
-    # when the end of a run fell just off the step grid
+    # round the windows up to 10 ps
+    # ngspice stopped with "timestep too small" when the end of a run fell just
+    # off the step grid.
     set window [expr {ceil(($ramp + $slow * (1.0 + 50.0 * $load / $drive)) * 100.0) / 100.0}]
     set first $start_ns
     set second [expr {$first + $window}]
     return [list $ramp $first $second [expr {$second + $window}]]
 }
 
-# one transient: the input makes a rising then a falling edge with side inputs held
+# write the transient deck of one arc
+# The input rises and then falls while the side inputs are held.
 proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}} {
     variable max_step
     set vdd [dict get [ngs::corner $corner] vdd]
@@ -108,7 +118,8 @@ proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}}
     }
     lappend lines [instance $cell $ports] "cload $out 0 ${load}p"
 
-    # output edges: first follows the rising input, second the falling one
+    # name the output edges
+    # The first follows the rising input and the second the falling one.
     set first_edge [expr {$rises_with_input ? "rise" : "fall"}]
     set second_edge [expr {$rises_with_input ? "fall" : "rise"}]
     set half [expr {$vdd / 2.0}]
@@ -141,7 +152,7 @@ proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}}
     return [list [join $lines \n] $first_edge $second_edge]
 }
 
-# DC runs of every input vector in one deck
+# write one DC deck over every input vector
 # An antenna cell's diode leaks from its input, not from VDD, so its power is
 # taken from the input sources as well, as the kit counts sg13g2_antennanp's.
 proc char::leak_deck {cell ports netlist corner} {
@@ -170,15 +181,9 @@ proc char::leak_deck {cell ports netlist corner} {
     return [join $lines \n]
 }
 
-# small-signal runs of an input that starts no arc, at even steps of its
-# level from 0 to VDD, with the other inputs held low
-# ngspice's transient of the kit's dantenna model crawls at femtosecond steps
-# once the junction passes 3 n Vt in reverse, where the model's reverse current
-# jumps from nothing to some 35 pA (its breakdown fit, with nbv 48.9, puts the
-# knee near -25 V). A ramp of rb_antenna's A ran for half an hour and gave
-# 1.40 fF rising and 0.17 fF falling, so the charge is summed from the
-# capacitance that an AC run sees at each level. The sum leaves out the step
-# that the model's stored charge makes where its current jumps.
+# write the AC deck of an input that starts no arc
+# AC runs at even steps of the input's level stand in for a transient, which
+# crawls on the kit's dantenna model (docs/characterisation.md).
 proc char::input_deck {cell ports netlist corner input} {
     variable input_steps
     set vdd [dict get [ngs::corner $corner] vdd]
@@ -201,9 +206,9 @@ proc char::input_deck {cell ports netlist corner input} {
     return [join $lines \n]
 }
 
-# rise and fall capacitance of an input, in pF, from one input run: the charge
-# over the swing by Simpson's rule, over VDD
-# The charge is that of a slow edge, so both edges get the same figure.
+# sum an input's capacitance over its swing
+# Simpson's rule gives the charge from 0 to VDD, which is divided by VDD. The
+# charge is that of a slow edge, so both edges get the same figure (pF).
 proc char::input_values {log folder} {
     variable input_steps
     if {$input_steps < 2 || $input_steps % 2} {
@@ -228,7 +233,7 @@ proc char::input_values {log folder} {
     return [dict create rise $picofarads fall $picofarads]
 }
 
-# inputs of a cell that start no arc
+# list the inputs that start no arc
 proc char::lone_inputs {cell} {
     set driving [lmap arc [cells::arcs $cell] {dict get $arc input}]
     return [lmap input [dict get [cells::get $cell] inputs] {
@@ -237,7 +242,7 @@ proc char::lone_inputs {cell} {
     }]
 }
 
-# the capacitance of every input that starts no arc, each from a run of its own
+# measure each input that starts no arc
 proc char::lone_capacitance {cell corner netlist ports folder} {
     set capacitance {}
     foreach input [lone_inputs $cell] {
@@ -248,14 +253,14 @@ proc char::lone_capacitance {cell corner netlist ports folder} {
     return $capacitance
 }
 
-# check one arc run and turn it into table entries
+# read the table entries of one arc run
 proc char::arc_values {log folder vdd load edges leakage} {
     set names {delay1 delay2 slew1 slew2 charge1 charge2 input1 input2 out0 out1 out2}
     set values [ngs::figures $log $names $folder]
     dict with values {}
     lassign $edges first_edge second_edge window1 window2
 
-    # the output must start and end each edge at its rail
+    # check the output at its rails
     set expected [list out0 [expr {$first_edge eq "rise" ? 0 : $vdd}] \
         out1 [expr {$first_edge eq "rise" ? $vdd : 0}] out2 [expr {$first_edge eq "rise" ? 0 : $vdd}]]
     foreach {name level} $expected {
@@ -271,7 +276,8 @@ proc char::arc_values {log folder vdd load edges leakage} {
             fail "$folder: output slew $slew s is not above zero"
         }
 
-        # energy from VDD less leakage and, on a rising output, the load's CV2
+        # take the energy from VDD
+        # Leakage over the window comes off, and on a rising output the load's C VDD^2.
         set energy [expr {-$charge * $vdd - $leakage * $window * 1e-9}]
         if {$edge eq "rise"} {
             set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
@@ -283,7 +289,8 @@ proc char::arc_values {log folder vdd load edges leakage} {
     return $result
 }
 
-# the slower of two side states' results at one point; its slew and energy go with it
+# keep the slower of two side states
+# The slew and energy of the slower one go with its delay.
 proc char::worse {old new} {
     if {$old eq "" || [dict get $new delay] > [dict get $old delay]} {
         return $new
@@ -291,7 +298,8 @@ proc char::worse {old new} {
     return $old
 }
 
-# drive of a cell, 1 unless char/cells.tcl gives one
+# read a cell's drive
+# It is 1 unless char/cells.tcl gives one.
 proc char::drive {cell} {
     set entry [cells::get $cell]
     set drive [expr {[dict exists $entry drive] ? [dict get $entry drive] : 1}]
@@ -301,7 +309,8 @@ proc char::drive {cell} {
     return $drive
 }
 
-# load index of a cell: the first point, the others times the drive, then the added points
+# scale a cell's load index by its drive
+# The first point stays, and the added points follow at the ratio of the last two.
 proc char::cell_loads {cell {base ""}} {
     variable loads
     if {$base eq ""} {
@@ -325,8 +334,9 @@ proc char::cell_loads {cell {base ""}} {
     return $result
 }
 
-# a grid must rise strictly and stay within the table edges, 0.3 pF times
-# the drive and its added points for loads
+# check a slew and a load grid
+# Each must rise strictly and stay within the table edges. The load edge is
+# 0.3 pF, or the last load of a cell's own index.
 proc char::check_grid {slews loads {load_edge 0.3}} {
     foreach {name values low high} [list slew $slews 0.0186 2.5074 load $loads 0.001 $load_edge] {
         if {[llength $values] < 2} {
@@ -348,13 +358,14 @@ proc char::check_grid {slews loads {load_edge 0.3}} {
     }
 }
 
-# leakage of every input vector, as {when picowatts vector} items
+# run the leakage of every input vector
+# It returns {when picowatts vector} items.
 proc char::leakage {cell corner netlist ports folder} {
     set log [ngs::run $folder/leakage [leak_deck $cell $ports $netlist $corner]]
     return [leakage_items $cell $log $folder/leakage]
 }
 
-# check the figures of one leakage run and give its items
+# check a leakage run and list its items
 # An antenna cell's diode has no bias when every input is low, so it may draw
 # nothing at all there. Every other figure must be above zero.
 proc char::leakage_items {cell log folder} {
@@ -380,7 +391,8 @@ proc char::leakage_items {cell log folder} {
     return $leakage
 }
 
-# one job for each arc, sensitising side state and grid point; returns the jobs and their plan
+# plan a run for each arc, side state and grid point
+# It returns the pool's jobs and the plan that reads their results.
 proc char::arc_jobs {cell corner netlist ports folder slews loads} {
     set jobs {}
     set plan {}
@@ -408,8 +420,9 @@ proc char::arc_jobs {cell corner netlist ports folder slews loads} {
     return [list $jobs $plan]
 }
 
-# the slowest side state at each point, and the largest input capacitance over
-# the side states; results maps each plan id to {error log}
+# keep the slowest side state at each point
+# Each input capacitance is the largest over the side states. results maps each
+# plan id to {error log}.
 proc char::worst_states {plan results vdd mean_leak label} {
     set failures {}
     set tables {}
@@ -443,8 +456,9 @@ proc char::worst_states {plan results vdd mean_leak label} {
     return $tables
 }
 
-# the arcs' tables in Liberty form with the side state of each entry, and the
-# largest capacitance of each input over its arcs at the capacitance point
+# put the arc tables in Liberty order
+# Each entry keeps its side state, and each input gets its largest capacitance
+# over its arcs at the capacitance point.
 proc char::liberty_arcs {arcs tables slews loads cap_point} {
     set arcs_out {}
     lassign $cap_point cap_i cap_j
@@ -478,7 +492,7 @@ proc char::liberty_arcs {arcs tables slews loads cap_point} {
     return [list $arcs_out $capacitance]
 }
 
-# characterise the cells at one corner; returns the library data
+# characterise cells at one corner
 proc char::corner {cells corner build {extracted ""} {loads_of char::cell_loads}} {
     variable slews
     variable loads
@@ -507,7 +521,7 @@ proc char::corner {cells corner build {extracted ""} {loads_of char::cell_loads}
         set folder [file normalize $build/char/$corner/$cell]
         file delete -force $folder
 
-        # run leakage; a decap has nothing more
+        # run leakage, which is all that a decap needs
         set leakage [leakage $cell $corner $netlist $ports $folder]
         dict set data leakage $leakage
         if {$kind eq "decap"} {
@@ -516,7 +530,8 @@ proc char::corner {cells corner build {extracted ""} {loads_of char::cell_loads}
             continue
         }
 
-        # run each input that starts no arc on its own; an antenna cell has nothing more
+        # run each input that starts no arc
+        # An antenna cell needs nothing more.
         set lone [lone_capacitance $cell $corner $netlist $ports $folder]
         if {$kind eq "antenna"} {
             dict set data capacitance $lone
@@ -544,8 +559,9 @@ proc char::corner {cells corner build {extracted ""} {loads_of char::cell_loads}
     return $library
 }
 
-# command line: tclsh char/char.tcl CORNER [CELL...], build folder from RB_BUILD,
-# the library's cells from RB_CELLS
+# run from the command line
+# tclsh char/char.tcl CORNER [CELL...] reads the build folder from RB_BUILD and
+# the library's cells from RB_CELLS.
 if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
     set build [char::setting RB_BUILD build]
     lassign $argv corner

@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 namespace eval study {
-    # Leave out errors under 2 ps (0.002 ns), because the sign-off's arcs check passes any error under 2 ps.
+    # smallest error counted (ns)
+    # Errors under 2 ps are left out, because the sign-off's arcs check passes them.
     variable cutoff 0.002
     variable corners {typ_1p20V_25C slow_1p08V_125C}
     variable kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
@@ -14,7 +15,7 @@ proc study::fail {message} {
     return -code error "grid_study: $message"
 }
 
-# a grid with the midpoint of every interval added
+# add the midpoint of every interval
 proc study::midpoints {values} {
     set out {}
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
@@ -24,15 +25,17 @@ proc study::midpoints {values} {
     return $out
 }
 
-# the kit's loads for a cell: its first point, then each later one times the
-# drive, as in the kit's own tables of drive 2 and 4
+# scale the kit's loads by a cell's drive
+# The first point stays, as in the kit's own tables of drive 2 and 4.
 proc study::kit_grid_loads {cell} {
     variable kit_loads
     set drive [char::drive $cell]
     return [list [lindex $kit_loads 0] {*}[lmap load [lrange $kit_loads 1 end] {format %.6g [expr {$load * $drive}]}]]
 }
 
-# worst relative error of a straight line against each interval's midpoint run
+# find the worst error of each interval
+# The error is that of a straight line against the interval's midpoint run,
+# relative to the midpoint.
 proc study::interval_errors {table axis grid_count other_count} {
     variable cutoff
     set result {}
@@ -58,7 +61,9 @@ proc study::interval_errors {table axis grid_count other_count} {
     return $result
 }
 
-# worst between slews, worst between loads, then each interval's worst along both axes
+# find a table's worst errors
+# It returns the worst between slews, the worst between loads, and each
+# interval's worst along both axes.
 proc study::table_errors {table slew_count load_count} {
     if {[llength $table] != 2 * $slew_count - 1 || [llength [lindex $table 0]] != 2 * $load_count - 1} {
         fail "a table of [llength $table] by [llength [lindex $table 0]] does not fit a grid of $slew_count by $load_count with midpoints"
@@ -68,7 +73,8 @@ proc study::table_errors {table slew_count load_count} {
     return [list [tcl::mathfunc::max {*}$by_slew] [tcl::mathfunc::max {*}$by_load] $by_slew $by_load]
 }
 
-# characterise one cell at both corners on the grid with midpoints; returns a row per table
+# characterise one cell on the grid with midpoints
+# It runs both corners and returns a row for each table.
 proc study::run {cell grid build} {
     variable corners
     variable kit_slews
@@ -114,7 +120,8 @@ proc study::run {cell grid build} {
     return $rows
 }
 
-# the summary table in Markdown, then the error of every interval
+# write the study report
+# It gives the summary table in Markdown, then the error of every interval.
 proc study::report {rows} {
     set lines [list "| Corner | Arc | Table | Worst between slews | Worst between loads |" "| --- | --- | --- | --- | --- |"]
     foreach row $rows {
@@ -132,7 +139,8 @@ proc study::report {rows} {
     return [list $summary [join $lines \n]]
 }
 
-# command line: tclsh char/grid_study.tcl [CELL [kit]], build folder from RB_BUILD
+# run from the command line
+# tclsh char/grid_study.tcl [CELL [kit]] reads the build folder from RB_BUILD.
 if {[info exists argv0] && [file tail $argv0] eq "grid_study.tcl"} {
     lassign $argv cell grid
     if {$cell eq ""} {

@@ -62,9 +62,10 @@ proc liberty::table {name template slews loads rows indent} {
     return [join $out \n]
 }
 
-# Give the template suffix of a table of slews by loads. A table must be the
-# size of the template that it names, because ABC's Liberty reader asserts
-# on one that is not, so a load index of another length gets its own template.
+# name the template of a table size
+# A table must be the size of the template that it names, because ABC's
+# Liberty reader asserts on one that is not. A load index of another length
+# therefore gets its own template.
 proc liberty::template_suffix {slews loads base_loads} {
     if {[llength $loads] == [llength $base_loads]} {
         return ""

@@ -16,7 +16,8 @@ proc libread::newlines {text} {
     return [expr {[string length $text] - [string length [string map {\n ""} $text]]}]
 }
 
-# significant tokens as three lists: kind (w, s or the punctuation), text and line
+# split Liberty text into tokens
+# It returns three lists: kind (w, s or the punctuation), text and line.
 proc libread::scan {text source} {
     variable token_pattern
     set kinds {}
@@ -64,7 +65,8 @@ proc libread::scan {text source} {
     return [list $kinds $texts $lines]
 }
 
-# numbers of one table argument, which may hold a row or a whole index
+# read the numbers of a table argument
+# An argument may hold a row or a whole index.
 proc libread::numbers {text source line} {
     set numbers [regexp -all -inline {[^,\s]+} $text]
     foreach number $numbers {
@@ -150,7 +152,9 @@ proc libread::check_table {group templates source} {
     return $group
 }
 
-# groups in file order, each a dict of type, args, line, attributes, complex and groups
+# parse Liberty text into groups
+# Each group is a dict of type, args, line, attributes, complex and groups, in
+# file order.
 proc libread::parse {text {source ""}} {
     lassign [scan $text $source] kinds texts lines
     set count [llength $kinds]
@@ -263,7 +267,7 @@ proc libread::read_file {path} {
     return [parse $text [file tail $path]]
 }
 
-# access helpers
+# read the parsed groups
 proc libread::name {group} {
     return [lindex [dict get $group args] 0]
 }
@@ -294,7 +298,8 @@ proc libread::attribute {group name {default ""}} {
     return $default
 }
 
-# argument lists of a complex attribute, one for each time it is given
+# list the arguments of a complex attribute
+# There is one list for each time it is given.
 proc libread::complex {group name} {
     set found {}
     foreach attribute [dict get $group complex] {
@@ -322,7 +327,8 @@ proc libread::cell {library name} {
     return [child $library cell $name]
 }
 
-# signal pins only; pg_pin groups are left out
+# list the signal pins
+# pg_pin groups are left out.
 proc libread::pins {cell} {
     return [children $cell pin]
 }
@@ -335,7 +341,8 @@ proc libread::timing {pin} {
     return [children $pin timing]
 }
 
-# indices and values of a table group, values as rows of the last index
+# read the indices and values of a table group
+# The values come as rows of the last index.
 proc libread::table {group} {
     set table {}
     set sizes {}

@@ -12,8 +12,10 @@ proc reach::fail {message} {
     return -code error "load_reach: $message"
 }
 
-# slowest output slew of a cell's transition tables in the row of the largest
-# input slew, at the last load and at the one before: {target loads last previous}
+# find a cell's slowest output slews
+# They are read from its transition tables in the row of the largest input
+# slew, at the last load and at the one before. It returns {target loads last
+# previous}.
 proc reach::slews {library cell} {
     set tables {}
     foreach pin [libread::pins [libread::cell $library $cell]] {
@@ -55,8 +57,9 @@ proc reach::slews {library cell} {
     return [list $target $loads $last $previous]
 }
 
-# what is wrong with a cell's index: its last load must bring the slew to the
-# target, and an added point must be needed
+# judge a cell's load index
+# Its last load must bring the slew to the target, and an added point must be
+# needed.
 proc reach::judge {cell figures added} {
     lassign $figures target loads last previous
     set problems {}
@@ -69,6 +72,7 @@ proc reach::judge {cell figures added} {
     return $problems
 }
 
+# compare two indices
 proc reach::same {first second} {
     if {[llength $first] != [llength $second]} {
         return 0
@@ -81,7 +85,8 @@ proc reach::same {first second} {
     return 1
 }
 
-# the drive that a cell's name gives, the number after its last underscore
+# read the drive from a cell's name
+# It is the number after the last underscore.
 proc reach::named_drive {cell} {
     if {![regexp {_([0-9]+)$} $cell -> drive]} {
         fail "$cell has no drive at the end of its name"
@@ -89,7 +94,8 @@ proc reach::named_drive {cell} {
     return [scan $drive %d]
 }
 
-# every logic cell of a Liberty file: {cell problems} pairs
+# check every logic cell of a Liberty file
+# It returns {cell problems} pairs.
 proc reach::check {path cells} {
     set library [libread::library [libread::read_file $path]]
     set result {}

@@ -26,7 +26,8 @@ proc ngs::corner {name} {
     return [dict get $corners $name]
 }
 
-# model and condition lines of one corner, at its own supply or at vdd
+# write the model and condition lines of a corner
+# A vdd that is given replaces the corner's own supply.
 proc ngs::header {name {vdd ""}} {
     set corner [corner $name]
     set process [dict get $corner process]
@@ -43,7 +44,8 @@ proc ngs::header {name {vdd ""}} {
         ".param vdd=$vdd"] "\n"]
 }
 
-# deck body without its title line and .end, for reuse under another title
+# strip a deck's title line and .end
+# The body can then go under another title.
 proc ngs::body {text} {
     set lines [split [string trimright $text] "\n"]
     set lines [lrange $lines 1 end]
@@ -63,9 +65,10 @@ proc ngs::read_file {path} {
     return $text
 }
 
-# the kit's .spiceinit in a run folder, with one thread: ngspice's OpenMP
-# default is two threads whatever OMP_NUM_THREADS says, and two spinning
-# threads on two shared cores made a 0.4 s run take 25 s
+# copy the kit's .spiceinit into a run folder
+# It gets num_threads=1, because ngspice's OpenMP default is two threads
+# whatever OMP_NUM_THREADS says. Two spinning threads on two shared cores made
+# a 0.4 s run take 25 s.
 proc ngs::spiceinit {folder} {
     file mkdir $folder
     set text [read_file [pdk_root]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
@@ -75,7 +78,8 @@ proc ngs::spiceinit {folder} {
     close $handle
 }
 
-# write a deck into its own run folder, run ngspice on one thread, return the log
+# run a deck in its own folder
+# It returns the log.
 proc ngs::run {folder deck} {
     spiceinit $folder
     set handle [open $folder/run.sp w]
@@ -94,7 +98,7 @@ proc ngs::run {folder deck} {
     return $log
 }
 
-# an error line voids the run
+# fail a log that holds an error line
 proc ngs::check_log {log source} {
     foreach line [split $log "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {could not find|no such|failed!|timestep too small|simulation\(s\) aborted} $line]} {
@@ -103,9 +107,10 @@ proc ngs::check_log {log source} {
     }
 }
 
-# figures printed as "name = number", or as a .measure result whose number
-# is followed by its points ("targ= ... trig= ..."); each asked name must be
-# there, once, as a number
+# read figures from a log
+# A figure is printed as "name = number", or as a .measure result whose number
+# is followed by its points (targ= and trig=). Each asked name must be printed
+# once, as a number.
 proc ngs::figures {log names source} {
     set found {}
     foreach line [split $log "\n"] {

@@ -9,7 +9,8 @@ namespace eval pool {
     variable spares {}
 }
 
-# workers: nproc, capped by a count
+# count the workers
+# nproc gives the count, capped by cap.
 proc pool::size {cap} {
     if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
         set cores 1
@@ -17,7 +18,8 @@ proc pool::size {cap} {
     return [expr {min($cores, $cap)}]
 }
 
-# start one job: its own folder, the kit's .spiceinit, one thread
+# start one job
+# It runs in its own folder with the kit's .spiceinit and one thread.
 proc pool::start {id folder deck} {
     variable running
     variable spares
@@ -32,8 +34,9 @@ proc pool::start {id folder deck} {
     incr running
 }
 
+# start a job's next spare deck
 # ngspice can stop with "timestep too small" where a run ends, so a job may
-# carry spare decks that end a little later; each is tried once, in order
+# carry spare decks that end a little later. Each is tried once, in order.
 proc pool::retry {id folder log} {
     variable spares
     variable running
@@ -47,6 +50,7 @@ proc pool::retry {id folder log} {
     return 1
 }
 
+# collect a finished job
 proc pool::finish {pipe id folder} {
     variable running
     variable results
@@ -75,8 +79,9 @@ proc pool::finish {pipe id folder} {
     incr done
 }
 
-# run every job {id folder deck ?spare decks?}, at most size at once;
-# returns id -> {error log}, error empty on success
+# run every job through the pool
+# A job is {id folder deck ?spare decks?}, and at most size run at once. The
+# result maps each id to {error log}, whose error is empty on success.
 proc pool::run {jobs size {label ""}} {
     variable running 0
     variable results {}

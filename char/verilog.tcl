@@ -10,7 +10,8 @@ proc verilog::fail {message} {
     return -code error "verilog: $message"
 }
 
-# Liberty function tokens; anything else is an unknown operator
+# split a Liberty function into tokens
+# Any other character is an unknown operator.
 proc verilog::function_tokens {function where} {
     set tokens {}
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $function] {
@@ -26,7 +27,8 @@ proc verilog::function_tokens {function where} {
     return $tokens
 }
 
-# Liberty function to a syntax tree: {name A}, {const 1}, {not E}, {and E E}, {or E E}, {xor E E}.
+# parse a Liberty function into a tree
+# A node is {name A}, {const 1}, {not E}, {and E E}, {or E E} or {xor E E}.
 # Note that ^ binds tighter than the and operators in Liberty, as OpenSTA reads it.
 proc verilog::parse_function {function where} {
     variable tokens [function_tokens $function $where]
@@ -59,7 +61,8 @@ proc verilog::parse_or {} {
     return $tree
 }
 
-# a space between two operands is an and as well
+# parse an and
+# A space between two operands is an and as well.
 proc verilog::parse_and {} {
     variable position
     set tree [parse_xor]
@@ -166,7 +169,8 @@ proc verilog::emit {tree} {
     return [join $parts " [dict get $operators $kind] "]
 }
 
-# Verilog expression of a Liberty function over the given input pins
+# translate a Liberty function to Verilog
+# Every name in it must be one of the given input pins.
 proc verilog::translate {function inputs {where "function"}} {
     set tree [parse_function $function $where]
     foreach name [names $tree] {
@@ -200,7 +204,7 @@ proc verilog::load_scale {library} {
     return [expr {$size * [dict get $scales $name]}]
 }
 
-# words for a table's indices, from its template's variables
+# name a table's indices from its template
 proc verilog::index_names {library group} {
     set names {"input slew" "load"}
     set template [libread::name $group]
@@ -222,7 +226,8 @@ proc verilog::index_names {library group} {
     return $names
 }
 
-# table value at a point, exact on the grid, interpolated or extrapolated off it
+# look up a table at a point
+# The value is exact on the grid, and interpolated or extrapolated off it.
 proc verilog::lookup {table point} {
     set rows [dict get $table values]
     set weights {}
@@ -262,7 +267,8 @@ proc verilog::lookup {table point} {
     return $value
 }
 
-# rise and fall delays of one arc in ns, and the point where they were taken
+# read the rise and fall delays of one arc
+# They are in ns, and come with the point where they were taken.
 proc verilog::arc_delays {library timing where} {
     set tables {}
     foreach kind {cell_rise cell_fall} {
@@ -311,7 +317,8 @@ proc verilog::arc_delays {library timing where} {
     return [list {*}$delays [join $description " and "]]
 }
 
-# pins of a cell as name, direction and group, in file order
+# list a cell's pins
+# Each is a name, direction and group, in file order.
 proc verilog::ports {cell} {
     set ports {}
     foreach pin [libread::pins $cell] {
@@ -395,7 +402,9 @@ proc verilog::module_text {library cell liberty_name} {
         }
     }
 
-    # list the paths; a pair of pins with only conditional paths also gets ifnone, at the slowest of them
+    # list the paths
+    # A pair of pins with only conditional paths also gets an ifnone path at the
+    # slowest of them.
     set specify {}
     set last_point ""
     set plain {}
@@ -451,7 +460,8 @@ proc verilog::module_text {library cell liberty_name} {
     return "[join $lines \n]\n"
 }
 
-# module texts of every cell, as a dict by cell name in file order
+# make the module text of every cell
+# The result is a dict by cell name, in file order.
 proc verilog::models {liberty_path} {
     if {![file readable $liberty_path]} {
         fail "cannot read $liberty_path"
@@ -473,7 +483,9 @@ proc verilog::models {liberty_path} {
     return $models
 }
 
-# every model is made before the first is written, so a failure leaves no partial set
+# write every model
+# Every model is made before the first is written, so a failure leaves no
+# partial set.
 proc verilog::write {liberty_path out_dir} {
     set models [models $liberty_path]
     file mkdir $out_dir
@@ -488,7 +500,7 @@ proc verilog::write {liberty_path out_dir} {
     return [dict keys $models]
 }
 
-# command line: tclsh char/verilog.tcl LIBERTY OUTDIR
+# run from the command line
 if {[info exists argv0] && [file tail $argv0] eq "verilog.tcl"} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh char/verilog.tcl LIBERTY OUTDIR"
