@@ -50,8 +50,9 @@ proc sheet::fail {message} {
     return -code error "datasheet: $message"
 }
 
-# the datasheet's loads for a cell: 1 fF, the comparison load and, for a
-# drive above 1, the comparison load times the drive
+# choose a cell's datasheet loads
+# They are 1 fF, the comparison load and, for a drive above 1, the comparison
+# load times the drive.
 proc sheet::loads {cell} {
     variable load
     set drive [char::drive $cell]
@@ -62,7 +63,7 @@ proc sheet::loads {cell} {
     return $loads
 }
 
-# figures of one cell at one corner: delays, slews, capacitance, leakage
+# measure one cell at one corner
 proc sheet::measure {cell corner extracted work {loads ""}} {
     variable slew
     variable load
@@ -78,7 +79,7 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
         set loads [list 0.001 $load]
     }
 
-    # a grid of two slews whose upper point is the comparison point
+    # characterise on two slews whose upper point is the comparison point
     set saved [list $char::slews $char::cap_point]
     set char::slews [list 0.0186 $slew]
     set char::cap_point {1 0}
@@ -98,13 +99,15 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
         return $figures
     }
 
-    # an antenna cell's diodes, and no leakage, which its Liberty holds
+    # give an antenna cell's diode areas in place of its leakage
+    # Its Liberty holds the leakage.
     if {$kind eq "antenna"} {
         dict unset figures leakage_pw
         set figures [dict merge $figures [diode_areas [read_netlist [file join $extracted $cell.spice] $cell]]]
     }
 
-    # each arc and each input by its place, so that kit pins with other names line up
+    # number the arcs and inputs by place
+    # Kit pins with other names then line up.
     set index 0
     foreach arc [lsort -command compare_arcs [dict get [dict merge {arcs {}} $data] arcs]] {
         dict lappend figures arcs "[dict get $arc input] to [dict get $arc output]"
@@ -127,7 +130,8 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
     return $figures
 }
 
-# capacitance of a decap in fF, by benches/decap_dc.sp at the corner's own supply
+# measure a decap's capacitance (fF)
+# benches/decap_dc.sp runs at the corner's own supply.
 proc sheet::decap_capacitance {cell corner extracted work} {
     variable root
     set netlist [file normalize $extracted/$cell.spice]
@@ -157,7 +161,8 @@ proc sheet::decap_capacitance {cell corner extracted work} {
     return $capacitance
 }
 
-# area of each diode type of a netlist and their sum, in um2
+# sum the diode areas of a netlist (um2)
+# Each diode type gets its own sum, and the total follows.
 proc sheet::diode_areas {netlist} {
     set areas {diode_um2.dantenna 0.0 diode_um2.dpantenna 0.0}
     foreach diode [dict get $netlist diodes] {
@@ -168,7 +173,7 @@ proc sheet::diode_areas {netlist} {
     return $areas
 }
 
-# a delay of a Liberty table at a grid point, in ps
+# read a Liberty delay at a grid point (ps)
 proc sheet::liberty_delay {library cell input output edge slew load} {
     set pin [libread::pin [libread::cell $library $cell] $output]
     set timing ""
@@ -375,10 +380,12 @@ proc sheet::paths {devices node rail visited} {
     return $found
 }
 
-# The shortest conducting path from the output to the rail of its edge that
-# passes a device of the input, with levels giving every input's level; returns
-# {devices position narrowest inner} (position counted from the output,
-# narrowest as W/L, inner as the nodes between), or "" when there is none.
+# trace the stack through an input's device
+# The stack is the shortest conducting path from the output to the rail of the
+# edge that passes a device of the input, at the input levels that levels gives.
+# It returns {devices position narrowest inner}, or an empty string when there
+# is no such path. The position counts from the output, narrowest is the least
+# W/L, and inner holds the nodes between.
 proc sheet::stack {netlist output edge input levels} {
     set type [expr {$edge eq "rise" ? "p" : "n"}]
     set rail [expr {$edge eq "rise" ? "VDD" : "VSS"}]
@@ -432,7 +439,8 @@ proc sheet::stack {netlist output edge input levels} {
     return $best
 }
 
-# true when this cell's figure is larger than the kit cell's as printed, and by over 1%
+# compare a figure with the kit cell's
+# It is true when this cell's figure is larger as printed, and by over 1%.
 proc sheet::larger {own kit format} {
     return [expr {[format $format $own] > [format $format $kit] && $own > 1.01 * $kit}]
 }
@@ -444,10 +452,10 @@ proc sheet::side_text {side} {
     return [join [lmap {pin level} $side {string cat $pin = $level}] " "]
 }
 
-# Differences behind a slower arc: the bench's side state, the conducting
-# stack and the capacitance on its nodes. own and kit are dicts of cell,
-# netlist, input, output, side and function; pins maps the kit cell's pins
-# to this cell's.
+# find the causes of a slower arc
+# The side state, the conducting stack and the capacitance on its nodes are
+# compared. own and kit are dicts of cell, netlist, input, output, side and
+# function, and pins maps the kit cell's pins to this cell's.
 proc sheet::arc_causes {own kit edge pins} {
     set causes {}
     set output [dict get $own output]
@@ -527,7 +535,7 @@ proc sheet::arc_causes {own kit edge pins} {
     return $causes
 }
 
-# differences behind a larger input capacitance
+# find the causes of a larger input capacitance
 proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs} {
     set causes {}
     set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {wiring $own_net $pin $output}]]
@@ -546,7 +554,7 @@ proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs}
     return $causes
 }
 
-# differences behind a larger leakage
+# find the causes of a larger leakage
 proc sheet::leakage_causes {own_net kit_net} {
     set figures {}
     foreach netlist [list $own_net $kit_net] {
@@ -579,7 +587,8 @@ proc sheet::leakage_causes {own_net kit_net} {
     return $causes
 }
 
-# differences behind a tie output further from its rail: the output device and what holds its gate
+# find why a tie output lies further from its rail
+# The output device and what holds its gate are compared.
 proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
     set rail [expr {$level ? "VDD" : "VSS"}]
     set figures {}
@@ -594,7 +603,8 @@ proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
             fail "no device joins $node to $rail"
         }
 
-        # a gate held by diode-connected devices only has no device that drives it
+        # find whether a device drives the gate
+        # A gate held by diode-connected devices only has none.
         set gate [dict get $device gate]
         set driven 0
         foreach other [dict get $netlist devices] {
@@ -631,7 +641,8 @@ proc sheet::rail_gate_area {netlist} {
     return $total
 }
 
-# differences behind a larger decap capacitance, or a larger one for each um2 of cell
+# find the causes of a larger decap capacitance
+# With per_area set, the capacitance for each um2 of cell is compared.
 proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
     set causes {}
     set own_gate [rail_gate_area $own_net]
@@ -661,14 +672,15 @@ proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
     return $causes
 }
 
-# the causes of one figure's ratio above 1.00, read from both extracted netlists
+# find the causes of a ratio above 1.00
+# Both extracted netlists are read.
 proc sheet::causes {cell kit name own other extracted} {
     set own_net [read_netlist [file join $extracted $cell.spice] $cell]
     set kit_net [read_netlist [file join $extracted $kit.spice] $kit]
     set own_outputs [dict get [cells::get $cell] outputs]
     set kit_outputs [dict get [cells::get $kit] outputs]
 
-    # kit pins by their place among the inputs, as the figures line them up
+    # map the kit pins by their place among the inputs
     set own_inputs [dict get [dict merge {inputs {}} $own] inputs]
     set kit_inputs [dict get [dict merge {inputs {}} $other] inputs]
     set pins {}
@@ -703,12 +715,13 @@ proc sheet::causes {cell kit name own other extracted} {
     fail "$cell: no cause finder for the figure $name"
 }
 
-# phrases as sentences
+# turn phrases into sentences
 proc sheet::sentences {phrases} {
     return [join [lmap phrase $phrases {string cat [string toupper [string index $phrase 0]] [string range $phrase 1 end] .}]]
 }
 
-# one datasheet in Markdown; extracted holds both cells' netlists
+# write one datasheet in Markdown
+# The folder extracted holds both cells' netlists.
 proc sheet::text {cell kit about ports function sizes kit_sizes results extracted} {
     variable slew
     variable load
@@ -719,7 +732,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     lappend out "# $cell" ""
     lappend out "[string toupper [string index $about 0]][string range $about 1 end]. The cell is [format %.2f $width] x [format %.2f $height] um on the 3.15 um row of docs/template.md." ""
 
-    # pins
+    # list the pins
     lappend out "| Pin | Direction | Function |" "| --- | --- | --- |"
     foreach port $ports {
         switch -- $port {
@@ -736,7 +749,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     }
     lappend out ""
 
-    # size beside the kit cell
+    # compare the size with the kit cell
     lappend out "## Size" ""
     if {$kit eq ""} {
         lappend out "The kit has no tap cell, because its cells carry their own ties under the rails." ""
@@ -752,7 +765,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     lappend out [format "| width x height (um) | %.2f x %.2f | %.2f x %.2f | |" $width $height $kit_width $kit_height]
     lappend out [format "| area (um2) | %.3f | %.3f | %.3f |" $area $kit_area [expr {$area / $kit_area}]]
 
-    # diode areas of an antenna cell, which no corner changes
+    # add an antenna cell's diode areas, which no corner changes
     set own_typ [dict get $results typ_1p20V_25C $cell]
     if {[dict get $own_typ kind] eq "antenna"} {
         set kit_typ [dict get $results typ_1p20V_25C $kit]
@@ -774,7 +787,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
         lappend out [format "The area ratio is above 1.00 because the cell is %.2f um wide against %.2f um, more than the lower row makes up." $width $kit_width] ""
     }
 
-    # figures beside the kit cell
+    # compare the figures with the kit cell
     set kind [dict get [dict get $results typ_1p20V_25C $cell] kind]
     if {$kind in {physical filler}} {
         lappend out "A filler has no devices, so it has no delay or leakage to compare." ""
@@ -809,7 +822,8 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
             }
         }
 
-        # one row for each arc and edge, and for each input, named by this cell's pins
+        # add a row for each arc and edge, and for each input
+        # Rows are named by this cell's pins.
         set rows {}
         set index 0
         foreach arc [dict get [dict merge {arcs {}} $own] arcs] {
@@ -838,7 +852,8 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
             set ratio [ratio $own $other $name]
             lappend out "| $corner | $label | [value $own $name $format] | [value $other $name $format] | $ratio |"
 
-            # find the cause of each ratio above 1.00; rows of equal causes join
+            # find the cause of each ratio above 1.00
+            # Rows of equal causes are joined.
             if {$ratio ne "-" && $ratio > 1.0} {
                 set cause [sentences [causes $cell $kit $name $own $other $extracted]]
                 dict lappend above [list $label $cause] "$ratio at $corner"
@@ -872,8 +887,9 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     return "[join $out \n]\n"
 }
 
-# measure every cell and its kit cell from build, write the datasheets in out
-# and the run folders in work
+# write the datasheets
+# Every cell and its kit cell are measured from build. The datasheets go to out
+# and the run folders to work.
 proc sheet::build {cells out build work} {
     variable pairs
     variable corners
@@ -900,7 +916,7 @@ proc sheet::build {cells out build work} {
         }
     }
 
-    # the kit's published delays at the same point, for a note
+    # read the kit's published delays at the same point for a note
     set kit_lib_dir $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
     foreach corner $corners {
         set kit_library ""
@@ -912,7 +928,7 @@ proc sheet::build {cells out build work} {
             if {$kit_library eq ""} {
                 set kit_library [libread::library [libread::read_file $kit_lib_dir/sg13g2_stdcell_$corner.lib]]
             }
-            # a drive cell's note is at the drive load, which lies on the kit's own index
+            # A drive cell's note is at the drive load, which lies on the kit's own index.
             lassign [lindex [dict get $results $corner $kit arcs] 0] input - output
             variable slew
             set note_load [lindex [loads $cell] end]
@@ -922,7 +938,7 @@ proc sheet::build {cells out build work} {
         }
     }
 
-    # output level of the tie cells at 10 uA, by the spec bench
+    # measure the tie cells' output level at 10 uA with the spec bench
     foreach corner $corners {
         foreach {high low} {rb_tiehi rb_tielo sg13g2_tiehi sg13g2_tielo} {
             if {![dict exists $results $corner $high] || ![dict exists $results $corner $low]} {
@@ -948,7 +964,8 @@ proc sheet::build {cells out build work} {
     return $results
 }
 
-# command line: tclsh char/datasheet.tcl OUTDIR [CELL...], build folder from RB_BUILD
+# run from the command line
+# tclsh char/datasheet.tcl OUTDIR [CELL...] reads the build folder from RB_BUILD.
 if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
     if {[llength $argv] < 1} {
         puts stderr "usage: tclsh char/datasheet.tcl OUTDIR \[CELL...\]"
