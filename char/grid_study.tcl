@@ -3,8 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 namespace eval study {
-    # smallest error counted (ns)
-    # Errors under 2 ps are left out, because the sign-off's arcs check passes them.
+    # Leave out errors under 2 ps (0.002 ns), because the sign-off's arcs check passes any error under 2 ps.
     variable cutoff 0.002
     variable corners {typ_1p20V_25C slow_1p08V_125C}
     variable kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
