@@ -62,7 +62,8 @@ $(KIT_EXTRACTED) &: signoff/rowbase.toml
 	$(SIGNOFF) extract signoff/rowbase.toml $(KIT_CELLS)
 
 # each cell beside its nearest kit cell
-$(DATASHEETS) &: $(EXTRACTED) $(KIT_EXTRACTED) build/lef/rowbase.lef char/datasheet.tcl $(CHAR_SOURCES) \
+$(DATASHEETS) &: $(EXTRACTED) $(KIT_EXTRACTED) build/lef/rowbase.lef char/datasheet.tcl char/spice_read.tcl \
+        char/liberty_read.tcl $(CHAR_SOURCES) \
         benches/kit_tie_level.tcl benches/tie_level.sp benches/decap_dc.sp
 	tclsh char/datasheet.tcl build/datasheets/cells $(CELLS)
 

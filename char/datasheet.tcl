@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches kit_tie_level.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty_read.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
 
 namespace eval sheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -103,7 +104,7 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
     # Its Liberty holds the leakage.
     if {$kind eq "antenna"} {
         dict unset figures leakage_pw
-        set figures [dict merge $figures [diode_areas [read_netlist [file join $extracted $cell.spice] $cell]]]
+        set figures [dict merge $figures [diode_areas [spiceread::read_netlist [file join $extracted $cell.spice] $cell]]]
     }
 
     # number the arcs and inputs by place
@@ -213,173 +214,6 @@ proc sheet::ratio {figures kit_figures name} {
     return [format %.2f [expr {[dict get $figures $name] / [dict get $kit_figures $name]}]]
 }
 
-# a SPICE number with its scale suffix
-proc sheet::spice_number {text where} {
-    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[kmunpf])?$} $text -> number suffix]} {
-        fail "$where: '$text' is not a number"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
-# devices and diodes (um and um2) and couplings (fF) of one cell in an
-# extracted netlist
-proc sheet::read_netlist {path cell} {
-    set models {sg13_lv_nmos n sg13_lv_pmos p}
-    set diode_models {dantenna dpantenna}
-    set ports [char::ports $path $cell]
-    set devices {}
-    set diodes {}
-    set couplings {}
-    set lines [split [ngs::read_file $path] \n]
-    set continued [lsearch -regexp $lines {^\s*\+}]
-    if {$continued >= 0} {
-        fail "$path line [expr {$continued + 1}]: a line continued with + is not read"
-    }
-    set inside 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set where "$path line $number"
-        set words [regexp -all -inline {\S+} $line]
-        set kind [string tolower [lindex $words 0]]
-        if {$kind eq "" || [string index $kind 0] eq "*"} {
-            continue
-        }
-        if {$kind eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {$kind eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-
-        # read a device or a diode with its sizes, or a coupling
-        switch -glob -- $kind {
-            x* {
-                if {[lindex $words 3] in $diode_models} {
-                    lassign $words name anode cathode model
-                    set diode [dict create name $name anode $anode cathode $cathode model $model]
-                    foreach word [lrange $words 4 end] {
-                        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                            fail "$where: '$word' is not a parameter"
-                        }
-                        dict set diode [string tolower $key] [expr {[spice_number $value $where] * 1e6}]
-                    }
-                    foreach key {w l} {
-                        if {![dict exists $diode $key]} {
-                            fail "$where: diode $name has no $key"
-                        }
-                    }
-                    lappend diodes $diode
-                    continue
-                }
-                lassign $words name drain gate source body model
-                if {![dict exists $models $model]} {
-                    fail "$where: device model '$model' is not one this reader knows"
-                }
-                set parameters {}
-                foreach word [lrange $words 6 end] {
-                    if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                        fail "$where: '$word' is not a parameter"
-                    }
-                    dict set parameters [string tolower $key] $value
-                }
-                set device [dict create name $name drain $drain gate $gate source $source type [dict get $models $model]]
-                foreach {key scale} {w 1e6 l 1e6 ad 1e12 as 1e12} {
-                    if {![dict exists $parameters $key]} {
-                        fail "$where: device $name has no $key"
-                    }
-                    dict set device $key [expr {[spice_number [dict get $parameters $key] $where] * $scale}]
-                }
-                lappend devices $device
-            }
-            c* {
-                if {[llength $words] != 4} {
-                    fail "$where: a coupling needs two nodes and a value"
-                }
-                lassign $words - first second value
-                lappend couplings [list $first $second [expr {[spice_number $value $where] * 1e15}]]
-            }
-            r* {
-                # Magic ties each floating net to ground through 1e15 ohm, which carries nothing
-                if {[llength $words] != 4 || [lindex $words 2] ne "0" || [spice_number [lindex $words 3] $where] < 1e12} {
-                    fail "$where: '[lindex $words 0]' is neither a device nor a coupling"
-                }
-            }
-            default {
-                fail "$where: '[lindex $words 0]' is neither a device nor a coupling"
-            }
-        }
-    }
-    if {[llength $devices] + [llength $diodes] == 0} {
-        fail "$path: $cell has no devices"
-    }
-    return [dict create ports $ports devices $devices diodes $diodes couplings $couplings]
-}
-
-# extracted capacitance on a node, or between two nodes, in fF
-proc sheet::wiring {netlist node {other ""}} {
-    set total 0.0
-    foreach coupling [dict get $netlist couplings] {
-        lassign $coupling first second value
-        if {$first ne $second && $node in [list $first $second] && ($other eq "" || $other in [list $first $second])} {
-            set total [expr {$total + $value}]
-        }
-    }
-    return $total
-}
-
-# drain and source area on a node, in um2
-proc sheet::diffusion {netlist node} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        foreach {terminal area} {drain ad source as} {
-            if {[dict get $device $terminal] eq $node} {
-                set total [expr {$total + [dict get $device $area]}]
-            }
-        }
-    }
-    return $total
-}
-
-proc sheet::gate_area {netlist pin} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        if {[dict get $device gate] eq $pin} {
-            set total [expr {$total + [dict get $device w] * [dict get $device l]}]
-        }
-    }
-    return $total
-}
-
-# every path of devices from node to rail that visits no node twice
-proc sheet::paths {devices node rail visited} {
-    if {$node eq $rail} {
-        return [list {}]
-    }
-    set found {}
-    foreach device $devices {
-        foreach {from to} {drain source source drain} {
-            set next [dict get $device $to]
-            if {[dict get $device $from] ne $node || $next in $visited} {
-                continue
-            }
-            foreach rest [paths $devices $next $rail [concat $visited [list $next]]] {
-                lappend found [concat [list $device] $rest]
-            }
-        }
-    }
-    return $found
-}
-
 # trace the stack through an input's device
 # The stack is the shortest conducting path from the output to the rail of the
 # edge that passes a device of the input, at the input levels that levels gives.
@@ -408,7 +242,7 @@ proc sheet::stack {netlist output edge input levels} {
     }
 
     set best ""
-    foreach path [paths $conducting $output $rail [list $output]] {
+    foreach path [spiceread::paths $conducting $output $rail [list $output]] {
         set position 0
         set narrowest ""
         set inner {}
@@ -504,8 +338,8 @@ proc sheet::arc_causes {own kit edge pins} {
         set inner {}
         foreach view [list $own $kit] nodes [list $own_inner $kit_inner] {
             set netlist [dict get $view netlist]
-            lappend inner [tcl::mathop::+ 0.0 {*}[lmap node $nodes {wiring $netlist $node}]] \
-                [tcl::mathop::+ 0.0 {*}[lmap node $nodes {diffusion $netlist $node}]]
+            lappend inner [tcl::mathop::+ 0.0 {*}[lmap node $nodes {spiceread::wiring $netlist $node}]] \
+                [tcl::mathop::+ 0.0 {*}[lmap node $nodes {spiceread::diffusion $netlist $node}]]
         }
         lassign $inner own_wiring own_area kit_wiring kit_area
         if {[larger $own_wiring $kit_wiring %.3f]} {
@@ -522,9 +356,9 @@ proc sheet::arc_causes {own kit edge pins} {
     set kit_output [dict get $kit output]
     set kit_input [dict get $kit input]
     foreach {name own_value kit_value unit text} [list \
-            wiring [wiring $own_net $output] [wiring $kit_net $kit_output] fF "more wiring capacitance on $output" \
-            area [diffusion $own_net $output] [diffusion $kit_net $kit_output] um2 "more drain and source area on $output" \
-            coupling [wiring $own_net $input $output] [wiring $kit_net $kit_input $kit_output] fF "more coupling from $input to $output"] {
+            wiring [spiceread::wiring $own_net $output] [spiceread::wiring $kit_net $kit_output] fF "more wiring capacitance on $output" \
+            area [spiceread::diffusion $own_net $output] [spiceread::diffusion $kit_net $kit_output] um2 "more drain and source area on $output" \
+            coupling [spiceread::wiring $own_net $input $output] [spiceread::wiring $kit_net $kit_input $kit_output] fF "more coupling from $input to $output"] {
         if {[larger $own_value $kit_value %.3f]} {
             lappend causes [format "%s (%.3f against %.3f %s)" $text $own_value $kit_value $unit]
         }
@@ -538,11 +372,11 @@ proc sheet::arc_causes {own kit edge pins} {
 # find the causes of a larger input capacitance
 proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs} {
     set causes {}
-    set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {wiring $own_net $pin $output}]]
-    set kit_coupling [tcl::mathop::+ 0.0 {*}[lmap output $kit_outputs {wiring $kit_net $kit_pin $output}]]
+    set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {spiceread::wiring $own_net $pin $output}]]
+    set kit_coupling [tcl::mathop::+ 0.0 {*}[lmap output $kit_outputs {spiceread::wiring $kit_net $kit_pin $output}]]
     foreach {own_value kit_value format text} [list \
-            [gate_area $own_net $pin] [gate_area $kit_net $kit_pin] "more gate area on %s (%.4f against %.4f um2)" $pin \
-            [wiring $own_net $pin] [wiring $kit_net $kit_pin] "more wiring capacitance on %s (%.3f against %.3f fF)" $pin \
+            [spiceread::gate_area $own_net $pin] [spiceread::gate_area $kit_net $kit_pin] "more gate area on %s (%.4f against %.4f um2)" $pin \
+            [spiceread::wiring $own_net $pin] [spiceread::wiring $kit_net $kit_pin] "more wiring capacitance on %s (%.3f against %.3f fF)" $pin \
             $own_coupling $kit_coupling "more coupling from %s to the output (%.3f against %.3f fF)" $pin] {
         if {[larger $own_value $kit_value %.4f]} {
             lappend causes [format $format $text $own_value $kit_value]
@@ -628,27 +462,14 @@ proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
     return $causes
 }
 
-# gate area of the devices that sit between the rails as capacitors, in um2
-proc sheet::rail_gate_area {netlist} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        set gate [dict get $device gate]
-        set other [expr {$gate eq "VDD" ? "VSS" : "VDD"}]
-        if {$gate in {VDD VSS} && [dict get $device drain] eq $other && [dict get $device source] eq $other} {
-            set total [expr {$total + [dict get $device w] * [dict get $device l]}]
-        }
-    }
-    return $total
-}
-
 # find the causes of a larger decap capacitance
 # With per_area set, the capacitance for each um2 of cell is compared.
 proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
     set causes {}
-    set own_gate [rail_gate_area $own_net]
-    set kit_gate [rail_gate_area $kit_net]
-    set own_wiring [wiring $own_net VDD VSS]
-    set kit_wiring [wiring $kit_net VDD VSS]
+    set own_gate [spiceread::rail_gate_area $own_net]
+    set kit_gate [spiceread::rail_gate_area $kit_net]
+    set own_wiring [spiceread::wiring $own_net VDD VSS]
+    set kit_wiring [spiceread::wiring $kit_net VDD VSS]
     if {$per_area} {
         if {[larger [expr {$own_gate / $own_area}] [expr {$kit_gate / $kit_area}] %.3f]} {
             lappend causes [format "a larger share of the cell under gate oxide between the rails (%.1f%% against %.1f%%)" \
@@ -675,8 +496,8 @@ proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
 # find the causes of a ratio above 1.00
 # Both extracted netlists are read.
 proc sheet::causes {cell kit name own other extracted} {
-    set own_net [read_netlist [file join $extracted $cell.spice] $cell]
-    set kit_net [read_netlist [file join $extracted $kit.spice] $kit]
+    set own_net [spiceread::read_netlist [file join $extracted $cell.spice] $cell]
+    set kit_net [spiceread::read_netlist [file join $extracted $kit.spice] $kit]
     set own_outputs [dict get [cells::get $cell] outputs]
     set kit_outputs [dict get [cells::get $kit] outputs]
 
