@@ -3,6 +3,12 @@
 namespace eval spiceread {
     variable models {sg13_lv_nmos n sg13_lv_pmos p}
     variable diode_models {dantenna dpantenna}
+
+    # parameters that a device or a diode may carry
+    # A multiplier is taken only at 1, because the sizes are read without it.
+    variable device_keys {w l ad as pd ps pre_layout}
+    variable diode_keys {w l}
+    variable multipliers {m ng}
 }
 
 proc spiceread::fail {message} {
@@ -21,12 +27,38 @@ proc spiceread::number {text where} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
+# read the parameters of a device line
+# A parameter that is not among keys fails, and so does a multiplier other than 1.
+proc spiceread::parameters {words keys name where} {
+    variable multipliers
+    set parameters {}
+    foreach word $words {
+        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+            fail "$where: '$word' is not a parameter"
+        }
+        set key [string tolower $key]
+        if {$key in $multipliers} {
+            if {[number $value $where] != 1} {
+                fail "$where: $name has $key=$value, and this reader takes no multiplier"
+            }
+            continue
+        }
+        if {$key ni $keys} {
+            fail "$where: $name has the parameter $key, which this reader does not take"
+        }
+        dict set parameters $key $value
+    }
+    return $parameters
+}
+
 # read one cell of an extracted netlist
 # It returns the cell's ports, its devices and diodes (um and um2) and its
 # couplings (fF). Any line of the cell that is none of these fails.
 proc spiceread::read_netlist {path cell} {
     variable models
     variable diode_models
+    variable device_keys
+    variable diode_keys
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -79,11 +111,8 @@ proc spiceread::read_netlist {path cell} {
                 if {[lindex $words 3] in $diode_models} {
                     lassign $words name anode cathode model
                     set diode [dict create name $name anode $anode cathode $cathode model $model]
-                    foreach word [lrange $words 4 end] {
-                        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                            fail "$where: '$word' is not a parameter"
-                        }
-                        dict set diode [string tolower $key] [expr {[number $value $where] * 1e6}]
+                    foreach {key value} [parameters [lrange $words 4 end] $diode_keys $name $where] {
+                        dict set diode $key [expr {[number $value $where] * 1e6}]
                     }
                     foreach key {w l} {
                         if {![dict exists $diode $key]} {
@@ -97,13 +126,7 @@ proc spiceread::read_netlist {path cell} {
                 if {![dict exists $models $model]} {
                     fail "$where: device model '$model' is not one this reader knows"
                 }
-                set parameters {}
-                foreach word [lrange $words 6 end] {
-                    if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                        fail "$where: '$word' is not a parameter"
-                    }
-                    dict set parameters [string tolower $key] $value
-                }
+                set parameters [parameters [lrange $words 6 end] $device_keys $name $where]
                 set device [dict create name $name drain $drain gate $gate source $source type [dict get $models $model]]
                 foreach {key scale} {w 1e6 l 1e6 ad 1e12 as 1e12} {
                     if {![dict exists $parameters $key]} {
