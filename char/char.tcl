@@ -14,17 +14,18 @@ namespace eval char {
     variable slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
-    # largest transient time step (s, in SPICE form)
+    # largest transient time step (s, with a SPICE scale suffix)
     variable max_step 10p
 
     # start of the first input edge (ns)
     variable start_ns 0.2
 
-    # most ngspice runs at once (runs)
+    # most ngspice runs at once (count)
     variable jobs_cap 8
 
     # grid point whose input charge gives the pin capacitance (0.0576 ns, 1 fF)
     variable cap_point {1 0}
+
     # levels of an input that starts no arc, for Simpson's rule (an even count)
     variable input_steps 24
 }
