@@ -5,7 +5,7 @@ The timing and power views of rowbase come from the project's own ngspice runs. 
     make char          # both Liberty files and the Verilog models
     make views         # copies them to lib/ and verilog/ for a commit
 
-You can also run one corner, or some cells, by hand. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone. A run of the library takes its cells from RB_CELLS, which make sets to the drawn cells, because char/cells.tcl can know the function of a cell whose layout is not drawn yet. Without RB_CELLS it takes every cell of char/cells.tcl.
+You can also run one corner, or some cells, on their own. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone. A run of the library takes its cells from RB_CELLS, which make sets to the drawn cells, because char/cells.tcl can know the function of a cell whose layout is not drawn yet. Without RB_CELLS it takes every cell of char/cells.tcl.
 
     RB_CELLS="rb_tap rb_fill_1 rb_tiehi rb_tielo rb_inv_1" tclsh char/char.tcl typ_1p20V_25C
     tclsh char/char.tcl typ_1p20V_25C rb_inv_1
@@ -15,10 +15,6 @@ The environment setting RB_BUILD moves the build folder (default build). char/ch
 
     RB_BUILD=/tmp/rb_build tclsh char/char.tcl typ_1p20V_25C rb_tap
     RB_BUILD=/tmp/rb_build tclsh tests/all.tcl -file gates.test
-
-## Run time
-
-The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, which also draws the cells and extracts them, took 5 min 37 s with nothing else running. An earlier run of the same command, with CI on two other cores, took 4 min 20 s for the 1,152 transients of the three logic cells of drive 1.
 
 ## Corners
 
@@ -90,7 +86,7 @@ char/grid_study.tcl characterises one cell at both corners with the midpoint of 
     tclsh char/grid_study.tcl rb_inv_1        # the library's grid
     tclsh char/grid_study.tcl rb_inv_1 kit    # the kit's 7 x 7 grid
 
-The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. Each took under 30 s on eight cores.
+The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. Each was pinned to three cores with `taskset -c 5,6,7` and timed with `/usr/bin/time`, while other work ran on the machine's other cores, and took 58 s on the library's grid and 42 s on the kit's.
 
 | Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
 | --- | --- | --- | --- | --- | --- |
@@ -105,7 +101,7 @@ The table below gives the worst error of each rb_inv_1 table from these two comm
 
 On the kit's grid, the largest errors lie in the first interval of each index (slews of 0.0186 to 0.0966 ns, loads of 0.001 to 0.0234 pF), where the library adds its points.
 
-For a cell of drive D, the study scales the kit's grid by D after the first point, which gives the loads of the kit's own drive-D tables (0.001, then 0.0936 to 1.2 pF for drive 4). The library's grid is the cell's own index of Loads by drive, with 5.6 fF and the added point. `tclsh char/grid_study.tcl rb_inv_4` and `tclsh char/grid_study.tcl rb_inv_4 kit`, run on the same tree as this document, gave these worst errors:
+For a cell of drive D, the study scales the kit's grid by D after the first point, which gives the loads of the kit's own drive-D tables (0.001, then 0.0936 to 1.2 pF for drive 4). The library's grid is the cell's own index of Loads by drive, with 5.6 fF and the added point. `tclsh char/grid_study.tcl rb_inv_4` and `tclsh char/grid_study.tcl rb_inv_4 kit`, run on the same tree as this document and pinned and timed the same way, took 139 s and 76 s and gave these worst errors:
 
 | Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
 | --- | --- | --- | --- | --- | --- |
@@ -131,7 +127,7 @@ The leakage of an antenna cell counts the power of its input sources as well as 
 | typ_1p20V_25C | 0.446 | 0.4246 to 0.4906 | 1.976 | 1.080 |
 | slow_1p08V_125C | 0.624 | 0.5984 to 0.6801 | 2.247 | 1.119 |
 
-The figures come from `make char`, `make datasheets` and `tclsh tests/all.tcl -file antenna.test`. At both corners the window's top is under twice its bottom, so a figure doubled or halved fails it. Note that the same method gives sg13g2_antennanp 1.976 fF at the typical corner, 83% above the 1.080 fF of the kit's own Liberty and 18% above the top of its `rise_capacitance_range`. The cause of that gap has not been found. The hand window comes from the same junction formulas, so it does not test the method against the kit's characterisation, and the datasheet's ratio of 0.23 is taken against the method's own kit figure. At 125 C the model's reverse current adds 0.19 fF of stored charge to the slow figure.
+The figures come from `make char`, `make datasheets` and `tclsh tests/all.tcl -file antenna.test`. At both corners the window's top is under twice its bottom, so a figure doubled or halved fails it. Note that the same method gives sg13g2_antennanp 1.976 fF at the typical corner, 83% above the 1.080 fF of the kit's own Liberty and 18% above the top of its `rise_capacitance_range`. The cause of that gap has not been found. The window comes from the same junction formulas, so it does not test the method against the kit's characterisation, and the datasheet's ratio of 0.23 is taken against the method's own kit figure. At 125 C the model's reverse current adds 0.19 fF of stored charge to the slow figure.
 
 ## Runs
 
@@ -140,6 +136,10 @@ Every transient runs in a folder of its own under build/char/CORNER/CELL, with o
 A run fails, and with it the cell and the whole corner, when ngspice stops with an error, when a measure does not resolve, when a figure is missing or is not a number, when the output is not within 1% of its rail at the end of a window, or when a slew or leakage is not above zero. No Liberty file is written then.
 
 ngspice 45 sometimes stopped with "timestep too small" at the very end of a transient, after every measure, for end times in a narrow band. A run therefore ends on a `stop when time >` condition, and each job carries two spare decks that end 0.137 and 0.271 ns later. A spare is tried only after that error, and its run must pass in full.
+
+### Run time
+
+The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, which also draws the cells and extracts them, took 5 min 37 s with nothing else running. `taskset -c 5,6,7 /usr/bin/time -v make char datasheets` on a built tree whose char/ sources had changed, which ran both corners, the Verilog models and the datasheets again, took 4 min 57 s while other work ran on the machine's other cores.
 
 ## Models
 
@@ -168,7 +168,7 @@ The sign-off simulates the Liberty again but not the datasheets, so tests/datash
 | --- | --- |
 | delay | the Liberty table at the same point, and benches/inverter_delay.sp (benches/buffer_delay.sp for rb_buf_2), at both loads of a drive cell |
 | output slew | benches/inverter_delay.sp and benches/buffer_delay.sp, at both loads of a drive cell, and the Liberty table at a drive cell's drive load |
-| input capacitance | benches/inverter_input_cap.sp, which charges the input with a constant 10 uA (2 uA for rb_buf_2, whose output switches a stage later), and a hand figure from the kit's PSP model card |
+| input capacitance | benches/inverter_input_cap.sp, which charges the input with a constant 10 uA (2 uA for rb_buf_2, whose output switches a stage later), and a figure computed from the kit's PSP model card |
 | leakage | benches/inverter_leakage.sp, an operating point in each input state |
 | tie level and tie leakage | benches/tie_sweep.sp, a DC sweep of the load current read at 10 uA and at no load |
 | kit delays in the note | the kit's Liberty as OpenROAD's timer looks it up (`report_dcalc`) |
@@ -178,7 +178,7 @@ The sign-off simulates the Liberty again but not the datasheets, so tests/datash
 
 These benches are written apart from the characteriser. They leave out the models and the instance lines, which the test puts in from each netlist's port order, and each bound is given in its test's description. rb_buf_2's rise and fall delays lie within 4% of each other at both loads, so the 5% bound of benches/buffer_delay.sp would not show a swap of its two delay rows. Its slews differ by more than the bound, and the inverter decks show a swapped delay in the other cells. tests/datasheet.test holds this miss as buffer_delay_edges_close.
 
-The hand figure adds, for each device whose gate is on the input, the oxide capacitance over PSP's charge width and length, and on each side the overlap and outer fringe capacitance, to the extracted couplings of the input. A side or coupling on the output counts twice, and so does one on an inner node that a side input's conducting device joins to the output. The largest figure over the side states is taken, as the characteriser keeps the largest capacitance. The simulated figure lies below the hand figure, because the channel charge builds up only above threshold and the overlap regions partly deplete.
+The computed figure adds, for each device whose gate is on the input, the oxide capacitance over PSP's charge width and length, and on each side the overlap and outer fringe capacitance, to the extracted couplings of the input. A side or coupling on the output counts twice, and so does one on an inner node that a side input's conducting device joins to the output. The largest figure over the side states is taken, as the characteriser keeps the largest capacitance. The simulated figure lies below the computed figure, because the channel charge builds up only above threshold and the overlap regions partly deplete.
 
 ### Ratios above 1.00
 
@@ -193,7 +193,7 @@ Every datasheet figure whose ratio to the kit cell is printed above 1.00 gets a 
 | decap capacitance | gate area of the devices between the rails, wiring capacitance between VDD and VSS |
 | decap capacitance per area | the share of the cell's area under gate oxide between the rails, wiring capacitance between VDD and VSS for each um2 |
 
-The reader takes only MOS devices, couplings and the resistors of at least 1e12 ohm from a net to ground, by which Magic holds a floating net. Any other line in the subcircuit, such as a wire resistor or a continued line, fails the datasheet.
+char/spice_read.tcl reads the netlists. It takes only MOS devices, diodes, couplings and the resistors of at least 1e12 ohm from a net to ground, by which Magic holds a floating net. Any other line in the subcircuit, such as a wire resistor or a continued line, fails the datasheet. So does a subcircuit without its .ends or without a VDD or VSS port, a parameter that the reader does not know, and a multiplier (`m` or `ng`) other than 1, because the sizes are read without it.
 
 ## Decap
 
@@ -208,17 +208,17 @@ tests/decap.test runs the bench on the extracted netlists of rb_decap_4 and sg13
 | bench_against_hand | epsroxo eps0 / toxo, read from the kit's sg13g2_moslv_parm.lib with the corner's toxo factor from cornerMOSlv.lib, times the drawn W x L of each device, plus the extracted capacitance between the rails | 0.6 to 0.9 of it |
 | bench_against_ac | benches/decap_ac.sp, the imaginary part of the supply current at 1 MHz over 2 pi f | 1% |
 
-The bench lies below the hand figure because PSP's charge length is about 0.09 um shorter than the drawn 1 um, and poly depletion and the inversion layer add capacitance in series with the oxide. Both bounds fail a figure that is doubled or halved, and the AC bound also fails a figure read from one ramp alone (tests/faults/decap_bench_one_ramp.patch).
+The bench lies below the oxide figure of bench_against_hand because PSP's charge length is about 0.09 um shorter than the drawn 1 um, and poly depletion and the inversion layer add capacitance in series with the oxide. Both bounds fail a figure that is doubled or halved, and the AC bound also fails a figure read from one ramp alone (tests/faults/decap_bench_one_ramp.patch).
 
 The table below comes from `tclsh tests/all.tcl -file decap.test -verbose pe` on the built netlists, with `vdd` at 1.2 V at both corners. The spec rows of `signoff run` gave the same capacitance for rb_decap_4 (24.407 and 23.370 fF).
 
-| Cell | Corner | cap_ff | AC run | Hand figure | Bench over hand | leak_na |
+| Cell | Corner | cap_ff | AC run | Oxide figure | Bench over oxide figure | leak_na |
 | --- | --- | --- | --- | --- | --- | --- |
 | rb_decap_4 | typ_1p20V_25C | 24.407 fF | 24.407 fF | 33.168 fF | 0.736 | 0.522 nA |
 | rb_decap_4 | slow_1p08V_125C | 23.370 fF | 23.370 fF | 31.930 fF | 0.732 | 0.257 nA |
 | sg13g2_decap_4 | typ_1p20V_25C | 18.023 fF | 18.023 fF | 24.983 fF | 0.721 | 0.327 nA |
 | sg13g2_decap_4 | slow_1p08V_125C | 17.287 fF | 17.287 fF | 24.060 fF | 0.718 | 0.161 nA |
 
-The 0.6 to 0.9 window of the hand check was set on sg13g2_decap_4's netlist, before rb_decap_4 was drawn. The drawn cell, with longer and wider devices, lies at 0.73 in it.
+The 0.6 to 0.9 window of bench_against_hand was set on sg13g2_decap_4's netlist, before rb_decap_4 was drawn. The drawn cell, with longer and wider devices, lies at 0.73 in it.
 
 The decap's datasheet gives its capacitance, leakage and capacitance per um2 of cell beside sg13g2_decap_4, at the supply and temperature of each corner (1.08 V at slow_1p08V_125C). The fillers' datasheets give their size only.
