@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches kit_tie_level.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty_read.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
 
 namespace eval sheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -50,8 +51,9 @@ proc sheet::fail {message} {
     return -code error "datasheet: $message"
 }
 
-# the datasheet's loads for a cell: 1 fF, the comparison load and, for a
-# drive above 1, the comparison load times the drive
+# choose a cell's datasheet loads
+# They are 1 fF, the comparison load and, for a drive above 1, the comparison
+# load times the drive.
 proc sheet::loads {cell} {
     variable load
     set drive [char::drive $cell]
@@ -62,7 +64,7 @@ proc sheet::loads {cell} {
     return $loads
 }
 
-# figures of one cell at one corner: delays, slews, capacitance, leakage
+# measure one cell at one corner
 proc sheet::measure {cell corner extracted work {loads ""}} {
     variable slew
     variable load
@@ -78,7 +80,7 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
         set loads [list 0.001 $load]
     }
 
-    # a grid of two slews whose upper point is the comparison point
+    # characterise on two slews whose upper point is the comparison point
     set saved [list $char::slews $char::cap_point]
     set char::slews [list 0.0186 $slew]
     set char::cap_point {1 0}
@@ -98,13 +100,15 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
         return $figures
     }
 
-    # an antenna cell's diodes, and no leakage, which its Liberty holds
+    # give an antenna cell's diode areas in place of its leakage
+    # Its Liberty holds the leakage.
     if {$kind eq "antenna"} {
         dict unset figures leakage_pw
-        set figures [dict merge $figures [diode_areas [read_netlist [file join $extracted $cell.spice] $cell]]]
+        set figures [dict merge $figures [diode_areas [spiceread::read_netlist [file join $extracted $cell.spice] $cell]]]
     }
 
-    # each arc and each input by its place, so that kit pins with other names line up
+    # number the arcs and inputs by place
+    # Kit pins with other names then line up.
     set index 0
     foreach arc [lsort -command compare_arcs [dict get [dict merge {arcs {}} $data] arcs]] {
         dict lappend figures arcs "[dict get $arc input] to [dict get $arc output]"
@@ -127,7 +131,8 @@ proc sheet::measure {cell corner extracted work {loads ""}} {
     return $figures
 }
 
-# capacitance of a decap in fF, by benches/decap_dc.sp at the corner's own supply
+# measure a decap's capacitance (fF)
+# benches/decap_dc.sp runs at the corner's own supply.
 proc sheet::decap_capacitance {cell corner extracted work} {
     variable root
     set netlist [file normalize $extracted/$cell.spice]
@@ -157,7 +162,8 @@ proc sheet::decap_capacitance {cell corner extracted work} {
     return $capacitance
 }
 
-# area of each diode type of a netlist and their sum, in um2
+# sum the diode areas of a netlist (um2)
+# Each diode type gets its own sum, and the total follows.
 proc sheet::diode_areas {netlist} {
     set areas {diode_um2.dantenna 0.0 diode_um2.dpantenna 0.0}
     foreach diode [dict get $netlist diodes] {
@@ -168,7 +174,7 @@ proc sheet::diode_areas {netlist} {
     return $areas
 }
 
-# a delay of a Liberty table at a grid point, in ps
+# read a Liberty delay at a grid point (ps)
 proc sheet::liberty_delay {library cell input output edge slew load} {
     set pin [libread::pin [libread::cell $library $cell] $output]
     set timing ""
@@ -208,177 +214,12 @@ proc sheet::ratio {figures kit_figures name} {
     return [format %.2f [expr {[dict get $figures $name] / [dict get $kit_figures $name]}]]
 }
 
-# a SPICE number with its scale suffix
-proc sheet::spice_number {text where} {
-    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[kmunpf])?$} $text -> number suffix]} {
-        fail "$where: '$text' is not a number"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
-# devices and diodes (um and um2) and couplings (fF) of one cell in an
-# extracted netlist
-proc sheet::read_netlist {path cell} {
-    set models {sg13_lv_nmos n sg13_lv_pmos p}
-    set diode_models {dantenna dpantenna}
-    set ports [char::ports $path $cell]
-    set devices {}
-    set diodes {}
-    set couplings {}
-    set lines [split [ngs::read_file $path] \n]
-    set continued [lsearch -regexp $lines {^\s*\+}]
-    if {$continued >= 0} {
-        fail "$path line [expr {$continued + 1}]: a line continued with + is not read"
-    }
-    set inside 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set where "$path line $number"
-        set words [regexp -all -inline {\S+} $line]
-        set kind [string tolower [lindex $words 0]]
-        if {$kind eq "" || [string index $kind 0] eq "*"} {
-            continue
-        }
-        if {$kind eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {$kind eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-
-        # read a device or a diode with its sizes, or a coupling
-        switch -glob -- $kind {
-            x* {
-                if {[lindex $words 3] in $diode_models} {
-                    lassign $words name anode cathode model
-                    set diode [dict create name $name anode $anode cathode $cathode model $model]
-                    foreach word [lrange $words 4 end] {
-                        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                            fail "$where: '$word' is not a parameter"
-                        }
-                        dict set diode [string tolower $key] [expr {[spice_number $value $where] * 1e6}]
-                    }
-                    foreach key {w l} {
-                        if {![dict exists $diode $key]} {
-                            fail "$where: diode $name has no $key"
-                        }
-                    }
-                    lappend diodes $diode
-                    continue
-                }
-                lassign $words name drain gate source body model
-                if {![dict exists $models $model]} {
-                    fail "$where: device model '$model' is not one this reader knows"
-                }
-                set parameters {}
-                foreach word [lrange $words 6 end] {
-                    if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-                        fail "$where: '$word' is not a parameter"
-                    }
-                    dict set parameters [string tolower $key] $value
-                }
-                set device [dict create name $name drain $drain gate $gate source $source type [dict get $models $model]]
-                foreach {key scale} {w 1e6 l 1e6 ad 1e12 as 1e12} {
-                    if {![dict exists $parameters $key]} {
-                        fail "$where: device $name has no $key"
-                    }
-                    dict set device $key [expr {[spice_number [dict get $parameters $key] $where] * $scale}]
-                }
-                lappend devices $device
-            }
-            c* {
-                if {[llength $words] != 4} {
-                    fail "$where: a coupling needs two nodes and a value"
-                }
-                lassign $words - first second value
-                lappend couplings [list $first $second [expr {[spice_number $value $where] * 1e15}]]
-            }
-            r* {
-                # Magic ties each floating net to ground through 1e15 ohm, which carries nothing
-                if {[llength $words] != 4 || [lindex $words 2] ne "0" || [spice_number [lindex $words 3] $where] < 1e12} {
-                    fail "$where: '[lindex $words 0]' is neither a device nor a coupling"
-                }
-            }
-            default {
-                fail "$where: '[lindex $words 0]' is neither a device nor a coupling"
-            }
-        }
-    }
-    if {[llength $devices] + [llength $diodes] == 0} {
-        fail "$path: $cell has no devices"
-    }
-    return [dict create ports $ports devices $devices diodes $diodes couplings $couplings]
-}
-
-# extracted capacitance on a node, or between two nodes, in fF
-proc sheet::wiring {netlist node {other ""}} {
-    set total 0.0
-    foreach coupling [dict get $netlist couplings] {
-        lassign $coupling first second value
-        if {$first ne $second && $node in [list $first $second] && ($other eq "" || $other in [list $first $second])} {
-            set total [expr {$total + $value}]
-        }
-    }
-    return $total
-}
-
-# drain and source area on a node, in um2
-proc sheet::diffusion {netlist node} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        foreach {terminal area} {drain ad source as} {
-            if {[dict get $device $terminal] eq $node} {
-                set total [expr {$total + [dict get $device $area]}]
-            }
-        }
-    }
-    return $total
-}
-
-proc sheet::gate_area {netlist pin} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        if {[dict get $device gate] eq $pin} {
-            set total [expr {$total + [dict get $device w] * [dict get $device l]}]
-        }
-    }
-    return $total
-}
-
-# every path of devices from node to rail that visits no node twice
-proc sheet::paths {devices node rail visited} {
-    if {$node eq $rail} {
-        return [list {}]
-    }
-    set found {}
-    foreach device $devices {
-        foreach {from to} {drain source source drain} {
-            set next [dict get $device $to]
-            if {[dict get $device $from] ne $node || $next in $visited} {
-                continue
-            }
-            foreach rest [paths $devices $next $rail [concat $visited [list $next]]] {
-                lappend found [concat [list $device] $rest]
-            }
-        }
-    }
-    return $found
-}
-
-# The shortest conducting path from the output to the rail of its edge that
-# passes a device of the input, with levels giving every input's level; returns
-# {devices position narrowest inner} (position counted from the output,
-# narrowest as W/L, inner as the nodes between), or "" when there is none.
+# trace the stack through an input's device
+# The stack is the shortest conducting path from the output to the rail of the
+# edge that passes a device of the input, at the input levels that levels gives.
+# It returns {devices position narrowest inner}, or an empty string when there
+# is no such path. The position counts from the output, narrowest is the least
+# W/L, and inner holds the nodes between.
 proc sheet::stack {netlist output edge input levels} {
     set type [expr {$edge eq "rise" ? "p" : "n"}]
     set rail [expr {$edge eq "rise" ? "VDD" : "VSS"}]
@@ -401,7 +242,7 @@ proc sheet::stack {netlist output edge input levels} {
     }
 
     set best ""
-    foreach path [paths $conducting $output $rail [list $output]] {
+    foreach path [spiceread::paths $conducting $output $rail [list $output]] {
         set position 0
         set narrowest ""
         set inner {}
@@ -432,7 +273,8 @@ proc sheet::stack {netlist output edge input levels} {
     return $best
 }
 
-# true when this cell's figure is larger than the kit cell's as printed, and by over 1%
+# compare a figure with the kit cell's
+# It is true when this cell's figure is larger as printed, and by over 1%.
 proc sheet::larger {own kit format} {
     return [expr {[format $format $own] > [format $format $kit] && $own > 1.01 * $kit}]
 }
@@ -444,10 +286,10 @@ proc sheet::side_text {side} {
     return [join [lmap {pin level} $side {string cat $pin = $level}] " "]
 }
 
-# Differences behind a slower arc: the bench's side state, the conducting
-# stack and the capacitance on its nodes. own and kit are dicts of cell,
-# netlist, input, output, side and function; pins maps the kit cell's pins
-# to this cell's.
+# find the causes of a slower arc
+# The side state, the conducting stack and the capacitance on its nodes are
+# compared. own and kit are dicts of cell, netlist, input, output, side and
+# function, and pins maps the kit cell's pins to this cell's.
 proc sheet::arc_causes {own kit edge pins} {
     set causes {}
     set output [dict get $own output]
@@ -496,8 +338,8 @@ proc sheet::arc_causes {own kit edge pins} {
         set inner {}
         foreach view [list $own $kit] nodes [list $own_inner $kit_inner] {
             set netlist [dict get $view netlist]
-            lappend inner [tcl::mathop::+ 0.0 {*}[lmap node $nodes {wiring $netlist $node}]] \
-                [tcl::mathop::+ 0.0 {*}[lmap node $nodes {diffusion $netlist $node}]]
+            lappend inner [tcl::mathop::+ 0.0 {*}[lmap node $nodes {spiceread::wiring $netlist $node}]] \
+                [tcl::mathop::+ 0.0 {*}[lmap node $nodes {spiceread::diffusion $netlist $node}]]
         }
         lassign $inner own_wiring own_area kit_wiring kit_area
         if {[larger $own_wiring $kit_wiring %.3f]} {
@@ -514,9 +356,9 @@ proc sheet::arc_causes {own kit edge pins} {
     set kit_output [dict get $kit output]
     set kit_input [dict get $kit input]
     foreach {name own_value kit_value unit text} [list \
-            wiring [wiring $own_net $output] [wiring $kit_net $kit_output] fF "more wiring capacitance on $output" \
-            area [diffusion $own_net $output] [diffusion $kit_net $kit_output] um2 "more drain and source area on $output" \
-            coupling [wiring $own_net $input $output] [wiring $kit_net $kit_input $kit_output] fF "more coupling from $input to $output"] {
+            wiring [spiceread::wiring $own_net $output] [spiceread::wiring $kit_net $kit_output] fF "more wiring capacitance on $output" \
+            area [spiceread::diffusion $own_net $output] [spiceread::diffusion $kit_net $kit_output] um2 "more drain and source area on $output" \
+            coupling [spiceread::wiring $own_net $input $output] [spiceread::wiring $kit_net $kit_input $kit_output] fF "more coupling from $input to $output"] {
         if {[larger $own_value $kit_value %.3f]} {
             lappend causes [format "%s (%.3f against %.3f %s)" $text $own_value $kit_value $unit]
         }
@@ -527,14 +369,14 @@ proc sheet::arc_causes {own kit edge pins} {
     return $causes
 }
 
-# differences behind a larger input capacitance
+# find the causes of a larger input capacitance
 proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs} {
     set causes {}
-    set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {wiring $own_net $pin $output}]]
-    set kit_coupling [tcl::mathop::+ 0.0 {*}[lmap output $kit_outputs {wiring $kit_net $kit_pin $output}]]
+    set own_coupling [tcl::mathop::+ 0.0 {*}[lmap output $outputs {spiceread::wiring $own_net $pin $output}]]
+    set kit_coupling [tcl::mathop::+ 0.0 {*}[lmap output $kit_outputs {spiceread::wiring $kit_net $kit_pin $output}]]
     foreach {own_value kit_value format text} [list \
-            [gate_area $own_net $pin] [gate_area $kit_net $kit_pin] "more gate area on %s (%.4f against %.4f um2)" $pin \
-            [wiring $own_net $pin] [wiring $kit_net $kit_pin] "more wiring capacitance on %s (%.3f against %.3f fF)" $pin \
+            [spiceread::gate_area $own_net $pin] [spiceread::gate_area $kit_net $kit_pin] "more gate area on %s (%.4f against %.4f um2)" $pin \
+            [spiceread::wiring $own_net $pin] [spiceread::wiring $kit_net $kit_pin] "more wiring capacitance on %s (%.3f against %.3f fF)" $pin \
             $own_coupling $kit_coupling "more coupling from %s to the output (%.3f against %.3f fF)" $pin] {
         if {[larger $own_value $kit_value %.4f]} {
             lappend causes [format $format $text $own_value $kit_value]
@@ -546,7 +388,7 @@ proc sheet::capacitance_causes {own_net kit_net pin kit_pin outputs kit_outputs}
     return $causes
 }
 
-# differences behind a larger leakage
+# find the causes of a larger leakage
 proc sheet::leakage_causes {own_net kit_net} {
     set figures {}
     foreach netlist [list $own_net $kit_net] {
@@ -579,7 +421,8 @@ proc sheet::leakage_causes {own_net kit_net} {
     return $causes
 }
 
-# differences behind a tie output further from its rail: the output device and what holds its gate
+# find why a tie output lies further from its rail
+# The output device and what holds its gate are compared.
 proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
     set rail [expr {$level ? "VDD" : "VSS"}]
     set figures {}
@@ -594,7 +437,8 @@ proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
             fail "no device joins $node to $rail"
         }
 
-        # a gate held by diode-connected devices only has no device that drives it
+        # find whether a device drives the gate
+        # A gate held by diode-connected devices only has none.
         set gate [dict get $device gate]
         set driven 0
         foreach other [dict get $netlist devices] {
@@ -618,26 +462,14 @@ proc sheet::tie_causes {own_net kit_net kit_cell output kit_output level} {
     return $causes
 }
 
-# gate area of the devices that sit between the rails as capacitors, in um2
-proc sheet::rail_gate_area {netlist} {
-    set total 0.0
-    foreach device [dict get $netlist devices] {
-        set gate [dict get $device gate]
-        set other [expr {$gate eq "VDD" ? "VSS" : "VDD"}]
-        if {$gate in {VDD VSS} && [dict get $device drain] eq $other && [dict get $device source] eq $other} {
-            set total [expr {$total + [dict get $device w] * [dict get $device l]}]
-        }
-    }
-    return $total
-}
-
-# differences behind a larger decap capacitance, or a larger one for each um2 of cell
+# find the causes of a larger decap capacitance
+# With per_area set, the capacitance for each um2 of cell is compared.
 proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
     set causes {}
-    set own_gate [rail_gate_area $own_net]
-    set kit_gate [rail_gate_area $kit_net]
-    set own_wiring [wiring $own_net VDD VSS]
-    set kit_wiring [wiring $kit_net VDD VSS]
+    set own_gate [spiceread::rail_gate_area $own_net]
+    set kit_gate [spiceread::rail_gate_area $kit_net]
+    set own_wiring [spiceread::wiring $own_net VDD VSS]
+    set kit_wiring [spiceread::wiring $kit_net VDD VSS]
     if {$per_area} {
         if {[larger [expr {$own_gate / $own_area}] [expr {$kit_gate / $kit_area}] %.3f]} {
             lappend causes [format "a larger share of the cell under gate oxide between the rails (%.1f%% against %.1f%%)" \
@@ -661,14 +493,15 @@ proc sheet::decap_causes {own_net kit_net own_area kit_area per_area} {
     return $causes
 }
 
-# the causes of one figure's ratio above 1.00, read from both extracted netlists
+# find the causes of a ratio above 1.00
+# Both extracted netlists are read.
 proc sheet::causes {cell kit name own other extracted} {
-    set own_net [read_netlist [file join $extracted $cell.spice] $cell]
-    set kit_net [read_netlist [file join $extracted $kit.spice] $kit]
+    set own_net [spiceread::read_netlist [file join $extracted $cell.spice] $cell]
+    set kit_net [spiceread::read_netlist [file join $extracted $kit.spice] $kit]
     set own_outputs [dict get [cells::get $cell] outputs]
     set kit_outputs [dict get [cells::get $kit] outputs]
 
-    # kit pins by their place among the inputs, as the figures line them up
+    # map the kit pins by their place among the inputs
     set own_inputs [dict get [dict merge {inputs {}} $own] inputs]
     set kit_inputs [dict get [dict merge {inputs {}} $other] inputs]
     set pins {}
@@ -703,12 +536,13 @@ proc sheet::causes {cell kit name own other extracted} {
     fail "$cell: no cause finder for the figure $name"
 }
 
-# phrases as sentences
+# turn phrases into sentences
 proc sheet::sentences {phrases} {
     return [join [lmap phrase $phrases {string cat [string toupper [string index $phrase 0]] [string range $phrase 1 end] .}]]
 }
 
-# one datasheet in Markdown; extracted holds both cells' netlists
+# write one datasheet in Markdown
+# The folder extracted holds both cells' netlists.
 proc sheet::text {cell kit about ports function sizes kit_sizes results extracted} {
     variable slew
     variable load
@@ -719,7 +553,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     lappend out "# $cell" ""
     lappend out "[string toupper [string index $about 0]][string range $about 1 end]. The cell is [format %.2f $width] x [format %.2f $height] um on the 3.15 um row of docs/template.md." ""
 
-    # pins
+    # list the pins
     lappend out "| Pin | Direction | Function |" "| --- | --- | --- |"
     foreach port $ports {
         switch -- $port {
@@ -736,7 +570,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     }
     lappend out ""
 
-    # size beside the kit cell
+    # compare the size with the kit cell
     lappend out "## Size" ""
     if {$kit eq ""} {
         lappend out "The kit has no tap cell, because its cells carry their own ties under the rails." ""
@@ -752,7 +586,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     lappend out [format "| width x height (um) | %.2f x %.2f | %.2f x %.2f | |" $width $height $kit_width $kit_height]
     lappend out [format "| area (um2) | %.3f | %.3f | %.3f |" $area $kit_area [expr {$area / $kit_area}]]
 
-    # diode areas of an antenna cell, which no corner changes
+    # add an antenna cell's diode areas, which no corner changes
     set own_typ [dict get $results typ_1p20V_25C $cell]
     if {[dict get $own_typ kind] eq "antenna"} {
         set kit_typ [dict get $results typ_1p20V_25C $kit]
@@ -774,7 +608,7 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
         lappend out [format "The area ratio is above 1.00 because the cell is %.2f um wide against %.2f um, more than the lower row makes up." $width $kit_width] ""
     }
 
-    # figures beside the kit cell
+    # compare the figures with the kit cell
     set kind [dict get [dict get $results typ_1p20V_25C $cell] kind]
     if {$kind in {physical filler}} {
         lappend out "A filler has no devices, so it has no delay or leakage to compare." ""
@@ -809,7 +643,8 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
             }
         }
 
-        # one row for each arc and edge, and for each input, named by this cell's pins
+        # add a row for each arc and edge, and for each input
+        # Rows are named by this cell's pins.
         set rows {}
         set index 0
         foreach arc [dict get [dict merge {arcs {}} $own] arcs] {
@@ -838,7 +673,8 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
             set ratio [ratio $own $other $name]
             lappend out "| $corner | $label | [value $own $name $format] | [value $other $name $format] | $ratio |"
 
-            # find the cause of each ratio above 1.00; rows of equal causes join
+            # find the cause of each ratio above 1.00
+            # Rows of equal causes are joined.
             if {$ratio ne "-" && $ratio > 1.0} {
                 set cause [sentences [causes $cell $kit $name $own $other $extracted]]
                 dict lappend above [list $label $cause] "$ratio at $corner"
@@ -872,8 +708,9 @@ proc sheet::text {cell kit about ports function sizes kit_sizes results extracte
     return "[join $out \n]\n"
 }
 
-# measure every cell and its kit cell from build, write the datasheets in out
-# and the run folders in work
+# write the datasheets
+# Every cell and its kit cell are measured from build. The datasheets go to out
+# and the run folders to work.
 proc sheet::build {cells out build work} {
     variable pairs
     variable corners
@@ -900,7 +737,7 @@ proc sheet::build {cells out build work} {
         }
     }
 
-    # the kit's published delays at the same point, for a note
+    # read the kit's published delays at the same point for a note
     set kit_lib_dir $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
     foreach corner $corners {
         set kit_library ""
@@ -912,7 +749,7 @@ proc sheet::build {cells out build work} {
             if {$kit_library eq ""} {
                 set kit_library [libread::library [libread::read_file $kit_lib_dir/sg13g2_stdcell_$corner.lib]]
             }
-            # a drive cell's note is at the drive load, which lies on the kit's own index
+            # A drive cell's note is at the drive load, which lies on the kit's own index.
             lassign [lindex [dict get $results $corner $kit arcs] 0] input - output
             variable slew
             set note_load [lindex [loads $cell] end]
@@ -922,7 +759,7 @@ proc sheet::build {cells out build work} {
         }
     }
 
-    # output level of the tie cells at 10 uA, by the spec bench
+    # measure the tie cells' output level at 10 uA with the spec bench
     foreach corner $corners {
         foreach {high low} {rb_tiehi rb_tielo sg13g2_tiehi sg13g2_tielo} {
             if {![dict exists $results $corner $high] || ![dict exists $results $corner $low]} {
@@ -948,7 +785,8 @@ proc sheet::build {cells out build work} {
     return $results
 }
 
-# command line: tclsh char/datasheet.tcl OUTDIR [CELL...], build folder from RB_BUILD
+# run from the command line
+# tclsh char/datasheet.tcl OUTDIR [CELL...] reads the build folder from RB_BUILD.
 if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
     if {[llength $argv] < 1} {
         puts stderr "usage: tclsh char/datasheet.tcl OUTDIR \[CELL...\]"
