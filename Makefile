@@ -166,14 +166,14 @@ views: all build/block/readiness.md
 kit-tie: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh benches/kit_tie_level.tcl
 
-unit: all
+unit: all build/kit_block/mapped.v
 	tclsh tests/all.tcl
 
 signoff: all
 	$(SIGNOFF) run signoff/rowbase.toml
 
 # run the unit tests and the whole sign-off even when the first fails
-test: all
+test: all build/kit_block/mapped.v
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory pin-access || status=1; \

@@ -59,7 +59,8 @@ proc main {} {
     if {[detailed_route_num_drvs] != 0} {
         stop "detailed_route left [detailed_route_num_drvs] violations"
     }
-    write_unreachable [file join $out unreachable_pins.txt] tests/cases/readiness_antenna/route.tcl
+    write_unreachable [file join $out unreachable_pins.txt] tests/cases/readiness_antenna/route.tcl \
+        [terminals_without_access]
     write_db [file join $out final.odb]
     write_def [file join $out final.def]
 
