@@ -997,3 +997,59 @@ numbered in the order in which they were found.
        (``row_cell_missing``), tests/kit_block.test; ``make block-sweep``
        (docs/block.md); the faults ``sweep_row_*`` and
        ``block_row_cells_from_block``.
+   * - 94
+     - No test read a Liberty table of one index (index_1 only) at a point
+       other than the first. A lookup that weighted such a table by its
+       missing second index gave the first entry at every point and passed
+       every test (found by a random draw of ten bugs).
+     - low
+     - None needed in char/verilog.tcl. The tests read one-index tables at
+       an interior grid point and between two points with unequal
+       neighbours.
+     - tests/verilog.test (``one_index_lookup``, and ``one_index_model`` on
+       tests/cases/verilog/one_index.lib); the fault
+       ``verilog_one_index_first_entry``.
+   * - 95
+     - No test ran the kit lookup ``ngs::pdk_root`` with PDK_ROOT unset, or
+       with a PDK_ROOT that does not hold ihp-sg13g2. A lookup that passed
+       either way passed every test (found by a random draw of ten bugs).
+     - low
+     - None needed in char/ngspice.tcl, which fails both with "ngspice:
+       PDK_ROOT does not hold ihp-sg13g2".
+     - tests/ngspice.test (``pdk_root_unset``, ``pdk_root_no_kit``); the
+       faults ``ngspice_pdk_root_unset_passes`` and
+       ``ngspice_pdk_root_without_kit``.
+   * - 96
+     - The datasheets' netlist reader took any device parameter and passed
+       over m and ng, so a device with m=2 would have counted once in the
+       cause finder's gate-area, diffusion and width sums. No extracted
+       netlist of today has a multiplier.
+     - low
+     - The reader moved out of char/datasheet.tcl into char/spice_read.tcl.
+       It takes only w, l, ad, as, pd, ps and pre_layout (w and l on a
+       diode), and m or ng only at 1, and fails on anything else. It also
+       fails a subcircuit without its .ends or without a VDD or VSS port.
+       The move changed no datasheet (``make datasheets`` gave files equal
+       to docs/cells/).
+     - tests/datasheet.test (``cause_netlist_parameters``,
+       ``cause_netlist_subcircuit``); the faults
+       ``spice_read_multiplier_ignored`` and ``spice_read_no_ends``.
+   * - 97
+     - The datasheets' make rule left out char/liberty_read.tcl, which
+       char/datasheet.tcl sources, so a change to the Liberty reader did
+       not rebuild the datasheets.
+     - low
+     - The rule lists char/liberty_read.tcl and char/spice_read.tcl.
+     - ``make -n -W char/liberty_read.tcl datasheets`` runs
+       char/datasheet.tcl.
+   * - 98
+     - tests/kit_block.test ``kit_routes`` reads build/kit_block/mapped.v,
+       which ``make all`` does not build, and the antenna case's route
+       script called the unreachable-pin writer by its old arguments once
+       the two branches met. Both failed ``tclsh tests/all.tcl`` on the
+       merged tree.
+     - medium
+     - ``make unit`` and ``make test`` build the kit's mapped netlist
+       first, and the route script hands the writer its terminals.
+     - ``tclsh tests/all.tcl`` after ``make all build/kit_block/mapped.v``;
+       ``.ci/run`` on a clean clone.

@@ -1,4 +1,4 @@
-* hand-written diode cell, a case for tests/antenna.test
+* diode cell, a case for tests/antenna.test
 .subckt rb_test_diode A VDD VSS
 X0 VSS A dantenna l=0.5u w=1u
 Cw0 A VSS 1.5e-16

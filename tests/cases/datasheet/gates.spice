@@ -1,4 +1,4 @@
-* hand-written case netlists for the cause finder of char/datasheet.tcl,
+* case netlists for the cause finder of char/datasheet.tcl,
 * in the form that signoff extract writes
 
 * the same with 0.2 fF more wiring and 0.1 um2 more drain on Y

@@ -1,4 +1,4 @@
-* rb_case_nand2, a hand-written case netlist for tests/datasheet.test in the form
+* rb_case_nand2, a case netlist for tests/datasheet.test in the form
 * that signoff extract writes: a two-input NAND, A next to Y in the NMOS stack
 .subckt rb_case_nand2 Y A B VDD VSS
 X0 s B VSS VSS sg13_lv_nmos ad=0.14p pd=1.12u as=0.25p ps=2.16u w=0.74u l=0.13u pre_layout=0

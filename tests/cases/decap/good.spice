@@ -1,4 +1,4 @@
-* hand-written decap with round sizes, a case for the hand figure of tests/decap.test
+* decap with round sizes, a case for the hand figure of tests/decap.test
 .subckt rb_decap_4 VDD VSS
 X0 VDD VSS VDD VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
 X1 VSS VDD VSS VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=2u pre_layout=0

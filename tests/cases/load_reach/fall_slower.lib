@@ -1,4 +1,4 @@
-/* fall_slower: a test case of tests/load_reach.test, written by hand */
+/* fall_slower: a test case of tests/load_reach.test */
 library (case) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
