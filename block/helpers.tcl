@@ -365,10 +365,12 @@ proc master_counts {} {
 # print how many of the row cells the block lacks, and which
 proc report_row_cells {row_cells} {
     set counts [master_counts]
-    set missing [lmap name $row_cells {
-        if {[dict exists $counts $name]} continue
-        set name
-    }]
+    set missing {}
+    foreach name $row_cells {
+        if {![dict exists $counts $name]} {
+            lappend missing $name
+        }
+    }
     set total "[llength $row_cells] row [expr {[llength $row_cells] == 1 ? "cell" : "cells"}]"
     if {[llength $missing] == 0} {
         puts "flow: $total, none missing from the block"
