@@ -1053,3 +1053,30 @@ numbered in the order in which they were found.
        first, and the route script hands the writer its terminals.
      - ``tclsh tests/all.tcl`` after ``make all build/kit_block/mapped.v``;
        ``.ci/run`` on a clean clone.
+   * - 99
+     - The header of tests/faults/tap_without_ptap.patch said that the
+       fault leaves every substrate in the block untied and that signoff's
+       routed check must fail. Since rb_antenna carries its own tie, the
+       block's substrate stays tied through it, and routed passes (row 67).
+     - low
+     - The header says that the tap loses its contacts and that the
+       substrate is still tied through rb_antenna, and the fault entry's
+       comment in signoff/rowbase.toml says the same. The entry stays as a
+       listed miss.
+     - signoff's faults check (``tap_without_ptap`` open under its pending
+       row, ``tap_without_ptap_readiness`` caught).
+   * - 100
+     - docs/characterisation.md and docs/block.md measured times against
+       "the 8 minutes that the plan allows" and "the budget", limits that
+       the specification does not set. ``todo:study:tie_power_up`` stood
+       with its figures although no limit stands against them, and
+       ``todo:study:block_area_against_kit`` named functions (NAND4, wider
+       AOI) that no planned stage draws.
+     - low
+     - The documents give each time with its run and no limit beside it.
+       The tie power-up study moved to benches/tie_power_up.sp and
+       benches/tie_power_up.tcl, its figures stand in the README's tie
+       section, and its row was removed. The block-area row names the
+       stage 0.6 functions and the bar that closes it.
+     - ``tclsh benches/tie_power_up.tcl``; signoff/pending as printed by
+       ``.ci/run``.
