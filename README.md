@@ -75,8 +75,8 @@ The views are written under build/: the LEF, the Liberty of both corners (docs/c
 | --- | --- |
 | tech/ | Magic start-up file, the `rb_site` LEF, the track script and the OpenROAD helpers that the block flow and the pin-access check share |
 | block/ | RTL, Yosys script and checks, OpenROAD flow, utilisation sweep, timing script and GDS merge |
-| benches/ | SPICE benches that the sign-off runs, the kit comparison, and the second-simulation benches that tests/datasheet.test runs against the datasheets |
-| char/ | characteriser, Liberty and Verilog writers, grid study, load-index reach check |
+| benches/ | SPICE benches that the sign-off runs, the kit comparison, the second-simulation benches that tests/datasheet.test runs against the datasheets, and the tie power-up study |
+| char/ | characteriser, Liberty and Verilog writers, Liberty and SPICE netlist readers, datasheet writer, grid study, load-index reach check |
 | checks/ | the pin-access and antenna-area checks and the block's readiness report |
 | layout/ | row template procedures, one drawing script a cell, LEF post-pass |
 | netlist/ | schematic of each cell (CDL) |
