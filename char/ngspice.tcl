@@ -13,7 +13,7 @@ proc ngs::fail {message} {
 
 proc ngs::pdk_root {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
-        fail "PDK_ROOT does not hold ihp-sg13g2"
+        fail "PDK_ROOT is not set to a folder that holds ihp-sg13g2"
     }
     return $::env(PDK_ROOT)
 }

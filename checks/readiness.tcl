@@ -163,7 +163,7 @@ proc main {} {
 
     # report density
     puts "readiness: running the kit's density rules"
-    set runner [file join [setting PDK_ROOT ""] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    set runner [file join [pdk_root] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     set python [setting PYTHON_EXE python3]
     if {[catch {readiness::density_figures $python $runner $gds $top [file join $block_folder readiness_density]} \
             density]} {

@@ -33,11 +33,16 @@ proc run_main {prefix} {
     return $result
 }
 
+# give PDK_ROOT, which must hold the kit
+proc pdk_root {} {
+    set pdk_root [setting PDK_ROOT ""]
+    if {$pdk_root eq "" || ![file isdirectory [file join $pdk_root ihp-sg13g2]]} {
+        stop "PDK_ROOT is not set to a folder that holds ihp-sg13g2"
+    }
+    return $pdk_root
+}
+
 # give the kit's tech LEF
 proc kit_tech_lef {} {
-    set pdk_root [setting PDK_ROOT ""]
-    if {$pdk_root eq ""} {
-        stop "PDK_ROOT is not set"
-    }
-    return [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    return [file join [pdk_root] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 }

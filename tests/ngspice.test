@@ -20,7 +20,7 @@ test pdk_root_unset {without PDK_ROOT the kit lookup fails} -setup {
     ngs::pdk_root
 } -cleanup {
     restore_pdk_root
-} -returnCodes error -result {ngspice: PDK_ROOT does not hold ihp-sg13g2}
+} -returnCodes error -result {ngspice: PDK_ROOT is not set to a folder that holds ihp-sg13g2}
 
 test pdk_root_no_kit {a PDK_ROOT folder without ihp-sg13g2 fails the kit lookup} -setup {
     file mkdir $scratch/nokit
@@ -29,7 +29,7 @@ test pdk_root_no_kit {a PDK_ROOT folder without ihp-sg13g2 fails the kit lookup}
     ngs::pdk_root
 } -cleanup {
     restore_pdk_root
-} -returnCodes error -result {ngspice: PDK_ROOT does not hold ihp-sg13g2}
+} -returnCodes error -result {ngspice: PDK_ROOT is not set to a folder that holds ihp-sg13g2}
 
 test pdk_root_kit {a PDK_ROOT that holds the kit is given back} -body {
     expr {[ngs::pdk_root] eq $env(PDK_ROOT)}

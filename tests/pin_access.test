@@ -262,7 +262,7 @@ test garbled_lef {a garbled LEF fails} -body {
 
 test no_kit {an unset PDK_ROOT fails} -body {
     check [list PDK_ROOT "" RB_CELL_LEF $cases/access.lef]
-} -result {1 {} {pin_access: FAIL PDK_ROOT is not set}}
+} -result {1 {} {pin_access: FAIL PDK_ROOT is not set to a folder that holds ihp-sg13g2}}
 
 test unknown_cell {a cell that the LEF lacks fails} -body {
     check [list RB_CELL_LEF $cases/access.lef RB_CELLS "rb_test_two rb_test_none"]
