@@ -5,7 +5,12 @@ The timing and power views of rowbase come from the project's own ngspice runs. 
     make char          # both Liberty files and the Verilog models
     make views         # copies them to lib/ and verilog/ for a commit
 
-You can also run one corner, or some cells, on their own. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone. A run of the library takes its cells from RB_CELLS, which make sets to the drawn cells, because char/cells.tcl can know the function of a cell whose layout is not drawn yet. Without RB_CELLS it takes every cell of char/cells.tcl.
+You can also run one corner, or some cells, on their own. A run of some cells writes build/char/CORNER/some_cells.lib and leaves the library's file alone. A run of the library takes its cells from RB_CELLS, which make sets to the drawn cells, because char/cells.tcl can know the function of a cell whose layout is not drawn yet.
+
+| Setting | Default | Read by | Use |
+| --- | --- | --- | --- |
+| RB_CELLS | every cell of char/cells.tcl | char/char.tcl | cells of a library run |
+| RB_BUILD | build | char/char.tcl, char/datasheet.tcl, char/grid_study.tcl | build folder that the scripts read and write under |
 
     RB_CELLS="rb_tap rb_fill_1 rb_tiehi rb_tielo rb_inv_1" tclsh char/char.tcl typ_1p20V_25C
     tclsh char/char.tcl typ_1p20V_25C rb_inv_1

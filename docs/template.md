@@ -102,7 +102,16 @@ The pins of rb_inv_1 below are counted from the strips drawn in layout/cells/rb_
 
 The Y strip stops at 2.72 um. The 2.73 um track would need it to reach 2.875 um with V1.c1.
 
-`make pin-access` runs checks/pin_access.tcl in OpenROAD. It places every cell of build/lef/rowbase.lef in an N row and then in an FS row on `rb_site`, with the tracks of tech/tracks.tcl, and runs OpenROAD's `pin_access`. For each signal pin it counts the distinct points on Metal1 with a via up that lie on a track crossing and whose Via1 landing (see Rails), upright or turned, is covered by the pin's Metal1 rectangles in the placed cell. A landing may span two rectangles of the pin that touch or overlap. Every pin needs at least two such points in both orientations, and a pin with no Metal1 rectangle fails. The check writes build/checks/pin_access.txt and ends with a line `pin_access: PASS` or `pin_access: FAIL`. On the cells of this stage it gave:
+`make pin-access` runs checks/pin_access.tcl in OpenROAD. It places every cell of build/lef/rowbase.lef in an N row and then in an FS row on `rb_site`, with the tracks of tech/tracks.tcl, and runs OpenROAD's `pin_access`. For each signal pin it counts the distinct points on Metal1 with a via up that lie on a track crossing and whose Via1 landing (see Rails), upright or turned, is covered by the pin's Metal1 rectangles in the placed cell. A landing may span two rectangles of the pin that touch or overlap. Every pin needs at least two such points in both orientations, and a pin with no Metal1 rectangle fails. The check writes build/checks/pin_access.txt and ends with a line `pin_access: PASS` or `pin_access: FAIL`. It takes these settings from the environment.
+
+| Setting | Default | Use |
+| --- | --- | --- |
+| RB_CELL_LEF | build/lef/rowbase.lef | cell views to check |
+| RB_CELLS | every CORE cell of RB_CELL_LEF | cells to check, each of which must be in the LEF |
+| RB_MIN_ACCESS | 2 | access points that each pin needs in each orientation, never fewer than 2 |
+| RB_PIN_ACCESS_OUT | build/checks/pin_access.txt | report |
+
+On the cells of this stage it gave:
 
 | Cell | Pin | N | FS |
 | --- | --- | --- | --- |
