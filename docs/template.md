@@ -440,6 +440,8 @@ Latch-up rules are not checked by default (section 7.2), and signoff's routed ch
 
 A cell script sources layout/template.tcl, loads its cell and calls the procedures below. Coordinates are in um from the cell's lower left corner. `make` runs each script in Magic with tech/rowbase.magicrc and writes build/mag/CELL.mag and build/gds/CELL.gds.
 
+layout/lef.tcl then writes the abstract of each cell that RB_CELLS names, a list that make sets to the one cell of the rule, to build/lef/cells/CELL.lef. It has no default.
+
 The template names each rule value once, with its rule name, and derives the device rows from them. You lay out the columns of a cell with `rb::columns`, which steps from the diffusion's left edge across contact columns (`c`) and gates (`g`) by Cnt.c, Cnt.a, Cnt.f and the gate length, and refuses a layout that runs past the 0.105 um half rule at either side. Every gate has a contact column on each side, whether or not you contact it in a given row, so an uncontacted series node keeps the pitch of a contacted one. For rb_inv_1, `rb::columns {c g c}` from the left edge gives the drain contacts at 0.175 um, the gate at 0.445 um, the source contacts at 0.685 um and the diffusion from 0.105 to 0.915 um. Every contact column gets Metal1 of its own width with the 0.05 um endcap of M1.c1 at both ends. Every pin box is given to `rb::pin`, which paints the metal that it labels.
 
 | Procedure | What it does |
