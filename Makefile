@@ -100,7 +100,7 @@ block-timing: build/block/final.odb $(LIBS) block/timing.tcl block/helpers.tcl t
 	grep "^timing:" build/block/timing.log; exit $$status
 
 # the routed layout with every cell's own GDS in place of its abstract
-build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py
+build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py tech/kit_layers.py
 	$(PYTHON) block/merge_gds.py --def build/block/final.def --lef $(TECH_LEF) \
 	    --lef build/lef/rowbase.lef --gds-dir build/gds --out $@
 

@@ -8,9 +8,14 @@ import tempfile
 
 import klayout.db as db
 
-# kit purposes for pins and their names (sg13g2.map PIN and NAME rows, sg13g2.lyp)
-PIN_PURPOSE = 2
-TEXT_PURPOSE = 25
+# Import the kit's layer reader from tech/ without writing bytecode there.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tech"))
+sys.dont_write_bytecode = True
+import kit_layers  # noqa: E402
+
+# metals that can carry a block pin, by their names in the kit's layer table
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+PURPOSES = ("drawing", "pin", "text")
 VIA_PREFIX = "VIA_"
 
 
@@ -41,11 +46,18 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+# drawing, pin and text layers of each metal, by metal
+def metal_layers():
+    try:
+        return {metal: {purpose: kit_layers.layer(f"{metal}.{purpose}") for purpose in PURPOSES} for metal in METALS}
+    except kit_layers.KitError as error:
+        raise MergeError(str(error))
+
+
+# The DEF reader takes its layers from the kit's LEF/DEF map, which names
+# the metals and vias that a DEF can hold.
 def kit_map():
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise MergeError("PDK_ROOT is not set")
-    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.map")
+    path = os.path.join(kit_layers.pdk_root(), kit_layers.KIT, "libs.tech", "klayout", "tech", "sg13g2.map")
     if not os.path.isfile(path):
         raise MergeError(f"kit layer map {path} does not exist")
     return path
@@ -182,33 +194,40 @@ def def_pins(def_path):
     return names
 
 
-def check_pins(layout, top, pins):
+def layer_text(metal, purpose, metals):
+    number, datatype = metals[metal][purpose]
+    return f"{metal}.{purpose} ({number}/{datatype})"
+
+
+def check_pins(layout, top, pins, metals):
     labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != TEXT_PURPOSE:
+    for metal, layers in metals.items():
+        index = layout.find_layer(*layers["text"])
+        if index is None:
             continue
         for shape in top.shapes(index).each(db.Shapes.STexts):
-            labels.setdefault(shape.text_string, []).append((info.layer, shape.text_pos))
+            labels.setdefault(shape.text_string, []).append((metal, shape.text_pos))
 
     drawn = {}
     for pin in pins:
         if pin not in labels:
-            raise MergeError(f"pin {pin} has no label on a metal text layer (purpose {TEXT_PURPOSE})")
-        for number, position in labels[pin]:
-            pin_index = layout.find_layer(number, PIN_PURPOSE)
-            drawn_index = layout.find_layer(number, 0)
-            if pin_index is None or drawn_index is None:
-                raise MergeError(f"pin {pin} on layer {number} has no pin shape on {number}/{PIN_PURPOSE}")
+            raise MergeError(f"pin {pin} has no label on a metal text layer")
+        for metal, position in labels[pin]:
+            pin_layer = layer_text(metal, "pin", metals)
+            pin_index = layout.find_layer(*metals[metal]["pin"])
+            if pin_index is None:
+                raise MergeError(f"pin {pin} on {metal} has no pin shape on {pin_layer}")
             pin_shapes = db.Region(top.shapes(pin_index))
             spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             under = pin_shapes.interacting(spot)
             if under.is_empty():
-                raise MergeError(f"label of pin {pin} lies on no pin shape on {number}/{PIN_PURPOSE}")
-            if number not in drawn:
-                drawn[number] = db.Region(top.begin_shapes_rec(drawn_index))
-            if not (under - drawn[number]).is_empty():
-                raise MergeError(f"pin shape of {pin} on {number}/{PIN_PURPOSE} is not covered by {number}/0")
+                raise MergeError(f"label of pin {pin} lies on no pin shape on {pin_layer}")
+            if metal not in drawn:
+                drawn_index = layout.find_layer(*metals[metal]["drawing"])
+                drawn[metal] = db.Region() if drawn_index is None else db.Region(top.begin_shapes_rec(drawn_index))
+            if not (under - drawn[metal]).is_empty():
+                raise MergeError(f"pin shape of {pin} on {pin_layer} is not covered by "
+                                 f"{layer_text(metal, 'drawing', metals)}")
 
 
 def write(layout, top, out, folder):
@@ -229,6 +248,7 @@ def write(layout, top, out, folder):
 
 
 def merge(args):
+    metals = metal_layers()
     map_file = kit_map()
     check_inputs(args)
     folder = output_folder(args.out)
@@ -249,8 +269,8 @@ def merge(args):
 
     # check every block pin for a pin shape and a label
     pins = def_pins(args.def_path)
-    check_pins(layout, top, pins)
-    report(f"{count(len(pins), 'pin')} on purpose {PIN_PURPOSE} with labels on purpose {TEXT_PURPOSE}")
+    check_pins(layout, top, pins, metals)
+    report(f"{count(len(pins), 'pin')}, each labelled on a metal text layer over a pin shape")
 
     # rename the top and write
     if args.top and args.top != top.name:
@@ -267,7 +287,7 @@ def main(argv):
         args = arguments(argv)
         out = args.out
         merge(args)
-    except (MergeError, RuntimeError, OSError) as error:
+    except (MergeError, kit_layers.KitError, RuntimeError, OSError) as error:
         # A failed run also removes an earlier output, so nothing downstream reads a stale merge.
         if out and os.path.isfile(out):
             try:

@@ -5,13 +5,16 @@ import argparse
 import os
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from fractions import Fraction
 
 import klayout.db as db
 
-# Kit layers, looked up by name in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-LAYER_FILE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+# Import the kit's layer reader from tech/ without writing bytecode there.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tech"))
+sys.dont_write_bytecode = True
+import kit_layers  # noqa: E402
+
+# kit layers by their names in the kit's layer table
 LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
@@ -63,29 +66,12 @@ def first_line(error):
     return re.sub(r" in Layout\.read$", "", text[0]) if text else "unknown error"
 
 
-# layer numbers from the kit's layer properties
-def kit_layers():
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    path = os.path.join(pdk_root, LAYER_FILE)
+# layer numbers of the kit
+def kit_numbers():
     try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
-        raise CheckError(f"cannot read the kit's layer file {path}: {first_line(error)}")
-    sources = {}
-    for properties in tree.iter("properties"):
-        name = properties.findtext("name")
-        source = properties.findtext("source")
-        if name and source:
-            sources.setdefault(name.strip(), source.strip())
-    layers = {}
-    for key, name in LAYER_NAMES.items():
-        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", sources.get(name, ""))
-        if not match:
-            raise CheckError(f"the kit's layer file {path} gives no layer number for {name}")
-        layers[key] = (int(match.group(1)), int(match.group(2)))
-    return layers
+        return {key: kit_layers.layer(name) for key, name in LAYER_NAMES.items()}
+    except kit_layers.KitError as error:
+        raise CheckError(str(error))
 
 
 # a LEF area as an exact fraction of um2
@@ -339,7 +325,7 @@ def table(rows):
 
 
 def check(args):
-    layers = kit_layers()
+    layers = kit_numbers()
     macros = read_lef(args.lef)
     report(f"read {args.lef}, {plural(len(macros), 'cell')}")
     for cell in args.cells.split():

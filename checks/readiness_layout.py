@@ -3,19 +3,19 @@
 
 import argparse
 import math
+import os
 import sys
 
 import klayout.db as kdb
 
-# SG13G2 GDS layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
+# Import the kit's layer reader from tech/ without writing bytecode there.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tech"))
+sys.dont_write_bytecode = True
+import kit_layers  # noqa: E402
+
+# kit layers by their names in the kit's layer table
+LAYER_NAMES = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin", "Metal1.text",
+               "pSD.drawing", "NWell.drawing")
 
 # points along and across a diffusion, in um
 SAMPLE_STEP = 0.1
@@ -106,20 +106,20 @@ def strips(core, nwell):
     return list(wells.each_merged()), list(substrate.each_merged())
 
 
-def measure(layout, top, core):
+def measure(layout, top, core, layers):
     """Give rows (kind, strip box, worst um, x um, y um, ties) of every strip."""
     dbu = layout.dbu
-    activ = region(layout, top, ACTIV)
-    gatpoly = region(layout, top, GATPOLY)
-    cont = region(layout, top, CONT)
-    metal1 = region(layout, top, METAL1)
-    psd = region(layout, top, PSD)
-    nwell = region(layout, top, NWELL)
+    activ = region(layout, top, layers["Activ.drawing"])
+    gatpoly = region(layout, top, layers["GatPoly.drawing"])
+    cont = region(layout, top, layers["Cont.drawing"])
+    metal1 = region(layout, top, layers["Metal1.drawing"])
+    psd = region(layout, top, layers["pSD.drawing"])
+    nwell = region(layout, top, layers["NWell.drawing"])
     if activ.is_empty() or nwell.is_empty() or cont.is_empty() or metal1.is_empty():
         raise LayoutError("the layout lacks Activ, NWell, Cont or Metal1")
 
     # find the rails by their labels
-    points = labels(layout, top, [METAL1_PIN, METAL1_TEXT], ["VDD", "VSS"])
+    points = labels(layout, top, [layers["Metal1.pin"], layers["Metal1.text"]], ["VDD", "VSS"])
     for name in ("VDD", "VSS"):
         if not points[name]:
             raise LayoutError(f"no {name} label on Metal1")
@@ -166,6 +166,12 @@ def main():
     parser.add_argument("--core", required=True, nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"))
     args = parser.parse_args()
 
+    try:
+        layers = {name: kit_layers.layer(name) for name in LAYER_NAMES}
+    except kit_layers.KitError as error:
+        print(f"readiness_layout: {error}")
+        return 1
+
     layout = kdb.Layout()
     try:
         layout.read(args.gds)
@@ -177,7 +183,7 @@ def main():
         print(f"readiness_layout: {args.gds} has no cell {args.top}")
         return 1
     try:
-        rows = measure(layout, top, args.core)
+        rows = measure(layout, top, args.core, layers)
     except LayoutError as error:
         print(f"readiness_layout: {error}")
         return 1

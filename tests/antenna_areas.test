@@ -11,6 +11,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_antenna_areas.[pid]]
 source [file join $root tests built.tcl]
+source [file join $root tests kit_folder.tcl]
 
 # draw the test cells
 file delete -force $scratch
@@ -262,21 +263,35 @@ test cell_not_in_lef {a cell named on the command line and missing from the LEF 
     check [inv_lef $inv_gate $inv_drain] $scratch/gds --cells "tc_inv tc_none"
 } -result [list 1 {} "antenna_areas: FAIL tc_none is not in $scratch/lef/inv_0.241800_0.632400.lef"]
 
-test no_kit {an unset PDK_ROOT fails} -body {
-    set saved $env(PDK_ROOT)
-    set env(PDK_ROOT) ""
-    set result [check [inv_lef $inv_gate $inv_drain] $scratch/gds]
-    set env(PDK_ROOT) $saved
-    set result
-} -result {1 {} {antenna_areas: FAIL PDK_ROOT is not set}}
+set kit_message {antenna_areas: FAIL PDK_ROOT is not set to a folder that holds ihp-sg13g2}
 
-test kit_without_layers {a PDK_ROOT without the kit's layer file fails} -body {
-    set saved $env(PDK_ROOT)
-    set env(PDK_ROOT) $scratch/empty
-    set result [check [inv_lef $inv_gate $inv_drain] $scratch/gds]
-    set env(PDK_ROOT) $saved
-    set result
-} -result [list 1 {} "antenna_areas: FAIL cannot read the kit's layer file $scratch/empty/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp: \[Errno 2\] No such file or directory: '$scratch/empty/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp'"]
+test no_kit {an unset or empty PDK_ROOT gives the common message} -body {
+    lmap value {unset ""} {
+        with_pdk_root $value {
+            check [inv_lef $inv_gate $inv_drain] $scratch/gds
+        }
+    }
+} -result [list [list 1 {} $kit_message] [list 1 {} $kit_message]]
+
+test pdk_root_without_kit {a PDK_ROOT without ihp-sg13g2 gives the common message} -body {
+    with_pdk_root $scratch/empty {
+        check [inv_lef $inv_gate $inv_drain] $scratch/gds
+    }
+} -result [list 1 {} $kit_message]
+
+test kit_without_layers {a kit without its layer table fails} -body {
+    set folder [kit_folder $scratch/no_table ""]
+    with_pdk_root $folder {
+        check [inv_lef $inv_gate $inv_drain] $scratch/gds
+    }
+} -result [list 1 {} "antenna_areas: FAIL cannot read the kit's layer file [kit_layer_file $scratch/no_table]: No such file or directory"]
+
+test kit_layer_missing {a layer table without a layer that the check reads fails and names it} -body {
+    set folder [kit_folder $scratch/short_table [file join $root tests cases kit_layers layers.lyp]]
+    with_pdk_root $folder {
+        check [inv_lef $inv_gate $inv_drain] $scratch/gds
+    }
+} -result [list 1 {} "antenna_areas: FAIL the kit's layer file [kit_layer_file $scratch/short_table] has no layer Cont.drawing"]
 
 # the built library
 

@@ -10,10 +10,11 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
     set python $env(PYTHON_EXE)
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_merge_gds.[pid]]
+source [file join $root tests kit_folder.tcl]
 
 # Copy the DEF cases under .def names here, because the ignore list hides *.def in the tree.
 file delete -force $scratch
-file mkdir $scratch/gds $scratch/misnamed
+file mkdir $scratch/gds $scratch/misnamed $scratch/nokit
 foreach path [glob $cases/*.def.in] {
     file copy $path $scratch/[file rootname [file tail $path]]
 }
@@ -153,6 +154,62 @@ test failure_leaves_nothing {a failed merge leaves no output, partial or stale} 
     catch {merge $scratch/no_pins.def $scratch/stale/fourth.gds --gds-dir $scratch/gds}
     files_in $scratch/stale
 } -result {}
+
+# the kit's layer table
+
+# Write a copy of the kit's layer table with one source changed, in a
+# stand-in kit with the kit's own map, and give its folder.
+proc moved_layer_kit {name from to} {
+    global scratch
+    set handle [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp] r]
+    set text [read $handle]
+    close $handle
+    set entry "<name>$name</name>\n    <source>$from</source>"
+    if {[string first $entry $text] < 0} {
+        error "the kit's layer table has no entry $name $from"
+    }
+    set path $scratch/moved_$name.lyp
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $entry "<name>$name</name>\n    <source>$to</source>"] $text]
+    close $handle
+    return [kit_folder $scratch/kit_$name $path 1]
+}
+
+set kit_message {merge_gds: PDK_ROOT is not set to a folder that holds ihp-sg13g2}
+
+test no_kit {an unset or empty PDK_ROOT, or one without ihp-sg13g2, gives the common message} -body {
+    lmap value [list unset "" $scratch/nokit] {
+        with_pdk_root $value {
+            catch {merge $scratch/two_inv.def $scratch/no_kit/out.gds --gds-dir $scratch/gds} result
+        }
+        set result
+    }
+} -result [list $kit_message $kit_message $kit_message]
+
+test kit_layer_missing {a layer table without a layer that the merge reads fails and names it} -body {
+    set folder [kit_folder $scratch/short_table [file join $root tests cases kit_layers layers.lyp] 1]
+    with_pdk_root $folder {
+        merge $scratch/two_inv.def $scratch/missing/out.gds --gds-dir $scratch/gds
+    }
+} -returnCodes error -result "merge_gds: the kit's layer file [kit_layer_file $scratch/short_table] has no layer Metal2.drawing"
+
+test kit_table_layers {the pin check takes each metal's pin, text and drawing layers from the kit's table} -body {
+    lmap {name from to} {Metal2.pin 10/2 10/3 Metal2.text 10/25 10/26 Metal2.drawing 10/0 10/5} {
+        with_pdk_root [moved_layer_kit $name $from $to] {
+            catch {merge $scratch/two_inv.def $scratch/missing/out.gds --gds-dir $scratch/gds} result
+        }
+        set result
+    }
+} -result {{merge_gds: pin a on Metal2 has no pin shape on Metal2.pin (10/3)}\
+    {merge_gds: pin a has no label on a metal text layer}\
+    {merge_gds: pin shape of a on Metal2.pin (10/2) is not covered by Metal2.drawing (10/5)}}
+
+test kit_table_copy {a stand-in kit with an unchanged copy of the kit's table merges} -body {
+    with_pdk_root [moved_layer_kit Metal2.pin 10/2 10/2] {
+        merge $scratch/two_inv.def $scratch/copy/out.gds --gds-dir $scratch/gds
+    }
+    lindex [split [summary $scratch/copy/out.gds] \n] 2
+} -result {layers tiny_block 10/0 10/2 10/25 189/4}
 
 file delete -force $scratch
 cleanupTests

@@ -8,6 +8,7 @@ set cases [file join $root tests cases readiness]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_readiness.[pid]]
 file mkdir $scratch
 source [file join $root tests built.tcl]
+source [file join $root tests kit_folder.tcl]
 source [file join $root checks readiness_report.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
 
@@ -70,10 +71,16 @@ proc density_file {pattern} {
     return $text
 }
 
-# measure one drawn strip; give the layout script's worst distance
-proc strip_distance {distance contacted} {
+# draw one strip; give its path
+proc strip_gds {distance contacted} {
     set gds [file join $::scratch strip_${distance}_$contacted.gds]
     exec $::python [file join $::cases strip_gds.py] --out $gds --distance $distance --contacted $contacted
+    return $gds
+}
+
+# measure one drawn strip; give the layout script's worst distance
+proc strip_distance {distance contacted} {
+    set gds [strip_gds $distance $contacted]
     set output [exec $::python [file join $::root checks readiness_layout.py] --gds $gds --top strip --core 0 0 60 3]
     set rows [readiness::read_strips $output]
     puts "readiness: strip at $distance um, tie $contacted: [lindex [readiness::worst_strip $rows] 2] um"
@@ -163,6 +170,31 @@ test strips_layout_unread {a GDS that cannot be read fails in the layout script}
     catch {exec $python [file join $root checks readiness_layout.py] --gds $gds --top strip --core 0 0 1 1} output
     readiness::read_strips $output
 } -returnCodes error -match glob -result {the layout script stopped: cannot read*}
+
+# run the layout script under a PDK_ROOT and give its status and output
+proc layout_run {pdk_root} {
+    set gds [strip_gds 5 yes]
+    with_pdk_root $pdk_root {
+        set status [catch {exec $::python [file join $::root checks readiness_layout.py] --gds $gds --top strip \
+            --core 0 0 60 3} output]
+    }
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
+test layout_no_kit {the layout script gives the common message for an unset PDK_ROOT or one without ihp-sg13g2} -body {
+    file mkdir [file join $scratch nokit]
+    lmap value [list unset [file join $scratch nokit]] {
+        lassign [layout_run $value] status output
+        list $status $output [catch {readiness::read_strips $output} message] $message
+    }
+} -result [lrepeat 2 {1 {readiness_layout: PDK_ROOT is not set to a folder that holds ihp-sg13g2} 1\
+    {the layout script stopped: PDK_ROOT is not set to a folder that holds ihp-sg13g2}}]
+
+test layout_layer_missing {a kit layer table without a layer that the layout script reads fails and names it} -body {
+    set folder [kit_folder [file join $scratch short_table] [file join $root tests cases kit_layers layers.lyp]]
+    layout_run $folder
+} -result [list 1 "readiness_layout: the kit's layer file [kit_layer_file [file join $scratch short_table]] has no layer Cont.drawing"]
 
 test cells_missing {a library cell that the block lacks fails} -body {
     list [readiness::missing_cells {rb_tap rb_inv_1 rb_fill_1} {rb_tap 40 rb_inv_1 3 rb_fill_1 0}] \

@@ -8,16 +8,24 @@ import sys
 
 import klayout.db as db
 
-# kit layers (sg13g2.lyp): Activ, GatPoly, Cont, Metal1, Metal1 pin and text, Via1, Metal2, Via2
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PIN = (8, 2)
-TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
+# Import the kit's layer reader from tech/ without writing bytecode there.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, os.pardir, os.pardir, "tech"))
+sys.dont_write_bytecode = True
+import kit_layers  # noqa: E402
+
+# kit layers by their names in the kit's layer table
+try:
+    ACTIV = kit_layers.layer("Activ.drawing")
+    GATPOLY = kit_layers.layer("GatPoly.drawing")
+    CONT = kit_layers.layer("Cont.drawing")
+    METAL1 = kit_layers.layer("Metal1.drawing")
+    PIN = kit_layers.layer("Metal1.pin")
+    TEXT = kit_layers.layer("Metal1.text")
+    VIA1 = kit_layers.layer("Via1.drawing")
+    METAL2 = kit_layers.layer("Metal2.drawing")
+    VIA2 = kit_layers.layer("Via2.drawing")
+except kit_layers.KitError as error:
+    sys.exit(f"make_gds: {error}")
 
 HEIGHT = 3150
 
