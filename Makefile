@@ -142,6 +142,7 @@ kit-block: build/kit_block/final.odb block/sweep.tcl block/timing.tcl char/liber
 # Check the routed block for a shuttle. A failed report is moved aside, so that
 # the next make runs the check again.
 READINESS := checks/readiness.tcl checks/readiness_report.tcl checks/readiness_layout.py checks/readiness_density.py \
+    tech/kit_layers.py \
     tech/util.tcl
 
 build/block/readiness.md: build/block/final.odb build/block/final.gds build/block/unreachable_pins.txt $(READINESS)

@@ -138,7 +138,7 @@ Note that OpenROAD also offers points on track crossings whose Via1 landing is n
 
 ## Antenna areas
 
-A router's antenna check reads two figures from every signal pin of the LEF. ANTENNAGATEAREA is the gate area that the pin's wire charges, and ANTENNADIFFAREA is the diffusion on the pin's net, which gives that charge a path to the substrate. Magic's `lef write` computes both and layout/lef_post.tcl copies them into build/lef/rowbase.lef. `make antenna-areas` runs checks/antenna_areas.py, which measures them again from build/gds/CELL.gds with KLayout and compares each with the LEF. The check looks the kit's layer numbers up by name in the kit's sg13g2.lyp.
+A router's antenna check reads two figures from every signal pin of the LEF. ANTENNAGATEAREA is the gate area that the pin's wire charges, and ANTENNADIFFAREA is the diffusion on the pin's net, which gives that charge a path to the substrate. Magic's `lef write` computes both and layout/lef_post.tcl copies them into build/lef/rowbase.lef. `make antenna-areas` runs checks/antenna_areas.py, which measures them again from build/gds/CELL.gds with KLayout and compares each with the LEF. The check takes every GDS layer number by name (for example Metal1.pin) from the kit's KLayout layer table, sg13g2.lyp, through tech/kit_layers.py, as the readiness report's tie check and the block's GDS merge do. The kit's sg13g2.map names only the metals and vias, so only KLayout's DEF reader in the merge uses it.
 
 The check follows each pin's net from the Metal1 under its port label, which is a label on a Metal1 pin shape. The net runs through Cont to GatPoly and to Activ, and through Via1 to Metal2. A cell with Via2 is not measured and fails.
 
