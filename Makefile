@@ -83,19 +83,22 @@ build/block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped
 	@grep "^synth:" build/block/synth.log
 
 # placed and routed block
-BLOCK_FLOW := build/lef/rowbase.lef build/block/mapped.v block/flow.tcl block/helpers.tcl tech/tracks.tcl tech/util.tcl
+BLOCK_FLOW := block/flow.tcl block/helpers.tcl block/platform.tcl block/results.tcl tech/util.tcl
+BLOCK_OUTPUTS := build/block/final.def build/block/final.odb build/block/unreachable_pins.txt build/block/flow.results
 
-build/block/final.def build/block/final.odb build/block/unreachable_pins.txt &: $(BLOCK_FLOW)
+$(BLOCK_OUTPUTS) &: build/lef/rowbase.lef build/block/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl tech/tracks.tcl
 	@mkdir -p build/block
 	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
 	@grep "^flow:" build/block/flow.log
 
 # the flow at every utilisation target from 70%, a run folder each
-block-sweep: $(BLOCK_FLOW) block/sweep.tcl
+block-sweep: build/lef/rowbase.lef build/block/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl tech/tracks.tcl \
+        block/sweep.tcl
 	tclsh block/sweep.tcl
 
-# worst input to output delay of the routed block at both corners
-block-timing: build/block/final.odb $(LIBS) block/timing.tcl block/helpers.tcl tech/util.tcl
+# worst input to output delay and leakage of the routed block at both corners
+block-timing: build/block/final.odb build/block/flow.results $(LIBS) block/timing.tcl block/helpers.tcl \
+        block/platform.tcl block/results.tcl block/platform/rowbase.tcl tech/util.tcl char/liberty_read.tcl
 	@$(OPENROAD) block/timing.tcl > build/block/timing.log 2>&1; status=$$?; \
 	grep "^timing:" build/block/timing.log; exit $$status
 
@@ -120,7 +123,6 @@ antenna-areas: build/lef/rowbase.lef $(GDS) checks/antenna_areas.py
 KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_SETTINGS = RB_DONT_USE="sg13g2_fill_* sg13g2_decap_* sg13g2_tiehi sg13g2_tielo sg13g2_antennanp sg13g2_lgcp_1 \
     sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2" RB_TIE_HIGH="sg13g2_tiehi L_HI" RB_TIE_LOW="sg13g2_tielo L_LO"
-KIT_FLOW := build/kit_block/mapped.v block/kit_flow.tcl block/helpers.tcl tech/util.tcl
 
 build/kit_block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped_check.tcl tech/util.tcl
 	@mkdir -p build/kit_block
@@ -128,15 +130,16 @@ build/kit_block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/ma
 	    yosys -c block/synth.tcl > build/kit_block/synth.log 2>&1 || { tail -n 30 build/kit_block/synth.log; exit 1; }
 	@grep "^synth:" build/kit_block/synth.log
 
-build/kit_block/final.odb: $(KIT_FLOW)
-	$(OPENROAD) block/kit_flow.tcl > build/kit_block/flow.log 2>&1 || { tail -n 30 build/kit_block/flow.log; exit 1; }
+build/kit_block/final.odb build/kit_block/flow.results &: build/kit_block/mapped.v $(BLOCK_FLOW) block/platform/sg13g2.tcl
+	RB_PLATFORM=sg13g2 RB_BLOCK_OUT=build/kit_block RB_NETLIST=build/kit_block/mapped.v \
+	    $(OPENROAD) block/flow.tcl > build/kit_block/flow.log 2>&1 || { tail -n 30 build/kit_block/flow.log; exit 1; }
 	@grep "^flow:" build/kit_block/flow.log
 
-kit-block: build/kit_block/final.odb block/sweep.tcl block/timing.tcl char/liberty_read.tcl
-	RB_SWEEP_FLOW=block/kit_flow.tcl RB_NETLIST=build/kit_block/mapped.v RB_SWEEP_OUT=build/kit_block \
+kit-block: build/kit_block/final.odb build/kit_block/flow.results $(BLOCK_FLOW) block/platform/sg13g2.tcl \
+        block/sweep.tcl block/timing.tcl char/liberty_read.tcl
+	RB_PLATFORM=sg13g2 RB_NETLIST=build/kit_block/mapped.v RB_SWEEP_OUT=build/kit_block \
 	    RB_SWEEP_TARGETS="60 65 70 75 80 85 90 95 100" tclsh block/sweep.tcl
-	@RB_BLOCK_DB=build/kit_block/final.odb RB_LIB_DIR=$(KIT_LIB_DIR) RB_LIB_PREFIX=sg13g2_stdcell_ \
-	    RB_TIMING_OUT=build/kit_block/timing.txt $(OPENROAD) block/timing.tcl > build/kit_block/timing.log 2>&1; \
+	@RB_BLOCK_OUT=build/kit_block $(OPENROAD) block/timing.tcl > build/kit_block/timing.log 2>&1; \
 	    status=$$?; grep "^timing:" build/kit_block/timing.log; exit $$status
 
 # Check the routed block for a shuttle. A failed report is moved aside, so that

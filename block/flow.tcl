@@ -3,6 +3,63 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech util.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block platform.tcl]
+source [file join $root block results.tcl]
+
+# figures for flow.results, in the order that they come
+set figures {}
+
+proc figure {key value} {
+    dict set ::figures $key $value
+}
+
+# Give what OpenROAD printed since the last call and start afresh. main
+# keeps one tee over the whole flow, because the logger holds only one.
+proc printed_since {} {
+    set printed [utl::teeStringEnd]
+    utl::teeStringBegin
+    return $printed
+}
+
+# OpenROAD's errors carry only their code. Give a message with the text of
+# the last error of its code that OpenROAD printed, when it has none yet.
+proc error_text {message printed} {
+    set code [lindex [regexp -all -inline {\m[A-Z]{3}-[0-9]{4}\M} $message] end]
+    if {$code eq "" || [string first {[ERROR } $message] >= 0} {
+        return $message
+    }
+    set lines [regexp -all -inline -line "^\\\[ERROR $code\\\] .*\$" $printed]
+    if {[llength $lines] == 0} {
+        return $message
+    }
+    return "$message ([string trim [lindex $lines end]])"
+}
+
+# Check that the cell LEF holds every cell that the platform names, and that
+# each tie pin is an output of its cell.
+proc check_platform_cells {platform} {
+    set cell_lef [dict get $platform cell_lef]
+    set names {}
+    foreach key {tap fillers decap antenna clock_buffers spares} {
+        lappend names {*}[dict get $platform $key]
+    }
+    if {[dict get $platform row_cells] ne "all"} {
+        lappend names {*}[dict get $platform row_cells]
+    }
+    foreach key {tie_high tie_low} {
+        lappend names [lindex [dict get $platform $key] 0]
+    }
+    foreach name $names {
+        find_master $name $cell_lef
+    }
+    foreach key {tie_high tie_low} {
+        lassign [dict get $platform $key] name pin
+        set mterm [[find_master $name $cell_lef] findMTerm $pin]
+        if {$mterm eq "NULL" || [$mterm getIoType] ne "OUTPUT"} {
+            stop "$name in $cell_lef has no output $pin"
+        }
+    }
+}
 
 # give the signal terminals of a master with the given direction
 proc signal_mterms {master direction} {
@@ -141,8 +198,9 @@ proc tie_reach {spares} {
     return [format %.2f [expr {double($largest) / [$block getDefUnits]}]]
 }
 
-# Make the core of rows x sites with its origin at the margins, and put in the
-# endcaps and taps. The die edge keeps the margins on every side for the pins.
+# Make the core of rows x sites with its origin at the margins, and put in
+# the endcaps and taps when the platform has a tap. The die edge keeps the
+# margins on every side for the pins.
 proc floorplan {rows sites settings} {
     dict with settings {}
     set core_x [expr {$margin_sites * $site_width}]
@@ -155,23 +213,28 @@ proc floorplan {rows sites settings} {
     set die [lmap value [list 0 0 [expr {2 * $core_x + $core_width}] [expr {2 * $core_y + $core_height}]] {
         format %.3f $value
     }]
-    initialize_floorplan -site rb_site -die_area $die -core_area $core
-    tapcell -tapcell_master $tap -endcap_master $tap -distance $distance -tap_prefix TAP_ -endcap_prefix PHY_
+    initialize_floorplan -site $site -die_area $die -core_area $core
+    if {$tap ne ""} {
+        tapcell -tapcell_master $tap -endcap_master $tap -distance $distance -tap_prefix TAP_ -endcap_prefix PHY_
+    }
     return [list $die $core]
 }
 
-# Size the core from the cell area at the target, then widen it a site at a
-# time until the counted taps and endcaps fit too. Give die, core, rows,
-# sites, taps and the utilisation.
+# Size the core from the cell area at the target. With a tap, widen the
+# rows a site at a time until the counted taps and endcaps fit too. Give
+# die, core, rows, sites, taps and the utilisation.
 proc sized_floorplan {area target settings} {
     dict with settings {}
     lassign [core_size $area $target $row_height $site_width $tap_width] rows sites
     set first $sites
     while {$sites <= 2 * $first} {
         lassign [floorplan $rows $sites $settings] die core
-        set taps [count_master $tap]
+        set taps [expr {$tap eq "" ? 0 : [count_master $tap]}]
         set utilisation [expr {100.0 * ($area + $taps * $tap_width * $row_height) \
             / ($rows * $row_height * $sites * $site_width)}]
+        if {$tap eq ""} {
+            return [list $die $core $rows $sites $taps $utilisation]
+        }
         if {$utilisation <= $target + 1e-9} {
             puts "flow: $rows rows of $first sites widened by [expr {$sites - $first}] for $taps taps and endcaps"
             return [list $die $core $rows $sites $taps $utilisation]
@@ -240,57 +303,215 @@ proc place_spares {spares} {
     }
 }
 
-proc main {} {
-    set tech_lef [kit_tech_lef]
-    set cell_lef [setting RB_CELL_LEF build/lef/rowbase.lef]
-    set netlist [setting RB_NETLIST build/block/mapped.v]
-    set out [setting RB_BLOCK_OUT build/block]
-    set target_text [setting RB_UTILISATION 70]
-    set top rb_block
+# give the area of every instance of the block, in um2
+proc cell_area {} {
+    set block [ord::get_db_block]
+    set dbu [$block getDefUnits]
+    set area 0.0
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+    }
+    return $area
+}
 
-    # Keep the core two rows above the die edge, which the track script
-    # expects, and ten sites in from its sides, which leaves room for the pins.
-    set settings [dict create margin_rows 2 margin_sites 10 tap rb_tap distance 18]
-    set spares {rb_inv_1 rb_tielo rb_inv_4 rb_tiehi rb_buf_2 rb_tielo rb_nand2_1 rb_tiehi rb_aoi21_1 rb_tielo}
+# count the instances of one master
+proc count_master {name} {
+    set count 0
+    foreach inst [[ord::get_db_block] getInsts] {
+        if {[[$inst getMaster] getName] eq $name} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# place one decap at the left end of every gap of at least min_sites free
+# sites in each row, after the cells and before the fillers; give the count
+proc place_decaps {master_name min_sites} {
+    set db [ord::get_db]
+    set block [ord::get_db_block]
+    set master [$db findMaster $master_name]
+    if {$master eq "NULL"} {
+        stop "the decap $master_name is not in the LEF"
+    }
+
+    # collect the placed spans of each row by its bottom edge
+    set spans {}
+    foreach inst [$block getInsts] {
+        set box [$inst getBBox]
+        dict lappend spans [$box yMin] [list [$box xMin] [$box xMax]]
+    }
+
+    set count 0
+    foreach row [$block getRows] {
+        set row_box [$row getBBox]
+        set y [$row_box yMin]
+        set site [[$row getSite] getWidth]
+        set x [$row_box xMin]
+        set taken [expr {[dict exists $spans $y] ? [lsort -integer -index 0 [dict get $spans $y]] : {}}]
+        lappend taken [list [$row_box xMax] [$row_box xMax]]
+        foreach span $taken {
+            lassign $span low high
+            if {($low - $x) / $site >= $min_sites} {
+                set inst [odb::dbInst_create $block $master decap_$count]
+                $inst setOrient [$row getOrient]
+                $inst setLocation $x $y
+                $inst setPlacementStatus FIRM
+                incr count
+            }
+            set x [expr {max($x, $high)}]
+        }
+    }
+    return $count
+}
+
+# Print how many of the row cells the block lacks, and which, and keep
+# both as figures.
+proc report_row_cells {row_cells} {
+    set counts [master_counts]
+    set missing {}
+    foreach name $row_cells {
+        if {![dict exists $counts $name]} {
+            lappend missing $name
+        }
+    }
+    figure row_cells [llength $row_cells]
+    figure missing_row_cells [llength $missing]
+    figure missing_row_cell_names $missing
+    set total "[llength $row_cells] row [expr {[llength $row_cells] == 1 ? "cell" : "cells"}]"
+    if {[llength $missing] == 0} {
+        puts "flow: $total, none missing from the block"
+    } else {
+        puts "flow: $total, [llength $missing] missing from the block: [join $missing {, }]"
+    }
+}
+
+# Route on Metal1 to Metal5, list the pins that pin access could not reach,
+# stop on any violation or unrouted net, and write the database, the DEF and
+# the result file.
+proc route_and_write {out start} {
+    puts "flow: routing on Metal1 to Metal5"
+    file delete $out/unreachable_pins.txt
+    set_routing_layers -signal Metal1-Metal5
+    global_route
+
+    # Keep the router's messages, because pin access stops it on an
+    # unreachable pin before any access point reaches the database.
+    printed_since
+    set failed [catch {detailed_route -or_seed 1 -output_drc $out/route_drc.rpt} message]
+    set messages [printed_since]
+
+    # list the pins that pin access could not reach
+    set terminals [stopped_terminals $messages]
+    if {$failed && [llength $terminals] == 0} {
+        stop "detailed_route stopped with [error_text $message $messages]"
+    }
+    if {!$failed} {
+        set terminals [lsort -unique [concat $terminals [terminals_without_access]]]
+    }
+    set unreachable [write_unreachable $out/unreachable_pins.txt block/flow.tcl $terminals]
+    figure unreachable_pins $unreachable
+    puts "flow: $unreachable unreachable [expr {$unreachable == 1 ? "pin" : "pins"}], listed in $out/unreachable_pins.txt"
+    if {$failed} {
+        stop "pin access stopped detailed_route with [error_text $message $messages]"
+    }
+
+    # stop on any violation or unrouted net
+    set violations [detailed_route_num_drvs]
+    figure violations $violations
+    if {$violations != 0} {
+        stop "detailed_route left $violations violations (see $out/route_drc.rpt)"
+    }
+    if {![design_is_routed -verbose]} {
+        stop "detailed_route left nets unrouted (listed above)"
+    }
+
+    # write the database, the DEF and the results
+    puts "flow: writing the database and DEF"
+    write_db $out/final.odb
+    write_def $out/final.def
+    set seconds [expr {([clock milliseconds] - $start) / 1000}]
+    figure seconds $seconds
+    write_results $out/flow.results block/flow.tcl [dict merge {status routed} $::figures]
+    puts "flow: routed with 0 violations in $seconds s"
+    puts "flow: wrote $out/final.odb, final.def and flow.results"
+}
+
+# Place and route the netlist on the platform's rows into out.
+proc place_and_route {out start} {
+    set platform [read_platform [setting RB_PLATFORM rowbase]]
+    set top [setting RB_TOP rb_block]
+    set netlist [setting RB_NETLIST build/block/mapped.v]
+    set target_text [setting RB_UTILISATION 70]
+    figure platform [dict get $platform name]
+    figure platform_file [file normalize [dict get $platform path]]
+    figure top $top
+    figure netlist $netlist
+    foreach key {tech_lef cell_lef site tracks rail_width tap tap_distance fillers decap row_cells spares antenna} {
+        set $key [dict get $platform $key]
+    }
+
+    # Keep the core two rows above the die edge, which the track scripts
+    # expect, and ten sites in from its sides, which leaves room for the pins.
+    set settings [dict create margin_rows 2 margin_sites 10 site $site tap $tap distance $tap_distance]
 
     # check the inputs
     if {[catch {utilisation_value $target_text} target]} {
         stop "RB_UTILISATION: $target"
     }
-    foreach path [list $tech_lef $cell_lef $netlist] {
+    figure target [format %g $target]
+    foreach path [list $tech_lef $cell_lef $tracks $netlist] {
         if {![file readable $path]} {
             stop "cannot read $path"
         }
     }
     file mkdir $out
-    set start [clock milliseconds]
+    puts "flow: platform [dict get $platform name] from [dict get $platform path], target [format %g $target]%"
 
-    # read the views and link the netlist
-    read_and_link $tech_lef $cell_lef $netlist $top
+    # read the views, check the platform's cells and link the netlist
+    read_views $tech_lef $cell_lef
+    check_platform_cells $platform
+    link_netlist $netlist $cell_lef $top
     set logic [llength [[ord::get_db_block] getInsts]]
+    figure netlist_cells $logic
     set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
-    set site [find_site rb_site $cell_lef]
-    dict set settings row_height [expr {double([$site getHeight]) / $dbu}]
-    dict set settings site_width [expr {double([$site getWidth]) / $dbu}]
-    dict set settings tap_width [expr {double([[find_master rb_tap $cell_lef] getWidth]) / $dbu}]
+    set site_object [find_site $site $cell_lef]
+    dict set settings row_height [expr {double([$site_object getHeight]) / $dbu}]
+    dict set settings site_width [expr {double([$site_object getWidth]) / $dbu}]
+    dict set settings tap_width [expr {$tap eq "" ? 0.0 : double([[find_master $tap $cell_lef] getWidth]) / $dbu}]
 
     # add the spares with their ties, and the antenna cells
     set spare_insts [add_spares $spares $cell_lef]
-    set antennas [add_antennas rb_antenna $cell_lef]
-    puts "flow: $logic netlist cells, [llength $spare_insts] spares with a tie cell each, $antennas rb_antenna"
+    set antennas [expr {$antenna eq "" ? 0 : [add_antennas $antenna $cell_lef]}]
+    figure spares [llength $spare_insts]
+    figure antenna_cells $antennas
+    set spare_text [expr {[llength $spare_insts] ? "[llength $spare_insts] spares with a tie cell each" : "no spares"}]
+    set antenna_text [expr {$antenna eq "" ? "no antenna cells" : "$antennas $antenna"}]
+    puts "flow: $logic netlist cells, $spare_text, $antenna_text"
 
-    # size the core and place endcaps and taps
+    # size the core, place any endcaps and taps, and make the tracks
     set area [cell_area]
     lassign [sized_floorplan $area $target $settings] die core rows sites taps utilisation
     set width [expr {$sites * [dict get $settings site_width]}]
     set height [expr {$rows * [dict get $settings row_height]}]
+    foreach {key value} [list cell_area [format %.2f $area] rows $rows sites $sites \
+            core_width [format %.2f $width] core_height [format %.2f $height] \
+            core_area [format %.2f [expr {$width * $height}]] \
+            die_width [format %.2f [lindex $die 2]] die_height [format %.2f [lindex $die 3]] \
+            taps $taps utilisation [format %.1f $utilisation]] {
+        figure $key $value
+    }
     puts [format "flow: core %.2f x %.2f um, %d rows of %d sites, die %s" $width $height $rows $sites $die]
-    puts [format "flow: cells %.2f um2 and %d taps and endcaps in %.2f um2, utilisation %.1f%% (target %g%%)" \
-        $area $taps [expr {$width * $height}] $utilisation $target]
-    source [file join $::root tech tracks.tcl]
+    set tap_text [expr {$tap eq "" ? "" : " and $taps taps and endcaps"}]
+    puts [format "flow: cells %.2f um2%s in %.2f um2, utilisation %.1f%% (target %g%%)" \
+        $area $tap_text [expr {$width * $height}] $utilisation $target]
+    source $tracks
 
     # fix the spares over the core
-    place_spares $spare_insts
+    if {[llength $spare_insts]} {
+        place_spares $spare_insts
+    }
 
     # connect the supplies
     puts "flow: building the power grid"
@@ -299,49 +520,89 @@ proc main {} {
     global_connect
     set_voltage_domain -name CORE -power VDD -ground VSS
 
-    # Lay the Metal1 rails at the width of the cells' own 0.26 um rails. The
-    # Metal4 straps join them and carry the supply pins.
+    # Lay the Metal1 rails at the width of the cells' own rails. The Metal4
+    # straps join them and carry the supply pins.
     define_pdn_grid -name core -voltage_domains CORE -pins Metal4
-    add_pdn_stripe -grid core -layer Metal1 -width 0.26 -followpins
+    add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
     add_pdn_stripe -grid core -layer Metal4 -width 1.00 -pitch 20.16 -offset 9.60
     add_pdn_connect -grid core -layers {Metal1 Metal4}
     pdngen
 
-    # Place the cells, then the pins, then the cells again so that the
+    # Place the cells, then the pins, then the cells again so that any
     # antenna cells and the input stages move towards their pins.
     puts "flow: placing cells and pins"
     set density [expr {min(1.0, $utilisation / 100.0 + 0.05)}]
     global_placement -density $density -skip_io
     place_pins -hor_layers Metal3 -ver_layers Metal2
-    seed_antennas
+    if {$antenna ne ""} {
+        seed_antennas
+    }
     global_placement -density $density -incremental
     detailed_placement
     check_placement -verbose
-    puts "flow: antenna cells at most [antenna_reach] um (Manhattan) from their pins"
-    puts "flow: spare ties at most [tie_reach $spare_insts] um (Manhattan) from their spares"
+    if {$antenna ne ""} {
+        set reach [antenna_reach]
+        figure antenna_reach $reach
+        puts "flow: antenna cells at most $reach um (Manhattan) from their pins"
+    }
+    if {[llength $spare_insts]} {
+        set reach [tie_reach $spare_insts]
+        figure tie_reach $reach
+        puts "flow: spare ties at most $reach um (Manhattan) from their spares"
+    }
 
     # Place the decaps in a step of their own. filler_placement given
     # rb_decap_4 and rb_fill_4, both four sites of CORE SPACER, placed only
     # the first, and remove_fillers would take the decaps out too.
-    set decaps [place_decaps rb_decap_4 8]
+    set decaps [place_decaps $decap 8]
+    figure decaps $decaps
     global_connect
     check_placement -verbose
-    puts "flow: placed $decaps rb_decap_4"
+    puts "flow: placed $decaps $decap"
 
     # fill the rest, widest first
-    filler_placement {rb_fill_4 rb_fill_2 rb_fill_1}
+    filler_placement $fillers
 
-    # report the row cells, every cell of the LEF, that the block lacks
-    set row_cells {}
-    foreach lib [[ord::get_db] getLibs] {
-        foreach master [$lib getMasters] {
-            lappend row_cells [$master getName]
+    # report the row cells that the block lacks, where all means every cell of the LEF
+    if {$row_cells eq "all"} {
+        set row_cells {}
+        foreach lib [[ord::get_db] getLibs] {
+            foreach master [$lib getMasters] {
+                lappend row_cells [$master getName]
+            }
         }
     }
     report_row_cells [lsort $row_cells]
 
     # route, list unreachable pins, stop on any violation, and write the results
-    route_and_write $out block/flow.tcl $start
+    route_and_write $out $start
+}
+
+# Run the flow. When it stops, write the figures that it has with the status
+# failed and the one-line reason, so that the sweep can say why.
+proc main {} {
+    set out [setting RB_BLOCK_OUT build/block]
+    set results [file join $out flow.results]
+    if {[file exists $results]} {
+        file delete $results
+    }
+    set start [clock milliseconds]
+    utl::teeStringBegin
+    set failed [catch {place_and_route $out $start} message options]
+    set printed [utl::teeStringEnd]
+    if {!$failed} {
+        return
+    }
+
+    set message [error_text $message $printed]
+    set reason [expr {[stopped $options] ? $message : "Tcl error: $message"}]
+    set reason [string trim [regsub -all {\s*\n\s*} $reason { }]]
+    figure seconds [expr {([clock milliseconds] - $start) / 1000}]
+    if {[catch {write_results $results block/flow.tcl [dict merge [list status failed reason $reason] $::figures]} \
+            problem]} {
+        puts "flow: could not write $results: $problem"
+    }
+    return -options $options $message
 }
 
 # report any error as the last flow line

@@ -73,129 +73,10 @@ proc worst_first {rows} {
     return [lsort -real -decreasing -index 2 $rows]
 }
 
-# Give the row cells that a flow log names as missing from its block, as
-# {found names}, {absent {}} when the log has no row cell line, or
-# {garbled line} when the line does not parse or its count disagrees.
-proc missing_row_cells {text} {
-    set lines [lsearch -all -inline -regexp [split $text \n] {^flow: .*row cell}]
-    if {[llength $lines] == 0} {
-        return {absent {}}
-    }
-    set line [lindex $lines end]
-    if {[regexp {^flow: \d+ row cells?, none missing from the block$} $line]} {
-        return {found {}}
-    }
-    if {[regexp {^flow: \d+ row cells?, (\d+) missing from the block: (\S+(, \S+)*)$} $line -> count names]} {
-        set names [split [string map {", " " "} $names]]
-        if {[llength $names] == $count} {
-            return [list found $names]
-        }
-    }
-    return [list garbled $line]
-}
-
-# Give the sweep's line for one target from the flow's exit status and log.
-# A run counts as routed only when it exited 0 and its log has the core,
-# utilisation, row cell and routed lines.
-proc sweep_line {target status log seconds} {
-    if {![file readable $log]} {
-        return "sweep: $target% failed after $seconds s: cannot read $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set flow_lines [lsearch -all -inline -regexp [split $text \n] {^flow: }]
-    set error_line [lindex [lsearch -all -inline -regexp [split $text \n] {^\[ERROR }] 0]
-    set core [regexp -inline -line {^flow: core (\S+) x (\S+) um} $text]
-    set use [regexp -inline -line {^flow: cells .* utilisation (\S+)% \(target} $text]
-    set pins [regexp -inline -line {^flow: (\d+) unreachable pins?,} $text]
-    set routed [regexp -line {^flow: routed with 0 violations} $text]
-    lassign [missing_row_cells $text] cells_state missing
-    if {$cells_state eq "garbled"} {
-        return "sweep: $target% failed after $seconds s: the row cell line does not parse: $missing"
-    }
-    if {$status == 0 && $routed && [llength $core] && [llength $use] && [llength $pins] && $cells_state eq "found"} {
-        set cells [expr {[llength $missing] ? "row cells missing [join $missing]" : "no row cell missing"}]
-        return [format "sweep: %s%% routed with 0 violations, utilisation %s%%, core %s x %s um, %s unreachable, %s, %d s" \
-            $target [lindex $use 1] [lindex $core 1] [lindex $core 2] [lindex $pins 1] $cells $seconds]
-    }
-    set reason [expr {[llength $flow_lines] ? [lindex $flow_lines end] : "no flow line"}]
-    if {$status == 0} {
-        set reason "exit 0 without the routed lines, last $reason"
-    }
-    if {$error_line ne ""} {
-        append reason " ($error_line)"
-    }
-    return "sweep: $target% failed after $seconds s: $reason"
-}
-
 # sort database objects by name
 proc by_name {objects} {
     set pairs [lmap object $objects {list [$object getName] $object}]
     return [lmap pair [lsort -dictionary -index 0 $pairs] {lindex $pair 1}]
-}
-
-# give the area of every instance of the block, in um2
-proc cell_area {} {
-    set block [ord::get_db_block]
-    set dbu [$block getDefUnits]
-    set area 0.0
-    foreach inst [$block getInsts] {
-        set master [$inst getMaster]
-        set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
-    }
-    return $area
-}
-
-# count the instances of one master
-proc count_master {name} {
-    set count 0
-    foreach inst [[ord::get_db_block] getInsts] {
-        if {[[$inst getMaster] getName] eq $name} {
-            incr count
-        }
-    }
-    return $count
-}
-
-# place one decap at the left end of every gap of at least min_sites free
-# sites in each row, after the cells and before the fillers; give the count
-proc place_decaps {master_name min_sites} {
-    set db [ord::get_db]
-    set block [ord::get_db_block]
-    set master [$db findMaster $master_name]
-    if {$master eq "NULL"} {
-        stop "the decap $master_name is not in the LEF"
-    }
-
-    # collect the placed spans of each row by its bottom edge
-    set spans {}
-    foreach inst [$block getInsts] {
-        set box [$inst getBBox]
-        dict lappend spans [$box yMin] [list [$box xMin] [$box xMax]]
-    }
-
-    set count 0
-    foreach row [$block getRows] {
-        set row_box [$row getBBox]
-        set y [$row_box yMin]
-        set site [[$row getSite] getWidth]
-        set x [$row_box xMin]
-        set taken [expr {[dict exists $spans $y] ? [lsort -integer -index 0 [dict get $spans $y]] : {}}]
-        lappend taken [list [$row_box xMax] [$row_box xMax]]
-        foreach span $taken {
-            lassign $span low high
-            if {($low - $x) / $site >= $min_sites} {
-                set inst [odb::dbInst_create $block $master decap_$count]
-                $inst setOrient [$row getOrient]
-                $inst setLocation $x $y
-                $inst setPlacementStatus FIRM
-                incr count
-            }
-            set x [expr {max($x, $high)}]
-        }
-    }
-    return $count
 }
 
 # give the signal net of a terminal, or an empty string
@@ -362,78 +243,96 @@ proc master_counts {} {
     return [lsort -stride 2 $counts]
 }
 
-# print how many of the row cells the block lacks, and which
-proc report_row_cells {row_cells} {
-    set counts [master_counts]
-    set missing {}
-    foreach name $row_cells {
-        if {![dict exists $counts $name]} {
-            lappend missing $name
-        }
-    }
-    set total "[llength $row_cells] row [expr {[llength $row_cells] == 1 ? "cell" : "cells"}]"
-    if {[llength $missing] == 0} {
-        puts "flow: $total, none missing from the block"
-    } else {
-        puts "flow: $total, [llength $missing] missing from the block: [join $missing {, }]"
-    }
-}
-
-
-# Route on Metal1 to Metal5, list the pins that pin access could not reach,
-# stop on any violation or unrouted net, and write the database and DEF.
-proc route_and_write {out script start} {
-    puts "flow: routing on Metal1 to Metal5"
-    file delete $out/unreachable_pins.txt
-    set_routing_layers -signal Metal1-Metal5
-    global_route
-
-    # Keep the router's messages, because pin access stops it on an
-    # unreachable pin before any access point reaches the database.
-    utl::teeStringBegin
-    set failed [catch {detailed_route -or_seed 1 -output_drc $out/route_drc.rpt} message]
-    set messages [utl::teeStringEnd]
-
-    # list the pins that pin access could not reach
-    set terminals [stopped_terminals $messages]
-    if {$failed && [llength $terminals] == 0} {
-        stop "detailed_route stopped with $message"
-    }
-    if {!$failed} {
-        set terminals [lsort -unique [concat $terminals [terminals_without_access]]]
-    }
-    set unreachable [write_unreachable $out/unreachable_pins.txt $script $terminals]
-    puts "flow: $unreachable unreachable [expr {$unreachable == 1 ? "pin" : "pins"}], listed in $out/unreachable_pins.txt"
-    if {$failed} {
-        stop "pin access stopped detailed_route with $message"
-    }
-
-    # stop on any violation or unrouted net
-    set violations [detailed_route_num_drvs]
-    if {$violations != 0} {
-        stop "detailed_route left $violations violations (see $out/route_drc.rpt)"
-    }
-    if {![design_is_routed -verbose]} {
-        stop "detailed_route left nets unrouted (listed above)"
-    }
-
-    # write the database and DEF
-    puts "flow: writing the database and DEF"
-    write_db $out/final.odb
-    write_def $out/final.def
-    puts "flow: routed with 0 violations in [expr {([clock milliseconds] - $start) / 1000}] s"
-    puts "flow: wrote $out/final.odb and $out/final.def"
-}
-
-# read the tech and cell LEF and link the netlist, or stop
-proc read_and_link {tech_lef cell_lef netlist top} {
-    puts "flow: reading $cell_lef and $netlist"
+# read the tech and cell LEF, or stop
+proc read_views {tech_lef cell_lef} {
+    puts "flow: reading $tech_lef and $cell_lef"
     if {[catch {read_lef $tech_lef} message] || [catch {read_lef $cell_lef} message]} {
         stop "a LEF could not be read: $message"
     }
+}
+
+# link the netlist under its top module, or stop
+proc link_netlist {netlist cell_lef top} {
+    puts "flow: linking $top from $netlist"
     set masters [netlist_masters $netlist $cell_lef]
     puts "flow: netlist uses [join $masters {, }]"
     if {[catch {read_verilog $netlist} message] || [catch {link_design $top} message]} {
-        stop "the netlist could not be linked: $message"
+        stop "$netlist could not be linked with the top module $top: $message"
     }
+}
+
+# Give the figures of a flow's result file. Stop on a file that is missing
+# or does not parse, a status other than routed or failed, a failed run
+# without its reason, and a routed run without a figure that the sweep prints
+# or with a figure out of form. The missing row cells must agree with their
+# count.
+proc read_flow_results {path} {
+    set results [read_results $path status]
+    set status [dict get $results status]
+    if {$status eq "failed"} {
+        set keys reason
+    } elseif {$status eq "routed"} {
+        set keys {utilisation core_width core_height unreachable_pins violations row_cells missing_row_cells
+            missing_row_cell_names}
+    } else {
+        stop "the result file $path gives the status '$status'"
+    }
+    foreach key $keys {
+        if {![dict exists $results $key]} {
+            stop "the result file $path has no $key"
+        }
+    }
+    if {$status eq "failed"} {
+        if {[dict get $results reason] eq ""} {
+            stop "the result file $path gives no reason"
+        }
+        return $results
+    }
+
+    # check the figures of a routed run
+    foreach key {utilisation core_width core_height} {
+        set value [dict get $results $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            stop "the result file $path gives $key as '$value'"
+        }
+    }
+    foreach key {unreachable_pins violations row_cells missing_row_cells} {
+        set value [dict get $results $key]
+        if {![string is digit -strict $value]} {
+            stop "the result file $path gives $key as '$value'"
+        }
+    }
+    if {[dict get $results violations] != 0} {
+        stop "the result file $path gives the status routed with [dict get $results violations] violations"
+    }
+    set names [dict get $results missing_row_cell_names]
+    set count [dict get $results missing_row_cells]
+    if {[llength $names] != $count || $count > [dict get $results row_cells]} {
+        stop "the result file $path gives $count of [dict get $results row_cells] row cells as missing\
+            and names [llength $names]"
+    }
+    return $results
+}
+
+# Give the sweep's outcome of one run, routed or failed, and its line, from
+# the flow's exit status and result file. A run counts as routed only when
+# it exited 0 and its file says routed. Any error in the reading fails the
+# run rather than the sweep, whose runs report from event handlers.
+proc sweep_outcome {target exit_status path seconds} {
+    if {[catch {read_flow_results $path} results options]} {
+        set reason [expr {[stopped $options] ? $results : "Tcl error: $results"}]
+        return [list failed "sweep: $target% failed after $seconds s: $reason"]
+    }
+    if {[dict get $results status] eq "failed"} {
+        return [list failed "sweep: $target% failed after $seconds s: [dict get $results reason]"]
+    }
+    if {$exit_status != 0} {
+        return [list failed "sweep: $target% failed after $seconds s: the flow exited non-zero\
+            although $path gives the status routed"]
+    }
+    set missing [dict get $results missing_row_cell_names]
+    set cells [expr {[llength $missing] ? "row cells missing $missing" : "no row cell missing"}]
+    return [list routed [format "sweep: %s%% routed with 0 violations, utilisation %s%%, core %s x %s um,\
+        %s unreachable, %s, %d s" $target [dict get $results utilisation] [dict get $results core_width] \
+        [dict get $results core_height] [dict get $results unreachable_pins] $cells $seconds]]
 }

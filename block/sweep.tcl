@@ -3,14 +3,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech util.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block platform.tcl]
+source [file join $root block results.tcl]
 
 # start the flow for one target in its own folder
 proc launch {target out} {
     set folder [file join $out util_$target]
     file delete -force $folder
     file mkdir $folder
-    set command [list env RB_UTILISATION=$target RB_BLOCK_OUT=$folder \
-        openroad -no_init -exit $::flow 2>@1]
+    set command [list env RB_PLATFORM=$::platform RB_TOP=$::top RB_NETLIST=$::netlist \
+        RB_UTILISATION=$target RB_BLOCK_OUT=$folder openroad -no_init -exit $::flow 2>@1]
     set channel [open |$command r]
     set log [open [file join $folder flow.log] w]
     fconfigure $channel -blocking 0
@@ -18,7 +20,7 @@ proc launch {target out} {
     dict set ::running $channel [clock milliseconds]
 }
 
-# collect one run and print its line
+# collect one run, read its result file and print its line
 proc finished {channel log target folder} {
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
@@ -29,9 +31,9 @@ proc finished {channel log target folder} {
     set status [catch {close $channel}]
     set seconds [expr {([clock milliseconds] - [dict get $::running $channel]) / 1000}]
     dict unset ::running $channel
-    set line [sweep_line $target $status [file join $folder flow.log] $seconds]
+    lassign [sweep_outcome $target $status [file join $folder flow.results] $seconds] outcome line
     dict set ::lines $target $line
-    dict set ::results $target [string match "* routed with 0 violations*" $line]
+    dict set ::results $target [expr {$outcome eq "routed"}]
 
     # print the lines in the order of the targets
     while {[llength $::unprinted] > 0 && [dict exists $::lines [lindex $::unprinted 0]]} {
@@ -45,7 +47,10 @@ proc main {} {
     set targets [setting RB_SWEEP_TARGETS {70 75 80 85 90 95 100}]
     set out [setting RB_SWEEP_OUT build/block_sweep]
     set jobs [setting RB_SWEEP_JOBS [expr {min(4, [exec nproc])}]]
-    set ::flow [file normalize [setting RB_SWEEP_FLOW [file join $::root block flow.tcl]]]
+    set ::platform [setting RB_PLATFORM rowbase]
+    set ::top [setting RB_TOP rb_block]
+    set ::netlist [setting RB_NETLIST build/block/mapped.v]
+    set ::flow [file join $::root block flow.tcl]
 
     # check the settings
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} {
@@ -62,11 +67,13 @@ proc main {} {
     if {[llength [lsort -unique -real $targets]] != [llength $targets]} {
         stop "RB_SWEEP_TARGETS lists a target twice"
     }
-    if {![file readable $::flow]} {
-        stop "cannot read $::flow"
+    set platform [read_platform $::platform]
+    if {![file readable $::netlist]} {
+        stop "cannot read $::netlist"
     }
     file mkdir $out
-    puts "sweep: [llength $targets] targets, $jobs at a time, runs under $out"
+    puts "sweep: [llength $targets] targets, $jobs at a time, platform [dict get $platform name],\
+        $::top from $::netlist, runs under $out"
 
     # run the flow at every target, a folder each
     set ::running {}

@@ -3,6 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech util.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block platform.tcl]
+source [file join $root block results.tcl]
 source [file join $root char liberty_read.tcl]
 
 # give the masters of the block that drive a signal, which need timing arcs
@@ -34,28 +36,33 @@ proc worst_paths {corner} {
 }
 
 proc main {} {
-    set database [setting RB_BLOCK_DB build/block/final.odb]
-    set liberty_dir [setting RB_LIB_DIR build/lib]
-    set prefix [setting RB_LIB_PREFIX rowbase_]
-    set out [setting RB_TIMING_OUT build/block/timing.txt]
-    set corners {typ_1p20V_25C slow_1p08V_125C}
-    set pdk_root [setting PDK_ROOT ""]
-    if {$pdk_root eq ""} {
-        stop "PDK_ROOT is not set"
-    }
-    set rc_file [file join $pdk_root ihp-sg13g2 libs.tech librelane config.tcl]
+    set out [setting RB_BLOCK_OUT build/block]
+    set database [file join $out final.odb]
     set layers {Metal1 Metal2 Metal3 Metal4 Metal5}
 
     # take the datasheets' comparison point, which lies on the Liberty indices
     set input_slew 0.0966
     set output_load 0.0234
 
-    # check the inputs
-    set libraries {}
-    foreach corner $corners {
-        lappend libraries [file join $liberty_dir $prefix$corner.lib]
+    # drop the figures of an earlier run
+    foreach name {timing.txt timing.results} {
+        if {[file exists [file join $out $name]]} {
+            file delete [file join $out $name]
+        }
     }
-    foreach path [list $database {*}$libraries] {
+
+    # check the inputs, the flow's results first
+    set flow [read_results [file join $out flow.results] {status platform platform_file top}]
+    if {[dict get $flow status] ne "routed"} {
+        set reason [expr {[dict exists $flow reason] ? ": [dict get $flow reason]" : ""}]
+        stop "the flow did not route $out (status [dict get $flow status]$reason)"
+    }
+    set platform [read_platform [dict get $flow platform_file]]
+    set top [dict get $flow top]
+    set libraries [dict get $platform libraries]
+    set corners [dict keys $libraries]
+    set rc_file [file join [pdk_root] ihp-sg13g2 libs.tech librelane config.tcl]
+    foreach path [list $database {*}[dict values $libraries]] {
         if {![file readable $path]} {
             stop "cannot read $path"
         }
@@ -63,27 +70,33 @@ proc main {} {
     set layer_rc [kit_layer_rc $rc_file $layers]
 
     # read the routed block and the Liberty of each corner
-    puts "timing: reading $database"
+    puts "timing: reading $database, $top on [dict get $platform name]"
     if {[catch {read_db $database} message]} {
         stop "$database could not be read: $message"
     }
     define_corners {*}$corners
-    foreach corner $corners library $libraries {
+    set names {}
+    foreach corner $corners {
+        set library [dict get $libraries $corner]
         puts "timing: reading $library"
+        set before [lmap lib [get_libs -quiet *] {get_name $lib}]
         if {[catch {read_liberty -corner $corner $library} message]} {
             stop "$library could not be read: $message"
         }
+        set added [lmap lib [get_libs -quiet *] {
+            expr {[get_name $lib] in $before ? [continue] : [get_name $lib]}
+        }]
+        if {[llength $added] != 1} {
+            stop "$library holds [llength $added] libraries, and it must hold one"
+        }
+        dict set names $corner [lindex $added 0]
     }
 
     # check that every driving cell has arcs at every corner
-    foreach corner $corners library $libraries {
-        set name $prefix$corner
-        if {[llength [get_libs -quiet $name]] == 0} {
-            stop "$library holds no library named $name"
-        }
+    foreach corner $corners {
         foreach master [driving_masters] {
-            if {[llength [get_lib_cells -quiet $name/$master]] == 0} {
-                stop "$library has no cell $master"
+            if {[llength [get_lib_cells -quiet [dict get $names $corner]/$master]] == 0} {
+                stop "[dict get $libraries $corner] has no cell $master"
             }
         }
     }
@@ -103,8 +116,9 @@ proc main {} {
     puts "timing: parasitics from global routing, layer RC from $rc_file"
 
     # report the worst path of each corner
-    set handle [open $out w]
-    puts $handle "# rb_block input to output delays, written by block/timing.tcl"
+    set figures [dict create platform [dict get $platform name] top $top]
+    set handle [open [file join $out timing.txt] w]
+    puts $handle "# $top input to output delays, written by block/timing.tcl"
     puts $handle "# input slew $input_slew ns, output load $output_load pF, parasitics from global routing"
     foreach corner $corners {
         set rows [worst_paths $corner]
@@ -114,6 +128,10 @@ proc main {} {
         }
         lassign [lindex $rows 0] output input delay
         puts "timing: $corner worst $delay ns from $input to $output"
+        set key [string tolower $corner]
+        dict set figures ${key}_delay_ns $delay
+        dict set figures ${key}_from $input
+        dict set figures ${key}_to $output
         foreach row $rows {
             puts $handle "$corner [join $row { }]"
         }
@@ -122,6 +140,8 @@ proc main {} {
     # Sum the leakage of every instance, and of the logic alone, which
     # leaves out the spares and every cell without an output.
     set counts [master_counts]
+    set instances [tcl::mathop::+ {*}[dict values $counts]]
+    dict set figures instances $instances
     set logic_counts {}
     set drivers [driving_masters]
     foreach inst [[ord::get_db_block] getInsts] {
@@ -130,17 +150,21 @@ proc main {} {
             dict incr logic_counts $master
         }
     }
-    foreach corner $corners library $libraries {
-        set leakages [liberty_leakages $library]
+    foreach corner $corners {
+        set leakages [liberty_leakages [dict get $libraries $corner]]
         set total [leakage_total $counts $leakages]
         set logic [leakage_total $logic_counts $leakages]
+        set key [string tolower $corner]
+        dict set figures ${key}_leakage_nw [format %.3f $total]
+        dict set figures ${key}_logic_leakage_nw [format %.3f $logic]
         set line [format "%s leakage %.3f nW over %d instances, %.3f nW in the logic" $corner $total \
-            [tcl::mathop::+ {*}[dict values $counts]] $logic]
+            $instances $logic]
         puts "timing: $line"
         puts $handle $line
     }
     close $handle
-    puts "timing: wrote $out"
+    write_results [file join $out timing.results] block/timing.tcl $figures
+    puts "timing: wrote [file join $out timing.txt] and timing.results"
 }
 
 # report any error as the last timing line

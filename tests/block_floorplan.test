@@ -8,8 +8,11 @@ set cases [file join $root tests cases block_floorplan]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_block_floorplan.[pid]]
 source [file join $root tech util.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block results.tcl]
 source [file join $root tests built.tcl]
 source [file join $root tests def.tcl]
+source [file join $root tests platform_copy.tcl]
+set sweep_cases [file join $root tests cases sweep]
 
 # Copy the DEF cases under .def names, because the ignore list hides *.def in the tree.
 file delete -force $scratch
@@ -127,34 +130,79 @@ test floorplan_missing {a missing DEF fails} -body {
     def_floorplan [file join $scratch none.def] [case_sizes]
 } -returnCodes error -match glob -result {cannot read */none.def}
 
-# sweep lines
+# the sweep's reading of result files
+proc outcome {name {exit_status 0} {target 70}} {
+    sweep_outcome $target $exit_status [file join $::sweep_cases $name.results] 3
+}
+
 test sweep_routed {a routed run gives its figures} -body {
-    sweep_line 70 0 [file join $cases routed.log] 3
-} -result {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, no row cell missing, 3 s}
+    outcome routed
+} -result {routed {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, no row cell missing, 3 s}}
 
 test sweep_row_cells_missing {a routed run names the row cells that its block lacks} -body {
-    sweep_line 70 0 [file join $cases row_cells_missing.log] 3
-} -result {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, row cells missing rb_decap_4 rb_fill_4, 3 s}
+    outcome row_cells_missing
+} -result {routed {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, row cells missing rb_decap_4 rb_fill_4, 3 s}}
 
-test sweep_no_row_cell_line {a run that exits 0 without its row cell line fails} -body {
-    sweep_line 70 0 [file join $cases no_row_cell_line.log] 3
-} -result {sweep: 70% failed after 3 s: exit 0 without the routed lines, last flow: wrote build/block/final.odb and build/block/final.def}
+test sweep_no_row_cells {a routed result file without its missing row cells fails} -body {
+    outcome no_row_cells
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_row_cells.results has no\
+    missing_row_cells"]
 
-test sweep_row_cells_garbled {a row cell line whose names disagree with its count fails} -body {
-    sweep_line 70 0 [file join $cases row_cells_garbled.log] 3
-} -result {sweep: 70% failed after 3 s: the row cell line does not parse: flow: 13 row cells, 2 missing from the block: rb_decap_4}
+test sweep_row_cells_garbled {missing row cells whose names disagree with their count fail} -body {
+    outcome row_cells_garbled
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/row_cells_garbled.results gives\
+    2 of 13 row cells as missing and names 1"]
 
-test sweep_failed {a failed run gives its last flow line and first error} -body {
-    sweep_line 100 1 [file join $cases failed.log] 1
-} -result {sweep: 100% failed after 1 s: flow: Tcl error: GPL-0301 ([ERROR GPL-0301] Utilization 102.876 % exceeds 100%.)}
+test sweep_failed {a failed run gives the reason of its result file} -body {
+    outcome failed 1 100
+} -result {failed {sweep: 100% failed after 3 s: Tcl error: GPL-0301 ([ERROR GPL-0301] Utilization 102.876 % exceeds 100%.)}}
 
-test sweep_no_routed_line {a run that exits 0 without its routed line fails} -body {
-    sweep_line 75 0 [file join $cases unfinished.log] 2
-} -result {sweep: 75% failed after 2 s: exit 0 without the routed lines, last flow: placing cells and pins}
+test sweep_failed_exit_zero {a run that exits 0 without the status routed fails with its reason} -body {
+    outcome failed 0 100
+} -result {failed {sweep: 100% failed after 3 s: Tcl error: GPL-0301 ([ERROR GPL-0301] Utilization 102.876 % exceeds 100%.)}}
 
-test sweep_no_log {a run without a log fails} -body {
-    sweep_line 80 0 [file join $scratch none.log] 0
-} -match glob -result {sweep: 80% failed after 0 s: cannot read */none.log}
+test sweep_routed_exit_nonzero {a run that exits non-zero fails even with the status routed} -body {
+    outcome routed 1
+} -result [list failed "sweep: 70% failed after 3 s: the flow exited non-zero although $sweep_cases/routed.results\
+    gives the status routed"]
+
+test sweep_garbled {a result file with a line that does not parse fails} -body {
+    outcome garbled
+} -result [list failed "sweep: 70% failed after 3 s: line 29 of the result file $sweep_cases/garbled.results does\
+    not parse: 'flow: routed with 0 violations in 4 s'"]
+
+test sweep_no_results {a run without a result file fails} -body {
+    sweep_outcome 80 0 [file join $scratch none.results] 0
+} -result [list failed "sweep: 80% failed after 0 s: cannot read the result file $scratch/none.results"]
+
+test sweep_results_folder {a result file that can't be opened fails the run, not the sweep} -setup {
+    file mkdir [file join $scratch folder.results]
+} -body {
+    sweep_outcome 80 0 [file join $scratch folder.results] 0
+} -match glob -result {failed {sweep: 80% failed after 0 s: Tcl error: error reading "*": illegal operation on a directory}}
+
+test sweep_no_status {a result file without a status fails} -body {
+    outcome no_status
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_status.results has no status"]
+
+test sweep_unknown_status {a status other than routed or failed fails} -body {
+    outcome unknown_status
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/unknown_status.results gives the\
+    status 'placed'"]
+
+test sweep_no_reason {a failed run without its reason fails with that} -body {
+    outcome no_reason
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_reason.results has no reason"]
+
+test sweep_violations {a routed result file with violations fails} -body {
+    outcome violations
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/violations.results gives the\
+    status routed with 3 violations"]
+
+test sweep_utilisation_text {a figure out of form fails} -body {
+    outcome utilisation_text
+} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/utilisation_text.results gives\
+    utilisation as '69.8%'"]
 
 # sweep settings, which must stop the sweep before any run
 proc sweep {settings} {
@@ -162,21 +210,52 @@ proc sweep {settings} {
     foreach {name value} $settings {
         lappend command $name=$value
     }
+    set here [pwd]
+    cd $::root
     set status [catch {exec {*}$command tclsh [file join $::root block sweep.tcl] 2>@1} output]
-    return [list $status [lindex [lsearch -all -inline -regexp [split $output \n] {^sweep: }] end]]
+    cd $here
+    set lines [lsearch -all -inline -regexp [split $output \n] {^sweep: }]
+    puts "block_floorplan: [join $lines "\nblock_floorplan: "]"
+    return [list $status [lindex $lines end] $lines]
 }
 
 test sweep_jobs {more than four runs at once stops the sweep} -body {
-    sweep {RB_SWEEP_JOBS 5}
+    lrange [sweep {RB_SWEEP_JOBS 5}] 0 1
 } -result {1 {sweep: RB_SWEEP_JOBS is 5, and it must be 1 to 4}}
 
 test sweep_target_zero {a target of 0 stops the sweep} -body {
-    sweep {RB_SWEEP_TARGETS {70 0}}
+    lrange [sweep {RB_SWEEP_TARGETS {70 0}}] 0 1
 } -result {1 {sweep: RB_SWEEP_TARGETS: the utilisation target is 0, and it must be above 0 and at most 100 percent}}
 
 test sweep_target_twice {a target given twice stops the sweep} -body {
-    sweep {RB_SWEEP_TARGETS {70 75 70}}
+    lrange [sweep {RB_SWEEP_TARGETS {70 75 70}}] 0 1
 } -result {1 {sweep: RB_SWEEP_TARGETS lists a target twice}}
+
+test sweep_platform_missing_key {a platform file without a key stops the sweep} -body {
+    lrange [sweep [list RB_PLATFORM $root/tests/cases/platform/no_decap.tcl]] 0 1
+} -result [list 1 "sweep: the platform file $root/tests/cases/platform/no_decap.tcl has no decap"]
+
+test sweep_netlist_missing {a missing netlist stops the sweep} -body {
+    lrange [sweep [list RB_NETLIST $scratch/none.v]] 0 1
+} -result [list 1 "sweep: cannot read $scratch/none.v"]
+
+# The one-inverter block on the committed LEF routes at 30%, so one run at
+# that target shows the settings passed through to the flow and its results read.
+test sweep_runs {the sweep runs the flow on the platform and netlist given and reads its results} -body {
+    set platform [platform_copy $root $scratch/committed.tcl [list cell_lef $root/lef/rowbase.lef]]
+    lassign [sweep [list RB_PLATFORM $platform RB_NETLIST $root/tests/cases/block/one_inverter.v \
+        RB_SWEEP_TARGETS 30 RB_SWEEP_JOBS 1]] status last lines
+    list $status [regsub {, \d+ s$} [lindex $lines end-1] {, N s}] $last \
+        [dict get [read_results $scratch/sweep/util_30/flow.results status] platform]
+} -result {0 {sweep: 30% routed with 0 violations, utilisation 29.7%, core 24.48 x 18.90 um, 0 unreachable, no row cell missing, N s} {sweep: highest target routed with no violation: 30%} committed}
+
+test sweep_top {the sweep passes its top module to the flow, and a run that stops gives its reason} -body {
+    set platform [platform_copy $root $scratch/committed.tcl [list cell_lef $root/lef/rowbase.lef]]
+    lassign [sweep [list RB_PLATFORM $platform RB_NETLIST $root/tests/cases/block/one_inverter.v RB_TOP no_block \
+        RB_SWEEP_TARGETS 30 RB_SWEEP_JOBS 1]] status last lines
+    list $status [regsub {after \d+ s} [lindex $lines end-1] {after N s}] $last
+} -result [list 1 "sweep: 30% failed after N s: $root/tests/cases/block/one_inverter.v could not be linked with the\
+    top module no_block: STA-1398 (\[ERROR STA-1398\] no_block is not a verilog module.)" {sweep: no target routed}]
 
 # the built block
 proc built_plan {} {

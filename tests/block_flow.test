@@ -7,6 +7,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases block]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_flow.[pid]]
 set committed_lef [file join $root lef rowbase.lef]
+source [file join $root tech util.tcl]
+source [file join $root block results.tcl]
+source [file join $root tests platform_copy.tcl]
 
 # run the flow from the project root with some settings replaced and give its status and last flow line
 proc flow {settings} {
@@ -40,34 +43,100 @@ proc flow_lines {settings} {
     return [list $status [lindex $lines end] $lines]
 }
 
+# give the result file of a run under the scratch folder
+proc results {folder} {
+    read_results [file join $::scratch $folder flow.results] status
+}
+
 file delete -force $scratch
 file mkdir $scratch
 
+# the rowbase platform on the committed LEF
+set committed [platform_copy $root $scratch/committed.tcl [list cell_lef $committed_lef]]
+
 test missing_lef {a missing cell LEF stops the flow} -body {
-    flow [list RB_CELL_LEF $scratch/none.lef]
+    flow [list RB_PLATFORM [platform_copy $root $scratch/no_lef.tcl [list cell_lef $scratch/none.lef]]]
 } -result [list 1 "flow: cannot read $scratch/none.lef"]
 
 test garbled_lef {a garbled cell LEF stops the flow} -body {
-    flow [list RB_CELL_LEF $cases/garbled.lef RB_NETLIST $cases/one_inverter.v]
-} -result {1 {flow: a LEF could not be read: ODB-0292}}
+    flow [list RB_PLATFORM [platform_copy $root $scratch/garbled.tcl [list cell_lef $cases/garbled.lef]] \
+        RB_NETLIST $cases/one_inverter.v]
+} -result [list 1 "flow: a LEF could not be read: ODB-0292 (\[ERROR ODB-0292\] LEF data from $cases/garbled.lef\
+    is discarded due to errors)"]
 
 test missing_netlist {a missing netlist stops the flow} -body {
-    flow [list RB_NETLIST $scratch/none.v RB_CELL_LEF $committed_lef]
+    flow [list RB_NETLIST $scratch/none.v RB_PLATFORM $committed]
 } -result [list 1 "flow: cannot read $scratch/none.v"]
 
 test unknown_cell {a cell that the LEF lacks stops the flow} -body {
-    flow [list RB_NETLIST $cases/unknown_cell.v RB_CELL_LEF $committed_lef]
+    flow [list RB_NETLIST $cases/unknown_cell.v RB_PLATFORM $committed]
 } -result [list 1 "flow: $cases/unknown_cell.v uses rb_nand9_1, which $committed_lef lacks"]
 
+test unknown_top {a top module that the netlist lacks stops the flow} -body {
+    flow [list RB_NETLIST $cases/one_inverter.v RB_PLATFORM $committed RB_TOP no_block]
+} -result [list 1 "flow: $cases/one_inverter.v could not be linked with the top module no_block: STA-1398\
+    (\[ERROR STA-1398\] no_block is not a verilog module.)"]
+
 test no_kit {an unset PDK_ROOT stops the flow} -body {
-    flow [list PDK_ROOT "" RB_CELL_LEF $committed_lef]
-} -result {1 {flow: PDK_ROOT is not set}}
+    flow [list PDK_ROOT "" RB_PLATFORM $committed]
+} -result {1 {flow: PDK_ROOT is not set to a folder that holds ihp-sg13g2}}
 
 test tcl_error {an error outside the flow's own checks also stops it, with its message} -setup {
     close [open $scratch/plain_file w]
 } -body {
-    flow [list RB_CELL_LEF $committed_lef RB_NETLIST $cases/one_inverter.v RB_BLOCK_OUT $scratch/plain_file/block]
+    flow [list RB_PLATFORM $committed RB_NETLIST $cases/one_inverter.v RB_BLOCK_OUT $scratch/plain_file/block]
 } -match glob -result {1 {flow: Tcl error: can't create directory "*/plain_file": file already exists}}
+
+# the platform
+test platform_unknown {a platform name without a file stops the flow} -body {
+    flow {RB_PLATFORM nokit}
+} -result {1 {flow: no platform named nokit in block/platform (there are rowbase, sg13g2)}}
+
+test platform_missing_key {a platform file without a key stops the flow, naming the key} -body {
+    flow [list RB_PLATFORM $root/tests/cases/platform/no_decap.tcl]
+} -result [list 1 "flow: the platform file $root/tests/cases/platform/no_decap.tcl has no decap"]
+
+test clock_buffer_missing {a clock buffer that the cell LEF lacks stops the flow before the netlist is read} -body {
+    flow [list RB_PLATFORM [platform_copy $root $scratch/clock.tcl [list cell_lef $committed_lef \
+        clock_buffers {rb_buf_2 rb_buf_9}]] RB_NETLIST $cases/unknown_cell.v]
+} -result [list 1 "flow: rb_buf_9 is not in $committed_lef"]
+
+test tie_pin_missing {a tie cell without the platform's output pin stops the flow} -body {
+    flow [list RB_PLATFORM [platform_copy $root $scratch/tie.tcl [list cell_lef $committed_lef \
+        tie_high {rb_tiehi LO}]] RB_NETLIST $cases/one_inverter.v]
+} -result [list 1 "flow: rb_tiehi in $committed_lef has no output LO"]
+
+# the result file of a run that stops
+test failed_results {a flow that stops writes the status failed, its reason and the figures that it has} -setup {
+    file mkdir $scratch/failed
+    write_results $scratch/failed/flow.results tests/block_flow.test {status routed}
+} -body {
+    set outcome [flow [list RB_NETLIST $scratch/none.v RB_PLATFORM $committed RB_BLOCK_OUT $scratch/failed]]
+    set results [results failed]
+    list $outcome [dict get $results status] [dict get $results reason] [dict get $results platform] \
+        [dict get $results target] [dict exists $results rows]
+} -result [list [list 1 "flow: cannot read $scratch/none.v"] failed "cannot read $scratch/none.v" committed 70 0]
+
+test stale_results_removed {an earlier result file is removed even when the new one can't be written} -setup {
+    write_results $scratch/stale/flow.results tests/block_flow.test {status routed}
+    file mkdir $scratch/stale/flow.results.tmp
+} -body {
+    lassign [flow_lines [list RB_NETLIST $scratch/none.v RB_PLATFORM $committed RB_BLOCK_OUT $scratch/stale]] \
+        status last lines
+    list $status [lindex $lines end-1] $last [file exists $scratch/stale/flow.results]
+} -match glob -result [list 1 "flow: could not write $scratch/stale/flow.results: *" \
+    "flow: cannot read $scratch/none.v" 0]
+
+test failed_tcl_error_results {a Tcl error after the floorplan is written as the reason, with the floorplan} -setup {
+    set handle [open $scratch/failing_tracks.tcl w]
+    puts $handle "error {no tracks made}"
+    close $handle
+} -body {
+    set outcome [flow [list RB_PLATFORM [platform_copy $root $scratch/failing.tcl [list cell_lef $committed_lef \
+        tracks $scratch/failing_tracks.tcl]] RB_NETLIST $cases/one_inverter.v RB_BLOCK_OUT $scratch/failing]]
+    set results [results failing]
+    list $outcome [dict get $results status] [dict get $results reason] [dict exists $results rows]
+} -result {{1 {flow: Tcl error: no tracks made}} failed {Tcl error: no tracks made} 1}
 
 test utilisation_zero {a utilisation target of 0 stops the flow} -body {
     flow [list RB_UTILISATION 0]
@@ -90,12 +159,13 @@ test no_antenna_cell {a cell LEF without rb_antenna stops the flow} -setup {
     puts -nonewline $handle $text
     close $handle
 } -body {
-    flow [list RB_CELL_LEF $scratch/no_antenna.lef RB_NETLIST $cases/one_inverter.v]
+    flow [list RB_PLATFORM [platform_copy $root $scratch/no_antenna.tcl [list cell_lef $scratch/no_antenna.lef]] \
+        RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_antenna is not in $scratch/no_antenna.lef"]
 
 # The one-inverter block routes at 30%, where its core is wide enough for
 # the Metal4 straps, and holds every cell of the committed LEF.
-test row_cell_missing {a LEF cell that the block does not hold is named in the row cell line} -setup {
+test row_cell_missing {a LEF cell that the block does not hold is named in the row cell line and the results} -setup {
     set handle [open $committed_lef r]
     set text [read $handle]
     close $handle
@@ -106,11 +176,14 @@ test row_cell_missing {a LEF cell that the block does not hold is named in the r
     puts -nonewline $handle [regsub {END LIBRARY\s*$} $text "$macro\nEND LIBRARY\n"]
     close $handle
 } -body {
-    lassign [flow_lines [list RB_CELL_LEF $scratch/unused_cell.lef RB_NETLIST $cases/one_inverter.v RB_UTILISATION 30]] \
-        status last lines
+    set platform [platform_copy $root $scratch/unused_cell.tcl [list cell_lef $scratch/unused_cell.lef]]
+    lassign [flow_lines [list RB_PLATFORM $platform RB_NETLIST $cases/one_inverter.v RB_UTILISATION 30 \
+        RB_BLOCK_OUT $scratch/unused]] status last lines
     puts "block_flow: [join $lines "\nblock_flow: "]"
-    list $status [lsearch -all -inline -regexp $lines {row cell}]
-} -result {0 {{flow: 14 row cells, 1 missing from the block: rb_test_unused}}}
+    set results [results unused]
+    list $status [lsearch -all -inline -regexp $lines {row cell}] \
+        [lmap key {status row_cells missing_row_cells missing_row_cell_names} {dict get $results $key}]
+} -result {0 {{flow: 14 row cells, 1 missing from the block: rb_test_unused}} {routed 14 1 rb_test_unused}}
 
 file delete -force $scratch
 cleanupTests

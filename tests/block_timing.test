@@ -8,16 +8,15 @@ set cases [file join $root tests cases block_timing]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_block_timing.[pid]]
 source [file join $root tech util.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block results.tcl]
 source [file join $root tests built.tcl]
+source [file join $root tests platform_copy.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
 
 # run the timing script from the project root with some settings replaced; give its status and timing lines
 proc timing {settings} {
-    if {![dict exists $settings RB_TIMING_OUT]} {
-        dict set settings RB_TIMING_OUT $::scratch/timing.txt
-    }
     set saved {}
     foreach {name value} $settings {
         if {[info exists ::env($name)]} {
@@ -39,13 +38,18 @@ proc timing {settings} {
     return [list $status [lsearch -all -inline -regexp [split $output \n] {^timing: }]]
 }
 
-# the built block and Liberty
-proc built_inputs {} {
-    set database [built_file $::root build/block/final.odb block]
+# Copy the built block and its flow results into a scratch folder, with the
+# flow results changed by changes {key value ...}; give the folder.
+proc block_copy {name changes} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    file copy -force [built_file $::root build/block/final.odb block] $folder
+    set results [read_results [built_file $::root build/block/flow.results block] status]
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
-        set library [built_file $::root build/lib/rowbase_$corner.lib char]
+        built_file $::root build/lib/rowbase_$corner.lib char
     }
-    return [list $database [file dirname $library]]
+    write_results [file join $folder flow.results] tests/block_timing.test [dict merge $results $changes]
+    return $folder
 }
 
 # layer RC
@@ -71,36 +75,57 @@ test worst_first_orders {the slowest path comes first whichever order the paths 
 } -result {{lt b[1] 1.2} {lt b[1] 1.2}}
 
 # script inputs
-test missing_database {a missing database stops the script} -body {
-    timing [list RB_BLOCK_DB $scratch/none.odb]
-} -result [list 1 [list "timing: cannot read $scratch/none.odb"]]
-
-test missing_liberty {a missing Liberty stops the script} -setup {
-    file mkdir $scratch/lib
-    close [open $scratch/lib/rowbase_typ_1p20V_25C.lib w]
-    close [open $scratch/block.odb w]
+test missing_results {a folder without flow results stops the script} -setup {
+    file mkdir $scratch/empty
 } -body {
-    timing [list RB_BLOCK_DB $scratch/block.odb RB_LIB_DIR $scratch/lib]
-} -result [list 1 [list "timing: cannot read $scratch/lib/rowbase_slow_1p08V_125C.lib"]]
+    timing [list RB_BLOCK_OUT $scratch/empty]
+} -result [list 1 [list "timing: cannot read the result file $scratch/empty/flow.results"]]
+
+test unrouted_results {flow results without the status routed stop the script with their reason} -body {
+    timing [list RB_BLOCK_OUT [block_copy failed {status failed reason {cannot read none.v}}]]
+} -result [list 1 [list "timing: the flow did not route $scratch/failed (status failed: cannot read none.v)"]]
+
+test garbled_results {flow results that do not parse stop the script} -setup {
+    file mkdir $scratch/garbled
+    file copy -force [file join $root tests cases sweep garbled.results] $scratch/garbled/flow.results
+} -body {
+    timing [list RB_BLOCK_OUT $scratch/garbled]
+} -result [list 1 [list "timing: line 29 of the result file $scratch/garbled/flow.results does not parse:\
+    'flow: routed with 0 violations in 4 s'"]]
+
+test missing_database {a missing database stops the script} -body {
+    set folder [block_copy no_database {}]
+    file delete $folder/final.odb
+    timing [list RB_BLOCK_OUT $folder]
+} -result [list 1 [list "timing: cannot read $scratch/no_database/final.odb"]]
+
+test missing_liberty {a missing Liberty of the platform stops the script} -setup {
+    set platform [platform_copy $root $scratch/no_slow.tcl [list libraries [list \
+        typ_1p20V_25C $root/build/lib/rowbase_typ_1p20V_25C.lib slow_1p08V_125C $scratch/lib/none.lib]]]
+} -body {
+    timing [list RB_BLOCK_OUT [block_copy no_slow [list platform_file $platform]]]
+} -result [list 1 [list "timing: cannot read $scratch/lib/none.lib"]]
 
 test liberty_without_cell {a Liberty without a cell that the block uses stops the script} -setup {
-    lassign [built_inputs] database library_dir
+    set library_dir [file dirname [built_file $root build/lib/rowbase_slow_1p08V_125C.lib char]]
     file mkdir $scratch/renamed
-    file copy -force $library_dir/rowbase_typ_1p20V_25C.lib $scratch/renamed/
     set handle [open $library_dir/rowbase_slow_1p08V_125C.lib r]
     set text [read $handle]
     close $handle
     set handle [open $scratch/renamed/rowbase_slow_1p08V_125C.lib w]
     puts -nonewline $handle [string map {"cell (rb_nand2_1)" "cell (rb_nand2_9)"} $text]
     close $handle
+    set platform [platform_copy $root $scratch/renamed.tcl [list libraries [list \
+        typ_1p20V_25C $library_dir/rowbase_typ_1p20V_25C.lib \
+        slow_1p08V_125C $scratch/renamed/rowbase_slow_1p08V_125C.lib]]]
 } -body {
-    lindex [timing [list RB_BLOCK_DB $database RB_LIB_DIR $scratch/renamed]] end end
+    lindex [timing [list RB_BLOCK_OUT [block_copy renamed [list platform_file $platform]]]] end end
 } -result "timing: $scratch/renamed/rowbase_slow_1p08V_125C.lib has no cell rb_nand2_1"
 
 # the built block
 test block_worst {the worst delay of the routed block is found at both corners, slower at the slow one} -body {
-    lassign [built_inputs] database library_dir
-    lassign [timing [list RB_BLOCK_DB $database RB_LIB_DIR $library_dir]] status lines
+    set folder [block_copy built {}]
+    lassign [timing [list RB_BLOCK_OUT $folder]] status lines
     set delays {}
     foreach line $lines {
         if {[regexp {^timing: (\S+) worst (\S+) ns from \S+ to \S+$} $line -> corner delay]} {
@@ -108,8 +133,11 @@ test block_worst {the worst delay of the routed block is found at both corners, 
             dict set delays $corner $delay
         }
     }
-    list $status [dict keys $delays] [expr {[dict get $delays slow_1p08V_125C] > [dict get $delays typ_1p20V_25C]}]
-} -result {0 {typ_1p20V_25C slow_1p08V_125C} 1}
+    set results [read_results $folder/timing.results {typ_1p20v_25c_delay_ns slow_1p08v_125c_delay_ns instances}]
+    list $status [dict keys $delays] [expr {[dict get $delays slow_1p08V_125C] > [dict get $delays typ_1p20V_25C]}] \
+        [expr {[dict get $results typ_1p20v_25c_delay_ns] == [dict get $delays typ_1p20V_25C]}] \
+        [dict get $results platform] [file exists $folder/timing.txt]
+} -result {0 {typ_1p20V_25C slow_1p08V_125C} 1 1 rowbase 1}
 
 file delete -force $scratch
 cleanupTests

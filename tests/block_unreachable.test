@@ -8,6 +8,7 @@ set cases [file join $root tests cases block_unreachable]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_block_unreachable.[pid]]
 source [file join $root tests built.tcl]
 source [file join $root tests def.tcl]
+source [file join $root tests platform_copy.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
@@ -56,7 +57,8 @@ test list_no_reason {a pin without its reason fails} -body {
     read_unreachable [file join $cases no_reason.txt]
 } -returnCodes error -match glob -result {*no_reason.txt line 2 is not instance/pin and reason: _105_/B}
 
-# Run the flow at 30% on the committed LEF with a case macro added, and give
+# Run the flow at 30% on the committed LEF with a case macro added, through a
+# copy of the rowbase platform, and give
 # its status, its last flow line and the list it wrote. The core at 70% is
 # too narrow for the Metal4 straps.
 proc flow_with {name} {
@@ -71,8 +73,9 @@ proc flow_with {name} {
     puts -nonewline $handle [regsub {END LIBRARY\s*$} $text "$macro\nEND LIBRARY\n"]
     close $handle
 
+    set platform [platform_copy $::root [file join $::scratch $name.tcl] [list cell_lef $lef]]
     set out [file join $::scratch $name]
-    set command [list env RB_CELL_LEF=$lef RB_NETLIST=[file join $::cases $name.v] RB_BLOCK_OUT=$out \
+    set command [list env RB_PLATFORM=$platform RB_NETLIST=[file join $::cases $name.v] RB_BLOCK_OUT=$out \
         RB_UTILISATION=30 openroad -no_init -exit block/flow.tcl]
     set here [pwd]
     cd $::root
@@ -86,11 +89,11 @@ proc flow_with {name} {
 # blocks with a pin that pin access can't reach
 test blocked_pin {a pin under a Metal2 obstruction is listed before the flow stops} -body {
     flow_with blocked_pin
-} -result {1 {flow: pin access stopped detailed_route with DRT-0073} {{gate A {no access point on net in0 (DRT-0073)}}}}
+} -result {1 {flow: pin access stopped detailed_route with DRT-0073 ([ERROR DRT-0073] No access point for gate/A (rb_test_blocked).)} {{gate A {no access point on net in0 (DRT-0073)}}}}
 
 test clashing_pins {pins whose access points combine into no pattern are listed before the flow stops} -body {
     flow_with clashing_pins
-} -result {1 {flow: pin access stopped detailed_route with DRT-0085} {{gate A {no access pattern for its instance on net in0 (DRT-0087)}} {gate B {no access pattern for its instance on net in1 (DRT-0087)}} {gate Y {no access pattern for its instance on net out0 (DRT-0087)}}}}
+} -result {1 {flow: pin access stopped detailed_route with DRT-0085 ([ERROR DRT-0085] Valid access pattern combination not found for)} {{gate A {no access pattern for its instance on net in0 (DRT-0087)}} {gate B {no access pattern for its instance on net in1 (DRT-0087)}} {gate Y {no access pattern for its instance on net out0 (DRT-0087)}}}}
 
 # Give the terminals that router messages name, read against one linked
 # inverter, or the stop's message.

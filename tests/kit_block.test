@@ -9,15 +9,18 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 source [file join $root tech util.tcl]
 source [file join $root char liberty_read.tcl]
 source [file join $root block helpers.tcl]
+source [file join $root block results.tcl]
 source [file join $root tests built.tcl]
 
-# run the kit flow with some settings replaced and give its status and last flow line
+# run the flow on the kit's platform with some settings replaced and give its status and last flow line
 proc kit_flow {settings} {
     return [lrange [kit_flow_lines $settings] 0 1]
 }
 
-# run the kit flow with some settings replaced and give its status, last flow line and every flow line
+# run the flow on the kit's platform with some settings replaced and give its status, last flow line and
+# every flow line
 proc kit_flow_lines {settings} {
+    set settings [dict merge {RB_PLATFORM sg13g2 RB_NETLIST build/kit_block/mapped.v} $settings]
     dict set settings RB_BLOCK_OUT $::scratch/block
     set saved {}
     foreach {name value} $settings {
@@ -28,7 +31,7 @@ proc kit_flow_lines {settings} {
     }
     set here [pwd]
     cd $::root
-    set status [catch {exec openroad -no_init -exit block/kit_flow.tcl 2>@1} output]
+    set status [catch {exec openroad -no_init -exit block/flow.tcl 2>@1} output]
     cd $here
     foreach {name value} $settings {
         if {[dict exists $saved $name]} {
@@ -54,7 +57,7 @@ puts "kit_block: scratch under $scratch"
 # missing kit files
 test missing_kit {a PDK_ROOT without the kit stops the flow} -body {
     kit_flow [list PDK_ROOT $scratch/nokit]
-} -result [list 1 "flow: cannot read $scratch/nokit/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"]
+} -result {1 {flow: PDK_ROOT is not set to a folder that holds ihp-sg13g2}}
 
 test missing_tracks {a flow folder without the kit's track script stops the flow} -body {
     kit_flow [list FLOW_HOME $scratch/noflow]
@@ -62,35 +65,38 @@ test missing_tracks {a flow folder without the kit's track script stops the flow
 
 test unset_flow_home {an unset FLOW_HOME stops the flow} -body {
     kit_flow [list FLOW_HOME ""]
-} -result {1 {flow: FLOW_HOME is not set}}
+} -result {1 {flow: FLOW_HOME is not set, and the platform reads the installed flow}}
 
 test missing_netlist {a missing netlist stops the flow} -body {
     kit_flow [list RB_NETLIST $scratch/none.v]
 } -result [list 1 "flow: cannot read $scratch/none.v"]
 
 # routing the kit's mapped netlist
-test kit_routes {the kit flow routes the kit's netlist with no violation and writes its database} -body {
+test kit_routes {the flow routes the kit's netlist on the kit's platform with no violation and no tap} -body {
     set netlist [built_file $root build/kit_block/mapped.v build/kit_block/mapped.v]
     lassign [kit_flow_lines [list RB_NETLIST $netlist]] status last lines
     puts "kit_block: [join $lines "\nkit_block: "]"
+    set results [read_flow_results $scratch/block/flow.results]
     list $status [regexp {^flow: routed with 0 violations in \d+ s$} [lindex $lines end-1]] $last \
         [expr {[file exists $scratch/block/final.odb] && [file size $scratch/block/final.odb] > 0}] \
-        [lsearch -all -inline -regexp $lines {row cell}]
-} -result [list 0 1 "flow: wrote $scratch/block/final.odb and $scratch/block/final.def" 1 \
-    {{flow: 4 row cells, none missing from the block}}]
+        [lsearch -all -inline -regexp $lines {row cell}] \
+        [lmap key {status platform taps spares antenna_cells row_cells missing_row_cells} {dict get $results $key}]
+} -result [list 0 1 "flow: wrote $scratch/block/final.odb, final.def and flow.results" 1 \
+    {{flow: 4 row cells, none missing from the block}} {routed sg13g2 0 0 0 4 0}]
 
-# sweep lines of the kit flow's log
+# sweep lines of kit result files
 test sweep_routed {a routed kit run gives the sweep's routed line} -body {
-    sweep_line 70 0 $cases/routed.log 16
-} -result {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, no row cell missing, 16 s}
+    sweep_outcome 70 0 $cases/routed.results 16
+} -result {routed {sweep: 70% routed with 0 violations, utilisation 69.4%, core 26.40 x 26.46 um, 0 unreachable, no row cell missing, 16 s}}
 
-test sweep_unrouted {a kit run without the routed line fails even with exit 0} -body {
-    sweep_line 70 0 $cases/unrouted.log 16
-} -result {sweep: 70% failed after 16 s: exit 0 without the routed lines, last flow: 0 unreachable pins, listed in unreachable_pins.txt}
+test sweep_unrouted {a kit run that exits 0 with the status failed fails with its reason} -body {
+    sweep_outcome 70 0 $cases/unrouted.results 16
+} -result {failed {sweep: 70% failed after 16 s: detailed_route left nets unrouted (listed above)}}
 
-test sweep_status {a routed log with a non-zero exit fails} -body {
-    sweep_line 70 1 $cases/routed.log 16
-} -result {sweep: 70% failed after 16 s: flow: routed with 0 violations in 16 s}
+test sweep_status {a routed result file with a non-zero exit fails} -body {
+    sweep_outcome 70 1 $cases/routed.results 16
+} -result [list failed "sweep: 70% failed after 16 s: the flow exited non-zero although $cases/routed.results gives\
+    the status routed"]
 
 # leakage sums
 test leakage_sum {the total weighs each figure by its count, in nW} -body {
