@@ -87,7 +87,7 @@ proc main {} {
             expr {[get_name $lib] in $before ? [continue] : [get_name $lib]}
         }]
         if {[llength $added] != 1} {
-            stop "$library holds [llength $added] libraries, and it must hold one"
+            stop "$library adds [llength $added] libraries to those already read, and it must add one"
         }
         dict set names $corner [lindex $added 0]
     }

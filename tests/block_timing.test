@@ -106,6 +106,15 @@ test missing_liberty {a missing Liberty of the platform stops the script} -setup
     timing [list RB_BLOCK_OUT [block_copy no_slow [list platform_file $platform]]]
 } -result [list 1 [list "timing: cannot read $scratch/lib/none.lib"]]
 
+test liberty_twice {one Liberty for both corners stops the script} -setup {
+    set library [built_file $root build/lib/rowbase_typ_1p20V_25C.lib char]
+    set platform [platform_copy $root $scratch/twice.tcl [list libraries [list \
+        typ_1p20V_25C $library slow_1p08V_125C $library]]]
+} -body {
+    lindex [timing [list RB_BLOCK_OUT [block_copy twice [list platform_file $platform]]]] end end
+} -result "timing: [built_file $root build/lib/rowbase_typ_1p20V_25C.lib char] adds 0 libraries to those already read,\
+    and it must add one"
+
 test liberty_without_cell {a Liberty without a cell that the block uses stops the script} -setup {
     set library_dir [file dirname [built_file $root build/lib/rowbase_slow_1p08V_125C.lib char]]
     file mkdir $scratch/renamed
