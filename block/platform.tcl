@@ -21,6 +21,15 @@ proc platform_path {name} {
     return $path
 }
 
+# keys whose values are paths, and the keys of corner and path pairs
+set platform_paths {tech_lef cell_lef sat_models sim_models tracks}
+set platform_corner_paths {libraries}
+
+# give a path of a platform file from the project root, whatever the working folder
+proc platform_file {path} {
+    return [expr {[file pathtype $path] eq "relative" ? [file join $::root $path] : $path}]
+}
+
 # put the values of ${PDK_ROOT} and ${FLOW_HOME} into a platform value
 proc platform_value {value} {
     if {[string first {${PDK_ROOT}} $value] >= 0} {
@@ -37,7 +46,8 @@ proc platform_value {value} {
 }
 
 # Read a platform file in a safe interpreter and give its settings as a
-# dict, with its name and path added. Stop on a file that does not run, a
+# dict, with its name and path added and every relative path taken from the
+# project root. Stop on a file that does not run, a
 # missing, unknown or empty key, or a value of the wrong form.
 proc read_platform {name} {
     set path [platform_path $name]
@@ -83,7 +93,14 @@ proc read_platform {name} {
         if {$value eq "" && $key ni $::platform_optional} {
             stop "the platform file $path gives $key no value"
         }
-        dict set platform $key [platform_value $value]
+        set value [platform_value $value]
+        if {$key in $::platform_paths} {
+            set value [lmap file $value {platform_file $file}]
+        } elseif {$key in $::platform_corner_paths} {
+            set value [lmap {corner file} $value {list $corner [platform_file $file]}]
+            set value [concat {*}$value]
+        }
+        dict set platform $key $value
     }
 
     # check the values

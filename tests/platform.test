@@ -56,6 +56,13 @@ test sg13g2_dont_use {the kit platform keeps synthesis off the flow's own don't-
     lmap cell {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2} {expr {$cell in $dont_use}}
 } -result {1 1 1 1}
 
+test relative_paths {relative paths are taken from the project root, kit paths kept} -body {
+    set platform [lindex [platform rowbase] 1]
+    list [dict get $platform cell_lef] [dict get $platform tracks] [dict get $platform libraries slow_1p08V_125C] \
+        [dict get $platform sat_models] [string match /*sg13g2_tech.lef [dict get $platform tech_lef]]
+} -result [list $root/build/lef/rowbase.lef $root/tech/tracks.tcl $root/build/lib/rowbase_slow_1p08V_125C.lib \
+    $root/build/verilog/*.v 1]
+
 test by_path {a platform is read from a path too} -body {
     dict get [lindex [platform [file join $root block platform rowbase.tcl]] 1] name
 } -result rowbase
