@@ -10,10 +10,16 @@ source [file join $root tech util.tcl]
 source [file join $root block platform.tcl]
 source [file join $root block results.tcl]
 
-# run a script with environment settings replaced, unset where the value is empty
+# Run a script with environment settings replaced, unset where the value is
+# empty. Each setting is put back on its own, because array unset on env
+# leaves the process environment out of step with the array in Tcl 8.6, and
+# later child processes of the same test run would see the stale values.
 proc with_env {settings script} {
-    set saved [array get ::env]
+    set saved {}
     foreach {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
         if {$value eq ""} {
             unset -nocomplain ::env($name)
         } else {
@@ -21,8 +27,13 @@ proc with_env {settings script} {
         }
     }
     set status [catch {uplevel 1 $script} result options]
-    array unset ::env
-    array set ::env $saved
+    foreach {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
     return -options $options $result
 }
 
