@@ -10,6 +10,23 @@ TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
+# the user's design, and the folders of its netlist on each library
+RB_TOP ?= rb_block
+RB_RTL ?= block/rtl/comparator_parity.v
+BLOCK_DIR ?= build/block
+KIT_BLOCK_DIR ?= build/kit_block
+export RB_TOP RB_RTL
+
+# Stamp each netlist folder with the top, the RTL files and their checksums.
+# The stamp is rewritten only when they change, so a netlist made from other
+# sources is older than its stamp and is mapped again.
+DESIGN_STAMP := top $(RB_TOP)|rtl $(RB_RTL)|$(shell cksum $(RB_RTL) 2>/dev/null | tr '\n' '|')
+stamp_design = $(shell mkdir -p $(1) && printf '%s\n' '$(DESIGN_STAMP)' | tr '|' '\n' > $(1)/design.stamp.new && \
+    { cmp -s $(1)/design.stamp.new $(1)/design.stamp && rm $(1)/design.stamp.new || \
+    mv $(1)/design.stamp.new $(1)/design.stamp; })
+$(call stamp_design,$(BLOCK_DIR))
+$(call stamp_design,$(KIT_BLOCK_DIR))
+
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -32,7 +49,7 @@ char: $(LIBS) $(VERILOG)
 
 datasheets: $(DATASHEETS)
 
-synth: build/block/mapped.v
+synth: $(BLOCK_DIR)/mapped.v
 
 block: build/block/final.gds
 
@@ -76,11 +93,15 @@ $(VERILOG) &: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_
 	tclsh char/verilog.tcl $< build/verilog
 
 # the block's RTL mapped onto rowbase cells
-build/block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped_check.tcl tech/util.tcl \
-        char/liberty_read.tcl build/lib/rowbase_typ_1p20V_25C.lib
-	@mkdir -p build/block
-	yosys -c block/synth.tcl > build/block/synth.log 2>&1 || { tail -n 30 build/block/synth.log; exit 1; }
-	@grep "^synth:" build/block/synth.log
+SYNTH := block/synth.tcl block/mapped_check.tcl block/platform.tcl block/results.tcl tech/util.tcl \
+    char/liberty_read.tcl
+
+$(BLOCK_DIR)/mapped.v: $(BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) block/platform/rowbase.tcl \
+        build/lib/rowbase_typ_1p20V_25C.lib
+	@mkdir -p $(BLOCK_DIR)
+	RB_PLATFORM=rowbase RB_MAPPED=$@ yosys -c block/synth.tcl > $(BLOCK_DIR)/synth.log 2>&1 || \
+	    { tail -n 30 $(BLOCK_DIR)/synth.log; exit 1; }
+	@grep "^synth:" $(BLOCK_DIR)/synth.log
 
 # placed and routed block
 BLOCK_FLOW := build/lef/rowbase.lef build/block/mapped.v block/flow.tcl block/helpers.tcl tech/tracks.tcl tech/util.tcl
@@ -118,15 +139,13 @@ antenna-areas: build/lef/rowbase.lef $(GDS) checks/antenna_areas.py
 
 # the same block on the kit's library: mapping, the flow at 70%, the sweep and timing
 KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-KIT_SETTINGS = RB_DONT_USE="sg13g2_fill_* sg13g2_decap_* sg13g2_tiehi sg13g2_tielo sg13g2_antennanp sg13g2_lgcp_1 \
-    sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2" RB_TIE_HIGH="sg13g2_tiehi L_HI" RB_TIE_LOW="sg13g2_tielo L_LO"
 KIT_FLOW := build/kit_block/mapped.v block/kit_flow.tcl block/helpers.tcl tech/util.tcl
 
-build/kit_block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped_check.tcl tech/util.tcl
-	@mkdir -p build/kit_block
-	$(KIT_SETTINGS) RB_LIBERTY=$(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib RB_MAPPED=$@ \
-	    yosys -c block/synth.tcl > build/kit_block/synth.log 2>&1 || { tail -n 30 build/kit_block/synth.log; exit 1; }
-	@grep "^synth:" build/kit_block/synth.log
+$(KIT_BLOCK_DIR)/mapped.v: $(KIT_BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) block/platform/sg13g2.tcl
+	@mkdir -p $(KIT_BLOCK_DIR)
+	RB_PLATFORM=sg13g2 RB_MAPPED=$@ yosys -c block/synth.tcl > $(KIT_BLOCK_DIR)/synth.log 2>&1 || \
+	    { tail -n 30 $(KIT_BLOCK_DIR)/synth.log; exit 1; }
+	@grep "^synth:" $(KIT_BLOCK_DIR)/synth.log
 
 build/kit_block/final.odb: $(KIT_FLOW)
 	$(OPENROAD) block/kit_flow.tcl > build/kit_block/flow.log 2>&1 || { tail -n 30 build/kit_block/flow.log; exit 1; }
