@@ -356,6 +356,7 @@ test prove_gate_changed_results {a failed proof writes its figures and verdict} 
 
 test prove_last_output_changed {a netlist wrong at the last output only fails the simulation, which compares every output} -body {
     lassign [prove [list RB_MAPPED $cases/last_output_changed.v]] status lines
+    lassign {} count rtl_others rtl_last netlist_others netlist_last
     regexp {; simulation found (\d+) mismatching vectors, the first at a=[01]{8} b=[01]{8}: RTL (eq=[01] gt=[01] lt=[01] parity_a=[01]) parity_b=([01]), netlist (eq=[01] gt=[01] lt=[01] parity_a=[01]) parity_b=([01])$} \
         [lindex $lines end] -> count rtl_others rtl_last netlist_others netlist_last
     list $status [lrange $lines 2 3] $count [expr {$rtl_others eq $netlist_others}] [expr {$rtl_last ne $netlist_last}]
