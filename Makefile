@@ -10,6 +10,23 @@ TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
+# the user's design, and the folders of its netlist on each library
+RB_TOP ?= rb_block
+RB_RTL ?= block/rtl/comparator_parity.v
+BLOCK_DIR ?= build/block
+KIT_BLOCK_DIR ?= build/kit_block
+export RB_TOP RB_RTL
+
+# Stamp each netlist folder with the top, the RTL files and their checksums.
+# The stamp is rewritten only when they change, so a netlist made from other
+# sources is older than its stamp and is mapped again.
+DESIGN_STAMP := top $(RB_TOP)|rtl $(RB_RTL)|$(shell cksum $(RB_RTL) 2>/dev/null | tr '\n' '|')
+stamp_design = $(shell mkdir -p $(1) && printf '%s\n' '$(DESIGN_STAMP)' | tr '|' '\n' > $(1)/design.stamp.new && \
+    { cmp -s $(1)/design.stamp.new $(1)/design.stamp && rm $(1)/design.stamp.new || \
+    mv $(1)/design.stamp.new $(1)/design.stamp; })
+$(call stamp_design,$(BLOCK_DIR))
+$(call stamp_design,$(KIT_BLOCK_DIR))
+
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -32,9 +49,9 @@ char: $(LIBS) $(VERILOG)
 
 datasheets: $(DATASHEETS)
 
-synth: build/block/mapped.v
+synth: $(BLOCK_DIR)/mapped.v
 
-block: build/block/final.gds
+block: $(BLOCK_DIR)/final.gds
 
 # draw one cell; the .mag is written beside the GDS
 build/gds/%.gds: layout/cells/%.tcl layout/template.tcl tech/rowbase.magicrc
@@ -76,35 +93,42 @@ $(VERILOG) &: build/lib/rowbase_typ_1p20V_25C.lib char/verilog.tcl char/liberty_
 	tclsh char/verilog.tcl $< build/verilog
 
 # the block's RTL mapped onto rowbase cells
-build/block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped_check.tcl tech/util.tcl \
-        char/liberty_read.tcl build/lib/rowbase_typ_1p20V_25C.lib
-	@mkdir -p build/block
-	yosys -c block/synth.tcl > build/block/synth.log 2>&1 || { tail -n 30 build/block/synth.log; exit 1; }
-	@grep "^synth:" build/block/synth.log
+SYNTH := block/synth.tcl block/mapped_check.tcl block/platform.tcl block/results.tcl tech/util.tcl \
+    char/liberty_read.tcl
+
+$(BLOCK_DIR)/mapped.v: $(BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) block/platform/rowbase.tcl \
+        build/lib/rowbase_typ_1p20V_25C.lib
+	@mkdir -p $(BLOCK_DIR)
+	RB_PLATFORM=rowbase RB_MAPPED=$@ yosys -c block/synth.tcl > $(BLOCK_DIR)/synth.log 2>&1 || \
+	    { tail -n 30 $(BLOCK_DIR)/synth.log; exit 1; }
+	@grep "^synth:" $(BLOCK_DIR)/synth.log
 
 # placed and routed block
 BLOCK_FLOW := block/flow.tcl block/helpers.tcl block/platform.tcl block/results.tcl tech/util.tcl
-BLOCK_OUTPUTS := build/block/final.def build/block/final.odb build/block/unreachable_pins.txt build/block/flow.results
+BLOCK_OUTPUTS := $(BLOCK_DIR)/final.def $(BLOCK_DIR)/final.odb $(BLOCK_DIR)/unreachable_pins.txt \
+    $(BLOCK_DIR)/flow.results
+ROWBASE_FLOW := RB_PLATFORM=rowbase RB_NETLIST=$(BLOCK_DIR)/mapped.v
 
-$(BLOCK_OUTPUTS) &: build/lef/rowbase.lef build/block/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl tech/tracks.tcl
-	@mkdir -p build/block
-	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
-	@grep "^flow:" build/block/flow.log
+$(BLOCK_OUTPUTS) &: build/lef/rowbase.lef $(BLOCK_DIR)/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl \
+        tech/tracks.tcl
+	$(ROWBASE_FLOW) RB_BLOCK_OUT=$(BLOCK_DIR) $(OPENROAD) block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 || \
+	    { tail -n 30 $(BLOCK_DIR)/flow.log; exit 1; }
+	@grep "^flow:" $(BLOCK_DIR)/flow.log
 
 # the flow at every utilisation target from 70%, a run folder each
-block-sweep: build/lef/rowbase.lef build/block/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl tech/tracks.tcl \
+block-sweep: build/lef/rowbase.lef $(BLOCK_DIR)/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl tech/tracks.tcl \
         block/sweep.tcl
-	tclsh block/sweep.tcl
+	$(ROWBASE_FLOW) tclsh block/sweep.tcl
 
 # worst input to output delay and leakage of the routed block at both corners
-block-timing: build/block/final.odb build/block/flow.results $(LIBS) block/timing.tcl block/helpers.tcl \
+block-timing: $(BLOCK_DIR)/final.odb $(BLOCK_DIR)/flow.results $(LIBS) block/timing.tcl block/helpers.tcl \
         block/platform.tcl block/results.tcl block/platform/rowbase.tcl tech/util.tcl char/liberty_read.tcl
-	@$(OPENROAD) block/timing.tcl > build/block/timing.log 2>&1; status=$$?; \
-	grep "^timing:" build/block/timing.log; exit $$status
+	@RB_BLOCK_OUT=$(BLOCK_DIR) $(OPENROAD) block/timing.tcl > $(BLOCK_DIR)/timing.log 2>&1; status=$$?; \
+	grep "^timing:" $(BLOCK_DIR)/timing.log; exit $$status
 
 # the routed layout with every cell's own GDS in place of its abstract
-build/block/final.gds: build/block/final.def $(GDS) block/merge_gds.py tech/kit_layers.py
-	$(PYTHON) block/merge_gds.py --def build/block/final.def --lef $(TECH_LEF) \
+$(BLOCK_DIR)/final.gds: $(BLOCK_DIR)/final.def $(GDS) block/merge_gds.py tech/kit_layers.py
+	$(PYTHON) block/merge_gds.py --def $(BLOCK_DIR)/final.def --lef $(TECH_LEF) \
 	    --lef build/lef/rowbase.lef --gds-dir build/gds --out $@
 
 # at least two Metal2 access points on every signal pin, in N and FS rows
@@ -120,27 +144,25 @@ antenna-areas: build/lef/rowbase.lef $(GDS) checks/antenna_areas.py
 
 
 # the same block on the kit's library: mapping, the flow at 70%, the sweep and timing
-KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-KIT_SETTINGS = RB_DONT_USE="sg13g2_fill_* sg13g2_decap_* sg13g2_tiehi sg13g2_tielo sg13g2_antennanp sg13g2_lgcp_1 \
-    sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2" RB_TIE_HIGH="sg13g2_tiehi L_HI" RB_TIE_LOW="sg13g2_tielo L_LO"
+$(KIT_BLOCK_DIR)/mapped.v: $(KIT_BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) block/platform/sg13g2.tcl
+	@mkdir -p $(KIT_BLOCK_DIR)
+	RB_PLATFORM=sg13g2 RB_MAPPED=$@ yosys -c block/synth.tcl > $(KIT_BLOCK_DIR)/synth.log 2>&1 || \
+	    { tail -n 30 $(KIT_BLOCK_DIR)/synth.log; exit 1; }
+	@grep "^synth:" $(KIT_BLOCK_DIR)/synth.log
 
-build/kit_block/mapped.v: block/rtl/comparator_parity.v block/synth.tcl block/mapped_check.tcl tech/util.tcl
-	@mkdir -p build/kit_block
-	$(KIT_SETTINGS) RB_LIBERTY=$(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib RB_MAPPED=$@ \
-	    yosys -c block/synth.tcl > build/kit_block/synth.log 2>&1 || { tail -n 30 build/kit_block/synth.log; exit 1; }
-	@grep "^synth:" build/kit_block/synth.log
+KIT_FLOW := RB_PLATFORM=sg13g2 RB_NETLIST=$(KIT_BLOCK_DIR)/mapped.v
 
-build/kit_block/final.odb build/kit_block/flow.results &: build/kit_block/mapped.v $(BLOCK_FLOW) block/platform/sg13g2.tcl
-	RB_PLATFORM=sg13g2 RB_BLOCK_OUT=build/kit_block RB_NETLIST=build/kit_block/mapped.v \
-	    $(OPENROAD) block/flow.tcl > build/kit_block/flow.log 2>&1 || { tail -n 30 build/kit_block/flow.log; exit 1; }
-	@grep "^flow:" build/kit_block/flow.log
+$(KIT_BLOCK_DIR)/final.odb $(KIT_BLOCK_DIR)/flow.results &: $(KIT_BLOCK_DIR)/mapped.v $(BLOCK_FLOW) \
+        block/platform/sg13g2.tcl
+	$(KIT_FLOW) RB_BLOCK_OUT=$(KIT_BLOCK_DIR) $(OPENROAD) block/flow.tcl > $(KIT_BLOCK_DIR)/flow.log 2>&1 || \
+	    { tail -n 30 $(KIT_BLOCK_DIR)/flow.log; exit 1; }
+	@grep "^flow:" $(KIT_BLOCK_DIR)/flow.log
 
-kit-block: build/kit_block/final.odb build/kit_block/flow.results $(BLOCK_FLOW) block/platform/sg13g2.tcl \
+kit-block: $(KIT_BLOCK_DIR)/final.odb $(KIT_BLOCK_DIR)/flow.results $(BLOCK_FLOW) block/platform/sg13g2.tcl \
         block/sweep.tcl block/timing.tcl char/liberty_read.tcl
-	RB_PLATFORM=sg13g2 RB_NETLIST=build/kit_block/mapped.v RB_SWEEP_OUT=build/kit_block \
-	    RB_SWEEP_TARGETS="60 65 70 75 80 85 90 95 100" tclsh block/sweep.tcl
-	@RB_BLOCK_OUT=build/kit_block $(OPENROAD) block/timing.tcl > build/kit_block/timing.log 2>&1; \
-	    status=$$?; grep "^timing:" build/kit_block/timing.log; exit $$status
+	$(KIT_FLOW) RB_SWEEP_OUT=$(KIT_BLOCK_DIR) RB_SWEEP_TARGETS="60 65 70 75 80 85 90 95 100" tclsh block/sweep.tcl
+	@RB_BLOCK_OUT=$(KIT_BLOCK_DIR) $(OPENROAD) block/timing.tcl > $(KIT_BLOCK_DIR)/timing.log 2>&1; \
+	    status=$$?; grep "^timing:" $(KIT_BLOCK_DIR)/timing.log; exit $$status
 
 # Check the routed block for a shuttle. A failed report is moved aside, so that
 # the next make runs the check again.
@@ -148,36 +170,36 @@ READINESS := checks/readiness.tcl checks/readiness_report.tcl checks/readiness_l
     tech/kit_layers.py \
     tech/util.tcl
 
-build/block/readiness.md: build/block/final.odb build/block/final.gds build/block/unreachable_pins.txt $(READINESS)
-	@rm -f build/block/readiness.failed.md
-	@RB_CELLS="$(CELLS)" $(OPENROAD) checks/readiness.tcl > build/block/readiness.log 2>&1; status=$$?; \
-	grep "^readiness:" build/block/readiness.log; \
-	if [ $$status -ne 0 ] && [ -f $@ ]; then mv $@ build/block/readiness.failed.md; fi; exit $$status
+$(BLOCK_DIR)/readiness.md: $(BLOCK_DIR)/final.odb $(BLOCK_DIR)/final.gds $(BLOCK_DIR)/unreachable_pins.txt $(READINESS)
+	@rm -f $(BLOCK_DIR)/readiness.failed.md
+	@RB_BLOCK_OUT=$(BLOCK_DIR) RB_CELLS="$(CELLS)" $(OPENROAD) checks/readiness.tcl > $(BLOCK_DIR)/readiness.log 2>&1; \
+	status=$$?; grep "^readiness:" $(BLOCK_DIR)/readiness.log; \
+	if [ $$status -ne 0 ] && [ -f $@ ]; then mv $@ $(BLOCK_DIR)/readiness.failed.md; fi; exit $$status
 
-readiness: build/block/readiness.md
+readiness: $(BLOCK_DIR)/readiness.md
 
 # committed copies of the generated views
-views: all build/block/readiness.md
+views: all $(BLOCK_DIR)/readiness.md
 	@mkdir -p lef lib verilog
 	cp build/lef/rowbase.lef lef/rowbase.lef
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	@mkdir -p docs/cells
 	cp $(DATASHEETS) docs/cells/
-	cp build/block/readiness.md docs/readiness.md
+	cp $(BLOCK_DIR)/readiness.md docs/readiness.md
 
 # the tie bench on the kit's tie cells and on rowbase's, extracted the same way
 kit-tie: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh benches/kit_tie_level.tcl
 
-unit: all build/kit_block/mapped.v
+unit: all $(KIT_BLOCK_DIR)/mapped.v
 	tclsh tests/all.tcl
 
 signoff: all
 	$(SIGNOFF) run signoff/rowbase.toml
 
 # run the unit tests and the whole sign-off even when the first fails
-test: all build/kit_block/mapped.v
+test: all $(KIT_BLOCK_DIR)/mapped.v
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory pin-access || status=1; \
