@@ -962,15 +962,16 @@ numbered in the order in which they were found.
      - A test runs the kit flow on build/kit_block/mapped.v in a scratch
        folder and needs exit 0, the routed line with 0 violations, the
        written database and its row cell line.
-     - tests/kit_block.test (``kit_routes``); the fault
-       ``kit_flow_no_tracks``.
+     - tests/kit_block.test (``kit_routes``, which runs block/flow.tcl on
+       the sg13g2 platform since row 102); the fault ``flow_no_tracks``.
    * - 91
      - RB_TIE_HIGH and RB_TIE_LOW were checked only for two words. A cell
        that the Liberty lacks, a pin that the cell lacks, or an input pin
        mapped the block with exit 0, because its RTL has no constant.
      - medium
      - block/synth.tcl checks each setting against the Liberty before any
-       work (``check_tie`` in block/mapped_check.tcl).
+       work (``check_tie`` in block/mapped_check.tcl). The tie cells are
+       now the platform file's tie_high and tie_low (row 102).
      - tests/synth.test (``tie_high_*`` and ``tie_low_*``: a missing cell,
        a missing pin, an input pin, one word); the faults
        ``synth_tie_*_unchecked``.

@@ -126,7 +126,7 @@ proc prove {platform {settings {}}} {
 file delete -force $scratch
 file mkdir $scratch
 
-# synthesis and proof on each library, with only the settings changed
+# synthesis, proof and the flow on each library, with only the settings changed
 
 foreach {platform cells area types} {
     rowbase 103 571.536000 {cell_rb_aoi21_1 7 cell_rb_inv_1 41 cell_rb_nand2_1 55}
@@ -151,6 +151,28 @@ foreach {platform cells area types} {
         {prove: PASS: the netlist equals the RTL by SAT proof and on 65536 random input vectors (seed 24)}] \
         [list top adder8 platform $platform sat passed input_bits 17 vectors 65536 stimulus random seed 24 mismatches 0 \
         verdict pass]]
+}
+
+# place and route the adder's netlist on a platform; give the status and the flow's results
+proc flow {platform} {
+    set out [file join $::scratch $platform flow]
+    set settings [list RB_PLATFORM [platform_setting $platform] RB_TOP adder8 RB_NETLIST [mapped_netlist $platform] \
+        RB_BLOCK_OUT $out RB_UTILISATION 70]
+    lassign [run_with $settings openroad -no_init -exit block/flow.tcl] status output
+    puts "design.test: [join [lines_of $output flow:] "\ndesign.test: "]"
+    return [list $status [results [file join $out flow.results]]]
+}
+
+foreach {platform taps spares antennas} {rowbase 1 5 17 sg13g2 0 0 0} {
+    test flow_$platform "the adder's $platform netlist routes with no violation and every row cell" -setup {
+        built_file $root build/lef/rowbase.lef build/lef/rowbase.lef
+    } -body {
+        lassign [flow $platform] status figures
+        list $status [dict get $figures status] [dict get $figures top] [dict get $figures platform] \
+            [expr {[dict get $figures taps] > 0}] [dict get $figures spares] [dict get $figures antenna_cells] \
+            [dict get $figures violations] [dict get $figures unreachable_pins] [dict get $figures missing_row_cells] \
+            [expr {[dict get $figures utilisation] <= 70.0}]
+    } -result [list 0 routed adder8 $platform $taps $spares $antennas 0 0 0 1]
 }
 
 test prove_same_vectors {a second proof draws the same random vectors, one of 17 bits a line} -body {

@@ -47,15 +47,14 @@ The times are counted from the start of the ramp. Both cells stay within the 50 
 
 ## Block
 
-The block is the comparator and parity circuit of block/rtl (two 8-bit operands; equal, greater, less and the parity of each), which `make synth` maps onto rowbase cells with Yosys (build/block/mapped.v) and block/prove.tcl proves equal to the RTL. `make block` runs block/flow.tcl in OpenROAD. It adds one spare of each logic cell, each with its own tie cell on every input, and an rb_antenna on every block input. It sizes the core from the cell area at a 70% target (RB_UTILISATION), with taps and endcaps counted, and places rb_tap as the endcap and with `tapcell -distance 18`. It places the cells, then an rb_decap_4 in every gap of eight sites or more, fills with rb_fill_4, rb_fill_2 and rb_fill_1, and routes on Metal1 to Metal5. It stops on any router violation or unrouted net and writes build/block/unreachable_pins.txt. block/merge_gds.py then puts each cell's own GDS into the routed layout, and the sign-off's routed check runs the kit's DRC, LU.a and LU.b among them, and LVS on build/block/final.gds. `make block-timing` gives the worst input to output delay at both corners, and `make block-sweep` runs the flow at 70% to 100%. `make kit-block` (also in `make test`) maps and routes the same RTL on the kit's sg13g2_stdcell for comparison. On this block rowbase takes 2.2 times the kit's core area at 70%, because its five logic cells map to 137 cells against the kit's 45, though each cell is 16.7% smaller (docs/block.md). `make readiness` (also in `make test`) writes build/block/readiness.md, copied to docs/readiness.md by `make views`: inputs on a rail, the distance from every device to a contacted tie against the 20 um of LU.a and LU.b, and the cells of the library, each gated, with the antenna, density and unreachable-pin findings reported. docs/block.md gives the figures, among them these:
+The block scripts map RTL onto the library with Yosys, prove the netlist equal to the RTL, and place and route it with OpenROAD on rowbase rows or, for comparison, on the kit's sg13g2_stdcell. The example is the comparator and parity circuit of block/rtl, and you can bring your own combinational RTL with RB_TOP and RB_RTL. docs/block.md describes the flow, its platform files and settings, and gives the figures.
 
-| Figure | Value |
-| --- | --- |
-| mapped cells | 137 (101 rb_nand2_1, 24 rb_inv_1, 12 rb_aoi21_1), 810.4 um2 |
-| core at the 70% target | 41.28 x 37.80 um, utilisation 69.8% |
-| highest target that routes with no violation | 95% |
-| worst input to output delay, typ_1p20V_25C and slow_1p08V_125C | 1.083 and 1.703 ns (b[7] to gt) |
-| unreachable pins | 0 |
+    make synth          # map the RTL onto rowbase
+    make block          # place, route and merge build/block/final.gds
+    make block-timing   # worst delay and leakage at both corners
+    make block-sweep    # the flow at every utilisation target
+    make kit-block      # the same RTL on the kit's library
+    make readiness      # check the routed block for a shuttle
 
 ## Building and testing
 
@@ -73,8 +72,8 @@ The views are written under build/: the LEF, the Liberty of both corners (docs/c
 
 | Folder | Holds |
 | --- | --- |
-| tech/ | Magic start-up file, the `rb_site` LEF, the track script and the OpenROAD helpers that the block flow and the pin-access check share |
-| block/ | RTL, Yosys script and checks, OpenROAD flow, utilisation sweep, timing script and GDS merge |
+| tech/ | Magic start-up file, the `rb_site` LEF, the track script, the OpenROAD helpers that the block flow and the pin-access check share, and the reader of the kit's GDS layer numbers |
+| block/ | RTL, Yosys script and checks, proof, one OpenROAD flow with a platform file for each library, utilisation sweep, timing script and GDS merge |
 | benches/ | SPICE benches that the sign-off runs, the kit comparison, the second-simulation benches that tests/datasheet.test runs against the datasheets, and the tie power-up study |
 | char/ | characteriser, Liberty and Verilog writers, Liberty and SPICE netlist readers, datasheet writer, grid study, load-index reach check |
 | checks/ | the pin-access and antenna-area checks and the block's readiness report |
