@@ -92,7 +92,7 @@ The script writes the netlist and reads it back into a fresh design. It stops wi
 | rb_aoi21_1 | 12 | 90.72 |
 | Total | 137 | 810.432 |
 
-The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. `taskset -c 2,3,4 make build/block/mapped.v` reported 0.22 s for the mapping.
+The table comes from `make synth` (`stat -liberty`). ABC maps for area and uses neither rb_inv_4 nor rb_buf_2, so those cells come into the block only as spares. The mapping took 225 ms in the run of `taskset -c 2-5 make all build/kit_block/mapped.v` (build/block/synth.log).
 
 ABC's Liberty reader asserts on a table whose index is longer than its template's, and the tables of rb_buf_2 and rb_inv_4 have 11 loads. The Liberty writer therefore gives each table size a template of its own (`delay_template_8x11`), which tests/load_reach.test checks.
 
@@ -111,7 +111,12 @@ Second, Icarus Verilog simulates the RTL and the netlist with the platform's sim
 
 In `make test`, tests/synth.test runs the proof on both built netlists.
 
-PROOF_TABLE
+| Netlist | SAT proof | Simulation | Time in all |
+| --- | --- | --- | --- |
+| build/block/mapped.v, rowbase | passed, 74 ms | every one of 65,536 vectors, 0 mismatches, 3.5 s | 3.8 s |
+| build/kit_block/mapped.v, sg13g2 | passed, 77 ms | every one of 65,536 vectors, 0 mismatches, 3.4 s | 3.6 s |
+
+The table comes from `taskset -c 2,3 tclsh block/prove.tcl`, and from the same run with `RB_PLATFORM=sg13g2 RB_MAPPED=build/kit_block/mapped.v RB_PROVE_OUT=build/kit_block/prove`.
 
 Note that the proof compares the netlist with the RTL, so a bug in the RTL itself is not caught by it.
 
@@ -151,7 +156,7 @@ tests/block_unreachable.test runs the flow on two cases that it adds to lef/rowb
 
 ### Results
 
-BLOCK_RUN
+These figures come from build/block/flow.results, written when `taskset -c 2-5 make all build/kit_block/mapped.v` ran the flow at the default target with every cell of the library built.
 
 | Item | Value |
 | --- | --- |
@@ -178,7 +183,7 @@ BLOCK_RUN
 | rb_fill_4, rb_fill_2, rb_fill_1 | 40, 32, 40 |
 | total | 325 |
 
-BLOCK_TIME
+The flow itself took 3 s of wall time (`seconds` in flow.results).
 
 ### Utilisation sweep
 
@@ -191,7 +196,7 @@ BLOCK_TIME
 | RB_SWEEP_JOBS | as many as `nproc` gives, four at most | runs at once, 1 to 4 |
 | RB_PLATFORM, RB_TOP, RB_NETLIST | as for the flow | passed to every run |
 
-SWEEP_RUN
+`taskset -c 0-3 make block-sweep` gave these results in 10 s of wall time:
 
 | Target | Result | Utilisation | Core (um) | Row cells missing |
 | --- | --- | --- | --- | --- |
@@ -214,7 +219,7 @@ The highest target that routes is 95%, but only the targets up to 85% give a blo
 | typ_1p20V_25C | 1.083 ns | b[7] to gt |
 | slow_1p08V_125C | 1.703 ns | b[7] to gt |
 
-TIMING_RUN The antenna cells sit only on the input nets, which the ideal input transition drives, so their 0.45 fF (typical) does not change the delays.
+The figures come from `taskset -c 0-3 make block-timing`. The antenna cells sit only on the input nets, which the ideal input transition drives, so their 0.45 fF (typical) does not change the delays.
 
 ### Against the kit's library
 
@@ -228,17 +233,25 @@ TIMING_RUN The antenna cells sit only on the input nets, which the ideal input t
 | worst delay, typical and slow (ps) | 1,083 and 1,703 (`make block-timing`) | 1,145 and 1,810 (`make kit-block`) | 0.95 and 0.94 |
 | leakage, typical (nW) | 16.53, 7.56 in the logic (`make block-timing`) | 7.81, 6.23 in the logic (`make kit-block`) | 2.12, 1.21 in the logic |
 
-KIT_RUN
+The kit figures come from `taskset -c 0-3 make kit-block`, and the rowbase ones from the runs above. In that run every kit target up to 75% holds the decap and all three fillers, the targets from 80% to 90% hold no sg13g2_decap_4, and 95% and 100% stop in global placement (GPL-0301). The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also gives the sum over the logic alone.
 
 rowbase gains in cell height and loses in the mapping. For the same mapping counts (101 NAND2, 24 inverters and 12 AOI21) the kit's cells have the same widths, so their area is 972.52 um2 and rowbase's 810.43 um2 is 83.3% of it, exactly the ratio of the row heights. The kit's library, however, gives ABC XOR2, XNOR2, NAND4 and AOI221 gates, so the kit's netlist needs 45 cells where rowbase's five logic cells need 137. The block therefore takes about twice the kit's core area on rowbase. The twelve rb_decap_4 account for 7.51 nW of rowbase's leakage (625.9 pW each). The delays are close because both critical paths run from a[7] or b[7] through the comparator to gt.
 
-KIT_TIME
+`taskset -c 0-3 make kit-block` took 64 s of wall time with the kit's netlist already mapped, and the sweep's nine runs took most of it.
 
 ## Your own design
 
 tests/design.test takes an 8-bit adder with a carry input, written in two files (tests/cases/adder8), through synthesis, proof and the flow on both platforms with only the settings changed.
 
-DESIGN_TABLE
+| Figure | rowbase | sg13g2_stdcell |
+| --- | --- | --- |
+| mapped cells, area | 103, 571.54 um2 | 40, 413.68 um2 |
+| proof | SAT passed; 65,536 random vectors of 17 input bits (seed 24), 0 mismatches | the same |
+| core at 70%, utilisation | 33.60 x 34.65 um, 69.4% | 26.40 x 22.68 um, 69.1% |
+| taps and endcaps, spares, antenna cells | 28, 5, 17 | none |
+| violations, unreachable pins, row cells missing | 0, 0, none | 0, 0, none |
+
+The table comes from `taskset -c 0-3 tclsh tests/all.tcl -file design.test`. The same test holds make to the design stamp: another RB_RTL or RB_TOP, a file edited under its old time stamp, or a newer file maps the RTL again, and unchanged settings and files keep the netlist.
 
 ### Readiness
 
@@ -266,7 +279,7 @@ The antenna report of `check_antennas` lists every gate pin of a violating net, 
 
 The density rules are read from the kit's rule_decks/density.drc, those that it names in loops included, and the script fails unless the deck's log shows each of them running. The markers must name exactly the rules that run_drc.py gives as violated. Note that the local-window rules (AFil.g2, AFil.g3 and M1Fil.h to M5Fil.k) use 800 um windows. M1Fil.h (at least 25%) did not flag Metal1 at 20% in a 100 um square, and it did flag the same density in a 1,000 um square. The block is smaller than one window, so for these rules "Not flagged" means that they were not checked.
 
-The routed block at the default 70% target passes with these figures (`taskset -c 4-7 make readiness`):
+The routed block at the default 70% target passes with these figures (`taskset -c 0-3 make readiness`):
 
 | Item | Result |
 | --- | --- |
