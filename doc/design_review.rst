@@ -1081,3 +1081,78 @@ numbered in the order in which they were found.
        stage 0.6 functions and the bar that closes it.
      - ``tclsh benches/tie_power_up.tcl``; signoff/pending as printed by
        ``.ci/run``.
+   * - 101
+     - A user's own RTL could not be built. The top module was fixed as
+       ``rb_block`` in synthesis, both flows and the proof, RB_RTL took one
+       file, the proof's testbench knew only the comparator's ports, and
+       make ignored RB_RTL, so ``RB_RTL=other.v make synth`` kept the old
+       netlist without a word.
+     - high
+     - RB_TOP and RB_RTL (a list of files) are read by synthesis, the flow
+       and the proof. block/prove.tcl writes its testbench from the top
+       module's ports: every vector up to 16 input bits, else 65,536 random
+       vectors from a fixed seed. Each netlist folder holds a design stamp
+       (top, files and their checksums) that make rewrites only on a
+       change.
+     - tests/design.test (an 8-bit adder in two files through synthesis,
+       proof and the flow on both platforms; ``make_*``); tests/synth.test
+       (``prove_ports``, ``vectors_*``, ``order_*``); the faults
+       ``prove_first_output_only``, ``prove_exhaustive_vector_repeated``
+       and ``prove_bench_first_output_only``.
+   * - 102
+     - block/flow.tcl and block/kit_flow.tcl shared most of their lines,
+       the kit's don't-use list and tie cells stood in the Makefile, and
+       the sweep learnt each run's figures by parsing printed lines
+       (kit_flow.tcl printed "0 taps and endcaps" only to match them).
+     - medium
+     - One flow reads a platform file, block/platform/rowbase.tcl or
+       block/platform/sg13g2.tcl, which holds the site, track script, rail
+       width, tap, fillers, decap, row cells, tie cells, spares, antenna
+       cell, clock buffers, don't-use list and the kit's paths. Each step
+       writes a result file, and the sweep and the timing script read
+       those files only.
+     - tests/platform.test; tests/block_flow.test; tests/kit_block.test
+       (``kit_routes``); tests/block_floorplan.test (``sweep_*``);
+       tests/block_timing.test; the faults ``flow_*``, ``sweep_*`` and
+       ``timing_unrouted_accepted``; ``make block``, ``make kit-block``,
+       ``make block-sweep`` and ``make block-timing`` with the figures of
+       docs/block.md unchanged.
+   * - 103
+     - Yosys cannot read the kit's Verilog models (UDPs, and ``ifnone`` in
+       their specify blocks), so the proof could not take a netlist on the
+       kit's library.
+     - low
+     - The sg13g2 platform gives the proof the kit's typical Liberty,
+       which Yosys reads with ``read_liberty -ignore_miss_func``, and gives
+       Icarus Verilog the kit's Verilog models. The SAT proof of a kit
+       netlist therefore rests on the Liberty functions, and only the
+       simulation on the Verilog models.
+     - tests/design.test (``prove_sg13g2``); tests/synth.test; the kit
+       netlist's proof in docs/block.md.
+   * - 104
+     - tests/platform.test put the environment back with ``array unset``
+       and ``array set`` on ::env, which in Tcl 8.6 leaves the process
+       environment out of step. Run before tests/synth.test, it made 63
+       tests fail and rewrote the shared design stamps.
+     - medium
+     - Each setting is put back on its own.
+     - ``tclsh tests/all.tcl``, every file in one process.
+   * - 105
+     - A relative path in a platform file was taken from the working
+       folder, so the flow, sweep and timing script worked only from the
+       project root.
+     - low
+     - The platform reader takes every relative path from the project
+       root.
+     - tests/platform.test (``relative_paths``).
+   * - 106
+     - checks/readiness_layout.py and tests/cases/antenna_areas/make_gds.py
+       held the kit's GDS layer numbers as constants, and
+       checks/antenna_areas.py and block/merge_gds.py each read them their
+       own way. The kit's sg13g2.map names only the metals and vias.
+     - low
+     - tech/kit_layers.py gives every number by name from the kit's
+       sg13g2.lyp, which names every layer, and the four scripts use it.
+       The merged block GDS is the same as before (strmcmp).
+     - tests/kit_layers.test; the faults ``kit_layers_prefix_lookup`` and
+       ``kit_layers_datatype_from_layer``.
