@@ -52,10 +52,16 @@ proc main {} {
     }
 
     # check the inputs, the flow's results first
-    set flow [read_results [file join $out flow.results] {status platform platform_file top}]
+    set results [file join $out flow.results]
+    set flow [read_results $results status]
     if {[dict get $flow status] ne "routed"} {
         set reason [expr {[dict exists $flow reason] ? ": [dict get $flow reason]" : ""}]
         stop "the flow did not route $out (status [dict get $flow status]$reason)"
+    }
+    foreach key {platform platform_file top} {
+        if {![dict exists $flow $key]} {
+            stop "the result file $results has no $key"
+        }
     }
     set platform [read_platform [dict get $flow platform_file]]
     set top [dict get $flow top]

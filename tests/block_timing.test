@@ -85,6 +85,21 @@ test unrouted_results {flow results without the status routed stop the script wi
     timing [list RB_BLOCK_OUT [block_copy failed {status failed reason {cannot read none.v}}]]
 } -result [list 1 [list "timing: the flow did not route $scratch/failed (status failed: cannot read none.v)"]]
 
+test stopped_early_results {flow results with only a status and reason stop the script with that reason} -setup {
+    file mkdir $scratch/stopped_early
+    file copy -force [file join $cases stopped_early.results] $scratch/stopped_early/flow.results
+} -body {
+    timing [list RB_BLOCK_OUT $scratch/stopped_early]
+} -result [list 1 [list "timing: the flow did not route $scratch/stopped_early (status failed: RB_UTILISATION: the\
+    utilisation target is 0, and it must be above 0 and at most 100 percent)"]]
+
+test routed_without_top {routed flow results without the top module stop the script} -setup {
+    file mkdir $scratch/no_top
+    file copy -force [file join $cases routed_no_top.results] $scratch/no_top/flow.results
+} -body {
+    timing [list RB_BLOCK_OUT $scratch/no_top]
+} -result [list 1 [list "timing: the result file $scratch/no_top/flow.results has no top"]]
+
 test garbled_results {flow results that do not parse stop the script} -setup {
     file mkdir $scratch/garbled
     file copy -force [file join $root tests cases sweep garbled.results] $scratch/garbled/flow.results
