@@ -314,20 +314,22 @@ proc read_flow_results {path} {
     return $results
 }
 
-# Give the sweep's outcome of one run, routed or failed, and its line, from
-# the flow's exit status and result file. A run counts as routed only when
-# it exited 0 and its file says routed. Any error in the reading fails the
-# run rather than the sweep, whose runs report from event handlers.
+# Give the sweep's outcome of one run and its line, from the flow's exit
+# status and result file. A run is routed when it exited 0 and its file says
+# routed, and failed when its file says failed with a reason. It is broken
+# when its file is missing, does not parse or lacks a figure, or says routed
+# after a non-zero exit. Any error in the reading breaks the run rather than
+# stopping the sweep at once, because the runs report from event handlers.
 proc sweep_outcome {target exit_status path seconds} {
     if {[catch {read_flow_results $path} results options]} {
         set reason [expr {[stopped $options] ? $results : "Tcl error: $results"}]
-        return [list failed "sweep: $target% failed after $seconds s: $reason"]
+        return [list broken "sweep: $target% broken after $seconds s: $reason"]
     }
     if {[dict get $results status] eq "failed"} {
         return [list failed "sweep: $target% failed after $seconds s: [dict get $results reason]"]
     }
     if {$exit_status != 0} {
-        return [list failed "sweep: $target% failed after $seconds s: the flow exited non-zero\
+        return [list broken "sweep: $target% broken after $seconds s: the flow exited non-zero\
             although $path gives the status routed"]
     }
     set missing [dict get $results missing_row_cell_names]

@@ -33,7 +33,7 @@ proc finished {channel log target folder} {
     dict unset ::running $channel
     lassign [sweep_outcome $target $status [file join $folder flow.results] $seconds] outcome line
     dict set ::lines $target $line
-    dict set ::results $target [expr {$outcome eq "routed"}]
+    dict set ::outcomes $target $outcome
 
     # print the lines in the order of the targets
     while {[llength $::unprinted] > 0 && [dict exists $::lines [lindex $::unprinted 0]]} {
@@ -77,7 +77,7 @@ proc main {} {
 
     # run the flow at every target, a folder each
     set ::running {}
-    set ::results {}
+    set ::outcomes {}
     set ::lines {}
     set ::unprinted $targets
     set ::done 0
@@ -90,10 +90,18 @@ proc main {} {
         vwait ::done
     }
 
+    # stop on any run without a usable result file
+    set broken [lmap target $targets {
+        expr {[dict get $::outcomes $target] eq "broken" ? "$target%" : [continue]}
+    }]
+    if {[llength $broken]} {
+        stop "no usable result file at [join $broken {, }]"
+    }
+
     # give the highest target below which every target routed
     set highest ""
     foreach target [lsort -real $targets] {
-        if {![dict get $::results $target]} {
+        if {[dict get $::outcomes $target] ne "routed"} {
             break
         }
         set highest $target

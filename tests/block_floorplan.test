@@ -143,14 +143,14 @@ test sweep_row_cells_missing {a routed run names the row cells that its block la
     outcome row_cells_missing
 } -result {routed {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, row cells missing rb_decap_4 rb_fill_4, 3 s}}
 
-test sweep_no_row_cells {a routed result file without its missing row cells fails} -body {
+test sweep_no_row_cells {a routed result file without its missing row cells breaks the run} -body {
     outcome no_row_cells
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_row_cells.results has no\
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/no_row_cells.results has no\
     missing_row_cells"]
 
-test sweep_row_cells_garbled {missing row cells whose names disagree with their count fail} -body {
+test sweep_row_cells_garbled {missing row cells whose names disagree with their count break the run} -body {
     outcome row_cells_garbled
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/row_cells_garbled.results gives\
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/row_cells_garbled.results gives\
     2 of 13 row cells as missing and names 1"]
 
 test sweep_failed {a failed run gives the reason of its result file} -body {
@@ -161,47 +161,47 @@ test sweep_failed_exit_zero {a run that exits 0 without the status routed fails 
     outcome failed 0 100
 } -result {failed {sweep: 100% failed after 3 s: Tcl error: GPL-0301 ([ERROR GPL-0301] Utilization 102.876 % exceeds 100%.)}}
 
-test sweep_routed_exit_nonzero {a run that exits non-zero fails even with the status routed} -body {
+test sweep_routed_exit_nonzero {a run that exits non-zero with the status routed is broken} -body {
     outcome routed 1
-} -result [list failed "sweep: 70% failed after 3 s: the flow exited non-zero although $sweep_cases/routed.results\
+} -result [list broken "sweep: 70% broken after 3 s: the flow exited non-zero although $sweep_cases/routed.results\
     gives the status routed"]
 
-test sweep_garbled {a result file with a line that does not parse fails} -body {
+test sweep_garbled {a result file with a line that does not parse breaks the run} -body {
     outcome garbled
-} -result [list failed "sweep: 70% failed after 3 s: line 29 of the result file $sweep_cases/garbled.results does\
+} -result [list broken "sweep: 70% broken after 3 s: line 29 of the result file $sweep_cases/garbled.results does\
     not parse: 'flow: routed with 0 violations in 4 s'"]
 
-test sweep_no_results {a run without a result file fails} -body {
+test sweep_no_results {a run without a result file is broken} -body {
     sweep_outcome 80 0 [file join $scratch none.results] 0
-} -result [list failed "sweep: 80% failed after 0 s: cannot read the result file $scratch/none.results"]
+} -result [list broken "sweep: 80% broken after 0 s: cannot read the result file $scratch/none.results"]
 
-test sweep_results_folder {a result file that can't be opened fails the run, not the sweep} -setup {
+test sweep_results_folder {a result file that can't be opened breaks the run} -setup {
     file mkdir [file join $scratch folder.results]
 } -body {
     sweep_outcome 80 0 [file join $scratch folder.results] 0
-} -match glob -result {failed {sweep: 80% failed after 0 s: Tcl error: error reading "*": illegal operation on a directory}}
+} -match glob -result {broken {sweep: 80% broken after 0 s: Tcl error: error reading "*": illegal operation on a directory}}
 
-test sweep_no_status {a result file without a status fails} -body {
+test sweep_no_status {a result file without a status breaks the run} -body {
     outcome no_status
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_status.results has no status"]
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/no_status.results has no status"]
 
-test sweep_unknown_status {a status other than routed or failed fails} -body {
+test sweep_unknown_status {a status other than routed or failed breaks the run} -body {
     outcome unknown_status
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/unknown_status.results gives the\
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/unknown_status.results gives the\
     status 'placed'"]
 
-test sweep_no_reason {a failed run without its reason fails with that} -body {
+test sweep_no_reason {a failed run without its reason is broken} -body {
     outcome no_reason
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/no_reason.results has no reason"]
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/no_reason.results has no reason"]
 
-test sweep_violations {a routed result file with violations fails} -body {
+test sweep_violations {a routed result file with violations breaks the run} -body {
     outcome violations
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/violations.results gives the\
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/violations.results gives the\
     status routed with 3 violations"]
 
-test sweep_utilisation_text {a figure out of form fails} -body {
+test sweep_utilisation_text {a figure out of form breaks the run} -body {
     outcome utilisation_text
-} -result [list failed "sweep: 70% failed after 3 s: the result file $sweep_cases/utilisation_text.results gives\
+} -result [list broken "sweep: 70% broken after 3 s: the result file $sweep_cases/utilisation_text.results gives\
     utilisation as '69.8%'"]
 
 # sweep settings, which must stop the sweep before any run
@@ -256,6 +256,19 @@ test sweep_top {the sweep passes its top module to the flow, and a run that stop
     list $status [regsub {after \d+ s} [lindex $lines end-1] {after N s}] $last
 } -result [list 1 "sweep: 30% failed after N s: $root/tests/cases/block/one_inverter.v could not be linked with the\
     top module no_block: STA-1398 (\[ERROR STA-1398\] no_block is not a verilog module.)" {sweep: no target routed}]
+
+# A stand-in openroad writes good result files and a garbled one at 75%,
+# which would leave 70% as the highest target if it only failed that run.
+test sweep_broken_run {a garbled result file fails the sweep after every line, naming its target} -body {
+    lassign [sweep [list PATH $root/tests/cases/sweep_stand_in:$env(PATH) RB_NETLIST $root/tests/cases/block/one_inverter.v \
+        RB_SWEEP_TARGETS {70 75 80} RB_SWEEP_JOBS 2]] status last lines
+    list $status [lmap line [lrange $lines 1 end-1] {regsub {(after|,) \d+ s} $line {\1 N s}}] $last
+} -result [list 1 [list \
+    {sweep: 70% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, no row cell missing, N s} \
+    "sweep: 75% broken after N s: line 3 of the result file $scratch/sweep/util_75/flow.results does not parse:\
+    'flow: routed with 0 violations in 4 s'" \
+    {sweep: 80% routed with 0 violations, utilisation 69.8%, core 41.28 x 37.80 um, 0 unreachable, no row cell missing, N s}] \
+    {sweep: no usable result file at 75%}]
 
 # the built block
 proc built_plan {} {

@@ -93,9 +93,9 @@ test sweep_unrouted {a kit run that exits 0 with the status failed fails with it
     sweep_outcome 70 0 $cases/unrouted.results 16
 } -result {failed {sweep: 70% failed after 16 s: detailed_route left nets unrouted (listed above)}}
 
-test sweep_status {a routed result file with a non-zero exit fails} -body {
+test sweep_status {a routed result file with a non-zero exit breaks the run} -body {
     sweep_outcome 70 1 $cases/routed.results 16
-} -result [list failed "sweep: 70% failed after 16 s: the flow exited non-zero although $cases/routed.results gives\
+} -result [list broken "sweep: 70% broken after 16 s: the flow exited non-zero although $cases/routed.results gives\
     the status routed"]
 
 # leakage sums
