@@ -61,6 +61,22 @@ proc check_platform_cells {platform} {
     }
 }
 
+# Stop on a block port or a net of the netlist that has the name of a supply
+# net, because global_connect would join it to that supply.
+proc check_supply_names {supplies} {
+    set block [ord::get_db_block]
+    foreach bterm [by_name [$block getBTerms]] {
+        if {[$bterm getName] in $supplies} {
+            stop "the block port [$bterm getName] has the name of a supply net ([join $supplies {, }])"
+        }
+    }
+    foreach net [by_name [$block getNets]] {
+        if {[$net getName] in $supplies} {
+            stop "the net [$net getName] of the netlist has the name of a supply net ([join $supplies {, }])"
+        }
+    }
+}
+
 # give the signal terminals of a master with the given direction
 proc signal_mterms {master direction} {
     set mterms {}
@@ -473,6 +489,7 @@ proc place_and_route {out start} {
     read_views $tech_lef $cell_lef
     check_platform_cells $platform
     link_netlist $netlist $cell_lef $top
+    check_supply_names {VDD VSS}
     set logic [llength [[ord::get_db_block] getInsts]]
     figure netlist_cells $logic
     set dbu [[ord::get_db_tech] getDbUnitsPerMicron]

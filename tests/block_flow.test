@@ -106,6 +106,19 @@ test tie_pin_missing {a tie cell without the platform's output pin stops the flo
         tie_high {rb_tiehi LO}]] RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_tiehi in $committed_lef has no output LO"]
 
+# netlist names that global_connect would take for the supplies
+test supply_port {a block input named VDD stops the flow before the power grid} -body {
+    flow [list RB_NETLIST $cases/vdd_input.v RB_PLATFORM $committed]
+} -result {1 {flow: the block port VDD has the name of a supply net (VDD, VSS)}}
+
+test supply_port_kit {a block input named VDD stops the flow on the kit's library too} -body {
+    flow [list RB_NETLIST $cases/vdd_input_kit.v RB_PLATFORM sg13g2]
+} -result {1 {flow: the block port VDD has the name of a supply net (VDD, VSS)}}
+
+test supply_net {an internal net named VSS stops the flow} -body {
+    flow [list RB_NETLIST $cases/vss_net.v RB_PLATFORM $committed]
+} -result {1 {flow: the net VSS of the netlist has the name of a supply net (VDD, VSS)}}
+
 # the result file of a run that stops
 test failed_results {a flow that stops writes the status failed, its reason and the figures that it has} -setup {
     file mkdir $scratch/failed
