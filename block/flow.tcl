@@ -77,6 +77,26 @@ proc check_supply_names {supplies} {
     }
 }
 
+# Add an instance, stopping where the database refuses it, as it does for a
+# name already taken.
+proc create_inst {master name} {
+    set inst [odb::dbInst_create [ord::get_db_block] $master $name]
+    if {$inst eq "NULL"} {
+        stop "could not add $name, an instance of [$master getName]: the name may be taken"
+    }
+    return $inst
+}
+
+# give name, or name with the lowest suffix _N that no instance has
+proc unused_inst_name {name} {
+    set block [ord::get_db_block]
+    set unused $name
+    for {set index 1} {[$block findInst $unused] ne "NULL"} {incr index} {
+        set unused ${name}_$index
+    }
+    return $unused
+}
+
 # give the signal terminals of a master with the given direction
 proc signal_mterms {master direction} {
     set mterms {}
@@ -102,9 +122,12 @@ proc add_spares {spares cell_lef} {
             stop "$tie must have one output and $name at least one input"
         }
 
-        set spare [odb::dbInst_create $block $spare_master spare_$name]
-        set tie_inst [odb::dbInst_create $block $tie_master spare_${name}_tie]
+        set spare [create_inst $spare_master spare_$name]
+        set tie_inst [create_inst $tie_master spare_${name}_tie]
         set net [odb::dbNet_create $block spare_${name}_tie]
+        if {$net eq "NULL"} {
+            stop "could not add the net spare_${name}_tie: the name may be taken"
+        }
         $net setSigType SIGNAL
         [$tie_inst findITerm [[lindex $tie_output 0] getName]] connect $net
         foreach mterm $inputs {
@@ -115,7 +138,9 @@ proc add_spares {spares cell_lef} {
     return $instances
 }
 
-# put an antenna cell on the net of every block input; give the count
+# Put an antenna cell on the net of every block input, named after the port
+# with a suffix where two ports give the same name (a[0] and a_0). Give the
+# count.
 proc add_antennas {antenna_name cell_lef} {
     set block [ord::get_db_block]
     set antenna [find_master $antenna_name $cell_lef]
@@ -134,7 +159,7 @@ proc add_antennas {antenna_name cell_lef} {
             stop "block input [$bterm getName] is on no net"
         }
         set name antenna_[string trim [regsub -all {[^A-Za-z0-9]+} [$bterm getName] _] _]
-        set inst [odb::dbInst_create $block $antenna $name]
+        set inst [create_inst $antenna [unused_inst_name $name]]
         [$inst findITerm $pin] connect $net
         incr count
     }
@@ -370,7 +395,7 @@ proc place_decaps {master_name min_sites} {
         foreach span $taken {
             lassign $span low high
             if {($low - $x) / $site >= $min_sites} {
-                set inst [odb::dbInst_create $block $master decap_$count]
+                set inst [create_inst $master [unused_inst_name decap_$count]]
                 $inst setOrient [$row getOrient]
                 $inst setLocation $x $y
                 $inst setPlacementStatus FIRM

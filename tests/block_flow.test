@@ -10,6 +10,7 @@ set committed_lef [file join $root lef rowbase.lef]
 source [file join $root tech util.tcl]
 source [file join $root block results.tcl]
 source [file join $root tests platform_copy.tcl]
+source [file join $root tests def.tcl]
 
 # run the flow from the project root with some settings replaced and give its status and last flow line
 proc flow {settings} {
@@ -175,6 +176,31 @@ test no_antenna_cell {a cell LEF without rb_antenna stops the flow} -setup {
     flow [list RB_PLATFORM [platform_copy $root $scratch/no_antenna.tcl [list cell_lef $scratch/no_antenna.lef]] \
         RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_antenna is not in $scratch/no_antenna.lef"]
+
+# added instances
+test antenna_names {inputs a[0] and a_0 get antenna cells of their own names, and the block routes} -body {
+    lassign [flow [list RB_PLATFORM $committed RB_NETLIST $cases/bus_and_scalar.v RB_UTILISATION 30 \
+        RB_BLOCK_OUT $scratch/antenna_names]] status last
+    if {$status} {
+        return [list $status $last]
+    }
+    set def [def_read $scratch/antenna_names/final.def]
+    set antennas [dict keys [dict filter [dict get $def components] value rb_antenna]]
+    set cells {}
+    dict for {net members} [dict get $def nets] {
+        foreach member $members {
+            if {[lindex $member 0] in $antennas} {
+                lappend cells $net [lindex $member 0]
+            }
+        }
+    }
+    list $status $last [dict get [results antenna_names] antenna_cells] [lsort $antennas] [lsort -stride 2 $cells]
+} -result [list 0 "flow: wrote $scratch/antenna_names/final.odb, final.def and flow.results" 3 \
+    {antenna_a_0 antenna_a_0_1 antenna_a_1} {{a[0]} antenna_a_0 {a[1]} antenna_a_1 a_0 antenna_a_0_1}]
+
+test spare_name_taken {a netlist instance with a spare's name stops the flow} -body {
+    flow [list RB_PLATFORM $committed RB_NETLIST $cases/spare_name_taken.v]
+} -result {1 {flow: could not add spare_rb_inv_1, an instance of rb_inv_1: the name may be taken}}
 
 # The one-inverter block routes at 30%, where its core is wide enough for
 # the Metal4 straps, and holds every cell of the committed LEF.
