@@ -261,12 +261,19 @@ proc floorplan {rows sites settings} {
     return [list $die $core]
 }
 
-# Size the core from the cell area at the target. With a tap, widen the
-# rows a site at a time until the counted taps and endcaps fit too. Give
-# die, core, rows, sites, taps and the utilisation.
+# Size the core from the cell area at the target, and widen it to the
+# least sites that hold the Metal4 straps. With a tap, widen the rows a site
+# at a time until the counted taps and endcaps fit too. Give die, core,
+# rows, sites, taps, the utilisation and the sites added for the straps.
 proc sized_floorplan {area target settings} {
     dict with settings {}
     lassign [core_size $area $target $row_height $site_width $tap_width] rows sites
+    set strap_sites [expr {max(0, $least_sites - $sites)}]
+    if {$strap_sites > 0} {
+        puts "flow: $rows rows of $sites sites widened to $least_sites for the Metal4 straps,\
+            which need a core [format %.2f $least_width] um wide"
+        set sites $least_sites
+    }
     set first $sites
     while {$sites <= 2 * $first} {
         lassign [floorplan $rows $sites $settings] die core
@@ -274,11 +281,11 @@ proc sized_floorplan {area target settings} {
         set utilisation [expr {100.0 * ($area + $taps * $tap_width * $row_height) \
             / ($rows * $row_height * $sites * $site_width)}]
         if {$tap eq ""} {
-            return [list $die $core $rows $sites $taps $utilisation]
+            return [list $die $core $rows $sites $taps $utilisation $strap_sites]
         }
         if {$utilisation <= $target + 1e-9} {
             puts "flow: $rows rows of $first sites widened by [expr {$sites - $first}] for $taps taps and endcaps"
-            return [list $die $core $rows $sites $taps $utilisation]
+            return [list $die $core $rows $sites $taps $utilisation $strap_sites]
         }
         tapcell_ripup -tap_prefix TAP_ -endcap_prefix PHY_
         incr sites
@@ -497,6 +504,9 @@ proc place_and_route {out start} {
     # expect, and ten sites in from its sides, which leaves room for the pins.
     set settings [dict create margin_rows 2 margin_sites 10 site $site tap $tap distance $tap_distance]
 
+    # Metal4 straps, in um
+    set straps [dict create width 1.00 pitch 20.16 offset 9.60]
+
     # check the inputs
     if {[catch {utilisation_value $target_text} target]} {
         stop "RB_UTILISATION: $target"
@@ -523,6 +533,14 @@ proc place_and_route {out start} {
     dict set settings site_width [expr {double([$site_object getWidth]) / $dbu}]
     dict set settings tap_width [expr {$tap eq "" ? 0.0 : double([[find_master $tap $cell_lef] getWidth]) / $dbu}]
 
+    # find the least core width that holds the straps, by pdngen's rule
+    set tech [ord::get_db_tech]
+    set grid [expr {([$tech hasManufacturingGrid] ? [$tech getManufacturingGrid] : 1) / double($dbu)}]
+    set least_width [strap_core_width [dict get $straps width] [dict get $straps pitch] [dict get $straps offset] $grid]
+    dict set settings least_width $least_width
+    dict set settings least_sites [sites_for_width $least_width [dict get $settings site_width]]
+    figure strap_core_width [format %.2f $least_width]
+
     # add the spares with their ties, and the antenna cells
     set spare_insts [add_spares $spares $cell_lef]
     set antennas [expr {$antenna eq "" ? 0 : [add_antennas $antenna $cell_lef]}]
@@ -534,14 +552,14 @@ proc place_and_route {out start} {
 
     # size the core, place any endcaps and taps, and make the tracks
     set area [cell_area]
-    lassign [sized_floorplan $area $target $settings] die core rows sites taps utilisation
+    lassign [sized_floorplan $area $target $settings] die core rows sites taps utilisation strap_sites
     set width [expr {$sites * [dict get $settings site_width]}]
     set height [expr {$rows * [dict get $settings row_height]}]
     foreach {key value} [list cell_area [format %.2f $area] rows $rows sites $sites \
             core_width [format %.2f $width] core_height [format %.2f $height] \
             core_area [format %.2f [expr {$width * $height}]] \
             die_width [format %.2f [lindex $die 2]] die_height [format %.2f [lindex $die 3]] \
-            taps $taps utilisation [format %.1f $utilisation]] {
+            taps $taps strap_sites $strap_sites utilisation [format %.1f $utilisation]] {
         figure $key $value
     }
     puts [format "flow: core %.2f x %.2f um, %d rows of %d sites, die %s" $width $height $rows $sites $die]
@@ -566,7 +584,8 @@ proc place_and_route {out start} {
     # straps join them and carry the supply pins.
     define_pdn_grid -name core -voltage_domains CORE -pins Metal4
     add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-    add_pdn_stripe -grid core -layer Metal4 -width 1.00 -pitch 20.16 -offset 9.60
+    add_pdn_stripe -grid core -layer Metal4 -width [dict get $straps width] -pitch [dict get $straps pitch] \
+        -offset [dict get $straps offset]
     add_pdn_connect -grid core -layers {Metal1 Metal4}
     pdngen
 

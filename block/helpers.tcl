@@ -41,6 +41,33 @@ proc core_size {cell_area utilisation row_height site_width tap_width} {
     return $best
 }
 
+# Give the least core width in um that holds one pair of VDD and VSS straps
+# of the given width, pitch and offset. pdngen stops with PDN-0185 on a core
+# narrower than the offset, both straps and the spacing between them, which
+# it takes as half the pitch less the width, rounded down to the
+# manufacturing grid.
+proc strap_core_width {width pitch offset grid} {
+    foreach value [list $width $pitch $offset $grid] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "the strap width, pitch, offset and grid are '$width $pitch $offset $grid', and each must be\
+                a length in um"
+        }
+    }
+    if {$grid <= 0 || $width <= 0 || $pitch < 2 * $width} {
+        error "straps $width um wide at a pitch of $pitch um on a grid of $grid um leave no spacing"
+    }
+    set width [expr {round($width / $grid)}]
+    set pitch [expr {round($pitch / $grid)}]
+    set offset [expr {round($offset / $grid)}]
+    set spacing [expr {$pitch / 2 - $width}]
+    return [expr {($offset + 2 * $width + $spacing) * $grid}]
+}
+
+# give the fewest sites whose row is at least width um wide
+proc sites_for_width {width site_width} {
+    return [expr {max(1, int(ceil($width / $site_width - 1e-9)))}]
+}
+
 # Give the kit's per-layer RC fit as {layer {res value cap value}}, read from
 # the LAYERS_RC lines of its LibreLane configuration.
 proc kit_layer_rc {path layers} {

@@ -116,6 +116,31 @@ test no_cells {a cell area of 0 fails} -body {
     core_size 0 70 3.15 0.48 1.44
 } -returnCodes error -result {the cell area is 0 um2, and it must be above 0}
 
+# core width for the Metal4 straps
+test strap_width_flow {the flow's straps need a core 20.68 um wide: offset 9.60, two 1.00 um straps and 9.08 um between} -body {
+    format %.4f [strap_core_width 1.00 20.16 9.60 0.005]
+} -result 20.6800
+
+test strap_width_rounded_down {an odd half pitch is rounded down to the manufacturing grid, as pdngen does} -body {
+    list [format %.4f [strap_core_width 1.00 20.165 9.60 0.005]] [format %.4f [strap_core_width 1.00 20.17 9.60 0.005]]
+} -result {20.6800 20.6850}
+
+test strap_width_no_spacing {straps wider than half their pitch fail} -body {
+    strap_core_width 1.00 1.99 9.60 0.005
+} -returnCodes error -result {straps 1.00 um wide at a pitch of 1.99 um on a grid of 0.005 um leave no spacing}
+
+test strap_width_text {a strap figure that is not a number fails} -body {
+    strap_core_width 1.00 20.16um 9.60 0.005
+} -returnCodes error -result {the strap width, pitch, offset and grid are '1.00 20.16um 9.60 0.005', and each must be a length in um}
+
+test strap_sites_exact {a width of a whole number of sites takes no more} -body {
+    sites_for_width 21.12 0.48
+} -result 44
+
+test strap_sites_just_past {a width just past a site boundary takes one more site} -body {
+    list [sites_for_width 20.68 0.48] [sites_for_width 21.121 0.48]
+} -result {44 45}
+
 # reading a floorplan
 test floorplan_case {a case floorplan is read with its margins and cell area} -body {
     set plan [def_floorplan [file join $scratch two_rows.def] [case_sizes]]

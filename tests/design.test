@@ -154,10 +154,10 @@ foreach {platform cells area types} {
 }
 
 # place and route the adder's netlist on a platform; give the status and the flow's results
-proc flow {platform} {
-    set out [file join $::scratch $platform flow]
+proc flow {platform {target 70}} {
+    set out [file join $::scratch $platform flow_$target]
     set settings [list RB_PLATFORM [platform_setting $platform] RB_TOP adder8 RB_NETLIST [mapped_netlist $platform] \
-        RB_BLOCK_OUT $out RB_UTILISATION 70]
+        RB_BLOCK_OUT $out RB_UTILISATION $target]
     lassign [run_with $settings openroad -no_init -exit block/flow.tcl] status output
     puts "design.test: [join [lines_of $output flow:] "\ndesign.test: "]"
     return [list $status [results [file join $out flow.results]]]
@@ -174,6 +174,13 @@ foreach {platform taps spares antennas} {rowbase 1 5 17 sg13g2 0 0 0} {
             [expr {[dict get $figures utilisation] <= 70.0}]
     } -result [list 0 routed adder8 $platform $taps $spares $antennas 0 0 0 1]
 }
+
+# At 90% the kit's adder sizes a core of 43 sites, 20.64 um, which is
+# narrower than the 20.68 um that the Metal4 straps need.
+test flow_sg13g2_90 {the adder's sg13g2 netlist routes at 90%, its core widened by a site for the straps} -body {
+    lassign [flow sg13g2 90] status figures
+    list $status [lmap key {status sites strap_sites core_width violations unreachable_pins} {dict get $figures $key}]
+} -result {0 {routed 44 1 21.12 0 0}}
 
 test prove_same_vectors {a second proof draws the same random vectors, one of 17 bits a line} -body {
     lassign [prove rowbase [list RB_PROVE_OUT $scratch/again]] status
