@@ -593,6 +593,12 @@ proc place_and_route {out start} {
     # antenna cells and the input stages move towards their pins.
     puts "flow: placing cells and pins"
     set density [expr {min(1.0, $utilisation / 100.0 + 0.05)}]
+
+    # Place a core widened for the straps at the target's density instead.
+    # At its own, RePlAce diverged (GPL-0305) on one or two kit cells.
+    if {$strap_sites > 0} {
+        set density [expr {min(1.0, $target / 100.0 + 0.05)}]
+    }
     global_placement -density $density -skip_io
     place_pins -hor_layers Metal3 -ver_layers Metal2
     if {$antenna ne ""} {

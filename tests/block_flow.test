@@ -177,18 +177,23 @@ test no_antenna_cell {a cell LEF without rb_antenna stops the flow} -setup {
         RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_antenna is not in $scratch/no_antenna.lef"]
 
-# Three gates at 70% size a core narrower than the Metal4 straps need, so
-# the flow widens it to 44 sites of 0.48 um, the least that is 20.68 um wide.
-foreach {platform netlist} {rowbase few_gates.v sg13g2 few_gates_kit.v} {
-    test small_block_$platform "a block of three gates on $platform is widened for the straps and routes" -body {
+# Three gates or one at 70% size a core narrower than the Metal4 straps
+# need, so the flow widens it to 44 sites of 0.48 um, the least that is
+# 20.68 um wide, and places it at the target's density.
+foreach {name platform netlist} {
+    rowbase rowbase few_gates.v
+    sg13g2 sg13g2 few_gates_kit.v
+    sg13g2_one sg13g2 one_inverter_kit.v
+} {
+    test small_block_$name "a block of [file rootname $netlist] on $platform is widened for the straps and routes" -body {
         set setting [expr {$platform eq "rowbase" ? $committed : $platform}]
-        lassign [flow_lines [list RB_PLATFORM $setting RB_NETLIST $cases/$netlist RB_BLOCK_OUT $scratch/small_$platform]] \
+        lassign [flow_lines [list RB_PLATFORM $setting RB_NETLIST $cases/$netlist RB_BLOCK_OUT $scratch/small_$name]] \
             status last lines
         puts "block_flow: [join $lines "\nblock_flow: "]"
         if {$status} {
             return [list $status $last]
         }
-        set results [results small_$platform]
+        set results [results small_$name]
         list $status [regexp {^flow: \d+ rows of \d+ sites widened to 44 for the Metal4 straps, which need a core 20.68 um\
             wide$} [lsearch -inline $lines {*Metal4 straps*}]] \
             [lmap key {status strap_core_width sites core_width violations} {dict get $results $key}] \
