@@ -10,22 +10,29 @@ TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-# the user's design, and the folders of its netlist on each library
+# the user's design, the flow's utilisation target, and the folders of the block on each library
 RB_TOP ?= rb_block
 RB_RTL ?= block/rtl/comparator_parity.v
+RB_UTILISATION ?= 70
 BLOCK_DIR ?= build/block
 KIT_BLOCK_DIR ?= build/kit_block
-export RB_TOP RB_RTL
+export RB_TOP RB_RTL RB_UTILISATION
 
-# Stamp each netlist folder with the top, the RTL files and their checksums.
-# The stamp is rewritten only when they change, so a netlist made from other
-# sources is older than its stamp and is mapped again.
+# Write the settings of a step into a stamp file, a line for each field
+# between bars, only when they change. A target made with other settings is
+# then older than its stamp and is made again.
+write_stamp = $(shell mkdir -p $(dir $(1)) && printf '%s\n' '$(2)' | tr '|' '\n' > $(1).new && \
+    { cmp -s $(1).new $(1) && rm $(1).new || mv $(1).new $(1); })
+
+# stamp each netlist with the top, the RTL files and their checksums
 DESIGN_STAMP := top $(RB_TOP)|rtl $(RB_RTL)|$(shell cksum $(RB_RTL) 2>/dev/null | tr '\n' '|')
-stamp_design = $(shell mkdir -p $(1) && printf '%s\n' '$(DESIGN_STAMP)' | tr '|' '\n' > $(1)/design.stamp.new && \
-    { cmp -s $(1)/design.stamp.new $(1)/design.stamp && rm $(1)/design.stamp.new || \
-    mv $(1)/design.stamp.new $(1)/design.stamp; })
-$(call stamp_design,$(BLOCK_DIR))
-$(call stamp_design,$(KIT_BLOCK_DIR))
+$(call write_stamp,$(BLOCK_DIR)/design.stamp,$(DESIGN_STAMP))
+$(call write_stamp,$(KIT_BLOCK_DIR)/design.stamp,$(DESIGN_STAMP))
+
+# stamp each routed block with the utilisation target
+FLOW_STAMP := utilisation $(RB_UTILISATION)
+$(call write_stamp,$(BLOCK_DIR)/flow.stamp,$(FLOW_STAMP))
+$(call write_stamp,$(KIT_BLOCK_DIR)/flow.stamp,$(FLOW_STAMP))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/cells/%.lef)
@@ -109,8 +116,8 @@ BLOCK_OUTPUTS := $(BLOCK_DIR)/final.def $(BLOCK_DIR)/final.odb $(BLOCK_DIR)/unre
     $(BLOCK_DIR)/flow.results
 ROWBASE_FLOW := RB_PLATFORM=rowbase RB_NETLIST=$(BLOCK_DIR)/mapped.v
 
-$(BLOCK_OUTPUTS) &: build/lef/rowbase.lef $(BLOCK_DIR)/mapped.v $(BLOCK_FLOW) block/platform/rowbase.tcl \
-        tech/tracks.tcl
+$(BLOCK_OUTPUTS) &: build/lef/rowbase.lef $(BLOCK_DIR)/mapped.v $(BLOCK_DIR)/flow.stamp $(BLOCK_FLOW) \
+        block/platform/rowbase.tcl tech/tracks.tcl
 	$(ROWBASE_FLOW) RB_BLOCK_OUT=$(BLOCK_DIR) $(OPENROAD) block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 || \
 	    { tail -n 30 $(BLOCK_DIR)/flow.log; exit 1; }
 	@grep "^flow:" $(BLOCK_DIR)/flow.log
@@ -143,7 +150,7 @@ antenna-areas: build/lef/rowbase.lef $(GDS) checks/antenna_areas.py
 	@$(PYTHON) checks/antenna_areas.py --lef build/lef/rowbase.lef --gds-dir build/gds --cells "$(CELLS)"
 
 
-# the same block on the kit's library: mapping, the flow at 70%, the sweep and timing
+# the same block on the kit's library: mapping, the flow at RB_UTILISATION, the sweep and timing
 $(KIT_BLOCK_DIR)/mapped.v: $(KIT_BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) block/platform/sg13g2.tcl
 	@mkdir -p $(KIT_BLOCK_DIR)
 	RB_PLATFORM=sg13g2 RB_MAPPED=$@ yosys -c block/synth.tcl > $(KIT_BLOCK_DIR)/synth.log 2>&1 || \
@@ -152,8 +159,8 @@ $(KIT_BLOCK_DIR)/mapped.v: $(KIT_BLOCK_DIR)/design.stamp $(RB_RTL) $(SYNTH) bloc
 
 KIT_FLOW := RB_PLATFORM=sg13g2 RB_NETLIST=$(KIT_BLOCK_DIR)/mapped.v
 
-$(KIT_BLOCK_DIR)/final.odb $(KIT_BLOCK_DIR)/flow.results &: $(KIT_BLOCK_DIR)/mapped.v $(BLOCK_FLOW) \
-        block/platform/sg13g2.tcl
+$(KIT_BLOCK_DIR)/final.odb $(KIT_BLOCK_DIR)/flow.results &: $(KIT_BLOCK_DIR)/mapped.v $(KIT_BLOCK_DIR)/flow.stamp \
+        $(BLOCK_FLOW) block/platform/sg13g2.tcl
 	$(KIT_FLOW) RB_BLOCK_OUT=$(KIT_BLOCK_DIR) $(OPENROAD) block/flow.tcl > $(KIT_BLOCK_DIR)/flow.log 2>&1 || \
 	    { tail -n 30 $(KIT_BLOCK_DIR)/flow.log; exit 1; }
 	@grep "^flow:" $(KIT_BLOCK_DIR)/flow.log

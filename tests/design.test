@@ -266,5 +266,44 @@ test make_rtl_missing {a missing RTL file stops make} -body {
     set status
 } -result 2
 
+# the blocks routed again by make when the utilisation target changes
+
+# Run make on both blocks of a few gates in scratch folders at a target;
+# give its status and, unless it only queries, the target of each block
+proc make_blocks {target {query 0}} {
+    set folder [file join $::scratch flow_make]
+    set settings [list MAKEFLAGS "" MFLAGS "" MAKELEVEL "" RB_UTILISATION $target]
+    set variables [list BLOCK_DIR=$folder/block KIT_BLOCK_DIR=$folder/kit_block RB_TOP=gates \
+        RB_RTL=tests/cases/flow_stamp/gates.v]
+    set blocks [list $folder/block/final.def $folder/kit_block/flow.results]
+    if {$query} {
+        return [lmap block $blocks {lindex [run_with $settings make -q -C $::root {*}$variables $block] 0}]
+    }
+    lassign [run_with $settings make -s -C $::root {*}$variables {*}$blocks] status output
+    if {$status} {
+        puts $output
+        return $status
+    }
+    return [list $status [lmap block {block kit_block} {dict get [results $folder/$block/flow.results] target}]]
+}
+
+test make_blocks_routed {make routes both blocks at the target, and the same target keeps them} -setup {
+    require_built $root build/lib/rowbase_typ_1p20V_25C.lib char
+    require_built $root build/lef/rowbase.lef cells
+} -body {
+    list [make_blocks 70] [make_blocks 70 1]
+} -result {{0 {70 70}} {0 0}}
+
+test make_blocks_target_changed {another target makes both blocks stale, and make routes them at it} -setup {
+    require_built $root build/lib/rowbase_typ_1p20V_25C.lib char
+    require_built $root build/lef/rowbase.lef cells
+    make_blocks 70
+} -body {
+    set before [file mtime $scratch/flow_make/block/flow.stamp]
+    after 1100
+    list [make_blocks 85 1] [expr {[file mtime $scratch/flow_make/block/flow.stamp] > $before}] [make_blocks 85] \
+        [make_blocks 85 1]
+} -result {{1 1} 1 {0 {85 85}} {0 0}}
+
 file delete -force $scratch
 cleanupTests
