@@ -226,6 +226,10 @@ test spare_name_taken {a netlist instance with a spare's name stops the flow} -b
     flow [list RB_PLATFORM $committed RB_NETLIST $cases/spare_name_taken.v]
 } -result {1 {flow: could not add spare_rb_inv_1, an instance of rb_inv_1: the name may be taken}}
 
+test spare_net_taken {a netlist net with a spare tie net's name stops the flow} -body {
+    flow [list RB_PLATFORM $committed RB_NETLIST $cases/spare_net_taken.v]
+} -result {1 {flow: could not add the net spare_rb_inv_1_tie: the name may be taken}}
+
 # The one-inverter block routes at 30%, where its core is wide enough for
 # the Metal4 straps, and holds every cell of the committed LEF.
 test row_cell_missing {a LEF cell that the block does not hold is named in the row cell line and the results} -setup {
