@@ -61,6 +61,42 @@ proc check_platform_cells {platform} {
     }
 }
 
+# Stop on a block port or a net of the netlist that has the name of a supply
+# net, because global_connect would join it to that supply.
+proc check_supply_names {supplies} {
+    set block [ord::get_db_block]
+    foreach bterm [by_name [$block getBTerms]] {
+        if {[$bterm getName] in $supplies} {
+            stop "the block port [$bterm getName] has the name of a supply net ([join $supplies {, }])"
+        }
+    }
+    foreach net [by_name [$block getNets]] {
+        if {[$net getName] in $supplies} {
+            stop "the net [$net getName] of the netlist has the name of a supply net ([join $supplies {, }])"
+        }
+    }
+}
+
+# Add an instance, stopping where the database refuses it, as it does for a
+# name already taken.
+proc create_inst {master name} {
+    set inst [odb::dbInst_create [ord::get_db_block] $master $name]
+    if {$inst eq "NULL"} {
+        stop "could not add $name, an instance of [$master getName]: the name may be taken"
+    }
+    return $inst
+}
+
+# give name, or name with the lowest suffix _N that no instance has
+proc unused_inst_name {name} {
+    set block [ord::get_db_block]
+    set unused $name
+    for {set index 1} {[$block findInst $unused] ne "NULL"} {incr index} {
+        set unused ${name}_$index
+    }
+    return $unused
+}
+
 # give the signal terminals of a master with the given direction
 proc signal_mterms {master direction} {
     set mterms {}
@@ -86,9 +122,12 @@ proc add_spares {spares cell_lef} {
             stop "$tie must have one output and $name at least one input"
         }
 
-        set spare [odb::dbInst_create $block $spare_master spare_$name]
-        set tie_inst [odb::dbInst_create $block $tie_master spare_${name}_tie]
+        set spare [create_inst $spare_master spare_$name]
+        set tie_inst [create_inst $tie_master spare_${name}_tie]
         set net [odb::dbNet_create $block spare_${name}_tie]
+        if {$net eq "NULL"} {
+            stop "could not add the net spare_${name}_tie: the name may be taken"
+        }
         $net setSigType SIGNAL
         [$tie_inst findITerm [[lindex $tie_output 0] getName]] connect $net
         foreach mterm $inputs {
@@ -99,7 +138,9 @@ proc add_spares {spares cell_lef} {
     return $instances
 }
 
-# put an antenna cell on the net of every block input; give the count
+# Put an antenna cell on the net of every block input, named after the port
+# with a suffix where two ports give the same name (a[0] and a_0). Give the
+# count.
 proc add_antennas {antenna_name cell_lef} {
     set block [ord::get_db_block]
     set antenna [find_master $antenna_name $cell_lef]
@@ -118,7 +159,7 @@ proc add_antennas {antenna_name cell_lef} {
             stop "block input [$bterm getName] is on no net"
         }
         set name antenna_[string trim [regsub -all {[^A-Za-z0-9]+} [$bterm getName] _] _]
-        set inst [odb::dbInst_create $block $antenna $name]
+        set inst [create_inst $antenna [unused_inst_name $name]]
         [$inst findITerm $pin] connect $net
         incr count
     }
@@ -220,12 +261,19 @@ proc floorplan {rows sites settings} {
     return [list $die $core]
 }
 
-# Size the core from the cell area at the target. With a tap, widen the
-# rows a site at a time until the counted taps and endcaps fit too. Give
-# die, core, rows, sites, taps and the utilisation.
+# Size the core from the cell area at the target, and widen it to the
+# least sites that hold the Metal4 straps. With a tap, widen the rows a site
+# at a time until the counted taps and endcaps fit too. Give die, core,
+# rows, sites, taps, the utilisation and the sites added for the straps.
 proc sized_floorplan {area target settings} {
     dict with settings {}
     lassign [core_size $area $target $row_height $site_width $tap_width] rows sites
+    set strap_sites [expr {max(0, $least_sites - $sites)}]
+    if {$strap_sites > 0} {
+        puts "flow: $rows rows of $sites sites widened to $least_sites for the Metal4 straps,\
+            which need a core [format %.2f $least_width] um wide"
+        set sites $least_sites
+    }
     set first $sites
     while {$sites <= 2 * $first} {
         lassign [floorplan $rows $sites $settings] die core
@@ -233,11 +281,11 @@ proc sized_floorplan {area target settings} {
         set utilisation [expr {100.0 * ($area + $taps * $tap_width * $row_height) \
             / ($rows * $row_height * $sites * $site_width)}]
         if {$tap eq ""} {
-            return [list $die $core $rows $sites $taps $utilisation]
+            return [list $die $core $rows $sites $taps $utilisation $strap_sites]
         }
         if {$utilisation <= $target + 1e-9} {
             puts "flow: $rows rows of $first sites widened by [expr {$sites - $first}] for $taps taps and endcaps"
-            return [list $die $core $rows $sites $taps $utilisation]
+            return [list $die $core $rows $sites $taps $utilisation $strap_sites]
         }
         tapcell_ripup -tap_prefix TAP_ -endcap_prefix PHY_
         incr sites
@@ -354,7 +402,7 @@ proc place_decaps {master_name min_sites} {
         foreach span $taken {
             lassign $span low high
             if {($low - $x) / $site >= $min_sites} {
-                set inst [odb::dbInst_create $block $master decap_$count]
+                set inst [create_inst $master [unused_inst_name decap_$count]]
                 $inst setOrient [$row getOrient]
                 $inst setLocation $x $y
                 $inst setPlacementStatus FIRM
@@ -456,6 +504,9 @@ proc place_and_route {out start} {
     # expect, and ten sites in from its sides, which leaves room for the pins.
     set settings [dict create margin_rows 2 margin_sites 10 site $site tap $tap distance $tap_distance]
 
+    # Metal4 straps, in um
+    set straps [dict create width 1.00 pitch 20.16 offset 9.60]
+
     # check the inputs
     if {[catch {utilisation_value $target_text} target]} {
         stop "RB_UTILISATION: $target"
@@ -473,6 +524,7 @@ proc place_and_route {out start} {
     read_views $tech_lef $cell_lef
     check_platform_cells $platform
     link_netlist $netlist $cell_lef $top
+    check_supply_names {VDD VSS}
     set logic [llength [[ord::get_db_block] getInsts]]
     figure netlist_cells $logic
     set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
@@ -480,6 +532,14 @@ proc place_and_route {out start} {
     dict set settings row_height [expr {double([$site_object getHeight]) / $dbu}]
     dict set settings site_width [expr {double([$site_object getWidth]) / $dbu}]
     dict set settings tap_width [expr {$tap eq "" ? 0.0 : double([[find_master $tap $cell_lef] getWidth]) / $dbu}]
+
+    # find the least core width that holds the straps, by pdngen's rule
+    set tech [ord::get_db_tech]
+    set grid [expr {([$tech hasManufacturingGrid] ? [$tech getManufacturingGrid] : 1) / double($dbu)}]
+    set least_width [strap_core_width [dict get $straps width] [dict get $straps pitch] [dict get $straps offset] $grid]
+    dict set settings least_width $least_width
+    dict set settings least_sites [sites_for_width $least_width [dict get $settings site_width]]
+    figure strap_core_width [format %.2f $least_width]
 
     # add the spares with their ties, and the antenna cells
     set spare_insts [add_spares $spares $cell_lef]
@@ -492,14 +552,14 @@ proc place_and_route {out start} {
 
     # size the core, place any endcaps and taps, and make the tracks
     set area [cell_area]
-    lassign [sized_floorplan $area $target $settings] die core rows sites taps utilisation
+    lassign [sized_floorplan $area $target $settings] die core rows sites taps utilisation strap_sites
     set width [expr {$sites * [dict get $settings site_width]}]
     set height [expr {$rows * [dict get $settings row_height]}]
     foreach {key value} [list cell_area [format %.2f $area] rows $rows sites $sites \
             core_width [format %.2f $width] core_height [format %.2f $height] \
             core_area [format %.2f [expr {$width * $height}]] \
             die_width [format %.2f [lindex $die 2]] die_height [format %.2f [lindex $die 3]] \
-            taps $taps utilisation [format %.1f $utilisation]] {
+            taps $taps strap_sites $strap_sites utilisation [format %.1f $utilisation]] {
         figure $key $value
     }
     puts [format "flow: core %.2f x %.2f um, %d rows of %d sites, die %s" $width $height $rows $sites $die]
@@ -524,7 +584,8 @@ proc place_and_route {out start} {
     # straps join them and carry the supply pins.
     define_pdn_grid -name core -voltage_domains CORE -pins Metal4
     add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-    add_pdn_stripe -grid core -layer Metal4 -width 1.00 -pitch 20.16 -offset 9.60
+    add_pdn_stripe -grid core -layer Metal4 -width [dict get $straps width] -pitch [dict get $straps pitch] \
+        -offset [dict get $straps offset]
     add_pdn_connect -grid core -layers {Metal1 Metal4}
     pdngen
 
@@ -532,6 +593,12 @@ proc place_and_route {out start} {
     # antenna cells and the input stages move towards their pins.
     puts "flow: placing cells and pins"
     set density [expr {min(1.0, $utilisation / 100.0 + 0.05)}]
+
+    # Place a core widened for the straps at the target's density instead.
+    # At its own, RePlAce diverged (GPL-0305) on one or two kit cells.
+    if {$strap_sites > 0} {
+        set density [expr {min(1.0, $target / 100.0 + 0.05)}]
+    }
     global_placement -density $density -skip_io
     place_pins -hor_layers Metal3 -ver_layers Metal2
     if {$antenna ne ""} {

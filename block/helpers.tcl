@@ -41,6 +41,33 @@ proc core_size {cell_area utilisation row_height site_width tap_width} {
     return $best
 }
 
+# Give the least core width in um that holds one pair of VDD and VSS straps
+# of the given width, pitch and offset. pdngen stops with PDN-0185 on a core
+# narrower than the offset, both straps and the spacing between them, which
+# it takes as half the pitch less the width, rounded down to the
+# manufacturing grid.
+proc strap_core_width {width pitch offset grid} {
+    foreach value [list $width $pitch $offset $grid] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "the strap width, pitch, offset and grid are '$width $pitch $offset $grid', and each must be\
+                a length in um"
+        }
+    }
+    if {$grid <= 0 || $width <= 0 || $pitch < 2 * $width} {
+        error "straps $width um wide at a pitch of $pitch um on a grid of $grid um leave no spacing"
+    }
+    set width [expr {round($width / $grid)}]
+    set pitch [expr {round($pitch / $grid)}]
+    set offset [expr {round($offset / $grid)}]
+    set spacing [expr {$pitch / 2 - $width}]
+    return [expr {($offset + 2 * $width + $spacing) * $grid}]
+}
+
+# give the fewest sites whose row is at least width um wide
+proc sites_for_width {width site_width} {
+    return [expr {max(1, int(ceil($width / $site_width - 1e-9)))}]
+}
+
 # Give the kit's per-layer RC fit as {layer {res value cap value}}, read from
 # the LAYERS_RC lines of its LibreLane configuration.
 proc kit_layer_rc {path layers} {
@@ -314,20 +341,22 @@ proc read_flow_results {path} {
     return $results
 }
 
-# Give the sweep's outcome of one run, routed or failed, and its line, from
-# the flow's exit status and result file. A run counts as routed only when
-# it exited 0 and its file says routed. Any error in the reading fails the
-# run rather than the sweep, whose runs report from event handlers.
+# Give the sweep's outcome of one run and its line, from the flow's exit
+# status and result file. A run is routed when it exited 0 and its file says
+# routed, and failed when its file says failed with a reason. It is broken
+# when its file is missing, does not parse or lacks a figure, or says routed
+# after a non-zero exit. Any error in the reading breaks the run rather than
+# stopping the sweep at once, because the runs report from event handlers.
 proc sweep_outcome {target exit_status path seconds} {
     if {[catch {read_flow_results $path} results options]} {
         set reason [expr {[stopped $options] ? $results : "Tcl error: $results"}]
-        return [list failed "sweep: $target% failed after $seconds s: $reason"]
+        return [list broken "sweep: $target% broken after $seconds s: $reason"]
     }
     if {[dict get $results status] eq "failed"} {
         return [list failed "sweep: $target% failed after $seconds s: [dict get $results reason]"]
     }
     if {$exit_status != 0} {
-        return [list failed "sweep: $target% failed after $seconds s: the flow exited non-zero\
+        return [list broken "sweep: $target% broken after $seconds s: the flow exited non-zero\
             although $path gives the status routed"]
     }
     set missing [dict get $results missing_row_cell_names]

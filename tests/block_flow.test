@@ -10,6 +10,7 @@ set committed_lef [file join $root lef rowbase.lef]
 source [file join $root tech util.tcl]
 source [file join $root block results.tcl]
 source [file join $root tests platform_copy.tcl]
+source [file join $root tests def.tcl]
 
 # run the flow from the project root with some settings replaced and give its status and last flow line
 proc flow {settings} {
@@ -106,6 +107,19 @@ test tie_pin_missing {a tie cell without the platform's output pin stops the flo
         tie_high {rb_tiehi LO}]] RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_tiehi in $committed_lef has no output LO"]
 
+# netlist names that global_connect would take for the supplies
+test supply_port {a block input named VDD stops the flow before the power grid} -body {
+    flow [list RB_NETLIST $cases/vdd_input.v RB_PLATFORM $committed]
+} -result {1 {flow: the block port VDD has the name of a supply net (VDD, VSS)}}
+
+test supply_port_kit {a block input named VDD stops the flow on the kit's library too} -body {
+    flow [list RB_NETLIST $cases/vdd_input_kit.v RB_PLATFORM sg13g2]
+} -result {1 {flow: the block port VDD has the name of a supply net (VDD, VSS)}}
+
+test supply_net {an internal net named VSS stops the flow} -body {
+    flow [list RB_NETLIST $cases/vss_net.v RB_PLATFORM $committed]
+} -result {1 {flow: the net VSS of the netlist has the name of a supply net (VDD, VSS)}}
+
 # the result file of a run that stops
 test failed_results {a flow that stops writes the status failed, its reason and the figures that it has} -setup {
     file mkdir $scratch/failed
@@ -162,6 +176,59 @@ test no_antenna_cell {a cell LEF without rb_antenna stops the flow} -setup {
     flow [list RB_PLATFORM [platform_copy $root $scratch/no_antenna.tcl [list cell_lef $scratch/no_antenna.lef]] \
         RB_NETLIST $cases/one_inverter.v]
 } -result [list 1 "flow: rb_antenna is not in $scratch/no_antenna.lef"]
+
+# Three gates or one at 70% size a core narrower than the Metal4 straps
+# need, so the flow widens it to 44 sites of 0.48 um, the least that is
+# 20.68 um wide, and places it at the target's density.
+foreach {name platform netlist} {
+    rowbase rowbase few_gates.v
+    sg13g2 sg13g2 few_gates_kit.v
+    sg13g2_one sg13g2 one_inverter_kit.v
+} {
+    test small_block_$name "a block of [file rootname $netlist] on $platform is widened for the straps and routes" -body {
+        set setting [expr {$platform eq "rowbase" ? $committed : $platform}]
+        lassign [flow_lines [list RB_PLATFORM $setting RB_NETLIST $cases/$netlist RB_BLOCK_OUT $scratch/small_$name]] \
+            status last lines
+        puts "block_flow: [join $lines "\nblock_flow: "]"
+        if {$status} {
+            return [list $status $last]
+        }
+        set results [results small_$name]
+        list $status [regexp {^flow: \d+ rows of \d+ sites widened to 44 for the Metal4 straps, which need a core 20.68 um\
+            wide$} [lsearch -inline $lines {*Metal4 straps*}]] \
+            [lmap key {status strap_core_width sites core_width violations} {dict get $results $key}] \
+            [expr {[dict get $results strap_sites] > 0 && [dict get $results utilisation] < 70}]
+    } -result {0 1 {routed 20.68 44 21.12 0} 1}
+}
+
+# added instances
+test antenna_names {inputs a[0] and a_0 get antenna cells of their own names, and the block routes} -body {
+    lassign [flow [list RB_PLATFORM $committed RB_NETLIST $cases/bus_and_scalar.v RB_UTILISATION 30 \
+        RB_BLOCK_OUT $scratch/antenna_names]] status last
+    if {$status} {
+        return [list $status $last]
+    }
+    set def [def_read $scratch/antenna_names/final.def]
+    set antennas [dict keys [dict filter [dict get $def components] value rb_antenna]]
+    set cells {}
+    dict for {net members} [dict get $def nets] {
+        foreach member $members {
+            if {[lindex $member 0] in $antennas} {
+                lappend cells $net [lindex $member 0]
+            }
+        }
+    }
+    list $status $last [dict get [results antenna_names] antenna_cells] [lsort $antennas] [lsort -stride 2 $cells]
+} -result [list 0 "flow: wrote $scratch/antenna_names/final.odb, final.def and flow.results" 3 \
+    {antenna_a_0 antenna_a_0_1 antenna_a_1} {{a[0]} antenna_a_0 {a[1]} antenna_a_1 a_0 antenna_a_0_1}]
+
+test spare_name_taken {a netlist instance with a spare's name stops the flow} -body {
+    flow [list RB_PLATFORM $committed RB_NETLIST $cases/spare_name_taken.v]
+} -result {1 {flow: could not add spare_rb_inv_1, an instance of rb_inv_1: the name may be taken}}
+
+test spare_net_taken {a netlist net with a spare tie net's name stops the flow} -body {
+    flow [list RB_PLATFORM $committed RB_NETLIST $cases/spare_net_taken.v]
+} -result {1 {flow: could not add the net spare_rb_inv_1_tie: the name may be taken}}
 
 # The one-inverter block routes at 30%, where its core is wide enough for
 # the Metal4 straps, and holds every cell of the committed LEF.

@@ -154,10 +154,10 @@ foreach {platform cells area types} {
 }
 
 # place and route the adder's netlist on a platform; give the status and the flow's results
-proc flow {platform} {
-    set out [file join $::scratch $platform flow]
+proc flow {platform {target 70}} {
+    set out [file join $::scratch $platform flow_$target]
     set settings [list RB_PLATFORM [platform_setting $platform] RB_TOP adder8 RB_NETLIST [mapped_netlist $platform] \
-        RB_BLOCK_OUT $out RB_UTILISATION 70]
+        RB_BLOCK_OUT $out RB_UTILISATION $target]
     lassign [run_with $settings openroad -no_init -exit block/flow.tcl] status output
     puts "design.test: [join [lines_of $output flow:] "\ndesign.test: "]"
     return [list $status [results [file join $out flow.results]]]
@@ -174,6 +174,13 @@ foreach {platform taps spares antennas} {rowbase 1 5 17 sg13g2 0 0 0} {
             [expr {[dict get $figures utilisation] <= 70.0}]
     } -result [list 0 routed adder8 $platform $taps $spares $antennas 0 0 0 1]
 }
+
+# At 90% the kit's adder sizes a core of 43 sites, 20.64 um, which is
+# narrower than the 20.68 um that the Metal4 straps need.
+test flow_sg13g2_90 {the adder's sg13g2 netlist routes at 90%, its core widened by a site for the straps} -body {
+    lassign [flow sg13g2 90] status figures
+    list $status [lmap key {status sites strap_sites core_width violations unreachable_pins} {dict get $figures $key}]
+} -result {0 {routed 44 1 21.12 0 0}}
 
 test prove_same_vectors {a second proof draws the same random vectors, one of 17 bits a line} -body {
     lassign [prove rowbase [list RB_PROVE_OUT $scratch/again]] status
@@ -258,6 +265,45 @@ test make_rtl_missing {a missing RTL file stops make} -body {
     lassign [make_netlist adder8 [list $scratch/none.v]] status
     set status
 } -result 2
+
+# the blocks routed again by make when the utilisation target changes
+
+# Run make on both blocks of a few gates in scratch folders at a target;
+# give its status and, unless it only queries, the target of each block
+proc make_blocks {target {query 0}} {
+    set folder [file join $::scratch flow_make]
+    set settings [list MAKEFLAGS "" MFLAGS "" MAKELEVEL "" RB_UTILISATION $target]
+    set variables [list BLOCK_DIR=$folder/block KIT_BLOCK_DIR=$folder/kit_block RB_TOP=gates \
+        RB_RTL=tests/cases/flow_stamp/gates.v]
+    set blocks [list $folder/block/final.def $folder/kit_block/flow.results]
+    if {$query} {
+        return [lmap block $blocks {lindex [run_with $settings make -q -C $::root {*}$variables $block] 0}]
+    }
+    lassign [run_with $settings make -s -C $::root {*}$variables {*}$blocks] status output
+    if {$status} {
+        puts $output
+        return $status
+    }
+    return [list $status [lmap block {block kit_block} {dict get [results $folder/$block/flow.results] target}]]
+}
+
+test make_blocks_routed {make routes both blocks at the target, and the same target keeps them} -setup {
+    require_built $root build/lib/rowbase_typ_1p20V_25C.lib char
+    require_built $root build/lef/rowbase.lef cells
+} -body {
+    list [make_blocks 70] [make_blocks 70 1]
+} -result {{0 {70 70}} {0 0}}
+
+test make_blocks_target_changed {another target makes both blocks stale, and make routes them at it} -setup {
+    require_built $root build/lib/rowbase_typ_1p20V_25C.lib char
+    require_built $root build/lef/rowbase.lef cells
+    make_blocks 70
+} -body {
+    set before [file mtime $scratch/flow_make/block/flow.stamp]
+    after 1100
+    list [make_blocks 85 1] [expr {[file mtime $scratch/flow_make/block/flow.stamp] > $before}] [make_blocks 85] \
+        [make_blocks 85 1]
+} -result {{1 1} 1 {0 {85 85}} {0 0}}
 
 file delete -force $scratch
 cleanupTests
