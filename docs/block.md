@@ -17,10 +17,11 @@ To build your own design, name its top module and its RTL files:
 | --- | --- | --- |
 | RB_TOP | rb_block | top module, which the RTL must hold |
 | RB_RTL | block/rtl/comparator_parity.v | RTL files, read in order |
+| RB_UTILISATION | 70 | target utilisation of both blocks in percent |
 | BLOCK_DIR | build/block | folder of the rowbase netlist and block |
 | KIT_BLOCK_DIR | build/kit_block | folder of the kit's netlist and block |
 
-make exports RB_TOP and RB_RTL to every script. Each netlist folder holds a design.stamp with the top module, the file list and the checksum of each file, which make rewrites only when one of them changes. A netlist made from other sources is then older than its stamp and is mapped again, even when you go back to files older than the netlist. The design must be combinational, because the library has no flip-flop yet.
+make exports RB_TOP and RB_RTL to every script. Each netlist folder holds a design.stamp with the top module, the file list and the checksum of each file, which make rewrites only when one of them changes. A netlist made from other sources is then older than its stamp and is mapped again, even when you go back to files older than the netlist. A flow.stamp in the same folder holds RB_UTILISATION, so a block routed at another target is routed again. Note that any make run, `make -q` included, rewrites the stamps with the settings that it is given. The design must be combinational, because the library has no flip-flop yet.
 
 ## Platforms
 
@@ -56,7 +57,7 @@ Each step writes its figures to a result file in its output folder, one key and 
 | --- | --- | --- |
 | synth.results | block/synth.tcl | top, platform, platform_file, rtl, liberty, cells, area, and cell_TYPE with the count of each cell type |
 | prove.results | block/prove.tcl | top, platform, rtl, netlist, sat (passed or failed), input_bits, vectors, stimulus (exhaustive or random), seed, mismatches, verdict (pass or fail) |
-| flow.results | block/flow.tcl | status (routed or failed), reason of a failure, platform, platform_file, top, netlist, target, netlist_cells, spares, antenna_cells, cell_area, rows, sites, core_width, core_height, core_area, die_width, die_height, taps, utilisation, antenna_reach, tie_reach, decaps, row_cells, missing_row_cells, missing_row_cell_names, unreachable_pins, violations, seconds |
+| flow.results | block/flow.tcl | status (routed or failed), reason of a failure, platform, platform_file, top, netlist, target, netlist_cells, spares, antenna_cells, cell_area, rows, sites, core_width, core_height, core_area, die_width, die_height, taps, utilisation, antenna_reach, tie_reach, strap_core_width, strap_sites, decaps, row_cells, missing_row_cells, missing_row_cell_names, unreachable_pins, violations, seconds |
 | timing.results | block/timing.tcl | platform, top, instances, and for each corner CORNER_delay_ns, CORNER_from, CORNER_to, CORNER_leakage_nw and CORNER_logic_leakage_nw, with the corner name in lower case |
 
 Lengths are in um, areas in um2 and utilisations in percent. synth.results is written only when the mapping succeeds. A flow that stops writes `status failed` with its reason and the figures that it had reached, so the sweep can say why a target failed.
@@ -122,7 +123,7 @@ Note that the proof compares the netlist with the RTL, so a bug in the RTL itsel
 
 ## Place and route
 
-`make block` places and routes the mapped netlist with block/flow.tcl in OpenROAD and then merges each cell's GDS into the routed layout with block/merge_gds.py. The flow adds the spare gates, their tie cells and the antenna cells that the platform names to the database, sizes the floorplan from the cell area, and writes final.odb, final.def, unreachable_pins.txt and flow.results. Before any work it stops unless the cell LEF holds every cell that the platform names, the tie cells' output pins among them. signoff's routed check runs the kit's DRC, with the latch-up rules, and LVS on build/block/final.gds against the database's netlist.
+`make block` places and routes the mapped netlist with block/flow.tcl in OpenROAD and then merges each cell's GDS into the routed layout with block/merge_gds.py. The flow adds the spare gates, their tie cells and the antenna cells that the platform names to the database, sizes the floorplan from the cell area, and writes final.odb, final.def, unreachable_pins.txt and flow.results. Before any work it stops unless the cell LEF holds every cell that the platform names, the tie cells' output pins among them. After linking it stops on a block port or a net named VDD or VSS, because `global_connect` would join it to the supply, so such a port must be renamed in the RTL. signoff's routed check runs the kit's DRC, with the latch-up rules, and LVS on build/block/final.gds against the database's netlist.
 
 | Setting | Default | Use |
 | --- | --- | --- |
@@ -136,6 +137,8 @@ Note that the proof compares the netlist with the RTL, so a bug in the RTL itsel
 
 The core is sized from the area of every cell in the database (the logic, the spares and their ties, and the antenna cells) with the taps and endcaps, over the target utilisation. The flow first picks the row count whose core is nearest to square with the endcaps counted. On a platform with a tap it then places the taps with `tapcell` at the platform's distance (18 um on rowbase), using the tap as the endcap too, and widens the rows a site at a time until the counted taps fit. The core is made of whole rows and whole sites (3.15 um and 0.48 um on rowbase). It starts two rows above the die edge, which the track script expects, and ten sites in from the die's sides, which leaves room for the pins on Metal2 and Metal3. The utilisation counts every cell except fillers and decaps.
 
+pdngen needs a core at least as wide as the first strap's offset, two straps and the spacing between them (half the pitch less the strap width, on the manufacturing grid): 9.60 + 2 x 1.00 + 9.08 = 20.68 um, or 44 sites. A smaller core is widened to that width and placed at the target's density, so its utilisation falls below the target. The flow prints a line and records the width and the sites added as strap_core_width and strap_sites. Neither library's comparator block is widened, and a block of a few gates keeps the row count of its unwidened core, so it comes out flat and sparse.
+
 ### Power grid
 
 The Metal1 rails follow the rows at the platform's rail width, and Metal4 straps 1.00 um wide at a 20.16 um pitch, from 9.60 um, join them and carry the supply pins. Both libraries route under the same straps.
@@ -144,7 +147,7 @@ The Metal1 rails follow the rows at the platform's rail width, and Metal4 straps
 
 On rowbase one spare of each logic cell (rb_inv_1, rb_inv_4, rb_buf_2, rb_nand2_1 and rb_aoi21_1) is added with its own tie cell, and that tie's output drives every input of the spare. rb_inv_4 and rb_nand2_1 have an rb_tiehi, and the other three an rb_tielo. Spare outputs are left open. The spares are fixed (FIRM) before global placement at places spread over the rows and along them, each at the free spot nearest its own. The tie cells are placed by global placement, which keeps them next to their spares.
 
-Every block input gets an rb_antenna with its A on the input's net. After the pins are placed, each antenna cell is started at the core point nearest its pin, and a second, incremental global placement and the detailed placement keep it there.
+Every block input gets an rb_antenna with its A on the input's net. Each is named after its port, with every character other than a letter or digit given as `_` and a number added where two ports would give one name (`a[0]` gives antenna_a_0 and `a_0` gives antenna_a_0_1). A netlist instance or net that has the name of a spare or of its tie stops the flow. After the pins are placed, each antenna cell is started at the core point nearest its pin, and a second, incremental global placement and the detailed placement keep it there.
 
 ### Decaps, fill and routing
 
@@ -187,7 +190,7 @@ The flow itself took 3 s of wall time (`seconds` in flow.results).
 
 ### Utilisation sweep
 
-`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, and prints a line for each target and the highest target below which every target routed with no violation. It reads each run's flow.results. A run counts as routed only when it exited 0 and its file says `status routed` with every figure of the line, and the names of the missing row cells must agree with their count. The row cells are every cell of the cell LEF, and build/lef/rowbase.lef holds exactly the Makefile's CELLS.
+`make block-sweep` runs the flow at 70% to 100% in steps of 5%, in build/block_sweep/util_NN, and prints a line for each target and the highest target below which every target routed with no violation. It reads each run's flow.results. A run counts as routed only when it exited 0 and its file says `status routed` with every figure of the line, and the names of the missing row cells must agree with their count. A file that says `status failed` with its reason is a failed target, as global placement's GPL-0301 at 100% is. A run is broken when its file is missing, does not parse, lacks a figure or says routed after a non-zero exit. The sweep then prints every target's line and exits non-zero naming the broken targets, and gives no highest target. The row cells are every cell of the cell LEF, and build/lef/rowbase.lef holds exactly the Makefile's CELLS.
 
 | Setting | Default | Use |
 | --- | --- | --- |
@@ -212,7 +215,7 @@ The highest target that routes is 95%, but only the targets up to 85% give a blo
 
 ### Timing
 
-`make block-timing` runs block/timing.tcl on the routed block of RB_BLOCK_OUT (default build/block). It reads final.odb and flow.results, which must say `status routed`, and the Liberty of each corner of the platform that built the block. The inputs have a transition of 0.0966 ns and every output a load of 23.4 fF, the datasheets' comparison point. Parasitics are estimated from a fresh global route (`estimate_parasitics -global_routing`) with the kit's per-layer RC fit from libs.tech/librelane/config.tcl. The script stops when a cell that drives a net has no Liberty cell at a corner. It writes the worst path to each output to timing.txt and its figures to timing.results.
+`make block-timing` runs block/timing.tcl on the routed block of RB_BLOCK_OUT (default build/block). It reads final.odb and flow.results, stops with the flow's own reason when that file does not say `status routed`, and reads the Liberty of each corner of the platform that built the block. The inputs have a transition of 0.0966 ns and every output a load of 23.4 fF, the datasheets' comparison point. Parasitics are estimated from a fresh global route (`estimate_parasitics -global_routing`) with the kit's per-layer RC fit from libs.tech/librelane/config.tcl. The script stops when a cell that drives a net has no Liberty cell at a corner. It writes the worst path to each output to timing.txt and its figures to timing.results.
 
 | Corner | Worst input to output delay | Path |
 | --- | --- | --- |
