@@ -462,11 +462,15 @@ proc simulation {rtl mapped models bench vectors ports out} {
 }
 
 proc main {} {
-    set platform [read_platform [setting RB_PLATFORM rowbase]]
     set top [setting RB_TOP rb_block]
     set rtl [setting RB_RTL block/rtl/comparator_parity.v]
     set mapped [setting RB_MAPPED build/block/mapped.v]
     set out [file normalize [setting RB_PROVE_OUT build/block/prove]]
+
+    # Remove an earlier run's verdict before any check, so that a run that
+    # stops leaves none behind.
+    file delete $out/prove.results
+    set platform [read_platform [setting RB_PLATFORM rowbase]]
 
     # check the settings and the inputs
     if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
@@ -486,7 +490,6 @@ proc main {} {
     }
     set sim_models [model_files $platform sim_models]
     file mkdir $out
-    file delete $out/prove.results
     puts "prove: $mapped against [join $rtl {, }], with the models of platform [dict get $platform name]"
 
     # read the ports and choose the vectors

@@ -16,12 +16,16 @@ proc design_modules {} {
 }
 
 proc main {} {
-    set platform [read_platform [setting RB_PLATFORM rowbase]]
     set top [setting RB_TOP rb_block]
     set rtl [setting RB_RTL block/rtl/comparator_parity.v]
     set mapped [setting RB_MAPPED build/block/mapped.v]
-    set liberty [dict get $platform libraries typ_1p20V_25C]
     set results [file join [file dirname $mapped] synth.results]
+
+    # Remove an earlier run's netlist and figures before any check, so that a
+    # run that stops leaves none behind.
+    file delete $mapped $mapped.tmp $results
+    set platform [read_platform [setting RB_PLATFORM rowbase]]
+    set liberty [dict get $platform libraries typ_1p20V_25C]
 
     # check the settings
     if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
@@ -43,7 +47,6 @@ proc main {} {
     foreach key {tie_high tie_low} {
         check_tie "$key of [dict get $platform path]" [dict get $platform $key] $library $liberty
     }
-    file delete $mapped $results
     set start [clock milliseconds]
 
     # read and synthesise the RTL

@@ -185,6 +185,13 @@ test synth_stale_results {a failed mapping leaves no result file of an earlier r
     list $before $status [file exists $scratch/synth.results] [file exists $scratch/mapped.v]
 } -result {1 1 0 0}
 
+test synth_stale_missing_rtl {a mapping that stops on a missing RTL leaves no netlist or result file of an earlier run} -body {
+    lassign [synth {}] first
+    set before [list [file exists $scratch/mapped.v] [file exists $scratch/synth.results]]
+    lassign [synth [list RB_RTL $scratch/none.v]] status lines
+    list $first $before $status $lines [file exists $scratch/synth.results] [file exists $scratch/mapped.v]
+} -result [list 0 {1 1} 1 [list "synth: cannot read $scratch/none.v"] 0 0]
+
 test synth_two_files {an RTL in two files maps, and the header names both} -body {
     lassign [synth [list RB_TOP adder8 RB_RTL [list $root/tests/cases/adder8/full_adder.v $root/tests/cases/adder8/adder8.v]]] \
         status lines
@@ -371,6 +378,15 @@ test prove_ports {a design with single-bit and multi-bit ports, one range ascend
     close $handle
     list $synth_status $status [lrange $lines 1 end] $printed
 } -result {0 0 {{prove: mixed has 3 inputs of 8 bits and 3 outputs, so 256 exhaustive vectors} {prove: SAT proof passed, no input vector sets the miter's trigger} {prove: simulation 256 vectors, 0 mismatches} {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}} {{vector 0 in select=0 a=0000 b=000 out sum=00000 any=0 none=1} {vector 1 in select=0 a=0000 b=001 out sum=11111 any=1 none=0}}}
+
+test prove_stale_missing_rtl {a proof that stops on a missing RTL leaves no result file of an earlier passing proof} -body {
+    set settings [list RB_TOP mixed RB_RTL $cases/ports.v RB_MAPPED $scratch/stale/mapped.v RB_PROVE_OUT $scratch/stale/prove]
+    lassign [synth $settings] synth_status
+    lassign [prove $settings] first
+    set verdict [dict get [results $scratch/stale/prove/prove.results] verdict]
+    lassign [prove [dict merge $settings [list RB_RTL $scratch/none.v]]] status lines
+    list $synth_status $first $verdict $status $lines [file exists $scratch/stale/prove/prove.results]
+} -result [list 0 0 pass 1 [list "prove: cannot read $scratch/none.v"] 0]
 
 test prove_top_missing {a top module that the RTL lacks fails, naming the modules it has} -body {
     lassign [prove [list RB_TOP rb_blok RB_MAPPED [built_file $root build/block/mapped.v synth]]] status lines
