@@ -21,8 +21,11 @@ proc platform_path {name} {
     return $path
 }
 
-# keys whose values are paths, and the keys of corner and path pairs
-set platform_paths {tech_lef cell_lef sat_models sim_models tracks}
+# Keys of one path, of a list of paths, and of corner and path pairs. A path
+# can hold a space, so a one-path value is never split, and a list is split
+# before the folders are put in.
+set platform_paths {tech_lef cell_lef tracks}
+set platform_path_lists {sat_models sim_models}
 set platform_corner_paths {libraries}
 
 # give a path of a platform file from the project root, whatever the working folder
@@ -93,12 +96,14 @@ proc read_platform {name} {
         if {$value eq "" && $key ni $::platform_optional} {
             stop "the platform file $path gives $key no value"
         }
-        set value [platform_value $value]
         if {$key in $::platform_paths} {
-            set value [lmap file $value {platform_file $file}]
+            set value [platform_file [platform_value $value]]
+        } elseif {$key in $::platform_path_lists} {
+            set value [lmap file $value {platform_file [platform_value $file]}]
         } elseif {$key in $::platform_corner_paths} {
-            set value [lmap {corner file} $value {list $corner [platform_file $file]}]
-            set value [concat {*}$value]
+            set value [concat {*}[lmap {corner file} $value {list $corner [platform_file [platform_value $file]]}]]
+        } else {
+            set value [platform_value $value]
         }
         dict set platform $key $value
     }

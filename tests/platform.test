@@ -78,6 +78,39 @@ test by_path {a platform is read from a path too} -body {
     dict get [lindex [platform [file join $root block platform rowbase.tcl]] 1] name
 } -result rowbase
 
+# paths with a space
+test pdk_root_space {a PDK_ROOT and FLOW_HOME under a folder whose name has a space give each kit path whole} -body {
+    set folder [file join $scratch "with space"]
+    file mkdir $folder
+    file link -symbolic $folder/pdk $env(PDK_ROOT)
+    file link -symbolic $folder/flow $env(FLOW_HOME)
+    set platform [lindex [platform sg13g2 [list PDK_ROOT $folder/pdk FLOW_HOME $folder/flow]] 1]
+    set kit $folder/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell
+    set paths [list [dict get $platform tech_lef] [dict get $platform cell_lef] [dict get $platform tracks] \
+        [dict get $platform libraries typ_1p20V_25C] {*}[dict get $platform sat_models] {*}[dict get $platform sim_models]]
+    list [dict get $platform tech_lef] [dict get $platform cell_lef] [dict get $platform tracks] \
+        [llength [dict get $platform libraries]] [llength [dict get $platform sat_models]] \
+        [llength [dict get $platform sim_models]] [lindex [dict get $platform sim_models] 1] \
+        [lsort -unique [lmap path $paths {file readable $path}]]
+} -result [list $scratch/with\ space/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+    $scratch/with\ space/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+    $scratch/with\ space/flow/platforms/ihp-sg13g2/make_tracks.tcl 4 1 2 \
+    $scratch/with\ space/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v 1]
+
+test root_space {a project root under a folder whose name has a space gives each relative path whole} -body {
+    set folder [file join $scratch "root space"]
+    file mkdir $folder
+    file link -symbolic $folder/rowbase $root
+    set saved $root
+    set root $folder/rowbase
+    set status [catch {read_platform rowbase} platform]
+    set root $saved
+    list $status [dict get $platform cell_lef] [dict get $platform tracks] \
+        [dict get $platform libraries slow_1p08V_125C] [dict get $platform sat_models] \
+        [file readable [dict get $platform tracks]]
+} -result [list 0 "$scratch/root space/rowbase/build/lef/rowbase.lef" "$scratch/root space/rowbase/tech/tracks.tcl" \
+    "$scratch/root space/rowbase/build/lib/rowbase_slow_1p08V_125C.lib" [list "$scratch/root space/rowbase/build/verilog/*.v"] 1]
+
 # faults of the file
 test unknown_name {a platform name without a file stops} -body {
     platform nokit
