@@ -72,11 +72,20 @@ proc module_names {modules} {
     return [expr {[llength $modules] ? [join [lsort $modules] {, }] : "none"}]
 }
 
+# Give a path in double quotes for a Yosys script, which splits words at
+# spaces. Stop on a path that holds a double quote itself.
+proc script_path {path} {
+    if {[string first \" $path] >= 0} {
+        stop "the path $path has a double quote, which a Yosys script can't hold"
+    }
+    return "\"$path\""
+}
+
 # give the Yosys command that reads one model file into the proof
 proc model_command {path} {
     switch -- [file extension $path] {
-        .lib {return "read_liberty -ignore_miss_func $path"}
-        .v {return "read_verilog $path"}
+        .lib {return "read_liberty -ignore_miss_func [script_path $path]"}
+        .v {return "read_verilog [script_path $path]"}
     }
     stop "$path is neither a Liberty (.lib) nor a Verilog (.v) model"
 }
@@ -86,10 +95,10 @@ proc model_command {path} {
 # on a design that the bench can't drive: registers, an inout port, no input
 # or no output.
 proc design_ports {rtl top out} {
-    set script [lmap path $rtl {set path "read_verilog -noblackbox $path"}]
-    lappend script "tee -q -o $out/modules.txt ls" "hierarchy -check -top $top" "proc" "flatten" \
-        "tee -q -o $out/ports.txt portlist $top" "tee -q -o $out/cells.txt stat" \
-        "tee -q -o $out/clocks.txt select -list t:* %ci1:+\[CLK,C,EN,E\] i:* %i"
+    set script [lmap path $rtl {set path "read_verilog -noblackbox [script_path $path]"}]
+    lappend script "tee -q -o [script_path $out/modules.txt] ls" "hierarchy -check -top $top" "proc" "flatten" \
+        "tee -q -o [script_path $out/ports.txt] portlist $top" "tee -q -o [script_path $out/cells.txt] stat" \
+        "tee -q -o [script_path $out/clocks.txt] select -list t:* %ci1:+\[CLK,C,EN,E\] i:* %i"
     write_text $out/ports.ys "[join $script \n]\n"
     file delete $out/modules.txt $out/ports.txt $out/cells.txt $out/clocks.txt
     lassign [run yosys -q -s $out/ports.ys] status output
@@ -268,12 +277,12 @@ endmodule
 # never trigger. Give "" on a proof, else the reason, which names the
 # counterexample when SAT found one.
 proc sat_proof {rtl mapped models top out} {
-    set script [lmap path $rtl {set path "read_verilog $path"}]
+    set script [lmap path $rtl {set path "read_verilog [script_path $path]"}]
     lappend script "rename $top gold"
     foreach model $models {
         lappend script [model_command $model]
     }
-    lappend script "read_verilog $mapped" "rename $top gate" "hierarchy -check" "proc" "flatten" \
+    lappend script "read_verilog [script_path $mapped]" "rename $top gate" "hierarchy -check" "proc" "flatten" \
         "miter -equiv -flatten -make_outputs gold gate miter" "hierarchy -top miter" \
         "sat -prove trigger 0 -show-inputs -show-outputs miter"
     write_text $out/proof.ys "[join $script \n]\n"

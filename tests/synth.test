@@ -388,6 +388,20 @@ test prove_stale_missing_rtl {a proof that stops on a missing RTL leaves no resu
     list $synth_status $first $verdict $status $lines [file exists $scratch/stale/prove/prove.results]
 } -result [list 0 0 pass 1 [list "prove: cannot read $scratch/none.v"] 0]
 
+test prove_space {a design whose RTL, netlist and proof folder have a space in their paths is mapped and proved} -body {
+    set folder [file join $scratch "with space"]
+    file mkdir $folder
+    file copy -force $cases/ports.v $folder/ports.v
+    set settings [list RB_TOP mixed RB_RTL [list $folder/ports.v] RB_MAPPED $folder/mapped.v RB_PROVE_OUT $folder/prove]
+    lassign [synth $settings] synth_status
+    lassign [prove $settings] status lines
+    list $synth_status $status [lindex $lines end]
+} -result {0 0 {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}}
+
+test script_path_quote {a path with a double quote, which a Yosys script can't hold, is refused} -body {
+    list [$proof eval {script_path {/tmp/with space/a.v}}] [catch {$proof eval {script_path {/tmp/a"b.v}}} message] $message
+} -result {{"/tmp/with space/a.v"} 1 {the path /tmp/a"b.v has a double quote, which a Yosys script can't hold}}
+
 test prove_top_missing {a top module that the RTL lacks fails, naming the modules it has} -body {
     lassign [prove [list RB_TOP rb_blok RB_MAPPED [built_file $root build/block/mapped.v synth]]] status lines
     list $status [llength $lines] [lindex $lines end]
