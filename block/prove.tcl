@@ -11,6 +11,18 @@ set exhaustive_bits 16
 set random_count 65536
 set random_seed 24
 
+# Port names that Icarus Verilog 13 refuses with -g2005 although Yosys reads
+# them, found by compiling a module with each keyword of Verilog, SystemVerilog
+# and Verilog-AMS as a port name. Most are Verilog keywords that Yosys leaves
+# free; bool, logic, wone and wreal are Icarus's own.
+set icarus_keywords {
+    bool cell cmos config deassign design disable edge endconfig endprimitive endtable event force forever fork
+    highz0 highz1 incdir include instance join large liblist library logic macromodule medium nmos
+    noshowcancelled pmos primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos
+    realtime release rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled small strong0 strong1 table time
+    tranif0 tranif1 tri0 tri1 trireg unsigned use uwire vectored wait weak0 weak1 wone wreal
+}
+
 proc read_text {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -132,6 +144,10 @@ proc design_ports {rtl top out} {
         }
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
             stop "$top has port '$name', which the bench can't name"
+        }
+        if {$name in $::icarus_keywords} {
+            stop "$top has port '$name', which Icarus Verilog reads as a keyword even with -g2005, so the\
+                simulation can't compile; rename the port"
         }
         lappend ports [list $direction $name [expr {abs($left - $right) + 1}]]
     }

@@ -415,6 +415,26 @@ test prove_inout {a design with an inout port fails, naming the port} -body {
     lindex [prove [list RB_RTL $cases/inout.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
 } -result {prove: rb_block has inout port bus, and the bench drives inputs and compares outputs only}
 
+test prove_keyword_port {a port that Icarus reads as a keyword fails before the proof, naming the port} -body {
+    lindex [prove [list RB_RTL $cases/keyword_port.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
+} -result {prove: rb_block has port 'logic', which Icarus Verilog reads as a keyword even with -g2005, so the simulation can't compile; rename the port}
+
+test icarus_keywords {every word of the keyword list is refused by Icarus with -g2005 as a port name, and y is not} -body {
+    set accepted {}
+    set words [$proof eval {set icarus_keywords}]
+    foreach word [linsert $words 0 y] {
+        set path $scratch/keyword/$word.v
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle "module keyword (a, $word);\n    input a;\n    output $word;\n    assign $word = ~a;\nendmodule"
+        close $handle
+        if {![catch {exec iverilog -g2005 -o $scratch/keyword/keyword.vvp $path 2>@1}]} {
+            lappend accepted $word
+        }
+    }
+    list [llength $words] $accepted
+} -result {66 y}
+
 test prove_no_input {a design without an input fails} -body {
     lindex [prove [list RB_RTL $cases/no_input.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
 } -result {prove: rb_block has no input port}
