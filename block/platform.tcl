@@ -33,26 +33,26 @@ proc platform_file {path} {
     return [expr {[file pathtype $path] eq "relative" ? [file join $::root $path] : $path}]
 }
 
-# put the values of ${PDK_ROOT} and ${FLOW_HOME} into a platform value
+# Put the values of ${PDK_ROOT} and ${FLOW_HOME} into a platform value.
+# read_platform has checked that FLOW_HOME is set for a value that holds it.
 proc platform_value {value} {
     if {[string first {${PDK_ROOT}} $value] >= 0} {
         set value [string map [list {${PDK_ROOT}} [pdk_root]] $value]
     }
-    if {[string first {${FLOW_HOME}} $value] >= 0} {
-        set flow_home [setting FLOW_HOME ""]
-        if {$flow_home eq ""} {
-            stop "FLOW_HOME is not set, and the platform reads the installed flow"
-        }
-        set value [string map [list {${FLOW_HOME}} $flow_home] $value]
-    }
-    return $value
+    return [string map [list {${FLOW_HOME}} [setting FLOW_HOME ""]] $value]
 }
 
 # Read a platform file in a safe interpreter and give its settings as a
 # dict, with its name and path added and every relative path taken from the
-# project root. Stop on a file that does not run, a
-# missing, unknown or empty key, or a value of the wrong form.
-proc read_platform {name} {
+# project root. Stop on a file that does not run, a missing, unknown or empty
+# key, or a value of the wrong form. Keys lists the keys that the caller
+# reads, every key when it is empty. A key that names the installed flow
+# needs FLOW_HOME only when the caller reads it, and is kept as written
+# otherwise, so that synthesis and the proof run without the flow.
+proc read_platform {name {keys {}}} {
+    if {[llength $keys] == 0} {
+        set keys $::platform_keys
+    }
     set path [platform_path $name]
     if {![file readable $path]} {
         stop "cannot read the platform file $path"
@@ -95,6 +95,13 @@ proc read_platform {name} {
         set value [string trim [dict get $values $key]]
         if {$value eq "" && $key ni $::platform_optional} {
             stop "the platform file $path gives $key no value"
+        }
+        if {[string first {${FLOW_HOME}} $value] >= 0 && [setting FLOW_HOME ""] eq ""} {
+            if {$key in $keys} {
+                stop "FLOW_HOME is not set, and $key of the platform file $path names the installed flow"
+            }
+            dict set platform $key $value
+            continue
         }
         if {$key in $::platform_paths} {
             set value [platform_file [platform_value $value]]

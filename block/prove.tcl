@@ -495,7 +495,7 @@ proc main {} {
     # Remove an earlier run's verdict before any check, so that a run that
     # stops leaves none behind.
     file delete $out/prove.results
-    set platform [read_platform [setting RB_PLATFORM rowbase]]
+    set platform [read_platform [setting RB_PLATFORM rowbase] {sat_models sim_models}]
 
     # check the settings and the inputs
     if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {

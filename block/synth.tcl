@@ -24,7 +24,7 @@ proc main {} {
     # Remove an earlier run's netlist and figures before any check, so that a
     # run that stops leaves none behind.
     file delete $mapped $mapped.tmp $results
-    set platform [read_platform [setting RB_PLATFORM rowbase]]
+    set platform [read_platform [setting RB_PLATFORM rowbase] {libraries tie_high tie_low dont_use}]
     set liberty [dict get $platform libraries typ_1p20V_25C]
 
     # check the settings

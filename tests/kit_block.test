@@ -63,9 +63,9 @@ test missing_tracks {a flow folder without the kit's track script stops the flow
     kit_flow [list FLOW_HOME $scratch/noflow]
 } -result [list 1 "flow: cannot read $scratch/noflow/platforms/ihp-sg13g2/make_tracks.tcl"]
 
-test unset_flow_home {an unset FLOW_HOME stops the flow} -body {
+test unset_flow_home {an unset FLOW_HOME stops the flow, naming the key that needs it} -body {
     kit_flow [list FLOW_HOME ""]
-} -result {1 {flow: FLOW_HOME is not set, and the platform reads the installed flow}}
+} -result [list 1 "flow: FLOW_HOME is not set, and tracks of the platform file $root/block/platform/sg13g2.tcl names the installed flow"]
 
 test missing_netlist {a missing netlist stops the flow} -body {
     kit_flow [list RB_NETLIST $scratch/none.v]

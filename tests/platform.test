@@ -37,10 +37,11 @@ proc with_env {settings script} {
     return -options $options $result
 }
 
-# read a platform and give its status and result
-proc platform {name {settings {}}} {
+# read a platform for a caller that reads keys, every key when empty, and
+# give its status and result
+proc platform {name {settings {}} {keys {}}} {
     with_env $settings {
-        set status [catch {read_platform $name} result]
+        set status [catch {read_platform $name $keys} result]
     }
     return [list $status $result]
 }
@@ -155,9 +156,17 @@ test pdk_root_wrong {a PDK_ROOT without the kit stops with the same message} -bo
     platform rowbase [list PDK_ROOT $scratch]
 } -result {1 {PDK_ROOT is not set to a folder that holds ihp-sg13g2}}
 
-test flow_home_unset {an unset FLOW_HOME stops the kit platform} -body {
+test flow_home_unset {an unset FLOW_HOME stops the kit platform for a caller that reads its tracks, naming the key} -body {
     platform sg13g2 {FLOW_HOME {}}
-} -result {1 {FLOW_HOME is not set, and the platform reads the installed flow}}
+} -result [list 1 "FLOW_HOME is not set, and tracks of the platform file $root/block/platform/sg13g2.tcl names the installed flow"]
+
+test flow_home_unread {an unset FLOW_HOME leaves the kit platform readable for a caller that skips its tracks} -body {
+    lassign [platform sg13g2 {FLOW_HOME {}} {libraries tie_high tie_low dont_use}] status platform
+    if {$status} {
+        return [list $status $platform]
+    }
+    list $status [file readable [dict get $platform libraries typ_1p20V_25C]] [dict get $platform tracks]
+} -result {0 1 {${FLOW_HOME}/platforms/ihp-sg13g2/make_tracks.tcl}}
 
 # result files
 test results_read {a result file gives its keys, an empty value among them} -body {

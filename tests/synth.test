@@ -402,6 +402,19 @@ test script_path_quote {a path with a double quote, which a Yosys script can't h
     list [$proof eval {script_path {/tmp/with space/a.v}}] [catch {$proof eval {script_path {/tmp/a"b.v}}} message] $message
 } -result {{"/tmp/with space/a.v"} 1 {the path /tmp/a"b.v has a double quote, which a Yosys script can't hold}}
 
+test kit_no_flow_home {without FLOW_HOME, a design is mapped onto the kit's cells and proved} -body {
+    set settings [list RB_TOP mixed RB_RTL $cases/ports.v RB_PLATFORM sg13g2 RB_MAPPED $scratch/kit/mapped.v \
+        RB_PROVE_OUT $scratch/kit/prove]
+    lassign [run_with $settings env -u FLOW_HOME yosys -q -c block/synth.tcl] synth_status output
+    set synth_lines [lines_of $output synth:]
+    puts "synth.test: [join $synth_lines "\nsynth.test: "]"
+    lassign [run_with $settings env -u FLOW_HOME [info nameofexecutable] block/prove.tcl] status output
+    set lines [lines_of $output prove:]
+    puts "synth.test: [join $lines "\nsynth.test: "]"
+    list $synth_status [regexp {^synth: wrote .*/kit/mapped.v and synth.results} [lindex $synth_lines end]] $status \
+        [lindex $lines end]
+} -result {0 1 0 {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}}
+
 test prove_top_missing {a top module that the RTL lacks fails, naming the modules it has} -body {
     lassign [prove [list RB_TOP rb_blok RB_MAPPED [built_file $root build/block/mapped.v synth]]] status lines
     list $status [llength $lines] [lindex $lines end]
