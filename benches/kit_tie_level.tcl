@@ -81,7 +81,7 @@ if {[info exists argv0] && [file tail $argv0] eq "kit_tie_level.tcl"} {
         puts stderr "usage: tclsh benches/kit_tie_level.tcl \[EXTRACTED OUTDIR\]"
         exit 2
     }
-    if {[catch {tie::table $extracted $out} table]} {
+    if {[catch {ngs::pdk_root; tie::table $extracted $out} table]} {
         puts stderr "kit_tie_level: $table"
         exit 1
     }

@@ -8,6 +8,7 @@ set out [expr {[llength $argv] ? [lindex $argv 0] : "$root/build/study/tie_power
 
 # run both corners on the extracted tie cells
 if {[catch {
+    ngs::pdk_root
     set body [ngs::body [ngs::read_file $root/benches/tie_power_up.sp]]
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         set includes {}

@@ -582,6 +582,7 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
         set path $build/char/$corner/some_cells.lib
     }
     if {[catch {
+        ngs::pdk_root
         ngs::corner $corner
         set library [char::corner $cells $corner $build]
         liberty::write $path $corner $library $char::slews $char::loads $build/lef/rowbase.lef

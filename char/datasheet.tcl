@@ -715,8 +715,9 @@ proc sheet::build {cells out build work} {
     variable pairs
     variable corners
     variable kit_cells
+    set kit_views [ngs::pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell
     set sizes [liberty::sizes $build/lef/rowbase.lef]
-    set kit_sizes [liberty::sizes $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
+    set kit_sizes [liberty::sizes $kit_views/lef/sg13g2_stdcell.lef]
     set results {}
     foreach cell $cells {
         if {![dict exists $pairs $cell]} {
@@ -738,7 +739,7 @@ proc sheet::build {cells out build work} {
     }
 
     # read the kit's published delays at the same point for a note
-    set kit_lib_dir $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+    set kit_lib_dir $kit_views/lib
     foreach corner $corners {
         set kit_library ""
         foreach cell $cells {

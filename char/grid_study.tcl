@@ -155,6 +155,7 @@ if {[info exists argv0] && [file tail $argv0] eq "grid_study.tcl"} {
     set build [char::setting RB_BUILD build]
     set path $build/grid_study/$cell.$grid.md
     if {[catch {
+        ngs::pdk_root
         lassign [study::report [study::run $cell $grid $build]] summary text
         file mkdir [file dirname $path]
         set handle [open $path w]

@@ -84,11 +84,12 @@ proc main {} {
     set gds [file join $block_folder final.gds]
     set unreachable_list [file join $block_folder unreachable_pins.txt]
     set out [file join $block_folder readiness.md]
+    file delete $out
+    set runner [file join [pdk_root] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     set cells [setting RB_CELLS ""]
     if {[llength $cells] == 0} {
         stop "RB_CELLS names no library cell"
     }
-    file delete $out
     set failures {}
     set lines {}
 
@@ -163,7 +164,6 @@ proc main {} {
 
     # report density
     puts "readiness: running the kit's density rules"
-    set runner [file join [pdk_root] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     set python [setting PYTHON_EXE python3]
     if {[catch {readiness::density_figures $python $runner $gds $top [file join $block_folder readiness_density]} \
             density]} {
