@@ -11,6 +11,18 @@ set exhaustive_bits 16
 set random_count 65536
 set random_seed 24
 
+# Port names that Icarus Verilog 13 refuses with -g2005 although Yosys reads
+# them, found by compiling a module with each keyword of Verilog, SystemVerilog
+# and Verilog-AMS as a port name. Most are Verilog keywords that Yosys leaves
+# free; bool, logic, wone and wreal are Icarus's own.
+set icarus_keywords {
+    bool cell cmos config deassign design disable edge endconfig endprimitive endtable event force forever fork
+    highz0 highz1 incdir include instance join large liblist library logic macromodule medium nmos
+    noshowcancelled pmos primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos
+    realtime release rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled small strong0 strong1 table time
+    tranif0 tranif1 tri0 tri1 trireg unsigned use uwire vectored wait weak0 weak1 wone wreal
+}
+
 proc read_text {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -72,11 +84,20 @@ proc module_names {modules} {
     return [expr {[llength $modules] ? [join [lsort $modules] {, }] : "none"}]
 }
 
+# Give a path in double quotes for a Yosys script, which splits words at
+# spaces. Stop on a path that holds a double quote itself.
+proc script_path {path} {
+    if {[string first \" $path] >= 0} {
+        stop "the path $path has a double quote, which a Yosys script can't hold"
+    }
+    return "\"$path\""
+}
+
 # give the Yosys command that reads one model file into the proof
 proc model_command {path} {
     switch -- [file extension $path] {
-        .lib {return "read_liberty -ignore_miss_func $path"}
-        .v {return "read_verilog $path"}
+        .lib {return "read_liberty -ignore_miss_func [script_path $path]"}
+        .v {return "read_verilog [script_path $path]"}
     }
     stop "$path is neither a Liberty (.lib) nor a Verilog (.v) model"
 }
@@ -86,10 +107,10 @@ proc model_command {path} {
 # on a design that the bench can't drive: registers, an inout port, no input
 # or no output.
 proc design_ports {rtl top out} {
-    set script [lmap path $rtl {set path "read_verilog -noblackbox $path"}]
-    lappend script "tee -q -o $out/modules.txt ls" "hierarchy -check -top $top" "proc" "flatten" \
-        "tee -q -o $out/ports.txt portlist $top" "tee -q -o $out/cells.txt stat" \
-        "tee -q -o $out/clocks.txt select -list t:* %ci1:+\[CLK,C,EN,E\] i:* %i"
+    set script [lmap path $rtl {set path "read_verilog -noblackbox [script_path $path]"}]
+    lappend script "tee -q -o [script_path $out/modules.txt] ls" "hierarchy -check -top $top" "proc" "flatten" \
+        "tee -q -o [script_path $out/ports.txt] portlist $top" "tee -q -o [script_path $out/cells.txt] stat" \
+        "tee -q -o [script_path $out/clocks.txt] select -list t:* %ci1:+\[CLK,C,EN,E\] i:* %i"
     write_text $out/ports.ys "[join $script \n]\n"
     file delete $out/modules.txt $out/ports.txt $out/cells.txt $out/clocks.txt
     lassign [run yosys -q -s $out/ports.ys] status output
@@ -123,6 +144,10 @@ proc design_ports {rtl top out} {
         }
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
             stop "$top has port '$name', which the bench can't name"
+        }
+        if {$name in $::icarus_keywords} {
+            stop "$top has port '$name', which Icarus Verilog reads as a keyword even with -g2005, so the\
+                simulation can't compile; rename the port"
         }
         lappend ports [list $direction $name [expr {abs($left - $right) + 1}]]
     }
@@ -268,12 +293,12 @@ endmodule
 # never trigger. Give "" on a proof, else the reason, which names the
 # counterexample when SAT found one.
 proc sat_proof {rtl mapped models top out} {
-    set script [lmap path $rtl {set path "read_verilog $path"}]
+    set script [lmap path $rtl {set path "read_verilog [script_path $path]"}]
     lappend script "rename $top gold"
     foreach model $models {
         lappend script [model_command $model]
     }
-    lappend script "read_verilog $mapped" "rename $top gate" "hierarchy -check" "proc" "flatten" \
+    lappend script "read_verilog [script_path $mapped]" "rename $top gate" "hierarchy -check" "proc" "flatten" \
         "miter -equiv -flatten -make_outputs gold gate miter" "hierarchy -top miter" \
         "sat -prove trigger 0 -show-inputs -show-outputs miter"
     write_text $out/proof.ys "[join $script \n]\n"
@@ -462,11 +487,15 @@ proc simulation {rtl mapped models bench vectors ports out} {
 }
 
 proc main {} {
-    set platform [read_platform [setting RB_PLATFORM rowbase]]
     set top [setting RB_TOP rb_block]
     set rtl [setting RB_RTL block/rtl/comparator_parity.v]
     set mapped [setting RB_MAPPED build/block/mapped.v]
     set out [file normalize [setting RB_PROVE_OUT build/block/prove]]
+
+    # Remove an earlier run's verdict before any check, so that a run that
+    # stops leaves none behind.
+    file delete $out/prove.results
+    set platform [read_platform [setting RB_PLATFORM rowbase] {sat_models sim_models}]
 
     # check the settings and the inputs
     if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
@@ -486,7 +515,6 @@ proc main {} {
     }
     set sim_models [model_files $platform sim_models]
     file mkdir $out
-    file delete $out/prove.results
     puts "prove: $mapped against [join $rtl {, }], with the models of platform [dict get $platform name]"
 
     # read the ports and choose the vectors

@@ -185,6 +185,13 @@ test synth_stale_results {a failed mapping leaves no result file of an earlier r
     list $before $status [file exists $scratch/synth.results] [file exists $scratch/mapped.v]
 } -result {1 1 0 0}
 
+test synth_stale_missing_rtl {a mapping that stops on a missing RTL leaves no netlist or result file of an earlier run} -body {
+    lassign [synth {}] first
+    set before [list [file exists $scratch/mapped.v] [file exists $scratch/synth.results]]
+    lassign [synth [list RB_RTL $scratch/none.v]] status lines
+    list $first $before $status $lines [file exists $scratch/synth.results] [file exists $scratch/mapped.v]
+} -result [list 0 {1 1} 1 [list "synth: cannot read $scratch/none.v"] 0 0]
+
 test synth_two_files {an RTL in two files maps, and the header names both} -body {
     lassign [synth [list RB_TOP adder8 RB_RTL [list $root/tests/cases/adder8/full_adder.v $root/tests/cases/adder8/adder8.v]]] \
         status lines
@@ -372,6 +379,42 @@ test prove_ports {a design with single-bit and multi-bit ports, one range ascend
     list $synth_status $status [lrange $lines 1 end] $printed
 } -result {0 0 {{prove: mixed has 3 inputs of 8 bits and 3 outputs, so 256 exhaustive vectors} {prove: SAT proof passed, no input vector sets the miter's trigger} {prove: simulation 256 vectors, 0 mismatches} {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}} {{vector 0 in select=0 a=0000 b=000 out sum=00000 any=0 none=1} {vector 1 in select=0 a=0000 b=001 out sum=11111 any=1 none=0}}}
 
+test prove_stale_missing_rtl {a proof that stops on a missing RTL leaves no result file of an earlier passing proof} -body {
+    set settings [list RB_TOP mixed RB_RTL $cases/ports.v RB_MAPPED $scratch/stale/mapped.v RB_PROVE_OUT $scratch/stale/prove]
+    lassign [synth $settings] synth_status
+    lassign [prove $settings] first
+    set verdict [dict get [results $scratch/stale/prove/prove.results] verdict]
+    lassign [prove [dict merge $settings [list RB_RTL $scratch/none.v]]] status lines
+    list $synth_status $first $verdict $status $lines [file exists $scratch/stale/prove/prove.results]
+} -result [list 0 0 pass 1 [list "prove: cannot read $scratch/none.v"] 0]
+
+test prove_space {a design whose RTL, netlist and proof folder have a space in their paths is mapped and proved} -body {
+    set folder [file join $scratch "with space"]
+    file mkdir $folder
+    file copy -force $cases/ports.v $folder/ports.v
+    set settings [list RB_TOP mixed RB_RTL [list $folder/ports.v] RB_MAPPED $folder/mapped.v RB_PROVE_OUT $folder/prove]
+    lassign [synth $settings] synth_status
+    lassign [prove $settings] status lines
+    list $synth_status $status [lindex $lines end]
+} -result {0 0 {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}}
+
+test script_path_quote {a path with a double quote, which a Yosys script can't hold, is refused} -body {
+    list [$proof eval {script_path {/tmp/with space/a.v}}] [catch {$proof eval {script_path {/tmp/a"b.v}}} message] $message
+} -result {{"/tmp/with space/a.v"} 1 {the path /tmp/a"b.v has a double quote, which a Yosys script can't hold}}
+
+test kit_no_flow_home {without FLOW_HOME, a design is mapped onto the kit's cells and proved} -body {
+    set settings [list RB_TOP mixed RB_RTL $cases/ports.v RB_PLATFORM sg13g2 RB_MAPPED $scratch/kit/mapped.v \
+        RB_PROVE_OUT $scratch/kit/prove]
+    lassign [run_with $settings env -u FLOW_HOME yosys -q -c block/synth.tcl] synth_status output
+    set synth_lines [lines_of $output synth:]
+    puts "synth.test: [join $synth_lines "\nsynth.test: "]"
+    lassign [run_with $settings env -u FLOW_HOME [info nameofexecutable] block/prove.tcl] status output
+    set lines [lines_of $output prove:]
+    puts "synth.test: [join $lines "\nsynth.test: "]"
+    list $synth_status [regexp {^synth: wrote .*/kit/mapped.v and synth.results} [lindex $synth_lines end]] $status \
+        [lindex $lines end]
+} -result {0 1 0 {prove: PASS: the netlist equals the RTL by SAT proof and on all 256 input vectors}}
+
 test prove_top_missing {a top module that the RTL lacks fails, naming the modules it has} -body {
     lassign [prove [list RB_TOP rb_blok RB_MAPPED [built_file $root build/block/mapped.v synth]]] status lines
     list $status [llength $lines] [lindex $lines end]
@@ -384,6 +427,26 @@ test prove_register {a design with a register fails, naming the register and its
 test prove_inout {a design with an inout port fails, naming the port} -body {
     lindex [prove [list RB_RTL $cases/inout.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
 } -result {prove: rb_block has inout port bus, and the bench drives inputs and compares outputs only}
+
+test prove_keyword_port {a port that Icarus reads as a keyword fails before the proof, naming the port} -body {
+    lindex [prove [list RB_RTL $cases/keyword_port.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
+} -result {prove: rb_block has port 'logic', which Icarus Verilog reads as a keyword even with -g2005, so the simulation can't compile; rename the port}
+
+test icarus_keywords {every word of the keyword list is refused by Icarus with -g2005 as a port name, and y is not} -body {
+    set accepted {}
+    set words [$proof eval {set icarus_keywords}]
+    foreach word [linsert $words 0 y] {
+        set path $scratch/keyword/$word.v
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle "module keyword (a, $word);\n    input a;\n    output $word;\n    assign $word = ~a;\nendmodule"
+        close $handle
+        if {![catch {exec iverilog -g2005 -o $scratch/keyword/keyword.vvp $path 2>@1}]} {
+            lappend accepted $word
+        }
+    }
+    list [llength $words] $accepted
+} -result {66 y}
 
 test prove_no_input {a design without an input fails} -body {
     lindex [prove [list RB_RTL $cases/no_input.v RB_MAPPED [built_file $root build/block/mapped.v synth]]] 1 end
