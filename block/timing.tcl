@@ -51,7 +51,8 @@ proc main {} {
         }
     }
 
-    # check the inputs, the flow's results first
+    # check the kit, then the flow's results
+    pdk_root
     set results [file join $out flow.results]
     set flow [read_results $results status]
     if {[dict get $flow status] ne "routed"} {

@@ -60,16 +60,6 @@ foreach folder {layout tech} {
     file link -symbolic $scratch/magic/$folder $root/$folder
 }
 
-# a routed flow's results, so that timing reaches the platform
-file mkdir $scratch/out/timing
-set handle [open $scratch/out/timing/flow.results w]
-puts $handle "# flow results, written by tests/pdk_root.test"
-puts $handle "status routed"
-puts $handle "platform rowbase"
-puts $handle "platform_file $root/block/platform/rowbase.tcl"
-puts $handle "top rb_block"
-close $handle
-
 # block
 
 test synth {the mapping stops on the kit} -body {
@@ -90,7 +80,8 @@ test sweep {the sweep stops on the kit} -body {
         [info nameofexecutable] block/sweep.tcl
 } -result [twice 1 "sweep: $message"]
 
-test timing {timing of a routed block stops on the kit} -body {
+test timing {timing stops on the kit before it reads the flow's results} -body {
+    file mkdir $scratch/out/timing
     without_kit $root [list RB_BLOCK_OUT $scratch/out/timing] openroad -no_init -exit block/timing.tcl
 } -result [twice 1 "timing: $message"]
 
