@@ -257,8 +257,8 @@ test sweep_target_twice {a target given twice stops the sweep} -body {
 } -result {1 {sweep: RB_SWEEP_TARGETS lists a target twice}}
 
 test sweep_platform_missing_key {a platform file without a key stops the sweep} -body {
-    lrange [sweep [list RB_PLATFORM $root/tests/cases/platform/no_decap.tcl]] 0 1
-} -result [list 1 "sweep: the platform file $root/tests/cases/platform/no_decap.tcl has no decap"]
+    lrange [sweep [list RB_PLATFORM [platform_without_decap $root $scratch/no_decap.tcl]]] 0 1
+} -result [list 1 "sweep: the platform file $scratch/no_decap.tcl has no decap"]
 
 test sweep_netlist_missing {a missing netlist stops the sweep} -body {
     lrange [sweep [list RB_NETLIST $scratch/none.v]] 0 1

@@ -94,8 +94,8 @@ test platform_unknown {a platform name without a file stops the flow} -body {
 } -result {1 {flow: no platform named nokit in block/platform (there are rowbase, sg13g2)}}
 
 test platform_missing_key {a platform file without a key stops the flow, naming the key} -body {
-    flow [list RB_PLATFORM $root/tests/cases/platform/no_decap.tcl]
-} -result [list 1 "flow: the platform file $root/tests/cases/platform/no_decap.tcl has no decap"]
+    flow [list RB_PLATFORM [platform_without_decap $root $scratch/no_decap.tcl]]
+} -result [list 1 "flow: the platform file $scratch/no_decap.tcl has no decap"]
 
 test clock_buffer_missing {a clock buffer that the cell LEF lacks stops the flow before the netlist is read} -body {
     flow [list RB_PLATFORM [platform_copy $root $scratch/clock.tcl [list cell_lef $committed_lef \

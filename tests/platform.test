@@ -9,6 +9,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 source [file join $root tech util.tcl]
 source [file join $root block platform.tcl]
 source [file join $root block results.tcl]
+source [file join $root tests platform_copy.tcl]
 
 # Run a script with environment settings replaced, unset where the value is
 # empty. Each setting is put back on its own, because array unset on env
@@ -122,29 +123,29 @@ test missing_file {a missing platform file stops} -body {
 } -result [list 1 "cannot read the platform file $scratch/none.tcl"]
 
 test missing_key {a platform file without a key stops, naming the key} -body {
-    platform $cases/platform/no_decap.tcl
-} -result [list 1 "the platform file $cases/platform/no_decap.tcl has no decap"]
+    platform [platform_without_decap $root $scratch/no_decap.tcl]
+} -result [list 1 "the platform file $scratch/no_decap.tcl has no decap"]
 
 test misspelt_key {a key that is no platform key stops} -body {
-    platform $cases/platform/misspelt_key.tcl
-} -result [list 1 "the platform file $cases/platform/misspelt_key.tcl sets filler, which is no platform key"]
+    platform [platform_rewrite $root $scratch/misspelt_key.tcl "set fillers " "set filler "]
+} -result [list 1 "the platform file $scratch/misspelt_key.tcl sets filler, which is no platform key"]
 
 test unclosed {a platform file that does not run stops with Tcl's message} -body {
-    platform $cases/platform/unclosed.tcl
-} -result [list 1 "the platform file $cases/platform/unclosed.tcl does not run: missing close-brace"]
+    platform [platform_rewrite $root $scratch/unclosed.tcl "set fillers \x7b" "set fillers \x7b\x7b"]
+} -result [list 1 "the platform file $scratch/unclosed.tcl does not run: missing close-brace"]
 
 test empty_key {a required key without a value stops} -body {
-    platform $cases/platform/empty_site.tcl
-} -result [list 1 "the platform file $cases/platform/empty_site.tcl gives site no value"]
+    platform [platform_copy $root $scratch/empty_site.tcl {site {}}]
+} -result [list 1 "the platform file $scratch/empty_site.tcl gives site no value"]
 
 test tie_one_word {a tie cell without its pin stops} -body {
-    platform $cases/platform/tie_one_word.tcl
-} -result [list 1 "the platform file $cases/platform/tie_one_word.tcl gives tie_low as 'rb_tielo',\
+    platform [platform_copy $root $scratch/tie_one_word.tcl {tie_low rb_tielo}]
+} -result [list 1 "the platform file $scratch/tie_one_word.tcl gives tie_low as 'rb_tielo',\
     and it must be a cell and its output pin"]
 
 test tap_no_distance {a tap without its distance stops} -body {
-    platform $cases/platform/tap_no_distance.tcl
-} -result [list 1 "the platform file $cases/platform/tap_no_distance.tcl must give both tap and tap_distance,\
+    platform [platform_copy $root $scratch/tap_no_distance.tcl {tap_distance {}}]
+} -result [list 1 "the platform file $scratch/tap_no_distance.tcl must give both tap and tap_distance,\
     or neither"]
 
 # the kit's folders

@@ -19,3 +19,23 @@ proc platform_copy {root path changes} {
     close $handle
     return $path
 }
+
+# Write a copy of block/platform/rowbase.tcl to path with the text old
+# replaced by new, which may be empty. Give the path.
+proc platform_rewrite {root path old new} {
+    set handle [open [file join $root block platform rowbase.tcl] r]
+    set text [read $handle]
+    close $handle
+    if {[string first $old $text] < 0} {
+        error "block/platform/rowbase.tcl has no '$old'"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle "# rowbase platform with '[string trim $old]' rewritten (test case)\n[string map [list $old $new] $text]"
+    close $handle
+    return $path
+}
+
+# write a copy of block/platform/rowbase.tcl without its decap key; give the path
+proc platform_without_decap {root path} {
+    return [platform_rewrite $root $path "set decap rb_decap_4\n" ""]
+}

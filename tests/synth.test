@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests built.tcl]
+source [file join $root tests platform_copy.tcl]
 set cases [file join $root tests cases synth]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rowbase_synth.[pid]]
 
@@ -246,8 +247,8 @@ test synth_garbled_rtl {an RTL that Yosys can't read stops the mapping with Yosy
 } -result [list 1 [list "synth: reading $cases/garbled.v"] 1]
 
 test synth_platform_key_missing {a platform file without a key stops the mapping, naming the key} -body {
-    synth [list RB_PLATFORM $root/tests/cases/platform/no_decap.tcl]
-} -result [list 1 [list "synth: the platform file $root/tests/cases/platform/no_decap.tcl has no decap"] {}]
+    synth [list RB_PLATFORM [platform_without_decap $root $scratch/no_decap.tcl]]
+} -result [list 1 [list "synth: the platform file $scratch/no_decap.tcl has no decap"] {}]
 
 test synth_platform_unknown {a platform name without a file stops the mapping} -body {
     synth [list RB_PLATFORM nokit]
