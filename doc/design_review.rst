@@ -1156,3 +1156,127 @@ numbered in the order in which they were found.
        The merged block GDS is the same as before (strmcmp).
      - tests/kit_layers.test; the faults ``kit_layers_prefix_lookup`` and
        ``kit_layers_datatype_from_layer``.
+   * - 107
+     - A missing or garbled result file of one target counted as an
+       ordinary failed target, so the sweep still exited 0 and gave a
+       highest target (found by review, run with a stand-in openroad).
+     - medium
+     - A run whose file is missing, does not parse, lacks a figure or
+       says routed after a non-zero exit is broken. The sweep prints every
+       line and exits non-zero naming the broken targets. A well-formed
+       ``status failed`` stays a failed target.
+     - tests/block_floorplan.test (``sweep_broken_run`` with
+       tests/cases/sweep_stand_in/openroad, and the ``sweep_*`` reader
+       cases); the faults ``sweep_unreadable_results_failed`` and
+       ``sweep_broken_runs_ignored``.
+   * - 108
+     - A block input named VDD was joined to the supply by
+       ``global_connect``, and the flow reported the block routed (found
+       by review, run).
+     - medium
+     - After linking the flow stops on a block port or a net named VDD or
+       VSS.
+     - tests/block_flow.test (``supply_port``, ``supply_port_kit``,
+       ``supply_net``); the fault ``flow_supply_names_unchecked``.
+   * - 109
+     - make kept a block routed at 70% when RB_UTILISATION changed (found
+       by review, run).
+     - medium
+     - make reads RB_UTILISATION, and a flow.stamp in each block folder
+       holds it and is rewritten only when it changes.
+     - tests/design.test (``make_blocks_routed``,
+       ``make_blocks_target_changed``); the faults
+       ``make_block_flow_stamp_dropped`` and
+       ``make_kit_flow_stamp_dropped``.
+   * - 110
+     - A netlist written by a hand run of block/synth.tcl into the block
+       folder is newer than the design stamp, so make keeps it and routes
+       it (found by review, run). Files that the RTL pulls in with
+       ``include`` are in neither the stamp nor the prerequisites.
+     - low
+     - None. make cannot see a file written outside it, and it knows only
+       the files of RB_RTL. docs/block.md tells you to map through make or
+       to give a hand run its own RB_MAPPED. Named in the closing note of
+       the stage.
+     - None.
+   * - 111
+     - A core narrower than 20.68 um cannot hold the Metal4 straps, so
+       pdngen stopped small designs (PDN-0185): the adder on the kit at
+       90%, and a design of a few gates on both libraries at 70% (found by
+       review, run).
+     - medium
+     - The flow widens such a core to the least whole number of sites that
+       holds the straps, by pdngen's rule of offset, two straps and their
+       spacing, and places a widened core at the target's density. Neither
+       comparator block is widened.
+     - tests/block_flow.test (``small_block_*``); tests/block_floorplan.test
+       (``strap_width_*``); tests/design.test (``flow_sg13g2_90``); the
+       faults ``flow_core_not_widened_for_straps``,
+       ``strap_width_without_spacing`` and ``flow_widened_core_own_density``.
+   * - 112
+     - Ports ``a[0]`` and ``a_0`` gave two antenna cells one name, and the
+       flow died with a Tcl error (found by review, run).
+     - low
+     - A name already taken gets the lowest free number, and every
+       instance that the flow adds stops it when the database refuses it.
+     - tests/block_flow.test (``antenna_names``, ``spare_name_taken``,
+       ``spare_net_taken``); the fault ``flow_antenna_names_shared``.
+   * - 113
+     - block/synth.tcl and block/prove.tcl left an earlier run's outputs
+       when they stopped on an input check, so a proof that could not run
+       left ``verdict pass`` behind (found by review, run).
+     - high
+     - Both scripts delete their outputs before any check.
+     - tests/synth.test (``synth_stale_missing_rtl``,
+       ``prove_stale_missing_rtl``); the faults
+       ``synth_stale_outputs_kept`` and ``prove_stale_results_kept``.
+   * - 114
+     - A space in the project root or in PDK_ROOT split or braced the
+       platform's paths, and the proof wrote bare paths into its Yosys
+       scripts (found by review, run).
+     - medium
+     - The one-path keys stay whole, list keys are split before the kit's
+       folders go in, and the proof quotes its paths and refuses one with
+       a double quote.
+     - tests/platform.test (``pdk_root_space``, ``root_space``);
+       tests/synth.test (``prove_space``, ``script_path_quote``); the
+       faults ``platform_paths_split``, ``platform_paths_split_root`` and
+       ``prove_script_paths_unquoted``.
+   * - 115
+     - block/timing.tcl asked for the platform of a flow that had stopped
+       and so hid the flow's reason (found by review, run).
+     - low
+     - It reads the status first and stops with the flow's reason.
+     - tests/block_timing.test (``stopped_early_results``); the fault
+       ``timing_keys_before_status``.
+   * - 116
+     - A port named as a keyword that Icarus Verilog reserves even with
+       ``-g2005`` (``logic``, for example) failed the proof with a syntax
+       error that named no port (found by review, run).
+     - low
+     - block/prove.tcl refuses the 66 such words that Icarus 13 refuses
+       and Yosys reads, and names the port. An internal net with such a
+       name still gives Icarus's own error.
+     - tests/synth.test (``prove_keyword_port``, ``icarus_keywords``); the
+       fault ``prove_keyword_port_accepted``.
+   * - 117
+     - Kit synthesis and the kit proof needed FLOW_HOME, because every key
+       of the platform file was read, the track script's among them
+       (found by review, run).
+     - low
+     - A script names the keys that it reads, and only those need
+       FLOW_HOME. The message names the key.
+     - tests/synth.test (``kit_no_flow_home``); tests/platform.test
+       (``flow_home_unread``); the faults ``platform_flow_home_always`` and
+       ``platform_flow_home_always_reader``.
+   * - 118
+     - With PDK_ROOT unset, Magic ran the layout scripts past the start-up
+       file and exited 0, char/datasheet.tcl died with a Tcl error, and
+       other scripts found the kit missing only late in their work.
+     - high
+     - Every entry point that needs the kit checks PDK_ROOT before any
+       work and stops with "PDK_ROOT is not set to a folder that holds
+       ihp-sg13g2" in its own prefixed form.
+     - tests/pdk_root.test (17 entry points, unset and without the kit);
+       the faults ``magic_pdk_root_unchecked``,
+       ``datasheet_pdk_root_unchecked`` and the ``*_pdk_root_late`` ones.
