@@ -25,7 +25,7 @@ make exports RB_TOP and RB_RTL to every script. Each netlist folder holds a desi
 
 ## Platforms
 
-Every script of the block reads the library from a platform file, block/platform/rowbase.tcl or block/platform/sg13g2.tcl, in the manner of OpenROAD-flow-scripts' platform folders. RB_PLATFORM names the platform (`rowbase` by default, or `sg13g2`) or gives the path of a platform file of your own. A platform file holds nothing but `set KEY VALUE` lines, which are run in a safe Tcl interpreter. `${PDK_ROOT}` and `${FLOW_HOME}` in a value are replaced by those settings, so the kit's views are read in place, and a relative path is taken from the project root. A script stops before any work when the file lacks a key, sets a key that is not in the table below, or leaves a required key empty.
+Every script of the block reads the library from a platform file, block/platform/rowbase.tcl or block/platform/sg13g2.tcl, in the manner of OpenROAD-flow-scripts' platform folders. RB_PLATFORM names the platform (`rowbase` by default, or `sg13g2`) or gives the path of a platform file of your own. A platform file holds nothing but `set KEY VALUE` lines, which are run in a safe Tcl interpreter. `${PDK_ROOT}` and `${FLOW_HOME}` in a value are replaced by those settings, so the kit's views are read in place, and a relative path is taken from the project root. A path may hold spaces. PDK_ROOT must name the folder that holds ihp-sg13g2, and every script stops at once with "PDK_ROOT is not set to a folder that holds ihp-sg13g2" otherwise. FLOW_HOME is needed only by a script that reads a key naming the installed flow, so only the flow, the sweep and the timing script of the kit's block need it. A script stops before any work when the file lacks a key, sets a key that is not in the table below, or leaves a required key empty.
 
 | Key | rowbase | sg13g2 | Use |
 | --- | --- | --- | --- |
@@ -101,7 +101,7 @@ ABC's Liberty reader asserts on a table whose index is longer than its template'
 
 `tclsh block/prove.tcl` proves the mapped netlist equal to the RTL in two ways. First, Yosys reads the RTL and the netlist with the platform's sat_models, builds a miter and runs `sat -prove trigger 0`. The proof passes only on Yosys's SUCCESS line, and a failed proof names its counterexample.
 
-Second, Icarus Verilog simulates the RTL and the netlist with the platform's sim_models, without specify delays, and compares every output. The script reads the top module's ports from the RTL with Yosys and writes a testbench for them. When the inputs have 16 bits or fewer in all, the bench applies every input vector in order. Wider inputs get 65,536 random vectors from seed 24, drawn in Tcl with a 64-bit linear congruential step, so the vectors do not depend on the simulator. The vectors are written to vectors.txt, which the bench reads with `$readmemb`. A simulation fails if it does not compile or run, or if it does not print each vector once, in order, with every port. A design with a register or an inout port, or without an input or an output, is refused with its reason.
+Second, Icarus Verilog simulates the RTL and the netlist with the platform's sim_models, without specify delays, and compares every output. The script reads the top module's ports from the RTL with Yosys and writes a testbench for them. When the inputs have 16 bits or fewer in all, the bench applies every input vector in order. Wider inputs get 65,536 random vectors from seed 24, drawn in Tcl with a 64-bit linear congruential step, so the vectors do not depend on the simulator. The vectors are written to vectors.txt, which the bench reads with `$readmemb`. A simulation fails if it does not compile or run, or if it does not print each vector once, in order, with every port. A design with a register or an inout port, or without an input or an output, is refused with its reason, and so is a port named as a word that Icarus reads as a keyword even with `-g2005` (`logic`, for example), which you must rename. The script deletes its results before any check, so a run that stops leaves no verdict behind, and synthesis does the same with its netlist.
 
 | Setting | Default | Use |
 | --- | --- | --- |
