@@ -21,7 +21,7 @@ To build your own design, name its top module and its RTL files:
 | BLOCK_DIR | build/block | folder of the rowbase netlist and block |
 | KIT_BLOCK_DIR | build/kit_block | folder of the kit's netlist and block |
 
-make exports RB_TOP and RB_RTL to every script. Each netlist folder holds a design.stamp with the top module, the file list and the checksum of each file, which make rewrites only when one of them changes. A netlist made from other sources is then older than its stamp and is mapped again, even when you go back to files older than the netlist. A flow.stamp in the same folder holds RB_UTILISATION, so a block routed at another target is routed again. Note that any make run, `make -q` included, rewrites the stamps with the settings that it is given. The design must be combinational, because the library has no flip-flop yet.
+make exports RB_TOP and RB_RTL to every script. Each netlist folder holds a design.stamp with the top module, the file list and the checksum of each file, which make rewrites only when one of them changes. A netlist made from other sources is then older than its stamp and is mapped again, even when you go back to files older than the netlist. A flow.stamp in the same folder holds RB_UTILISATION, so a block routed at another target is routed again. Note that any make run, `make -q` included, rewrites the stamps with the settings that it is given. make cannot see a netlist that a hand run of block/synth.tcl writes into a block folder, which is newer than the stamp and is kept, so give such a run its own RB_MAPPED. Files that the RTL pulls in with `include` are not in the stamp either. The design must be combinational, because the library has no flip-flop yet.
 
 ## Platforms
 
