@@ -58,7 +58,7 @@ The block scripts map RTL onto the library with Yosys, prove the netlist equal t
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` and these tools on PATH: Magic 8.3, Netgen, ngspice 45, OpenROAD, Yosys, KLayout, Icarus Verilog, tclsh 8.6 and `signoff`. The project's sign-off is the `signoff` command, which judges what the project builds and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, an installed OpenROAD-flow-scripts under `$FLOW_HOME` for the kit's block, and these tools on PATH: Magic 8.3, Netgen, ngspice 45, OpenROAD, Yosys, KLayout, Icarus Verilog, tclsh 8.6 and `signoff`. The project's sign-off is the `signoff` command, which judges what the project builds and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Build every cell and view:
 
