@@ -151,6 +151,12 @@ test mapped_proven {the built netlist equals the RTL by SAT proof and on all 65,
     list $status [lrange $lines 1 end]
 } -result {0 {{prove: rb_block has 2 inputs of 16 bits and 5 outputs, so 65536 exhaustive vectors} {prove: SAT proof passed, no input vector sets the miter's trigger} {prove: simulation 65536 vectors, 0 mismatches} {prove: PASS: the netlist equals the RTL by SAT proof and on all 65536 input vectors}}}
 
+test kit_mapped_proven {the built kit netlist equals the RTL on the kit's platform} -body {
+    lassign [prove [list RB_PLATFORM sg13g2 RB_MAPPED [built_file $root build/kit_block/mapped.v build/kit_block/mapped.v] \
+        RB_PROVE_OUT $scratch/kit_prove]] status lines
+    list $status [lrange $lines 1 end]
+} -result {0 {{prove: rb_block has 2 inputs of 16 bits and 5 outputs, so 65536 exhaustive vectors} {prove: SAT proof passed, no input vector sets the miter's trigger} {prove: simulation 65536 vectors, 0 mismatches} {prove: PASS: the netlist equals the RTL by SAT proof and on all 65536 input vectors}}}
+
 test mapped_header {the built netlist names its generator in its first line} -body {
     set handle [open [built_file $root build/block/mapped.v synth] r]
     gets $handle line

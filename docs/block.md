@@ -110,7 +110,7 @@ Second, Icarus Verilog simulates the RTL and the netlist with the platform's sim
 | RB_MAPPED | build/block/mapped.v | netlist to prove |
 | RB_PROVE_OUT | build/block/prove | scripts, logs, vectors.txt, the bench and prove.results |
 
-In `make test`, tests/synth.test runs the proof on both built netlists.
+In `make test`, tests/synth.test runs the proof on both built netlists, and tests/design.test on the adder of both libraries.
 
 | Netlist | SAT proof | Simulation | Time in all |
 | --- | --- | --- | --- |
