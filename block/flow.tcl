@@ -489,7 +489,7 @@ proc route_and_write {out start} {
 # Place and route the netlist on the platform's rows into out.
 proc place_and_route {out start} {
     set platform [read_platform [setting RB_PLATFORM rowbase]]
-    set top [setting RB_TOP rb_block]
+    set top [design_top]
     set netlist [setting RB_NETLIST build/block/mapped.v]
     set target_text [setting RB_UTILISATION 70]
     figure platform [dict get $platform name]

@@ -304,11 +304,7 @@ proc read_flow_results {path} {
     } else {
         stop "the result file $path gives the status '$status'"
     }
-    foreach key $keys {
-        if {![dict exists $results $key]} {
-            stop "the result file $path has no $key"
-        }
-    }
+    need_results $path $results $keys
     if {$status eq "failed"} {
         if {[dict get $results reason] eq ""} {
             stop "the result file $path gives no reason"

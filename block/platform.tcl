@@ -1,4 +1,22 @@
-# rowbase platform files
+# rowbase platform files and design settings
+
+# give RB_TOP, which must be the name of a Verilog module
+proc design_top {} {
+    set top [setting RB_TOP rb_block]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
+        stop "RB_TOP is '$top', and it must be the name of a Verilog module"
+    }
+    return $top
+}
+
+# give RB_RTL, a list of one file or more
+proc design_rtl {} {
+    set rtl [setting RB_RTL block/rtl/comparator_parity.v]
+    if {[llength $rtl] == 0} {
+        stop "RB_RTL names no file"
+    }
+    return $rtl
+}
 
 # Keys of a platform file. The optional ones may be empty, for a library
 # without taps, spares or antenna cells.

@@ -487,8 +487,6 @@ proc simulation {rtl mapped models bench vectors ports out} {
 }
 
 proc main {} {
-    set top [setting RB_TOP rb_block]
-    set rtl [setting RB_RTL block/rtl/comparator_parity.v]
     set mapped [setting RB_MAPPED build/block/mapped.v]
     set out [file normalize [setting RB_PROVE_OUT build/block/prove]]
 
@@ -498,12 +496,8 @@ proc main {} {
     set platform [read_platform [setting RB_PLATFORM rowbase] {sat_models sim_models}]
 
     # check the settings and the inputs
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
-        stop "RB_TOP is '$top', and it must be the name of a Verilog module"
-    }
-    if {[llength $rtl] == 0} {
-        stop "RB_RTL names no file"
-    }
+    set top [design_top]
+    set rtl [design_rtl]
     foreach path [list {*}$rtl $mapped] {
         if {![file readable $path]} {
             stop "cannot read $path"

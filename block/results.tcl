@@ -42,10 +42,15 @@ proc read_results {path keys} {
         }
         dict set results $key $value
     }
+    need_results $path $results $keys
+    return $results
+}
+
+# stop unless results, read from path, hold every key of keys
+proc need_results {path results keys} {
     foreach key $keys {
         if {![dict exists $results $key]} {
             stop "the result file $path has no $key"
         }
     }
-    return $results
 }

@@ -48,7 +48,7 @@ proc main {} {
     set out [setting RB_SWEEP_OUT build/block_sweep]
     set jobs [setting RB_SWEEP_JOBS [expr {min(4, [exec nproc])}]]
     set ::platform [setting RB_PLATFORM rowbase]
-    set ::top [setting RB_TOP rb_block]
+    set ::top [design_top]
     set ::netlist [setting RB_NETLIST build/block/mapped.v]
     set ::flow [file join $::root block flow.tcl]
 

@@ -16,8 +16,6 @@ proc design_modules {} {
 }
 
 proc main {} {
-    set top [setting RB_TOP rb_block]
-    set rtl [setting RB_RTL block/rtl/comparator_parity.v]
     set mapped [setting RB_MAPPED build/block/mapped.v]
     set results [file join [file dirname $mapped] synth.results]
 
@@ -28,12 +26,8 @@ proc main {} {
     set liberty [dict get $platform libraries typ_1p20V_25C]
 
     # check the settings
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $top]} {
-        stop "RB_TOP is '$top', and it must be the name of a Verilog module"
-    }
-    if {[llength $rtl] == 0} {
-        stop "RB_RTL names no file"
-    }
+    set top [design_top]
+    set rtl [design_rtl]
 
     # check the inputs
     foreach path [list {*}$rtl $liberty] {

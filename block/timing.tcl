@@ -59,11 +59,7 @@ proc main {} {
         set reason [expr {[dict exists $flow reason] ? ": [dict get $flow reason]" : ""}]
         stop "the flow did not route $out (status [dict get $flow status]$reason)"
     }
-    foreach key {platform platform_file top} {
-        if {![dict exists $flow $key]} {
-            stop "the result file $results has no $key"
-        }
-    }
+    need_results $results $flow {platform platform_file top}
     set platform [read_platform [dict get $flow platform_file]]
     set top [dict get $flow top]
     set libraries [dict get $platform libraries]
