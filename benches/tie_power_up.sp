@@ -1,7 +1,9 @@
 * tie cell output level after power-up, 10 uA load
 
 * VDD ramps from 0 in 100 ps at 1 ns. The tie-high sources 10 uA and the
-* tie-low sinks 10 uA from the start, as in benches/tie_level.sp.
+* tie-low sinks 10 uA from the start, as in benches/tie_level.sp. The
+* largest step is 0.1 ns: from 1 ns to 0.1 ns the 20 ns figures moved by up
+* to 5.1 mV, and from 0.1 ns to 0.02 ns by less than 0.01 mV.
 vdd vdd 0 pwl(0 0 1n 0 1.1n {vdd})
 vss vss 0 0
 xhi hi vdd vss rb_tiehi
@@ -10,7 +12,7 @@ ihi hi vss 10u
 ilo vdd lo 10u
 
 .control
-tran 0.1n 2.001u 0 1n
+tran 0.1n 2.001u 0 0.1n
 meas tran hi_20ns find v(hi) at=21n
 meas tran vdd_20ns find v(vdd) at=21n
 meas tran hi_200ns find v(hi) at=201n

@@ -154,8 +154,8 @@ numbered in the order in which they were found.
        transient with a 100 ps VDD ramp and the 10 uA load from the start
        (benches/tie_power_up.sp, run by ``tclsh benches/tie_power_up.tcl``
        on the extracted cells),
-       rb_tiehi was 29.2 mV below VDD 20 ns after the ramp and 18.7 mV after
-       2 us at typ_1p20V_25C, and 38.0 mV and 26.2 mV at slow_1p08V_125C.
+       rb_tiehi was 24.1 mV below VDD 20 ns after the ramp and 18.7 mV after
+       2 us at typ_1p20V_25C, and 38.8 mV and 26.2 mV at slow_1p08V_125C.
        The DC bench gives 17.8 mV and 24.6 mV.
      - low
      - Not fixed. Both corners stay under the 50 mV limit from 20 ns

@@ -40,8 +40,8 @@ Each tie cell holds its output transistor's gate with a diode-connected device o
 
 | Corner | Tie-high, 20 ns | Tie-high, 200 ns | Tie-high, 2 us | Tie-low, 20 ns | Tie-low, 2 us |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 29.2 | 21.7 | 18.7 | 13.7 | 9.9 |
-| slow_1p08V_125C | 38.0 | 30.7 | 26.2 | 23.5 | 14.2 |
+| typ_1p20V_25C | 24.1 | 20.9 | 18.7 | 14.0 | 9.9 |
+| slow_1p08V_125C | 38.8 | 30.7 | 26.2 | 23.5 | 14.2 |
 
 The times are counted from the start of the ramp. Both cells stay within the 50 mV of the spec rows from 20 ns on, and settle towards the DC figures. No specification row sets a limit on the level after power-up.
 
