@@ -14,8 +14,13 @@ namespace eval char {
     variable slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0056 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
-    # largest transient time step (s, with a SPICE scale suffix)
-    variable max_step 10p
+    # time points a window gets at least (count), and the largest time step (ps)
+    # ngspice keeps to the largest step through an output edge, so the step
+    # sets how finely the edge is drawn. A thousandth of the window is about
+    # 1 ps at the lightest points and grows with the ramp and the load, as the
+    # edges do.
+    variable window_steps 1000
+    variable max_step_ps 10
 
     # start of the first input edge (ns)
     variable start_ns 0.2
@@ -97,10 +102,20 @@ proc char::times {slew load corner {drive 1}} {
     return [list $ramp $first $second [expr {$second + $window}]]
 }
 
+# pick the largest time step of a run (ps)
+# It is a share of the window, so it follows the ramp and the load, up to max_step_ps.
+proc char::max_step {window_ns} {
+    variable window_steps
+    variable max_step_ps
+    if {![string is double -strict $window_ns] || $window_ns <= 0} {
+        fail "window '$window_ns' ns is not a time above zero"
+    }
+    return [expr {min($max_step_ps, 1000.0 * $window_ns / $window_steps)}]
+}
+
 # write the transient deck of one arc
 # The input rises and then falls while the side inputs are held.
 proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}} {
-    variable max_step
     set vdd [dict get [ngs::corner $corner] vdd]
     set input [dict get $arc input]
     set output [dict get $arc output]
@@ -129,7 +144,7 @@ proc char::arc_deck {cell ports netlist corner arc side slew load {overrun 0.1}}
     # A run can fail with "timestep too small" at its last time point, after
     # every measure, when that point falls badly; the spare decks end later.
     lappend lines ".control" [format "stop when time > %.6gn" [expr {$stop + $overrun}]]
-    lappend lines [format "tran 1p %.6gn 0 %s" [expr {10.0 * $stop}] $max_step]
+    lappend lines [format "tran 1p %.6gn 0 %.6gp" [expr {10.0 * $stop}] [max_step [expr {$second - $first}]]]
     lappend lines "meas tran m_delay1 trig v($in) val=$half rise=1 targ v($out) val=$half $first_edge=1"
     lappend lines "meas tran m_delay2 trig v($in) val=$half fall=1 targ v($out) val=$half $second_edge=1"
     foreach {name edge} [list slew1 $first_edge slew2 $second_edge] {

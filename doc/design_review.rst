@@ -36,7 +36,8 @@ numbered in the order in which they were found.
        past the 60 minutes allowed.
      - high
      - Every budget is stated for 2 cores and they sum to 50 minutes.
-       Characterisation uses a fixed 10 ps maximum step.
+       The largest step of a characterisation run is a thousandth of its
+       window, up to 10 ps (row 119).
      - A whole CI run is timed with ``taskset -c 0,1``. The stage 0.1 time is
        in the log of .ci/run and in the issue's closing note. The run is
        timed again at stage 0.2.
@@ -1280,3 +1281,10 @@ numbered in the order in which they were found.
      - tests/pdk_root.test (17 entry points, unset and without the kit);
        the faults ``magic_pdk_root_unchecked``,
        ``datasheet_pdk_root_unchecked`` and the ``*_pdk_root_late`` ones.
+   * - 119
+     - Light-load Liberty slews ran up to 2.7 ps long, past the 2 ps limit:
+       every transient ran at a 10 ps step.
+     - medium
+     - Largest step: a thousandth of the window, up to 10 ps.
+     - tests/datasheet.test (``slew_converged_*``); the fault
+       ``char_step_fixed``.

@@ -141,6 +141,24 @@ test grid_not_rising {a grid that does not rise is refused} -body {
     char::check_grid {0.0186 0.0966 0.0966} {0.001 0.3}
 } -returnCodes error -result {char: the slew grid does not rise at 0.0966}
 
+test max_step_share {the largest step is a thousandth of the window, up to 10 ps} -body {
+    lmap window {1.09 9.99 10.01 60.66} {format %.4g [char::max_step $window]}
+} -result {1.09 9.99 10 10}
+
+test max_step_not_a_window {a window that is zero, negative or not a number fails} -body {
+    lmap window {0 -1.0 x} {
+        list [catch {char::max_step $window} message] $message
+    }
+} -result {{1 {char: window '0' ns is not a time above zero}} {1 {char: window '-1.0' ns is not a time above zero}} {1 {char: window 'x' ns is not a time above zero}}}
+
+test arc_deck_step {an arc deck at the lightest point and one at the heaviest take the step of their windows} -body {
+    set arc [lindex [cells::arcs rb_inv_1] 0]
+    lmap {slew load} {0.0186 0.001 2.5074 0.3} {
+        lassign [char::arc_deck rb_inv_1 {A Y VDD VSS} inv.spice typ_1p20V_25C $arc {} $slew $load] deck
+        regexp -inline -line {^tran .*$} $deck
+    }
+} -result {{{tran 1p 23.8n 0 1.09p}} {{tran 1p 405.6n 0 10p}}}
+
 test netlist_no_ends {a netlist cut off before .ends fails} -body {
     char::ports $cases/no_ends.spice rb_inv_1
 } -returnCodes error -match glob -result {char: *no_ends.spice has no .ends}

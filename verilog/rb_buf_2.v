@@ -10,7 +10,7 @@ module rb_buf_2 (A, X);
 
   specify
     // delays: table entries at input slew 0.3294 ns and load 0.078 pF
-    (A => X) = (0.2580, 0.2419);
+    (A => X) = (0.2579, 0.2418);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module rb_inv_1 (A, Y);
 
   specify
     // delays: table entries at input slew 0.3294 ns and load 0.039 pF
-    (A => Y) = (0.2591, 0.2410);
+    (A => Y) = (0.2591, 0.2411);
   endspecify
 endmodule
 `endcelldefine

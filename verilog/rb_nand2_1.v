@@ -11,8 +11,8 @@ module rb_nand2_1 (A, B, Y);
 
   specify
     // delays: table entries at input slew 0.3294 ns and load 0.039 pF
-    (A => Y) = (0.2615, 0.3076);
-    (B => Y) = (0.2653, 0.3019);
+    (A => Y) = (0.2615, 0.3077);
+    (B => Y) = (0.2654, 0.3018);
   endspecify
 endmodule
 `endcelldefine

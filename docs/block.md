@@ -219,8 +219,8 @@ The highest target that routes is 95%, but only the targets up to 85% give a blo
 
 | Corner | Worst input to output delay | Path |
 | --- | --- | --- |
-| typ_1p20V_25C | 1.083 ns | b[7] to gt |
-| slow_1p08V_125C | 1.703 ns | b[7] to gt |
+| typ_1p20V_25C | 1.085 ns | b[7] to gt |
+| slow_1p08V_125C | 1.705 ns | b[7] to gt |
 
 The figures come from `taskset -c 0-3 make block-timing`. The antenna cells sit only on the input nets, which the ideal input transition drives, so their 0.45 fF (typical) does not change the delays.
 
@@ -233,7 +233,7 @@ The figures come from `taskset -c 0-3 make block-timing`. The antenna cells sit 
 | cells, cell area (um2) | 137, 810.43 (`make synth`) | 45, 484.41 (`make kit-block`) | 3.04, 1.67 |
 | core area at 70% (um2) | 1,560.38 (`make block`) | 698.54 (`make kit-block`) | 2.23 |
 | highest routed utilisation, core area there (um2) | 95%, 1,088.64 (`make block-sweep`) | 90%, 544.32 (`make kit-block`) | 2.00 |
-| worst delay, typical and slow (ps) | 1,083 and 1,703 (`make block-timing`) | 1,145 and 1,810 (`make kit-block`) | 0.95 and 0.94 |
+| worst delay, typical and slow (ps) | 1,085 and 1,705 (`make block-timing`) | 1,145 and 1,810 (`make kit-block`) | 0.95 and 0.94 |
 | leakage, typical (nW) | 16.53, 7.56 in the logic (`make block-timing`) | 7.81, 6.23 in the logic (`make kit-block`) | 2.12, 1.21 in the logic |
 
 The kit figures come from `taskset -c 0-3 make kit-block`, and the rowbase ones from the runs above. In that run every kit target up to 75% holds the decap and all three fillers, the targets from 80% to 90% hold no sg13g2_decap_4, and 95% and 100% stop in global placement (GPL-0301). The core areas include neither block's die margins. The rowbase core also holds the spares, their ties, the antenna cells and the taps, which the kit's core does not. The leakage is the sum of cell_leakage_power over every instance of the routed block, decaps included, and block/timing.tcl also gives the sum over the logic alone.

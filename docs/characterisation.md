@@ -91,33 +91,33 @@ char/grid_study.tcl characterises one cell at both corners with the midpoint of 
     tclsh char/grid_study.tcl rb_inv_1        # the library's grid
     tclsh char/grid_study.tcl rb_inv_1 kit    # the kit's 7 x 7 grid
 
-The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. Each was pinned to three cores with `taskset -c 5,6,7` and timed with `/usr/bin/time`, while other work ran on the machine's other cores, and took 58 s on the library's grid and 42 s on the kit's.
+The table below gives the worst error of each rb_inv_1 table from these two commands, run on the same tree as this document. Each was pinned to three cores with `taskset -c 5,6,7` and timed with `/usr/bin/time`, while other work ran on the machine's other cores, and took 102 s on the library's grid and 66 s on the kit's.
 
 | Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | delay rise | 8.2% | 12.5% | 1.8% | 3.5% |
-| typ_1p20V_25C | delay fall | 7.8% | 12.1% | 1.7% | 3.1% |
-| typ_1p20V_25C | slew rise | 1.4% | 10.3% | 1.4% | 2.7% |
-| typ_1p20V_25C | slew fall | 6.1% | 10.2% | 1.6% | 2.5% |
-| slow_1p08V_125C | delay rise | 5.5% | 12.8% | 1.8% | 3.4% |
-| slow_1p08V_125C | delay fall | 5.7% | 12.2% | 1.7% | 3.1% |
-| slow_1p08V_125C | slew rise | 8.6% | 10.4% | 1.5% | 2.6% |
-| slow_1p08V_125C | slew fall | 1.8% | 10.2% | 1.8% | 2.6% |
+| typ_1p20V_25C | delay rise | 7.7% | 12.5% | 1.8% | 3.5% |
+| typ_1p20V_25C | delay fall | 7.4% | 12.0% | 1.7% | 3.0% |
+| typ_1p20V_25C | slew rise | 4.2% | 10.4% | 1.4% | 2.6% |
+| typ_1p20V_25C | slew fall | 5.8% | 10.3% | 1.6% | 2.5% |
+| slow_1p08V_125C | delay rise | 5.4% | 12.8% | 1.8% | 3.4% |
+| slow_1p08V_125C | delay fall | 5.5% | 12.1% | 1.7% | 3.1% |
+| slow_1p08V_125C | slew rise | 1.5% | 10.4% | 1.5% | 2.7% |
+| slow_1p08V_125C | slew fall | 1.8% | 10.3% | 1.8% | 2.6% |
 
-On the kit's grid, the largest errors lie in the first interval of each index (slews of 0.0186 to 0.0966 ns, loads of 0.001 to 0.0234 pF), where the library adds its points.
+On the kit's grid, the largest errors lie in the first interval of each index (slews of 0.0186 to 0.0966 ns, loads of 0.001 to 0.0234 pF), where the library adds its points. The slow corner's slews between slews are the exception: their errors there stay under 2 ps, and their worst lies in the last intervals.
 
-For a cell of drive D, the study scales the kit's grid by D after the first point, which gives the loads of the kit's own drive-D tables (0.001, then 0.0936 to 1.2 pF for drive 4). The library's grid is the cell's own index of Loads by drive, with 5.6 fF and the added point. `tclsh char/grid_study.tcl rb_inv_4` and `tclsh char/grid_study.tcl rb_inv_4 kit`, run on the same tree as this document and pinned and timed the same way, took 139 s and 76 s and gave these worst errors:
+For a cell of drive D, the study scales the kit's grid by D after the first point, which gives the loads of the kit's own drive-D tables (0.001, then 0.0936 to 1.2 pF for drive 4). The library's grid is the cell's own index of Loads by drive, with 5.6 fF and the added point. `tclsh char/grid_study.tcl rb_inv_4` and `tclsh char/grid_study.tcl rb_inv_4 kit`, run on the same tree as this document and pinned and timed the same way, took 244 s and 119 s and gave these worst errors:
 
 | Corner | Table | Kit grid, between slews | Kit grid, between loads | Library grid, between slews | Library grid, between loads |
 | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | delay rise | 1.7% | 16.2% | 1.8% | 3.2% |
-| typ_1p20V_25C | delay fall | 1.7% | 15.6% | 1.7% | 2.7% |
-| typ_1p20V_25C | slew rise | 11.8% | 13.4% | 1.4% | 2.2% |
-| typ_1p20V_25C | slew fall | 12.0% | 13.4% | 1.6% | 2.1% |
-| slow_1p08V_125C | delay rise | 7.8% | 16.7% | 1.8% | 3.1% |
-| slow_1p08V_125C | delay fall | 7.2% | 16.0% | 1.7% | 2.8% |
+| typ_1p20V_25C | delay fall | 1.7% | 15.7% | 1.7% | 2.7% |
+| typ_1p20V_25C | slew rise | 4.6% | 13.6% | 1.4% | 2.2% |
+| typ_1p20V_25C | slew fall | 6.2% | 13.5% | 1.6% | 2.1% |
+| slow_1p08V_125C | delay rise | 7.7% | 16.7% | 1.8% | 3.1% |
+| slow_1p08V_125C | delay fall | 7.2% | 15.9% | 1.7% | 2.8% |
 | slow_1p08V_125C | slew rise | 1.5% | 13.7% | 1.5% | 2.4% |
-| slow_1p08V_125C | slew fall | 1.8% | 13.7% | 1.8% | 2.4% |
+| slow_1p08V_125C | slew fall | 1.8% | 13.7% | 1.8% | 2.3% |
 
 On the library's grid, the worst interval of every rb_inv_4 table between loads is the one from 5.6 to 22.4 fF. The study is not part of `make test`, but its unit tests in tests/grid_study.test are.
 
@@ -136,7 +136,9 @@ The figures come from `make char`, `make datasheets` and `tclsh tests/all.tcl -f
 
 ## Runs
 
-Every transient runs in a folder of its own under build/char/CORNER/CELL, with one thread (OMP_NUM_THREADS=1) and a fixed 10 ps maximum time step. A pool runs as many at once as `nproc` gives, capped at 8. One transient makes both edges: the input rises, the output settles, the input falls and the output settles again. Each window lasts the ramp plus 1 ns plus 50 ns for each pF of load over the cell's drive, times 1.6 at the slow corner, rounded up to 10 ps.
+Every transient runs in a folder of its own under build/char/CORNER/CELL, with one thread (OMP_NUM_THREADS=1). A pool runs as many at once as `nproc` gives, capped at 8. One transient makes both edges: the input rises, the output settles, the input falls and the output settles again. Each window lasts the ramp plus 1 ns plus 50 ns for each pF of load over the cell's drive, times 1.6 at the slow corner, rounded up to 10 ps.
+
+The largest time step of a run is a thousandth of its window, up to 10 ps (`window_steps` and `max_step_ps` in char/char.tcl). It is 1.05 ps at rb_inv_4's lightest typical point and 10 ps for windows of 10 ns or more, so it grows with the ramp and the load, as the output edges do. ngspice keeps to the largest step through the edges: the run of rb_inv_4 at 0.0186 ns and 1 fF took 2,306 time points over 2.4 ns, where its 1.05 ps step gives 2,286. Both corners were run again with `max_step_ps` set to 1, which gives every run a 1 ps step. Against that run, every delay entry of the library's Liberty files lay within 0.62 ps (0.15%), every transition entry within 0.14 ps (0.6%, on an 8.3 ps slew), and every pin capacitance within 0.07%. In `make test`, tests/datasheet.test (`slew_converged_CORNER`) runs benches/inverter_delay.sp on rb_inv_4, whose edges are the library's fastest, at 0.0576 ns and 1 fF with a 0.25 ps step, and holds both transition entries of each Liberty file to the specification's 5% or 2 ps.
 
 A run fails, and with it the cell and the whole corner, when ngspice stops with an error, when a measure does not resolve, when a figure is missing or is not a number, when the output is not within 1% of its rail at the end of a window, or when a slew or leakage is not above zero. No Liberty file is written then.
 
@@ -144,7 +146,7 @@ ngspice 45 sometimes stopped with "timestep too small" at the very end of a tran
 
 ### Run time
 
-The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 2,3 /usr/bin/time -v make char` on a fresh clone, which also draws the cells and extracts them, took 5 min 37 s with nothing else running. `taskset -c 5,6,7 /usr/bin/time -v make char datasheets` on a built tree whose char/ sources had changed, which ran both corners, the Verilog models and the datasheets again, took 4 min 57 s while other work ran on the machine's other cores.
+The grid has 8 input slews, 9 loads for a cell of drive 1 and 11 for rb_buf_2 and rb_inv_4, so each side state of an arc takes 72 or 88 transients. rb_inv_1, rb_buf_2 and rb_inv_4 have one side state, rb_nand2_1 two and rb_aoi21_1 five, which gives 72 + 88 + 88 + 144 + 360 = 752 transients a corner and 1,504 for both. `taskset -c 1-3 /usr/bin/time -v make char datasheets` on a built tree whose signoff/rowbase.toml and char/char.tcl had changed, which extracted every cell and ran both corners, the Verilog models and the datasheets again, took 8 min 5 s while other work ran on the machine's other cores. `tclsh char/char.tcl CORNER` with make's RB_CELLS, pinned to three cores (`taskset -c 1-3`) while other work ran, took 3 min 15 s at typ_1p20V_25C and 3 min 28 s at slow_1p08V_125C. The run at a fixed 1 ps step took 10 min 24 s and 16 min 32 s on four cores.
 
 ## Models
 
@@ -159,7 +161,7 @@ One delay of each multi-input gate is simulated again by a deck written apart fr
 | benches/nand2_delay.sp | B to Y, rising output | 2.5074 ns, 1 fF | A high |
 | benches/aoi21_delay.sp | B to Y, rising output | 2.5074 ns, 64.8 fF | the slowest of the three copies (A1 and A2 at 00, 01 and 10) |
 
-The bound is 1%. The bench and the characteriser's deck share the netlist, the models, the ramp and the 10 ps maximum step, and agreed within 0.01 ps on stand-in netlists (the kit's sg13g2_nand2_1 and sg13g2_a21oi_1 as `signoff extract` writes them, renamed), run by `RB_BUILD=DIR tclsh tests/all.tcl -file gates.test` before the two layouts existed. There the entries of the other inputs, of the other edge and of the aoi21's fastest side state lay 9% to 40% from the checked entry, so a table taken from any of them fails. The test delay_entries_apart holds each of them more than twice the bound away on every run. The aoi21's other slow side state (A1 low, A2 high) lay 1.1% from the slowest, so the bench does not tell those two apart, and liberty_slowest_side_state in the same file does.
+The bound is 1%. The bench and the characteriser's deck share the netlist, the models and the ramp. The bench runs at a fixed 10 ps step, where the characteriser's deck takes a thousandth of its window, 5.23 ps at the nand2's point and 8.42 ps at the aoi21's. On the built netlists, `tclsh tests/all.tcl -file gates.test -match *delay_bench* -verbose pe` gave 157.05 ps for the nand2 against 157.09 ps in the Liberty, and 1160.60 ps for the aoi21 in both. On the stand-in netlists that the test was first run on, before the two layouts existed (the kit's sg13g2_nand2_1 and sg13g2_a21oi_1 as `signoff extract` writes them, renamed, run by `RB_BUILD=DIR tclsh tests/all.tcl -file gates.test`), the entries of the other inputs, of the other edge and of the aoi21's fastest side state lay 9% to 40% from the checked entry, so a table taken from any of them fails. The test delay_entries_apart holds each of them more than twice the bound away on every run. The aoi21's other slow side state (A1 low, A2 high) lies 1.2% from the slowest in the run above (1147.23 ps), less than twice the bound, so the bench alone does not hold those two apart, and liberty_slowest_side_state in the same file does.
 
 ## Datasheets
 

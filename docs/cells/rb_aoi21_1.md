@@ -29,36 +29,36 @@ Both cells were extracted by `signoff extract` and simulated by the same bench a
 | Corner | Figure | rb_aoi21_1 | sg13g2_a21oi_1 | Ratio |
 | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | rise delay, A1 to Y (ps) | 199.4 | 198.5 | 1.00 |
-| typ_1p20V_25C | fall delay, A1 to Y (ps) | 159.5 | 158.8 | 1.00 |
+| typ_1p20V_25C | fall delay, A1 to Y (ps) | 159.6 | 158.9 | 1.00 |
 | typ_1p20V_25C | rise slew, A1 to Y (ps) | 208.2 | 207.8 | 1.00 |
-| typ_1p20V_25C | fall slew, A1 to Y (ps) | 148.4 | 148.0 | 1.00 |
+| typ_1p20V_25C | fall slew, A1 to Y (ps) | 148.2 | 147.8 | 1.00 |
 | typ_1p20V_25C | rise delay, A2 to Y (ps) | 204.8 | 204.5 | 1.00 |
 | typ_1p20V_25C | fall delay, A2 to Y (ps) | 160.9 | 160.7 | 1.00 |
-| typ_1p20V_25C | rise slew, A2 to Y (ps) | 214.8 | 214.4 | 1.00 |
-| typ_1p20V_25C | fall slew, A2 to Y (ps) | 148.4 | 148.0 | 1.00 |
-| typ_1p20V_25C | rise delay, B to Y (ps) | 199.6 | 199.0 | 1.00 |
-| typ_1p20V_25C | fall delay, B to Y (ps) | 105.4 | 105.1 | 1.00 |
-| typ_1p20V_25C | rise slew, B to Y (ps) | 214.8 | 214.4 | 1.00 |
-| typ_1p20V_25C | fall slew, B to Y (ps) | 82.8 | 82.7 | 1.00 |
-| typ_1p20V_25C | input capacitance, A1 (fF) | 3.318 | 3.085 | 1.08 |
-| typ_1p20V_25C | input capacitance, A2 (fF) | 2.990 | 2.958 | 1.01 |
-| typ_1p20V_25C | input capacitance, B (fF) | 3.415 | 3.254 | 1.05 |
+| typ_1p20V_25C | rise slew, A2 to Y (ps) | 214.7 | 214.3 | 1.00 |
+| typ_1p20V_25C | fall slew, A2 to Y (ps) | 148.2 | 147.8 | 1.00 |
+| typ_1p20V_25C | rise delay, B to Y (ps) | 199.7 | 199.1 | 1.00 |
+| typ_1p20V_25C | fall delay, B to Y (ps) | 105.4 | 105.2 | 1.00 |
+| typ_1p20V_25C | rise slew, B to Y (ps) | 214.7 | 214.3 | 1.00 |
+| typ_1p20V_25C | fall slew, B to Y (ps) | 82.3 | 82.2 | 1.00 |
+| typ_1p20V_25C | input capacitance, A1 (fF) | 3.327 | 3.093 | 1.08 |
+| typ_1p20V_25C | input capacitance, A2 (fF) | 2.998 | 2.965 | 1.01 |
+| typ_1p20V_25C | input capacitance, B (fF) | 3.409 | 3.246 | 1.05 |
 | typ_1p20V_25C | leakage (pW) | 71.6 | 71.6 | 1.00 |
 | slow_1p08V_125C | rise delay, A1 to Y (ps) | 299.6 | 298.3 | 1.00 |
-| slow_1p08V_125C | fall delay, A1 to Y (ps) | 240.8 | 239.7 | 1.00 |
-| slow_1p08V_125C | rise slew, A1 to Y (ps) | 323.4 | 322.8 | 1.00 |
-| slow_1p08V_125C | fall slew, A1 to Y (ps) | 244.6 | 243.9 | 1.00 |
+| slow_1p08V_125C | fall delay, A1 to Y (ps) | 240.9 | 239.8 | 1.00 |
+| slow_1p08V_125C | rise slew, A1 to Y (ps) | 323.3 | 322.8 | 1.00 |
+| slow_1p08V_125C | fall slew, A1 to Y (ps) | 244.5 | 243.9 | 1.00 |
 | slow_1p08V_125C | rise delay, A2 to Y (ps) | 307.5 | 307.1 | 1.00 |
-| slow_1p08V_125C | fall delay, A2 to Y (ps) | 245.8 | 245.5 | 1.00 |
-| slow_1p08V_125C | rise slew, A2 to Y (ps) | 333.0 | 332.4 | 1.00 |
+| slow_1p08V_125C | fall delay, A2 to Y (ps) | 245.9 | 245.5 | 1.00 |
+| slow_1p08V_125C | rise slew, A2 to Y (ps) | 333.0 | 332.3 | 1.00 |
 | slow_1p08V_125C | fall slew, A2 to Y (ps) | 244.5 | 243.9 | 1.00 |
-| slow_1p08V_125C | rise delay, B to Y (ps) | 296.1 | 295.2 | 1.00 |
-| slow_1p08V_125C | fall delay, B to Y (ps) | 147.7 | 147.3 | 1.00 |
+| slow_1p08V_125C | rise delay, B to Y (ps) | 296.2 | 295.2 | 1.00 |
+| slow_1p08V_125C | fall delay, B to Y (ps) | 147.8 | 147.4 | 1.00 |
 | slow_1p08V_125C | rise slew, B to Y (ps) | 333.0 | 332.4 | 1.00 |
-| slow_1p08V_125C | fall slew, B to Y (ps) | 134.3 | 134.0 | 1.00 |
-| slow_1p08V_125C | input capacitance, A1 (fF) | 3.203 | 2.969 | 1.08 |
-| slow_1p08V_125C | input capacitance, A2 (fF) | 2.871 | 2.839 | 1.01 |
-| slow_1p08V_125C | input capacitance, B (fF) | 3.287 | 3.125 | 1.05 |
+| slow_1p08V_125C | fall slew, B to Y (ps) | 134.2 | 133.9 | 1.00 |
+| slow_1p08V_125C | input capacitance, A1 (fF) | 3.210 | 2.975 | 1.08 |
+| slow_1p08V_125C | input capacitance, A2 (fF) | 2.879 | 2.847 | 1.01 |
+| slow_1p08V_125C | input capacitance, B (fF) | 3.290 | 3.128 | 1.05 |
 | slow_1p08V_125C | leakage (pW) | 427.9 | 427.9 | 1.00 |
 
 For the arc A1 to Y, the kit's own Liberty files give sg13g2_a21oi_1 211.2 ps rise and 176.3 ps fall at typ_1p20V_25C and 311.9 ps rise and 258.0 ps fall at slow_1p08V_125C at this point, from the kit's own extraction and characterisation, which this bench does not repeat.

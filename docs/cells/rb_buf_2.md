@@ -28,25 +28,25 @@ The cell has a drive of 2, so its delays and slews are also given at 2 times tha
 
 | Corner | Figure | rb_buf_2 | sg13g2_buf_2 | Ratio |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rise delay, A to X (ps) | 116.1 | 120.7 | 0.96 |
-| typ_1p20V_25C | fall delay, A to X (ps) | 116.6 | 122.0 | 0.96 |
-| typ_1p20V_25C | rise slew, A to X (ps) | 56.3 | 57.1 | 0.99 |
-| typ_1p20V_25C | fall slew, A to X (ps) | 46.7 | 48.2 | 0.97 |
+| typ_1p20V_25C | rise delay, A to X (ps) | 116.0 | 120.7 | 0.96 |
+| typ_1p20V_25C | fall delay, A to X (ps) | 116.5 | 122.0 | 0.96 |
+| typ_1p20V_25C | rise slew, A to X (ps) | 55.9 | 56.8 | 0.98 |
+| typ_1p20V_25C | fall slew, A to X (ps) | 46.2 | 47.7 | 0.97 |
 | typ_1p20V_25C | rise delay at 46.8 fF, A to X (ps) | 148.7 | 153.5 | 0.97 |
 | typ_1p20V_25C | fall delay at 46.8 fF, A to X (ps) | 143.3 | 149.0 | 0.96 |
-| typ_1p20V_25C | rise slew at 46.8 fF, A to X (ps) | 102.3 | 103.1 | 0.99 |
-| typ_1p20V_25C | fall slew at 46.8 fF, A to X (ps) | 79.8 | 81.4 | 0.98 |
-| typ_1p20V_25C | input capacitance, A (fF) | 3.130 | 3.036 | 1.03 |
+| typ_1p20V_25C | rise slew at 46.8 fF, A to X (ps) | 102.2 | 103.0 | 0.99 |
+| typ_1p20V_25C | fall slew at 46.8 fF, A to X (ps) | 79.7 | 81.2 | 0.98 |
+| typ_1p20V_25C | input capacitance, A (fF) | 3.137 | 3.034 | 1.03 |
 | typ_1p20V_25C | leakage (pW) | 156.7 | 156.7 | 1.00 |
-| slow_1p08V_125C | rise delay, A to X (ps) | 163.2 | 170.5 | 0.96 |
+| slow_1p08V_125C | rise delay, A to X (ps) | 163.1 | 170.3 | 0.96 |
 | slow_1p08V_125C | fall delay, A to X (ps) | 164.6 | 172.9 | 0.95 |
-| slow_1p08V_125C | rise slew, A to X (ps) | 86.9 | 88.5 | 0.98 |
-| slow_1p08V_125C | fall slew, A to X (ps) | 75.2 | 77.6 | 0.97 |
-| slow_1p08V_125C | rise delay at 46.8 fF, A to X (ps) | 214.3 | 221.9 | 0.97 |
+| slow_1p08V_125C | rise slew, A to X (ps) | 86.7 | 88.2 | 0.98 |
+| slow_1p08V_125C | fall slew, A to X (ps) | 75.0 | 77.5 | 0.97 |
+| slow_1p08V_125C | rise delay at 46.8 fF, A to X (ps) | 214.3 | 221.8 | 0.97 |
 | slow_1p08V_125C | fall delay at 46.8 fF, A to X (ps) | 208.8 | 217.6 | 0.96 |
-| slow_1p08V_125C | rise slew at 46.8 fF, A to X (ps) | 158.5 | 159.8 | 0.99 |
-| slow_1p08V_125C | fall slew at 46.8 fF, A to X (ps) | 131.3 | 133.5 | 0.98 |
-| slow_1p08V_125C | input capacitance, A (fF) | 3.024 | 2.920 | 1.04 |
+| slow_1p08V_125C | rise slew at 46.8 fF, A to X (ps) | 158.4 | 159.7 | 0.99 |
+| slow_1p08V_125C | fall slew at 46.8 fF, A to X (ps) | 131.1 | 133.4 | 0.98 |
+| slow_1p08V_125C | input capacitance, A (fF) | 3.033 | 2.930 | 1.04 |
 | slow_1p08V_125C | leakage (pW) | 871.5 | 871.5 | 1.00 |
 
 For the arc A to X, the kit's own Liberty files give sg13g2_buf_2 164.7 ps rise and 160.1 ps fall at typ_1p20V_25C and 238.0 ps rise and 231.7 ps fall at slow_1p08V_125C at 46.8 fF, from the kit's own extraction and characterisation, which this bench does not repeat.

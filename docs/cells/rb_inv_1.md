@@ -26,17 +26,17 @@ Both cells were extracted by `signoff extract` and simulated by the same bench a
 
 | Corner | Figure | rb_inv_1 | sg13g2_inv_1 | Ratio |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rise delay, A to Y (ps) | 115.1 | 115.4 | 1.00 |
+| typ_1p20V_25C | rise delay, A to Y (ps) | 115.2 | 115.5 | 1.00 |
 | typ_1p20V_25C | fall delay, A to Y (ps) | 102.8 | 103.0 | 1.00 |
-| typ_1p20V_25C | rise slew, A to Y (ps) | 102.0 | 102.3 | 1.00 |
-| typ_1p20V_25C | fall slew, A to Y (ps) | 77.0 | 77.2 | 1.00 |
-| typ_1p20V_25C | input capacitance, A (fF) | 3.225 | 3.076 | 1.05 |
+| typ_1p20V_25C | rise slew, A to Y (ps) | 101.6 | 101.9 | 1.00 |
+| typ_1p20V_25C | fall slew, A to Y (ps) | 76.6 | 76.8 | 1.00 |
+| typ_1p20V_25C | input capacitance, A (fF) | 3.244 | 3.094 | 1.05 |
 | typ_1p20V_25C | leakage (pW) | 45.8 | 45.8 | 1.00 |
-| slow_1p08V_125C | rise delay, A to Y (ps) | 159.0 | 159.4 | 1.00 |
-| slow_1p08V_125C | fall delay, A to Y (ps) | 143.5 | 143.8 | 1.00 |
-| slow_1p08V_125C | rise slew, A to Y (ps) | 156.0 | 156.5 | 1.00 |
-| slow_1p08V_125C | fall slew, A to Y (ps) | 124.4 | 124.8 | 1.00 |
-| slow_1p08V_125C | input capacitance, A (fF) | 3.130 | 2.980 | 1.05 |
+| slow_1p08V_125C | rise delay, A to Y (ps) | 159.1 | 159.5 | 1.00 |
+| slow_1p08V_125C | fall delay, A to Y (ps) | 143.6 | 143.9 | 1.00 |
+| slow_1p08V_125C | rise slew, A to Y (ps) | 155.9 | 156.4 | 1.00 |
+| slow_1p08V_125C | fall slew, A to Y (ps) | 124.3 | 124.6 | 1.00 |
+| slow_1p08V_125C | input capacitance, A (fF) | 3.125 | 2.976 | 1.05 |
 | slow_1p08V_125C | leakage (pW) | 301.3 | 301.3 | 1.00 |
 
 For the arc A to Y, the kit's own Liberty files give sg13g2_inv_1 127.4 ps rise and 117.8 ps fall at typ_1p20V_25C and 172.2 ps rise and 162.2 ps fall at slow_1p08V_125C at this point, from the kit's own extraction and characterisation, which this bench does not repeat.

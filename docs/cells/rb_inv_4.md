@@ -28,25 +28,25 @@ The cell has a drive of 4, so its delays and slews are also given at 4 times tha
 
 | Corner | Figure | rb_inv_4 | sg13g2_inv_4 | Ratio |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rise delay, A to Y (ps) | 62.0 | 62.8 | 0.99 |
-| typ_1p20V_25C | fall delay, A to Y (ps) | 58.5 | 59.1 | 0.99 |
-| typ_1p20V_25C | rise slew, A to Y (ps) | 43.5 | 43.7 | 1.00 |
-| typ_1p20V_25C | fall slew, A to Y (ps) | 36.7 | 36.9 | 1.00 |
-| typ_1p20V_25C | rise delay at 93.6 fF, A to Y (ps) | 114.0 | 114.6 | 1.00 |
-| typ_1p20V_25C | fall delay at 93.6 fF, A to Y (ps) | 101.9 | 102.3 | 1.00 |
-| typ_1p20V_25C | rise slew at 93.6 fF, A to Y (ps) | 100.6 | 101.0 | 1.00 |
-| typ_1p20V_25C | fall slew at 93.6 fF, A to Y (ps) | 76.0 | 76.3 | 1.00 |
-| typ_1p20V_25C | input capacitance, A (fF) | 11.869 | 12.301 | 0.96 |
+| typ_1p20V_25C | rise delay, A to Y (ps) | 62.2 | 62.9 | 0.99 |
+| typ_1p20V_25C | fall delay, A to Y (ps) | 58.8 | 59.4 | 0.99 |
+| typ_1p20V_25C | rise slew, A to Y (ps) | 42.8 | 43.0 | 1.00 |
+| typ_1p20V_25C | fall slew, A to Y (ps) | 35.8 | 35.9 | 1.00 |
+| typ_1p20V_25C | rise delay at 93.6 fF, A to Y (ps) | 114.1 | 114.7 | 0.99 |
+| typ_1p20V_25C | fall delay at 93.6 fF, A to Y (ps) | 101.9 | 102.4 | 1.00 |
+| typ_1p20V_25C | rise slew at 93.6 fF, A to Y (ps) | 100.2 | 100.6 | 1.00 |
+| typ_1p20V_25C | fall slew at 93.6 fF, A to Y (ps) | 75.6 | 75.8 | 1.00 |
+| typ_1p20V_25C | input capacitance, A (fF) | 11.777 | 12.215 | 0.96 |
 | typ_1p20V_25C | leakage (pW) | 183.0 | 183.0 | 1.00 |
-| slow_1p08V_125C | rise delay, A to Y (ps) | 80.6 | 81.4 | 0.99 |
-| slow_1p08V_125C | fall delay, A to Y (ps) | 76.5 | 77.3 | 0.99 |
-| slow_1p08V_125C | rise slew, A to Y (ps) | 52.1 | 52.6 | 0.99 |
-| slow_1p08V_125C | fall slew, A to Y (ps) | 44.0 | 44.3 | 0.99 |
-| slow_1p08V_125C | rise delay at 93.6 fF, A to Y (ps) | 157.1 | 158.0 | 0.99 |
-| slow_1p08V_125C | fall delay at 93.6 fF, A to Y (ps) | 141.8 | 142.6 | 0.99 |
+| slow_1p08V_125C | rise delay, A to Y (ps) | 80.6 | 81.5 | 0.99 |
+| slow_1p08V_125C | fall delay, A to Y (ps) | 76.6 | 77.4 | 0.99 |
+| slow_1p08V_125C | rise slew, A to Y (ps) | 51.8 | 52.2 | 0.99 |
+| slow_1p08V_125C | fall slew, A to Y (ps) | 43.5 | 43.7 | 1.00 |
+| slow_1p08V_125C | rise delay at 93.6 fF, A to Y (ps) | 157.2 | 158.1 | 0.99 |
+| slow_1p08V_125C | fall delay at 93.6 fF, A to Y (ps) | 141.9 | 142.7 | 0.99 |
 | slow_1p08V_125C | rise slew at 93.6 fF, A to Y (ps) | 153.4 | 154.0 | 1.00 |
-| slow_1p08V_125C | fall slew at 93.6 fF, A to Y (ps) | 122.3 | 122.9 | 1.00 |
-| slow_1p08V_125C | input capacitance, A (fF) | 11.237 | 11.695 | 0.96 |
+| slow_1p08V_125C | fall slew at 93.6 fF, A to Y (ps) | 122.2 | 122.7 | 1.00 |
+| slow_1p08V_125C | input capacitance, A (fF) | 11.302 | 11.741 | 0.96 |
 | slow_1p08V_125C | leakage (pW) | 1205.0 | 1205.0 | 1.00 |
 
 For the arc A to Y, the kit's own Liberty files give sg13g2_inv_4 126.8 ps rise and 117.7 ps fall at typ_1p20V_25C and 171.1 ps rise and 161.6 ps fall at slow_1p08V_125C at 93.6 fF, from the kit's own extraction and characterisation, which this bench does not repeat.

@@ -27,27 +27,27 @@ Both cells were extracted by `signoff extract` and simulated by the same bench a
 
 | Corner | Figure | rb_nand2_1 | sg13g2_nand2_1 | Ratio |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rise delay, A to Y (ps) | 117.6 | 118.2 | 0.99 |
-| typ_1p20V_25C | fall delay, A to Y (ps) | 150.3 | 151.3 | 0.99 |
-| typ_1p20V_25C | rise slew, A to Y (ps) | 104.5 | 104.7 | 1.00 |
-| typ_1p20V_25C | fall slew, A to Y (ps) | 140.6 | 141.1 | 1.00 |
-| typ_1p20V_25C | rise delay, B to Y (ps) | 121.0 | 120.8 | 1.00 |
-| typ_1p20V_25C | fall delay, B to Y (ps) | 153.2 | 153.0 | 1.00 |
-| typ_1p20V_25C | rise slew, B to Y (ps) | 107.3 | 107.7 | 1.00 |
-| typ_1p20V_25C | fall slew, B to Y (ps) | 140.7 | 141.1 | 1.00 |
+| typ_1p20V_25C | rise delay, A to Y (ps) | 117.6 | 118.3 | 0.99 |
+| typ_1p20V_25C | fall delay, A to Y (ps) | 150.4 | 151.3 | 0.99 |
+| typ_1p20V_25C | rise slew, A to Y (ps) | 104.2 | 104.5 | 1.00 |
+| typ_1p20V_25C | fall slew, A to Y (ps) | 140.5 | 140.9 | 1.00 |
+| typ_1p20V_25C | rise delay, B to Y (ps) | 121.0 | 120.9 | 1.00 |
+| typ_1p20V_25C | fall delay, B to Y (ps) | 153.3 | 153.0 | 1.00 |
+| typ_1p20V_25C | rise slew, B to Y (ps) | 107.1 | 107.5 | 1.00 |
+| typ_1p20V_25C | fall slew, B to Y (ps) | 140.5 | 140.9 | 1.00 |
 | typ_1p20V_25C | input capacitance, A (fF) | 3.183 | 3.308 | 0.96 |
-| typ_1p20V_25C | input capacitance, B (fF) | 3.342 | 3.124 | 1.07 |
+| typ_1p20V_25C | input capacitance, B (fF) | 3.342 | 3.125 | 1.07 |
 | typ_1p20V_25C | leakage (pW) | 55.5 | 55.5 | 1.00 |
-| slow_1p08V_125C | rise delay, A to Y (ps) | 162.8 | 163.9 | 0.99 |
-| slow_1p08V_125C | fall delay, A to Y (ps) | 225.5 | 227.1 | 0.99 |
-| slow_1p08V_125C | rise slew, A to Y (ps) | 160.4 | 160.8 | 1.00 |
-| slow_1p08V_125C | fall slew, A to Y (ps) | 232.2 | 232.9 | 1.00 |
-| slow_1p08V_125C | rise delay, B to Y (ps) | 168.0 | 167.7 | 1.00 |
-| slow_1p08V_125C | fall delay, B to Y (ps) | 233.2 | 232.7 | 1.00 |
-| slow_1p08V_125C | rise slew, B to Y (ps) | 164.9 | 165.4 | 1.00 |
-| slow_1p08V_125C | fall slew, B to Y (ps) | 232.2 | 232.9 | 1.00 |
-| slow_1p08V_125C | input capacitance, A (fF) | 3.056 | 3.180 | 0.96 |
-| slow_1p08V_125C | input capacitance, B (fF) | 3.212 | 2.995 | 1.07 |
+| slow_1p08V_125C | rise delay, A to Y (ps) | 162.9 | 163.9 | 0.99 |
+| slow_1p08V_125C | fall delay, A to Y (ps) | 225.5 | 227.2 | 0.99 |
+| slow_1p08V_125C | rise slew, A to Y (ps) | 160.3 | 160.8 | 1.00 |
+| slow_1p08V_125C | fall slew, A to Y (ps) | 232.1 | 232.8 | 1.00 |
+| slow_1p08V_125C | rise delay, B to Y (ps) | 168.1 | 167.7 | 1.00 |
+| slow_1p08V_125C | fall delay, B to Y (ps) | 233.3 | 232.7 | 1.00 |
+| slow_1p08V_125C | rise slew, B to Y (ps) | 164.7 | 165.3 | 1.00 |
+| slow_1p08V_125C | fall slew, B to Y (ps) | 232.1 | 232.8 | 1.00 |
+| slow_1p08V_125C | input capacitance, A (fF) | 3.065 | 3.189 | 0.96 |
+| slow_1p08V_125C | input capacitance, B (fF) | 3.222 | 3.005 | 1.07 |
 | slow_1p08V_125C | leakage (pW) | 308.7 | 308.7 | 1.00 |
 
 For the arc A to Y, the kit's own Liberty files give sg13g2_nand2_1 129.5 ps rise and 165.6 ps fall at typ_1p20V_25C and 175.3 ps rise and 240.9 ps fall at slow_1p08V_125C at this point, from the kit's own extraction and characterisation, which this bench does not repeat.
