@@ -1288,3 +1288,9 @@ numbered in the order in which they were found.
      - Largest step: a thousandth of the window, up to 10 ps.
      - tests/datasheet.test (``slew_converged_*``); the fault
        ``char_step_fixed``.
+   * - 120
+     - No operating range was stated, so users could assume the kit's
+       -40 C, where cold timing and tie power-up fail.
+     - medium
+     - State 1.08 to 1.2 V, 25 to 125 C.
+     - Documents only; the -40 C runs were not repeated.

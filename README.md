@@ -1,6 +1,6 @@
 # rowbase
 
-rowbase is a standard-cell library for IHP SG13G2 on a 7.5-track row of 3.15 um, against the 3.78 um rows of the kit's own library. At equal width a cell takes 16.7% less area, which suits shuttle blocks that are mostly filler. Every cell is drawn by a Magic Tcl script on the row template of [docs/template.md](docs/template.md), checked with the kit's DRC and LVS, extracted, and placed and routed in a small block.
+rowbase is a standard-cell library for IHP SG13G2 on a 7.5-track row of 3.15 um, against the 3.78 um rows of the kit's own library. At equal width a cell takes 16.7% less area, which suits shuttle blocks that are mostly filler. Every cell is drawn by a Magic Tcl script on the row template of [docs/template.md](docs/template.md), checked with the kit's DRC and LVS, extracted, and placed and routed in a small block. It is characterised for 1.08 to 1.2 V and 25 to 125 C (docs/characterisation.md).
 
 ## Cells
 
@@ -43,7 +43,7 @@ Each tie cell holds its output transistor's gate with a diode-connected device o
 | typ_1p20V_25C | 24.1 | 20.9 | 18.7 | 14.0 | 9.9 |
 | slow_1p08V_125C | 38.8 | 30.7 | 26.2 | 23.5 | 14.2 |
 
-The times are counted from the start of the ramp. Both cells stay within the 50 mV of the spec rows from 20 ns on, and settle towards the DC figures. No specification row sets a limit on the level after power-up.
+The times are counted from the start of the ramp. At both corners both cells stay within the 50 mV of the spec rows from 20 ns on, and settle towards the DC figures. No specification row sets a limit on the level after power-up.
 
 ## Block
 

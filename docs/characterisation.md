@@ -28,6 +28,8 @@ The environment setting RB_BUILD moves the build folder (default build). char/ch
 | typ_1p20V_25C | mos_tt | 1.2 | 25 | build/lib/rowbase_typ_1p20V_25C.lib |
 | slow_1p08V_125C | mos_ss | 1.08 | 125 | build/lib/rowbase_slow_1p08V_125C.lib |
 
+The library is characterised for 1.08 to 1.2 V and 25 to 125 C, the range that these two corners span. Below 25 C it fails in ways that these views do not show. At 1.08 V and -40 C the cells are slower than the slow Liberty file gives, and a tie cell with a DC load can still be at the wrong logic level 20 ns after a fast power-up.
+
 Each deck loads the kit's cornerMOSlv.lib section of its corner, and each run folder holds a copy of the kit's .spiceinit.
 
 ## What is measured
